@@ -1,0 +1,176 @@
+"""Placement: what a lab's placement script builds.
+
+A placement script puts MOS fingers on the row template's columns (odd columns are gates, even
+columns diffusion) and returns a :class:`Placement`::
+
+    from avantlatch.placement import Placement
+
+    def place():
+        p = Placement("al_dlat_tg_1")
+        p.nmos("MN1", gate=1, w=0.42)            # source on column 0, drain on column 2
+        p.nmos("MN2", gate=3, w=0.42, flip=True) # shares column 2 with MN1 (drain, flipped: d|g|s)
+        ...
+        return p
+
+Two devices on the same side whose diffusion columns touch share that diffusion; a free gate
+column between them breaks the Activ. Which net each terminal belongs to comes from the router's
+net list, never from here.
+"""
+from __future__ import annotations
+
+import inspect
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .kit import rule, snap
+from .template import TEMPLATE
+
+
+class PlacementError(ValueError):
+    """A placement that cannot be drawn; the message names the device and the script line."""
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str            # "nmos" or "pmos"
+    gate: int            # column of the first finger's gate
+    w: float             # width per finger, um
+    l: float             # gate length, um
+    fingers: int
+    flip: bool           # False: source on the left of the first finger
+    where: str           # "file:line" of the placement call
+
+    @property
+    def side(self) -> str:
+        return "n" if self.kind == "nmos" else "p"
+
+    @property
+    def gate_columns(self) -> list[int]:
+        return [self.gate + 2 * k for k in range(self.fingers)]
+
+    @property
+    def diffusion_columns(self) -> list[int]:
+        return [self.gate - 1 + 2 * k for k in range(self.fingers + 1)]
+
+    def terminal_at(self, column: int) -> str:
+        """'s' or 'd' for one of this device's diffusion columns (they alternate)."""
+        k = self.diffusion_columns.index(column)
+        first, second = ("d", "s") if self.flip else ("s", "d")
+        return first if k % 2 == 0 else second
+
+    def model(self) -> str:
+        return "sg13_lv_nmos" if self.kind == "nmos" else "sg13_lv_pmos"
+
+
+@dataclass
+class Placement:
+    name: str
+    devices: list[Device] = field(default_factory=list)
+    width: float | None = None   # optional: ask for a wider cell than the devices need
+
+    def nmos(self, name, gate, w, l=None, fingers=1, flip=False):
+        return self._add(name, "nmos", gate, w, l, fingers, flip)
+
+    def pmos(self, name, gate, w, l=None, fingers=1, flip=False):
+        return self._add(name, "pmos", gate, w, l, fingers, flip)
+
+    def _add(self, name, kind, gate, w, l, fingers, flip):
+        frame = inspect.stack()[2]
+        where = f"{Path(frame.filename).name}:{frame.lineno}"
+        dev = Device(str(name), kind, int(gate), float(w), float(l or rule("Gat.a")), int(fingers), bool(flip), where)
+        self.devices.append(dev)
+        return dev
+
+    # ---- queries -------------------------------------------------------------------------
+    def device(self, name: str) -> Device:
+        for dev in self.devices:
+            if dev.name == name:
+                return dev
+        raise KeyError(name)
+
+    @property
+    def ncolumns(self) -> int:
+        return max(max(d.diffusion_columns) for d in self.devices) + 1
+
+    def cell_width(self) -> float:
+        need = TEMPLATE.width_for_columns(self.ncolumns)
+        if self.width is None:
+            return need
+        if self.width + 1e-9 < need:
+            raise PlacementError(f"{self.name}: width {self.width} um is less than the {need} um the devices need")
+        return self.width
+
+    def check(self) -> None:
+        """Every rule a placement must meet before nets are bound; raises PlacementError."""
+        if not self.devices:
+            raise PlacementError(f"{self.name}: the placement has no devices")
+        names = set()
+        gates: dict[tuple[str, int], Device] = {}
+        for dev in self.devices:
+            at = f"{dev.name} ({dev.where})"
+            if dev.name in names:
+                raise PlacementError(f"{at}: device name used twice")
+            names.add(dev.name)
+            if dev.fingers < 1:
+                raise PlacementError(f"{at}: fingers must be at least 1")
+            if dev.gate < 1 or dev.gate % 2 == 0:
+                raise PlacementError(f"{at}: gate column {dev.gate} is not a gate column (odd, >= 1)")
+            if abs(dev.l - rule("Gat.a")) > 1e-9:
+                raise PlacementError(f"{at}: L={dev.l} um; the column grid holds only L = Gat.a = {rule('Gat.a')} um")
+            if abs(snap(dev.w) - dev.w) > 1e-9:
+                raise PlacementError(f"{at}: W={dev.w} um is off the {kit.GRID} um grid")
+            wmax = TEMPLATE.n_width_max if dev.side == "n" else TEMPLATE.p_width_max
+            if not rule("Act.a") <= dev.w <= wmax + 1e-9:
+                raise PlacementError(f"{at}: W={dev.w} um outside {rule('Act.a')}..{wmax} um for {dev.kind} in this row")
+            for col in dev.gate_columns:
+                other = gates.get((dev.side, col))
+                if other:
+                    raise PlacementError(f"{at}: gate column {col} already holds {other.name} ({other.where})")
+                gates[(dev.side, col)] = dev
+        if self.width is not None:
+            self.cell_width()
+
+    def diffusion_owners(self, side: str) -> dict[int, list[Device]]:
+        """Diffusion column -> the devices whose fingers touch it (one or two)."""
+        owners: dict[int, list[Device]] = {}
+        for dev in self.devices:
+            if dev.side == side:
+                for col in dev.diffusion_columns:
+                    owners.setdefault(col, []).append(dev)
+        return owners
+
+    def gate_at(self, side: str, column: int) -> Device | None:
+        for dev in self.devices:
+            if dev.side == side and column in dev.gate_columns:
+                return dev
+        return None
+
+
+def load_placement(script: Path) -> Placement:
+    """Run a placement script (its ``place()`` function) and return its Placement.
+
+    A script that raises, lacks ``place()`` or returns something else gives a PlacementError
+    naming the script and the line."""
+    import runpy
+    import traceback
+
+    script = Path(script)
+    if not script.exists():
+        raise PlacementError(f"{script}: placement script not found")
+    try:
+        namespace = runpy.run_path(str(script))
+        if "place" not in namespace:
+            raise PlacementError(f"{script}: defines no place() function")
+        result = namespace["place"]()
+    except PlacementError:
+        raise
+    except Exception as exc:  # a broken student script: say where
+        frames = [f for f in traceback.extract_tb(exc.__traceback__) if Path(f.filename).resolve() == script.resolve()]
+        line = frames[-1].lineno if frames else "?"
+        raise PlacementError(f"{script}:{line}: placement script raised {type(exc).__name__}: {exc}") from exc
+    if not isinstance(result, Placement):
+        raise PlacementError(f"{script}: place() returned {type(result).__name__}, not a Placement")
+    result.check()
+    return result

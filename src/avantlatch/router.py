@@ -1,0 +1,417 @@
+"""The channel router: a networkx graph over the row template's declared Metal1 and Metal2 tracks.
+
+Nodes are (layer, column, track) for layer 1 (Metal1) and 2 (Metal2); edges join grid neighbours on
+one layer and the two layers at one node (a Via1). Nothing is drawn off the grid, and the grid
+keeps the rules by construction when nets respect three neighbourhoods (template.py explains the
+sizes):
+
+* Metal1: a node used by one net excludes other nets from the nodes left and right of it (the
+  column pitch is less than a landing plus M1.b; the track pitch is not);
+* Metal2: a node used by one net excludes other nets from its eight neighbours;
+* Via1: no two vias of any nets on neighbouring nodes (V1.b).
+
+Terminals are sets of Metal1 nodes: a diffusion column's contacts (all of them, fixed) or a gate's
+possible poly-contact positions (the router picks one). Nets are routed by negotiated congestion
+(PathFinder): every net is ripped up and rerouted each pass, paying for nodes it shares with other
+nets and for the history of contested nodes, until no two nets conflict. A net that cannot be
+connected is reported by name; nothing is returned for a half-routed cell.
+"""
+from __future__ import annotations
+
+import heapq
+import itertools
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+from .kit import rule
+from .template import TEMPLATE
+
+M1, M2 = 1, 2
+
+
+class RoutingError(RuntimeError):
+    """Nets that could not be routed, by name."""
+
+    def __init__(self, message: str, nets: list[str]):
+        super().__init__(message)
+        self.nets = nets
+
+
+@dataclass(frozen=True)
+class Terminal:
+    name: str                    # e.g. "MN1.d" or "MN2.g+MP2.g"
+    nodes: frozenset             # Metal1 (column, track) positions
+    fixed: bool                  # True: all nodes are the net's already (contacts); False: pick one
+
+
+@dataclass
+class RouteNet:
+    name: str
+    terminals: list[Terminal]
+
+
+@dataclass
+class NetRoute:
+    m1_nodes: set = field(default_factory=set)
+    m1_edges: set = field(default_factory=set)     # frozenset({(c,j),(c2,j2)})
+    m2_nodes: set = field(default_factory=set)
+    m2_edges: set = field(default_factory=set)
+    vias: set = field(default_factory=set)
+    chosen: dict = field(default_factory=dict)     # terminal name -> (c, j) picked among candidates
+    extended: set = field(default_factory=set)     # outermost-track nodes whose landing reaches toward the rail
+
+
+# Costs of one step, in units of a Metal1 column step.
+COST_M1_ALONG = 1.0
+COST_M1_ACROSS = 2.0
+COST_M2 = 1.2
+COST_VIA = 3.0
+COST_OTHER_CANDIDATE = 3.0     # stepping on a node another net may need for its poly contact
+COST_RIP = 40.0                # soft mode: passing another net, which will be ripped up
+MAX_RIPUPS_PER_NET = 12
+ATTEMPTS = 24
+
+
+class Router:
+    """Sequential maze routing with rip-up and reroute, under hard design-rule neighbourhoods.
+
+    Each net is routed as a Steiner tree grown by Dijkstra from its first terminal to the nearest
+    unconnected one. A net that finds no legal path is routed again allowing it to pass other
+    nets at a high price; the nets it passes are ripped up and queued again. The whole run
+    restarts with another net order (seeded, so results repeat) if rip-ups do not settle.
+    Metal2 is used as straight jumpers of at least two grid steps between two vias, so a jumper
+    always meets the Metal2 minimum area and its vias keep V1.b."""
+
+    def __init__(self, ncols: int, ntracks: int, nets: list[RouteNet], fixed: dict | None = None):
+        """``fixed``: (column, track) -> net for Metal1 nodes that belong to a net whatever the
+        router does (contacts, rail straps). They and their Metal1 neighbours are closed to others."""
+        self.ncols, self.ntracks = ncols, ntracks
+        self.nets = nets
+        self.fixed = dict(fixed or {})
+        for net in nets:
+            for term in net.terminals:
+                for node in term.nodes:
+                    if not (0 <= node[0] < ncols and 0 <= node[1] < ntracks):
+                        raise ValueError(f"net {net.name}: terminal {term.name} off the grid at {node}")
+                    if term.fixed:
+                        owner = self.fixed.setdefault(node, net.name)
+                        if owner != net.name:
+                            raise RoutingError(f"terminal {term.name} of net {net.name} sits on net {owner}'s "
+                                               f"contact at column {node[0]} track {node[1]}", [net.name, owner])
+        self.graph = self._grid_graph()
+        self.candidates_of: dict = {}
+        for net in nets:
+            for term in net.terminals:
+                if not term.fixed:
+                    for node in term.nodes:
+                        self.candidates_of.setdefault(node, set()).add(net.name)
+
+    def _grid_graph(self) -> nx.Graph:
+        """Metal1 grid edges plus every straight Metal2 jumper (two or more steps) between two
+        Metal1 nodes; a jumper edge carries the Metal2 nodes it covers."""
+        g = nx.Graph()
+        for c, j in itertools.product(range(self.ncols), range(self.ntracks)):
+            g.add_node((c, j))
+            if c + 1 < self.ncols:
+                g.add_edge((c, j), (c + 1, j), kind="m1_along")
+            if j + 1 < self.ntracks:
+                g.add_edge((c, j), (c, j + 1), kind="m1_across")
+        for c, j in itertools.product(range(self.ncols), range(self.ntracks)):
+            for c2 in range(c + 2, self.ncols):
+                g.add_edge((c, j), (c2, j), kind="m2", m2=tuple((cc, j) for cc in range(c, c2 + 1)))
+            for j2 in range(j + 2, self.ntracks):
+                g.add_edge((c, j), (c, j2), kind="m2", m2=tuple((c, jj) for jj in range(j, j2 + 1)))
+        return g
+
+    # ---- neighbourhoods -------------------------------------------------------------------
+    def _m1_halo(self, c, j):
+        return [(cc, j) for cc in (c - 1, c, c + 1) if 0 <= cc < self.ncols]
+
+    def _box(self, c, j):
+        return [(cc, jj) for cc in (c - 1, c, c + 1) for jj in (j - 1, j, j + 1)
+                if 0 <= cc < self.ncols and 0 <= jj < self.ntracks]
+
+    def _closed_m1(self, net: str, c: int, j: int) -> bool:
+        return any(self.fixed.get(n, net) != net for n in self._m1_halo(c, j))
+
+    def _others(self, layer, name, c, j) -> set:
+        cells = self._m1_halo(c, j) if layer == M1 else self._box(c, j)
+        found = set()
+        for n in cells:
+            found |= self.use[layer].get(n, set())
+        found.discard(name)
+        return found
+
+    def _via_blockers(self, name, c, j, own_vias) -> tuple[set, bool]:
+        """Other nets with a via near (c, j), and whether one of our own vias is too near."""
+        others, own_clash = set(), False
+        for n in self._box(c, j):
+            users = self.use["via"].get(n, set()) - {name}
+            others |= users
+            if n != (c, j) and n in own_vias:
+                own_clash = True
+        return others, own_clash
+
+    # ---- the search -------------------------------------------------------------------------
+    def _step(self, name, route: NetRoute, soft: bool):
+        """Edge cost for net ``name``: (cost, nets passed) or None where the edge is illegal."""
+        def step(u, v, data):
+            kind = data["kind"]
+            if self._closed_m1(name, *v):
+                return None
+            passed = set(self._others(M1, name, *v))
+            cost = {"m1_along": COST_M1_ALONG, "m1_across": COST_M1_ACROSS}.get(kind, 0.0)
+            if kind == "m2":
+                if self._closed_m1(name, *u):
+                    return None
+                cost = 2 * COST_VIA + COST_M2 * (len(data["m2"]) - 1)
+                for end in (u, v):
+                    blockers, own_clash = self._via_blockers(name, *end, route.vias)
+                    if own_clash:
+                        return None
+                    passed |= blockers
+                for node in data["m2"]:
+                    passed |= self._others(M2, name, *node)
+            if self.candidates_of.get(v, {name}) - {name}:
+                cost += COST_OTHER_CANDIDATE
+            if passed:
+                if not soft:
+                    return None
+                cost += sum(COST_RIP * (1 + self.rips.get(n, 0)) for n in passed)
+            return cost, passed
+        return step
+
+    def _shortest(self, sources, targets, step):
+        """Multi-source Dijkstra to the nearest target; returns (path, edges data, nets passed).
+
+        A search state is a node and the via the path left last if it is still a neighbour:
+        two vias of one path must keep V1.b too."""
+        def near(a, b):
+            return a is not None and max(abs(a[0] - b[0]), abs(a[1] - b[1])) <= 1
+
+        dist, prev, heap, counter = {}, {}, [], itertools.count()
+        for s in sources:
+            dist[(s, None)] = 0.0
+            heapq.heappush(heap, (0.0, next(counter), (s, None)))
+        while heap:
+            d, _, state = heapq.heappop(heap)
+            if d > dist.get(state, float("inf")):
+                continue
+            u, last_via = state
+            if u in targets and u not in sources:
+                path, edges, passed = [u], [], set()
+                while state in prev:
+                    state, data, nets = prev[state]
+                    edges.append(data)
+                    passed |= nets
+                    path.append(state[0])
+                return path[::-1], edges[::-1], passed
+            for v, data in self.graph[u].items():
+                if data["kind"] == "m2":
+                    if near(last_via, u) and last_via != u:
+                        continue
+                    nxt = (v, v)
+                else:
+                    nxt = (v, last_via if near(last_via, v) else None)
+                result = step(u, v, data)
+                if result is None:
+                    continue
+                nd = d + result[0]
+                if nd < dist.get(nxt, float("inf")):
+                    dist[nxt], prev[nxt] = nd, (state, data, result[1])
+                    heapq.heappush(heap, (nd, next(counter), nxt))
+        return None
+
+    def _route_net(self, net: RouteNet, soft: bool):
+        """Route one net against the others' committed routes; returns (NetRoute, nets passed)
+        or None if no path exists (in soft mode: only if the net cannot be connected at all)."""
+        route = NetRoute()
+        passed_all = set()
+        pending = list(net.terminals)
+        fixed_terms = [t for t in pending if t.fixed]
+        first = fixed_terms[0] if fixed_terms else pending[0]
+        pending.remove(first)
+        for t in fixed_terms:
+            route.m1_nodes |= set(t.nodes)
+        step = self._step(net.name, route, soft)
+        if first.fixed:
+            tree = set(first.nodes)
+            self._add_column_strap(route, first)
+            seed = None
+        else:
+            tree = {n for n in first.nodes if step(n, n, {"kind": "m1_along"}) is not None}
+            seed = first
+        if not pending:   # one terminal: a pin on a single gate; take its cheapest candidate
+            options = sorted((step(n, n, {"kind": "m1_along"})[0], n) for n in tree)
+            if not options:
+                return None
+            node = options[0][1]
+            passed_all |= step(node, node, {"kind": "m1_along"})[1]
+            route.m1_nodes.add(node)
+            route.chosen[first.name] = node
+            return route, passed_all
+        while pending:
+            targets = {n: t for t in pending for n in t.nodes}
+            found = self._shortest(tree, targets, step)
+            if found is None:
+                return None
+            path, edges, passed = found
+            passed_all |= passed
+            reached = targets[path[-1]]
+            pending.remove(reached)
+            if seed is not None:  # the first terminal was a gate: keep the candidate the path left
+                route.chosen[seed.name] = path[0]
+                tree = {path[0]}
+                seed = None
+            if not reached.fixed:
+                route.chosen[reached.name] = path[-1]
+            self._add_path(route, path, edges)
+            tree |= set(path)
+            if reached.fixed:
+                tree |= set(reached.nodes)
+                self._add_column_strap(route, reached)
+        return route, passed_all
+
+    def _commit(self, name, route: NetRoute, sign: int):
+        for layer, nodes in ((M1, route.m1_nodes), (M2, route.m2_nodes), ("via", route.vias)):
+            for node in nodes:
+                users = self.use[layer].setdefault(node, set())
+                (users.add if sign > 0 else users.discard)(name)
+
+    def route(self) -> dict[str, NetRoute]:
+        import random
+
+        by_name = {n.name: n for n in self.nets}
+        base_order = sorted(self.nets, key=lambda n: (-len(n.terminals), n.name))
+        failed = []
+        for attempt in range(ATTEMPTS):
+            order = [n.name for n in base_order]
+            if attempt:
+                random.Random(attempt).shuffle(order)
+            self.use = {M1: {}, M2: {}, "via": {}}
+            self.rips = {}
+            routes: dict[str, NetRoute] = {}
+            queue = list(order)
+            failed = []
+            while queue:
+                name = queue.pop(0)
+                found = self._route_net(by_name[name], soft=False) or self._route_net(by_name[name], soft=True)
+                if found is None:
+                    failed = [name]
+                    break
+                route, passed = found
+                for victim in passed:
+                    self._commit(victim, routes.pop(victim), -1)
+                    self.rips[victim] = self.rips.get(victim, 0) + 1
+                    queue.append(victim)
+                if any(self.rips[v] > MAX_RIPUPS_PER_NET for v in passed):
+                    failed = sorted(passed | {name})
+                    break
+                routes[name] = route
+                self._commit(name, route, +1)
+            if not queue and not failed:
+                try:
+                    self._meet_min_area(routes)
+                except RoutingError as exc:
+                    failed = exc.nets
+                    continue
+                assert not self._conflicts(), self._conflicts()
+                return routes
+        raise RoutingError(f"cannot route nets {', '.join(failed)} in {ATTEMPTS} attempts", failed)
+
+    def _conflicts(self) -> set:
+        bad = set()
+        for layer in (M1, M2):
+            for (c, j), users in self.use[layer].items():
+                for name in users:
+                    if self._others(layer, name, c, j):
+                        bad.add((layer, c, j))
+        for (c, j), users in self.use["via"].items():
+            if not users:
+                continue
+            near = sum(len(self.use["via"].get(n, ())) for n in self._box(c, j) if n != (c, j))
+            if len(users) > 1 or near:
+                bad.add(("via", c, j))
+        return bad
+
+    @staticmethod
+    def _add_column_strap(route: NetRoute, term: Terminal):
+        nodes = sorted(term.nodes)
+        for a, b in zip(nodes, nodes[1:]):
+            route.m1_edges.add(frozenset((a, b)))
+
+    @staticmethod
+    def _add_path(route: NetRoute, path, edges):
+        route.m1_nodes |= set(path)
+        for u, v, data in zip(path, path[1:], edges):
+            if data["kind"] == "m2":
+                route.vias |= {u, v}
+                route.m2_nodes |= set(data["m2"])
+                for a, b in zip(data["m2"], data["m2"][1:]):
+                    route.m2_edges.add(frozenset((a, b)))
+            else:
+                route.m1_edges.add(frozenset((u, v)))
+
+    # ---- Metal1 minimum area (M1.d) --------------------------------------------------------
+    def _meet_min_area(self, routes: dict[str, NetRoute]):
+        """Give every Metal1 shape the minimum area (M1.d): first by stretching a landing on the
+        outermost track toward its rail (nothing else lives there), then by taking a free
+        neighbouring grid node."""
+        need = rule("M1.d")
+        outer = (0, self.ntracks - 1)
+        for name, route in routes.items():
+            comps = self._m1_components(route)
+            while comps:
+                comp = comps.pop()
+                if self._area(comp, route.extended) >= need - 1e-9:
+                    continue
+                stretch = [n for n in sorted(comp) if n[1] in outer and n not in route.extended]
+                if stretch:
+                    route.extended.add(stretch[0])
+                    comps.append(comp)
+                    continue
+                grown = self._grow(name, route, comp)
+                if grown is None:
+                    raise RoutingError(f"net {name}: no room to give its Metal1 at "
+                                       f"column {min(comp)[0]} track {min(comp)[1]} the minimum area (M1.d)", [name])
+                comps.append(comp | {grown})
+
+    @staticmethod
+    def _m1_components(route: NetRoute):
+        g = nx.Graph()
+        g.add_nodes_from(route.m1_nodes)
+        g.add_edges_from(tuple(e) for e in route.m1_edges)
+        for c, j in route.m1_nodes:     # landings one column apart overlap: one shape
+            if (c + 1, j) in route.m1_nodes:
+                g.add_edge((c, j), (c + 1, j))
+        return [set(comp) for comp in nx.connected_components(g)]
+
+    @staticmethod
+    def _area(comp, extended=()):
+        px, py = TEMPLATE.m1_pad
+        pitch, tracks = TEMPLATE.column_pitch, TEMPLATE.tracks
+        rows = {}
+        for c, j in comp:
+            rows.setdefault(j, []).append(c)
+        area = sum(px * py + (max(cols) - min(cols)) * pitch * py for cols in rows.values())
+        for c, j in comp:
+            if (c, j + 1) in comp:
+                area += px * (tracks[j + 1] - tracks[j] - py)
+            if (c, j) in extended:
+                area += px * TEMPLATE.rail_side_stretch
+        return area
+
+    def _grow(self, name, route, comp):
+        """Add one free neighbouring node to a too-small Metal1 shape; return it (or None)."""
+        for c, j in sorted(comp):
+            for nc, nj in ((c + 1, j), (c - 1, j), (c, j + 1), (c, j - 1)):
+                if not (0 <= nc < self.ncols and 0 <= nj < self.ntracks) or (nc, nj) in route.m1_nodes:
+                    continue
+                if self._closed_m1(name, nc, nj) or self._others(M1, name, nc, nj):
+                    continue
+                route.m1_nodes.add((nc, nj))
+                route.m1_edges.add(frozenset(((c, j), (nc, nj))))
+                self.use[M1].setdefault((nc, nj), set()).add(name)
+                return (nc, nj)
+        return None

@@ -251,6 +251,7 @@ def route(layout: Layout):
             del nets[net]
     router = Router(layout.ncolumns, len(T.tracks), list(nets.values()), fixed)
     layout.routes = router.route()
+    layout.attempts = router.attempts
     return layout.routes
 
 
@@ -311,33 +312,27 @@ def draw(layout: Layout) -> gdstk.Cell:
         for c, j in r.vias:
             prim.via1(cell, T.column_x(c), T.tracks[j])
     _draw_pins(cell, layout, pin_shapes)
-    cell.flatten()
     layout.cell = cell
     return cell
 
 
 def _draw_pins(cell, layout: Layout, shapes: dict):
-    """Pins as the kit draws them: the net's Metal1 repeated on Metal1.pin, the name on Metal1.text."""
-    merged = {}
+    """Pins as the kit draws them: the net's Metal1 repeated on Metal1.pin as rectangles (Magic
+    makes a port only of a label on a pin rectangle), the name on Metal1.text."""
     for net in layout.netlist.pins:
-        polys = gdstk.boolean(shapes.get(net, []), [], "or", layer=8, datatype=2)
-        if not polys:
+        rects = shapes.get(net, [])
+        if not rects:
             raise BuildError(f"pin {net} has no Metal1 shape")
-        for p in polys:
-            cell.add(p)
-        biggest = max(polys, key=lambda p: p.area())
-        (x0, y0), (x1, y1) = biggest.bounding_box()
-        # label on a point inside the shape: the centre of its first grid landing
-        route = layout.routes[net]
-        c, j = sorted(route.m1_nodes)[0]
+        for r in rects:
+            (x0, y0), (x1, y1) = r.bounding_box()
+            prim.rect(cell, "Metal1.pin", x0, y0, x1, y1)
+        c, j = sorted(layout.routes[net].m1_nodes)[0]   # a grid landing of the net
         prim.label(cell, "Metal1.text", net, T.column_x(c), T.tracks[j])
-        merged[net] = polys
     w = layout.width
     half = T.rail_half
     for name, y in (("VSS", 0.0), ("VDD", T.height)):
         prim.rect(cell, "Metal1.pin", 0, y - half, w, y + half)
         prim.label(cell, "Metal1.text", name, w / 2, y)
-    return merged
 
 
 def write_gds(cell: gdstk.Cell, path: Path) -> Path:
@@ -357,27 +352,6 @@ def write_gds(cell: gdstk.Cell, path: Path) -> Path:
     return path
 
 
-@dataclass
-class CellFolder:
-    path: Path
-
-    @property
-    def name(self) -> str:
-        return self.path.name
-
-    @property
-    def placement_script(self) -> Path:
-        return self.path / "place.py"
-
-    @property
-    def nets(self) -> Path:
-        return self.path / "nets.txt"
-
-    @property
-    def schematic(self) -> Path:
-        return self.path / f"{self.name}.spice"
-
-
 def build_layout(place_script: Path, nets_file: Path, name: str | None = None) -> Layout:
     placement = load_placement(place_script)
     if name and placement.name != name:
@@ -390,11 +364,12 @@ def build_layout(place_script: Path, nets_file: Path, name: str | None = None) -
 
 
 def build_cell(folder: Path, out_dir: Path) -> tuple[Layout, Path]:
-    cf = CellFolder(Path(folder))
-    out = Path(out_dir) / f"{cf.name}.gds"
+    """Build the cell of a folder holding place.py and nets.txt; the folder names the cell."""
+    folder = Path(folder)
+    out = Path(out_dir) / f"{folder.name}.gds"
     if out.exists():
         out.unlink()   # a stale layout must not survive a failed build
-    layout = build_layout(cf.placement_script, cf.nets, cf.name)
+    layout = build_layout(folder / "place.py", folder / "nets.txt", folder.name)
     return layout, write_gds(layout.cell, out)
 
 

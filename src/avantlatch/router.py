@@ -100,12 +100,16 @@ class Router:
                             raise RoutingError(f"terminal {term.name} of net {net.name} sits on net {owner}'s "
                                                f"contact at column {node[0]} track {node[1]}", [net.name, owner])
         self.graph = self._grid_graph()
-        self.candidates_of: dict = {}
+        self._neighbourhoods()
+        self.candidate_reach: dict = {}   # node -> nets with a poly-contact place on or beside it
+        self.scarcity = {}                # net -> fewest places any of its gate terminals has
         for net in nets:
+            self.scarcity[net.name] = min([len(t.nodes) for t in net.terminals if not t.fixed] or [99])
             for term in net.terminals:
                 if not term.fixed:
                     for node in term.nodes:
-                        self.candidates_of.setdefault(node, set()).add(net.name)
+                        for m in self.halo[node]:
+                            self.candidate_reach.setdefault(m, set()).add(net.name)
 
     def _grid_graph(self) -> nx.Graph:
         """Metal1 grid edges plus every straight Metal2 jumper (two or more steps) between two
@@ -125,33 +129,24 @@ class Router:
         return g
 
     # ---- neighbourhoods -------------------------------------------------------------------
-    def _m1_halo(self, c, j):
-        return [(cc, j) for cc in (c - 1, c, c + 1) if 0 <= cc < self.ncols]
-
-    def _box(self, c, j):
-        return [(cc, jj) for cc in (c - 1, c, c + 1) for jj in (j - 1, j, j + 1)
-                if 0 <= cc < self.ncols and 0 <= jj < self.ntracks]
+    def _neighbourhoods(self):
+        nodes = list(itertools.product(range(self.ncols), range(self.ntracks)))
+        self.halo = {(c, j): [(cc, j) for cc in (c - 1, c, c + 1) if 0 <= cc < self.ncols] for c, j in nodes}
+        self.box = {(c, j): [(cc, jj) for cc in (c - 1, c, c + 1) for jj in (j - 1, j, j + 1)
+                             if 0 <= cc < self.ncols and 0 <= jj < self.ntracks] for c, j in nodes}
+        self.closed_to = {n: {self.fixed[m] for m in self.halo[n] if m in self.fixed} for n in nodes}
 
     def _closed_m1(self, net: str, c: int, j: int) -> bool:
-        return any(self.fixed.get(n, net) != net for n in self._m1_halo(c, j))
+        return bool(self.closed_to[(c, j)] - {net})
 
     def _others(self, layer, name, c, j) -> set:
-        cells = self._m1_halo(c, j) if layer == M1 else self._box(c, j)
-        found = set()
-        for n in cells:
-            found |= self.use[layer].get(n, set())
-        found.discard(name)
-        return found
+        near = self.near[layer].get((c, j))
+        return {n for n, k in near.items() if k and n != name} if near else set()
 
     def _via_blockers(self, name, c, j, own_vias) -> tuple[set, bool]:
         """Other nets with a via near (c, j), and whether one of our own vias is too near."""
-        others, own_clash = set(), False
-        for n in self._box(c, j):
-            users = self.use["via"].get(n, set()) - {name}
-            others |= users
-            if n != (c, j) and n in own_vias:
-                own_clash = True
-        return others, own_clash
+        own_clash = any(n in own_vias and n != (c, j) for n in self.box[(c, j)])
+        return self._others("via", name, c, j), own_clash
 
     # ---- the search -------------------------------------------------------------------------
     def _step(self, name, route: NetRoute, soft: bool):
@@ -173,8 +168,10 @@ class Router:
                     passed |= blockers
                 for node in data["m2"]:
                     passed |= self._others(M2, name, *node)
-            if self.candidates_of.get(v, {name}) - {name}:
-                cost += COST_OTHER_CANDIDATE
+            # do not sit on, or beside, the poly-contact places of nets still waiting
+            waiting = self.candidate_reach.get(v, set()) & self.unrouted
+            if waiting - {name}:
+                cost += COST_OTHER_CANDIDATE * len(waiting - {name})
             if passed:
                 if not soft:
                     return None
@@ -191,7 +188,7 @@ class Router:
             return a is not None and max(abs(a[0] - b[0]), abs(a[1] - b[1])) <= 1
 
         dist, prev, heap, counter = {}, {}, [], itertools.count()
-        for s in sources:
+        for s in sorted(sources):
             dist[(s, None)] = 0.0
             heapq.heappush(heap, (0.0, next(counter), (s, None)))
         while heap:
@@ -252,7 +249,7 @@ class Router:
             route.chosen[first.name] = node
             return route, passed_all
         while pending:
-            targets = {n: t for t in pending for n in t.nodes}
+            targets = {n: t for t in pending for n in sorted(t.nodes)}
             found = self._shortest(tree, targets, step)
             if found is None:
                 return None
@@ -275,36 +272,47 @@ class Router:
 
     def _commit(self, name, route: NetRoute, sign: int):
         for layer, nodes in ((M1, route.m1_nodes), (M2, route.m2_nodes), ("via", route.vias)):
+            reach = self.halo if layer == M1 else self.box
             for node in nodes:
                 users = self.use[layer].setdefault(node, set())
                 (users.add if sign > 0 else users.discard)(name)
+                for m in reach[node]:
+                    counts = self.near[layer].setdefault(m, {})
+                    counts[name] = counts.get(name, 0) + sign
 
     def route(self) -> dict[str, NetRoute]:
         import random
 
         by_name = {n.name: n for n in self.nets}
-        base_order = sorted(self.nets, key=lambda n: (-len(n.terminals), n.name))
+        # scarce poly-contact places first, then the nets with most terminals
+        base = [n.name for n in sorted(self.nets, key=lambda n: (self.scarcity[n.name], -len(n.terminals), n.name))]
         failed = []
         for attempt in range(ATTEMPTS):
-            order = [n.name for n in base_order]
-            if attempt:
-                random.Random(attempt).shuffle(order)
+            order = list(base)
+            if attempt:   # the nets that failed last time go first, the rest shuffled (seeded)
+                rest = [n for n in base if n not in failed]
+                random.Random(attempt).shuffle(rest)
+                order = [n for n in base if n in failed] + rest
             self.use = {M1: {}, M2: {}, "via": {}}
+            self.near = {M1: {}, M2: {}, "via": {}}
             self.rips = {}
             routes: dict[str, NetRoute] = {}
             queue = list(order)
+            self.unrouted = set(queue)
             failed = []
             while queue:
                 name = queue.pop(0)
+                self.unrouted.discard(name)
                 found = self._route_net(by_name[name], soft=False) or self._route_net(by_name[name], soft=True)
                 if found is None:
                     failed = [name]
                     break
                 route, passed = found
-                for victim in passed:
+                for victim in sorted(passed):
                     self._commit(victim, routes.pop(victim), -1)
                     self.rips[victim] = self.rips.get(victim, 0) + 1
                     queue.append(victim)
+                    self.unrouted.add(victim)
                 if any(self.rips[v] > MAX_RIPUPS_PER_NET for v in passed):
                     failed = sorted(passed | {name})
                     break
@@ -317,6 +325,7 @@ class Router:
                     failed = exc.nets
                     continue
                 assert not self._conflicts(), self._conflicts()
+                self.attempts = attempt + 1
                 return routes
         raise RoutingError(f"cannot route nets {', '.join(failed)} in {ATTEMPTS} attempts", failed)
 
@@ -330,7 +339,7 @@ class Router:
         for (c, j), users in self.use["via"].items():
             if not users:
                 continue
-            near = sum(len(self.use["via"].get(n, ())) for n in self._box(c, j) if n != (c, j))
+            near = sum(len(self.use["via"].get(n, ())) for n in self.box[(c, j)] if n != (c, j))
             if len(users) > 1 or near:
                 bad.add(("via", c, j))
         return bad
@@ -380,12 +389,12 @@ class Router:
     @staticmethod
     def _m1_components(route: NetRoute):
         g = nx.Graph()
-        g.add_nodes_from(route.m1_nodes)
-        g.add_edges_from(tuple(e) for e in route.m1_edges)
+        g.add_nodes_from(sorted(route.m1_nodes))
+        g.add_edges_from(sorted(tuple(sorted(e)) for e in route.m1_edges))
         for c, j in route.m1_nodes:     # landings one column apart overlap: one shape
             if (c + 1, j) in route.m1_nodes:
                 g.add_edge((c, j), (c + 1, j))
-        return [set(comp) for comp in nx.connected_components(g)]
+        return sorted((set(comp) for comp in nx.connected_components(g)), key=min)
 
     @staticmethod
     def _area(comp, extended=()):
@@ -412,6 +421,6 @@ class Router:
                     continue
                 route.m1_nodes.add((nc, nj))
                 route.m1_edges.add(frozenset(((c, j), (nc, nj))))
-                self.use[M1].setdefault((nc, nj), set()).add(name)
+                self._commit(name, NetRoute(m1_nodes={(nc, nj)}), +1)
                 return (nc, nj)
         return None

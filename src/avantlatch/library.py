@@ -1,0 +1,76 @@
+"""The library's cells: every folder ``labs/<lab>/<cell>/`` that holds a ``cell.toml``.
+
+A cell folder holds the hand-written schematic ``<cell>.spice``, the placement script
+``place.py``, the router net list ``nets.txt`` and ``cell.toml`` (function and pins for the views,
+benches and grader).
+"""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LABS = ROOT / "labs"
+FUNCTIONS = ("latch", "dff", "detff")
+
+
+class LibraryError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class CellInfo:
+    name: str
+    lab: str
+    folder: Path
+    function: str
+    clock: str
+    data: str
+    output: str
+    compare: str
+    summary: str
+
+    @property
+    def schematic(self) -> Path:
+        return self.folder / f"{self.name}.spice"
+
+    @property
+    def placement_script(self) -> Path:
+        return self.folder / "place.py"
+
+    @property
+    def nets(self) -> Path:
+        return self.folder / "nets.txt"
+
+    @property
+    def lab_folder(self) -> Path:
+        return self.folder.parent
+
+
+def read_cell(folder: Path) -> CellInfo:
+    folder = Path(folder)
+    path = folder / "cell.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise LibraryError(f"{path}: {exc}") from exc
+    missing = [k for k in ("function", "clock", "data", "output", "compare", "summary") if k not in data]
+    if missing:
+        raise LibraryError(f"{path}: missing {', '.join(missing)}")
+    if data["function"] not in FUNCTIONS:
+        raise LibraryError(f"{path}: function {data['function']!r} is not one of {', '.join(FUNCTIONS)}")
+    return CellInfo(folder.name, folder.parent.name, folder, data["function"], data["clock"], data["data"],
+                    data["output"], data["compare"], data["summary"])
+
+
+def cells(labs: Path = LABS) -> list[CellInfo]:
+    """Every cell of the library, in lab then name order."""
+    return [read_cell(p.parent) for p in sorted(Path(labs).glob("*/*/cell.toml"))]
+
+
+def cell(name: str) -> CellInfo:
+    for info in cells():
+        if info.name == name:
+            return info
+    raise LibraryError(f"no cell {name!r} under {LABS}")

@@ -1,16 +1,18 @@
-# avant-latch: two commands on a fresh machine
-#   make lib    venv, every cell and view (layouts into build/, views into lib/)
-#   make test   the whole check (.ci/run calls this)
+# avant-latch: two commands do all set-up on a fresh machine (README):
+#   make lib    the venv, then every cell and view: layouts into build/, views into lib/
+#   make test   the whole check (.ci/run calls exactly this)
 SHELL := /bin/bash
 PYTHON3 ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
-JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
+# the kit's .spiceinit and kpex read PDK; the machine presets another kit
 export PDK := ihp-sg13g2
 
-.PHONY: venv cells lib test signoff clean
+.PHONY: all venv lib cells signoff test gallery clean
+
+all: lib
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -19,18 +21,20 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-cells: $(STAMP)
-	$(PY) -m avantlatch.flow cells --jobs $(JOBS)
-
 lib: $(STAMP)
-	$(PY) -m avantlatch.flow lib --jobs $(JOBS)
+	$(PY) -m avantlatch.flow lib
+
+cells: $(STAMP)
+	$(PY) -m avantlatch.flow cells
 
 signoff: $(STAMP)
-	$(PY) -m avantlatch.flow signoff --jobs $(JOBS)
+	$(PY) -m avantlatch.flow signoff
+
+gallery: $(STAMP)
+	$(PY) -m avantlatch.gallery build/gallery/primitive_gallery.gds
 
 test: $(STAMP)
-	$(PY) -m avantlatch.flow build --jobs $(JOBS)
-	$(PY) -m pytest -q -n0 tests 2>/dev/null || $(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests
 
 clean:
 	rm -rf build

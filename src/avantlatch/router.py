@@ -1,20 +1,20 @@
 """The channel router: a networkx graph over the row template's declared Metal1 and Metal2 tracks.
 
-Nodes are (layer, column, track) for layer 1 (Metal1) and 2 (Metal2); edges join grid neighbours on
-one layer and the two layers at one node (a Via1). Nothing is drawn off the grid, and the grid
-keeps the rules by construction when nets respect three neighbourhoods (template.py explains the
-sizes):
+Nodes are the (column, track) points of the template's grid; Metal1 edges join grid neighbours,
+and Metal2 edges are straight jumpers of two or more grid steps between two Via1s. Nothing is
+drawn off the grid, and the grid keeps the rules by construction when nets respect three
+neighbourhoods (template.py explains the sizes):
 
 * Metal1: a node used by one net excludes other nets from the nodes left and right of it (the
   column pitch is less than a landing plus M1.b; the track pitch is not);
 * Metal2: a node used by one net excludes other nets from its eight neighbours;
-* Via1: no two vias of any nets on neighbouring nodes (V1.b).
+* Via1: no two vias, of any nets, on neighbouring nodes (V1.b).
 
 Terminals are sets of Metal1 nodes: a diffusion column's contacts (all of them, fixed) or a gate's
-possible poly-contact positions (the router picks one). Nets are routed by negotiated congestion
-(PathFinder): every net is ripped up and rerouted each pass, paying for nodes it shares with other
-nets and for the history of contested nodes, until no two nets conflict. A net that cannot be
-connected is reported by name; nothing is returned for a half-routed cell.
+possible poly-contact positions (the router picks one). Nets are routed one by one, each as a
+Steiner tree; a net with no legal path is routed through others at a price and those are ripped up
+and routed again. A net that cannot be connected is reported by name; nothing is returned for a
+half-routed cell.
 """
 from __future__ import annotations
 

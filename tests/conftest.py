@@ -7,5 +7,6 @@ from avantlatch import flow
 
 @pytest.fixture(scope="session")
 def library_build():
-    """Layouts, kit DRC (cells, abutment array, primitive gallery), kit LVS and PEX of every cell."""
-    return flow.run(["signoff", "pex"], flow.BUILD)
+    """Layouts, kit DRC (cells, abutment array, primitive gallery), kit LVS, PEX, the function
+    check of every extracted cell at both corners, characterization and the views."""
+    return flow.run(flow.EVERYTHING, flow.BUILD)

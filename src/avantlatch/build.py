@@ -21,8 +21,8 @@ import gdstk
 from . import primitives as prim
 from .kit import rule
 from .netlist import SUPPLIES, NetlistError, RouterNetlist, read_router_netlist
-from .placement import Device, Placement, PlacementError, load_placement
-from .router import M1, RouteNet, Router, RoutingError, Terminal
+from .placement import Device, Placement, PlacementError, load_placement_isolated
+from .router import RouteNet, Router, RoutingError, Terminal
 from .template import TEMPLATE
 
 T = TEMPLATE
@@ -326,8 +326,10 @@ def _draw_pins(cell, layout: Layout, shapes: dict):
         for r in rects:
             (x0, y0), (x1, y1) = r.bounding_box()
             prim.rect(cell, "Metal1.pin", x0, y0, x1, y1)
-        c, j = sorted(layout.routes[net].m1_nodes)[0]   # a grid landing of the net
-        prim.label(cell, "Metal1.text", net, T.column_x(c), T.tracks[j])
+        # a label on every Metal1 piece (pieces joined through Metal2 are one pin, several shapes)
+        for piece in Router.m1_components(layout.routes[net]):
+            c, j = min(piece)
+            prim.label(cell, "Metal1.text", net, T.column_x(c), T.tracks[j])
     w = layout.width
     half = T.rail_half
     for name, y in (("VSS", 0.0), ("VDD", T.height)):
@@ -353,7 +355,7 @@ def write_gds(cell: gdstk.Cell, path: Path) -> Path:
 
 
 def build_layout(place_script: Path, nets_file: Path, name: str | None = None) -> Layout:
-    placement = load_placement(place_script)
+    placement = load_placement_isolated(place_script)
     if name and placement.name != name:
         raise BuildError(f"{place_script}: builds {placement.name!r}, expected {name!r}")
     nl = read_router_netlist(nets_file)

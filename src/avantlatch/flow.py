@@ -25,7 +25,9 @@ from .library import ROOT
 
 BUILD = ROOT / "build"
 REPORTS = ROOT / "reports"
+LIB = ROOT / "lib"
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_dlhq_1")
+EVERYTHING = ["signoff", "pex", "function", "char"]
 
 
 def default_jobs() -> int:
@@ -103,6 +105,152 @@ def stage_pex(cells, layouts: dict, build: Path, jobs: int) -> dict:
         return {name: fut.result() for name, fut in futures.items()}
 
 
+def cell_spec(info, pex_netlist, width):
+    from .characterize import CellSpec
+
+    return CellSpec(name=info.name, kind=info.function, clock=info.clock, data=info.data, output=info.output,
+                    netlist=Path(pex_netlist), subckt=info.name, area=round(width * kit.ROW_HEIGHT, 4))
+
+
+def _pairs(items, corners):
+    return [(item, corner) for item in items for corner in corners]
+
+
+def stage_char(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
+    """Characterize every cell (extracted netlist) and the kit reference cells at both corners.
+    Several (cell, corner) runs go at once, each with a share of the cores."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .characterize import CORNERS, characterize, characterize_kit_cell
+
+    workdir = build / "char"
+    per_run = 2 if jobs >= 2 else 1
+    specs = {c.name: cell_spec(c, pex[c.name], layouts[c.name]["width"]) for c in cells}
+    kit_cells = sorted({c.compare for c in cells})
+    with ThreadPoolExecutor(max_workers=max(1, jobs // per_run)) as pool:
+        ours = {pair: pool.submit(characterize, specs[pair[0]], pair[1], workdir, per_run)
+                for pair in _pairs(specs, CORNERS)}
+        theirs = {pair: pool.submit(characterize_kit_cell, pair[0], pair[1], workdir, per_run)
+                  for pair in _pairs(kit_cells, CORNERS)}
+        results = {"cells": {}, "kit": {}}
+        for (name, corner), fut in ours.items():
+            results["cells"].setdefault(name, {})[corner] = fut.result()
+        for (name, corner), fut in theirs.items():
+            results["kit"].setdefault(name, {})[corner] = fut.result()
+    return results
+
+
+def stage_function(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
+    """Extracted netlist against the Verilog model, random stimulus, both corners."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .characterize import CORNERS, check_function
+
+    specs = {c.name: cell_spec(c, pex[c.name], layouts[c.name]["width"]) for c in cells}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pair: pool.submit(check_function, specs[pair[0]], pair[1], build / "function", 200, 1)
+                   for pair in _pairs(specs, CORNERS)}
+        out = {}
+        for (name, corner), fut in futures.items():
+            r = fut.result()
+            out.setdefault(name, {})[corner] = {"ok": r.ok, "checks": r.checks, "edges": r.edges,
+                                                "mismatches": r.mismatches[:10]}
+    return out
+
+
+def stage_hold(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
+    """The clock-stop benches that a cell.toml asks for: the 1 us static hold at both corners, and
+    a dynamic cell's longest stop at each level at slow 125 C (its lowest clock frequency)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .characterize import CORNERS
+    from .characterize.hold import longest_hold, lowest_clock_frequency, static_hold
+
+    out = {}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {}
+        for c in cells:
+            spec = cell_spec(c, pex[c.name], layouts[c.name]["width"])
+            if c.static_hold is not None:
+                for corner in CORNERS:
+                    futures[(c.name, "static_hold", corner)] = pool.submit(
+                        static_hold, spec, corner, build / "hold", 1e-6, c.static_hold, 1)
+            if c.lowest_frequency:
+                for level in ("low", "high"):
+                    futures[(c.name, "longest_hold", level)] = pool.submit(
+                        longest_hold, spec, "slow", build / "hold", level, 1e-3, 10e-9, 1)
+        for (name, bench, key), fut in futures.items():
+            value = fut.result()
+            entry = out.setdefault(name, {}).setdefault(bench, {})
+            entry[key] = value.to_json() if bench == "static_hold" else value
+    for name, r in out.items():
+        if "longest_hold" in r:
+            low, high = r["longest_hold"]["low"], r["longest_hold"]["high"]
+            r["lowest_clock_hz"] = lowest_clock_frequency(low, high)
+    return out
+
+
+def hold_notes(hold: dict) -> list[str]:
+    """Lines for a cell's datasheet and Liberty comment from its clock-stop benches."""
+    notes = []
+    if "lowest_clock_hz" in hold:
+        lh = hold["longest_hold"]
+        notes.append(f"dynamic: lowest clock {hold['lowest_clock_hz'] / 1e3:.0f} kHz at slow 1.08 V 125 C "
+                     f"(50 % duty; longest stop clock low {lh['low'] * 1e6:.2f} us, high {lh['high'] * 1e6:.2f} us)")
+    for corner, r in sorted(hold.get("static_hold", {}).items()):
+        notes.append(f"static hold {corner}: clock stopped {r['stop'] * 1e6:g} us at each level, "
+                     f"{'held' if r['passed'] else 'LOST'}")
+    return notes
+
+
+def pin_directions(info) -> dict:
+    from .netlist import read_router_netlist
+
+    return read_router_netlist(info.nets).pins
+
+
+def stage_views(cells, layouts: dict, char: dict, build: Path, hold: dict) -> dict:
+    """LEF, Liberty (typ, slow) and Verilog of the library into build/views/."""
+    from .characterize import CORNERS
+    from .views import lef, liberty, verilog
+
+    out = build / "views"
+    out.mkdir(parents=True, exist_ok=True)
+    macros = [lef.lef_cell_from_gds(Path(layouts[c.name]["gds"]), c.name, pin_directions(c)) for c in cells]
+    paths = {"lef": lef.write_lef(macros, out / VIEW_FILES["lef"])}
+    for c in cells:
+        for corner in CORNERS:
+            char["cells"][c.name][corner].notes.extend(hold_notes(hold.get(c.name, {})))
+    for corner in CORNERS:
+        results = [char["cells"][c.name][corner] for c in cells]
+        paths[corner] = liberty.write_liberty(results, corner, out / VIEW_FILES[corner])
+    specs = [cell_spec(c, "unused", layouts[c.name]["width"]) for c in cells]
+    typ = {c.name: char["cells"][c.name]["typ"] for c in cells}
+    paths["verilog"] = verilog.write_verilog(specs, out / VIEW_FILES["verilog"], typ)
+    return {k: str(v) for k, v in paths.items()}
+
+
+def stage_reports(cells, layouts: dict, char: dict, hold: dict, build: Path, seconds: dict) -> dict:
+    """Datasheets (build/datasheets/<cell>/) and the figures report (build/reports/)."""
+    from .views import datasheet, figures
+
+    sheets = {}
+    for c in cells:
+        extras = {f"note {k + 1}": line for k, line in enumerate(hold_notes(hold.get(c.name, {})))}
+        sheets[c.name] = str(datasheet.write_datasheet(c, char["cells"][c.name], char["kit"][c.compare],
+                                                       Path(layouts[c.name]["gds"]), build / "datasheets" / c.name,
+                                                       extras))
+    out = build / "reports"
+    out.mkdir(parents=True, exist_ok=True)
+    meta = {"characterization_wall_s": seconds.get("characterization"), "nproc": default_jobs()}
+    js, md = figures.write_figures(char["cells"], char["kit"], out / "figures.json", out / "figures.md", meta)
+    return {"datasheets": sheets, "figures": [str(js), str(md)]}
+
+
+VIEW_FILES = {"lef": "avant_latch.lef", "typ": "avant_latch_typ_1p20V_25C.lib",
+              "slow": "avant_latch_slow_1p08V_125C.lib", "verilog": "avant_latch.v"}
+
+
 # ---- reports ------------------------------------------------------------------------------------
 KIT_DLHQ = "sg13g2_dlhq_1"
 
@@ -156,6 +304,16 @@ def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=N
         out["signoff"] = timer.run("drc+lvs", stage_signoff, cells, out["layouts"], build, jobs)
     if "pex" in stages:
         out["pex"] = timer.run("pex", stage_pex, cells, out["layouts"], build, jobs)
+    if "function" in stages:
+        out["function"] = timer.run("function", stage_function, cells, out["layouts"], out["pex"], build, jobs)
+    if "char" in stages:
+        out["hold"] = timer.run("clock-stop benches", stage_hold, cells, out["layouts"], out["pex"], build, jobs)
+        char = timer.run("characterization", stage_char, cells, out["layouts"], out["pex"], build, jobs)
+        out["views"] = timer.run("views", stage_views, cells, out["layouts"], char, build, out["hold"])
+        out["reports"] = timer.run("reports", stage_reports, cells, out["layouts"], char, out["hold"], build,
+                                   timer.stages)
+        out["char"] = {k: {n: {c: str(build / "char" / n / f"{c}.json") for c in v} for n, v in char[k].items()}
+                       for k in char}
     out["seconds"] = timer.stages
     (build / "flow.json").write_text(json.dumps(out, indent=1, default=str))
     if "signoff" in stages:
@@ -170,7 +328,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", nargs="*", help="only these cells")
     args = ap.parse_args(argv)
     stages = {"cells": [], "signoff": ["signoff"], "pex": ["pex"],
-              "build": ["signoff", "pex"], "lib": ["signoff", "pex"]}[args.command]
+              "build": EVERYTHING, "lib": EVERYTHING}[args.command]
     try:
         result = run(stages, BUILD, args.jobs, args.cells)
     except Exception as exc:
@@ -180,6 +338,16 @@ def main(argv=None) -> int:
         REPORTS.mkdir(exist_ok=True)
         if args.command in ("signoff", "lib"):
             shutil.copy(BUILD / "signoff.md", REPORTS / "signoff.md")
+    if args.command == "lib":
+        LIB.mkdir(exist_ok=True)
+        for name in VIEW_FILES.values():
+            shutil.copy(BUILD / "views" / name, LIB / name)
+        for info in library.cells():
+            if info.name in result["reports"]["datasheets"]:
+                for f in (BUILD / "datasheets" / info.name).iterdir():
+                    shutil.copy(f, info.folder / f.name)
+        for f in result["reports"]["figures"]:
+            shutil.copy(f, REPORTS / Path(f).name)
         bad = [n for n, r in result["signoff"]["drc"].items() if r["total"]] + \
               [n for n, r in result["signoff"]["lvs"].items() if not r["match"]]
         print((BUILD / "signoff.md").read_text())

@@ -1,5 +1,11 @@
 """The library's cells: every folder ``labs/<lab>/<cell>/`` that holds a ``cell.toml``.
 
+cell.toml may ask for extra benches::
+
+    [benches]
+    static_hold = ["SNP", "SNN"]   # stop the clock 1 us at each level; probe these internal nodes
+    lowest_frequency = true        # a dynamic cell: its leakage-limited lowest clock at slow 125 C
+
 A cell folder holds the hand-written schematic ``<cell>.spice``, the placement script
 ``place.py``, the router net list ``nets.txt`` and ``cell.toml`` (function and pins for the views,
 benches and grader).
@@ -30,6 +36,8 @@ class CellInfo:
     output: str
     compare: str
     summary: str
+    static_hold: tuple | None = None   # None: no clock-stop bench; else the internal nodes it probes
+    lowest_frequency: bool = False # a dynamic cell: measure its leakage-limited lowest clock
 
     @property
     def schematic(self) -> Path:
@@ -60,8 +68,14 @@ def read_cell(folder: Path) -> CellInfo:
         raise LibraryError(f"{path}: missing {', '.join(missing)}")
     if data["function"] not in FUNCTIONS:
         raise LibraryError(f"{path}: function {data['function']!r} is not one of {', '.join(FUNCTIONS)}")
+    benches = data.get("benches", {})
+    unknown = sorted(set(benches) - {"static_hold", "lowest_frequency"})
+    if unknown:
+        raise LibraryError(f"{path}: unknown benches {', '.join(unknown)}")
+    hold = benches.get("static_hold")
     return CellInfo(folder.name, folder.parent.name, folder, data["function"], data["clock"], data["data"],
-                    data["output"], data["compare"], data["summary"])
+                    data["output"], data["compare"], data["summary"],
+                    None if hold is None else tuple(hold), bool(benches.get("lowest_frequency", False)))
 
 
 def cells(labs: Path = LABS) -> list[CellInfo]:

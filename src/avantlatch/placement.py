@@ -174,3 +174,68 @@ def load_placement(script: Path) -> Placement:
         raise PlacementError(f"{script}: place() returned {type(result).__name__}, not a Placement")
     result.check()
     return result
+
+
+# ---- running an untrusted placement script in its own process ---------------------------------
+def to_json(placement: Placement) -> str:
+    import json
+    from dataclasses import asdict
+
+    return json.dumps({"name": placement.name, "width": placement.width,
+                       "devices": [asdict(d) for d in placement.devices]})
+
+
+def from_json(text: str) -> Placement:
+    import json
+
+    data = json.loads(text)
+    p = Placement(str(data["name"]), [Device(**d) for d in data["devices"]], data.get("width"))
+    p.check()
+    return p
+
+
+def load_placement_isolated(script: Path, timeout: float = 60.0) -> Placement:
+    """Run a placement script in a separate Python process and take back only its devices, so
+    that nothing the script does to the generator in its own process can reach the layout."""
+    import subprocess
+    import sys
+
+    script = Path(script)
+    try:
+        proc = subprocess.run([sys.executable, "-m", "avantlatch.placement", str(script)],
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise PlacementError(f"{script}: placement script ran longer than {timeout:g} s") from exc
+    if proc.returncode != 0:
+        lines = [ln for ln in proc.stderr.strip().splitlines() if ln.strip()]
+        raise PlacementError(lines[-1].removeprefix("error: ") if lines else f"{script}: placement script failed")
+    try:
+        return from_json(proc.stdout.strip().splitlines()[-1])
+    except (ValueError, TypeError, KeyError, IndexError) as exc:
+        raise PlacementError(f"{script}: placement script did not give a placement ({exc})") from exc
+
+
+def main(argv=None) -> int:
+    """python -m avantlatch.placement place.py: print the placement's devices as JSON."""
+    import sys
+
+    # run as __main__: use the package's own classes, which the script imports
+    from avantlatch.placement import PlacementError, load_placement, to_json
+
+    args = argv if argv is not None else sys.argv[1:]
+    if len(args) != 1:
+        print("usage: python -m avantlatch.placement <place.py>", file=sys.stderr)
+        return 2
+    try:
+        placement = load_placement(Path(args[0]))
+    except PlacementError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    print(to_json(placement))
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main())

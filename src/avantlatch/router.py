@@ -370,7 +370,7 @@ class Router:
         need = rule("M1.d")
         outer = (0, self.ntracks - 1)
         for name, route in routes.items():
-            comps = self._m1_components(route)
+            comps = self.m1_components(route)
             while comps:
                 comp = comps.pop()
                 if self._area(comp, route.extended) >= need - 1e-9:
@@ -387,7 +387,8 @@ class Router:
                 comps.append(comp | {grown})
 
     @staticmethod
-    def _m1_components(route: NetRoute):
+    def m1_components(route: NetRoute):
+        """The net's Metal1 pieces (node sets), in a fixed order."""
         g = nx.Graph()
         g.add_nodes_from(sorted(route.m1_nodes))
         g.add_edges_from(sorted(tuple(sorted(e)) for e in route.m1_edges))

@@ -1,0 +1,100 @@
+"""Liberty view: write_liberty(results, corner, path) from CellResults of one corner."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+from ..characterize.spec import CORNERS, Corner
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+# Decimals written (regenerating from the same results gives the same text; no dates)
+PREC = {"time": 5, "cap": 6, "energy": 6, "leak": 3}
+CONSTRAINT_TEMPLATE = "CONSTRAINT_{n}x{n}"
+
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                          keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def library_name(corner: Corner) -> str:
+    return f"avant_latch_{corner.liberty_suffix}"
+
+
+def _fmt(x: float, decimals: int) -> str:
+    text = f"{x:.{decimals}f}"
+    return "0" if float(text) == 0 else text.rstrip("0").rstrip(".") if "." in text else text
+
+
+def _row(values, decimals) -> str:
+    return ", ".join(_fmt(v, decimals) for v in values)
+
+
+def _table(rows, decimals, indent=12) -> str:
+    lines = [" " * indent + f'"{_row(r, decimals)}"' for r in rows]
+    return ", \\\n".join(lines)
+
+
+def _caps(cap: dict) -> list[str]:
+    c = PREC["cap"]
+    return [f"capacitance : {_fmt(cap['capacitance'], c)};",
+            f"rise_capacitance : {_fmt(cap['rise_capacitance'], c)};",
+            f"rise_capacitance_range ({_row(cap['rise_capacitance_range'], c)});",
+            f"fall_capacitance : {_fmt(cap['fall_capacitance'], c)};",
+            f"fall_capacitance_range ({_row(cap['fall_capacitance_range'], c)});"]
+
+
+def _comment(r) -> str:
+    text = f"{r.kind}; " + "; ".join(r.notes)
+    return text.replace('"', "'").replace("\\", "/")
+
+
+def _cell(r) -> dict:
+    t, e = PREC["time"], PREC["energy"]
+    return {
+        "name": r.cell, "kind": r.kind, "clock": r.clock, "data": r.data, "output": r.output,
+        "comment": _comment(r), "area": _fmt(r.area, 4),
+        "leakage": _fmt(r.leakage["cell_leakage_power"], PREC["leak"]),
+        "leakage_states": [(s["when"], _fmt(s["value"], PREC["leak"])) for s in r.leakage["states"]],
+        "data_caps": _caps(r.pin_capacitance[r.data]), "clock_caps": _caps(r.pin_capacitance[r.clock]),
+        "clock_rise_power": _row(r.clock_power["rise"], e), "clock_fall_power": _row(r.clock_power["fall"], e),
+        "constraints": [{"timing_type": c.timing_type, "index_1": _row(c.index_1, t), "index_2": _row(c.index_2, t),
+                         "rise": _table(c.rise_constraint, t), "fall": _table(c.fall_constraint, t)}
+                        for c in r.constraints],
+        "arcs": [{"related_pin": a.related_pin, "timing_sense": a.timing_sense, "timing_type": a.timing_type,
+                  "cell_rise": _table(a.cell_rise, t), "rise_transition": _table(a.rise_transition, t),
+                  "cell_fall": _table(a.cell_fall, t), "fall_transition": _table(a.fall_transition, t)}
+                 for a in r.arcs],
+    }
+
+
+def render_liberty(results, corner) -> str:
+    corner = CORNERS[corner] if isinstance(corner, str) else corner
+    results = sorted(results, key=lambda r: r.cell)
+    if not results:
+        raise ValueError("no characterization results to write")
+    for r in results:
+        if r.corner != corner.name:
+            raise ValueError(f"{r.cell}: result of corner {r.corner}, library is {corner.name}")
+    first = results[0]
+    for r in results:
+        if r.index_1 != first.index_1 or r.index_2 != first.index_2 or \
+                [c.index_1 for c in r.constraints] != [c.index_1 for c in r.constraints[:1]] * len(r.constraints):
+            raise ValueError(f"{r.cell}: table indices differ from {first.cell}")
+    cindex = first.constraints[0].index_1
+    return _env.get_template("liberty.lib.j2").render(
+        name=library_name(corner), corner=corner, prec=PREC,
+        delay_index_1=_row(first.index_1, PREC["time"]), delay_index_2=_row(first.index_2, PREC["cap"]),
+        constraint_template=CONSTRAINT_TEMPLATE.format(n=len(cindex)), constraint_index=_row(cindex, PREC["time"]),
+        max_slew=_fmt(max(first.index_1), PREC["time"]), max_load=_fmt(max(first.index_2), PREC["cap"]),
+        min_load=_fmt(min(first.index_2), PREC["cap"]), cells=[_cell(r) for r in results])
+
+
+def write_liberty(results, corner, path: Path) -> Path:
+    """One Liberty library of `results` (CellResults of `corner`), written atomically."""
+    text = render_liberty(results, corner)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path

@@ -1,0 +1,59 @@
+"""The library's views: every cell works after extraction at both corners (against its Verilog
+model), the committed lib/ files equal the regenerated ones, and the tools read them."""
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from avantlatch import flow, kit, library
+from avantlatch.views import lef
+
+CELLS = [c.name for c in library.cells()]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_function_after_extraction(library_build, cell, corner):
+    result = library_build["function"][cell][corner]
+    assert result["edges"] >= 200
+    assert result["ok"], result["mismatches"]
+
+
+@pytest.mark.parametrize("view", sorted(flow.VIEW_FILES))
+def test_committed_view_equals_regenerated(library_build, view):
+    name = flow.VIEW_FILES[view]
+    built = Path(library_build["views"][view])
+    committed = flow.LIB / name
+    assert committed.exists(), f"lib/{name} is not committed: run make lib"
+    assert built.read_text() == committed.read_text(), f"lib/{name} differs from the regenerated view: run make lib"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_pins_are_the_gds_pin_shapes(library_build, cell):
+    assert lef.check_lef_against_gds(flow.LIB / flow.VIEW_FILES["lef"], library_build["layouts"][cell]["gds"], cell) == []
+
+
+def run_tool(args, script: Path, text: str) -> str:
+    script.write_text(text)
+    proc = subprocess.run(args + [str(script)], capture_output=True, text=True, timeout=300)
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 0, out
+    return out
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_opensta_reads_liberty_without_warning(tmp_path, corner):
+    lib = flow.LIB / flow.VIEW_FILES[corner]
+    out = run_tool([kit.require_tool("sta"), "-no_splash", "-exit"], tmp_path / "read.tcl",
+                   f"read_liberty {lib}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    assert "Warning" not in out and "Error" not in out, out
+    assert f"cells {len(CELLS)}" in out, out
+
+
+def test_openroad_reads_lef_with_kit_tech_lef(tmp_path):
+    out = run_tool([kit.require_tool("openroad"), "-no_init", "-exit"], tmp_path / "read.tcl",
+                   f"read_lef {kit.TECH_LEF}\nread_lef {kit.STDCELL_LEF}\nputs \"=== ours ===\"\n"
+                   f"read_lef {flow.LIB / flow.VIEW_FILES['lef']}\n")
+    ours = out.split("=== ours ===", 1)[1]
+    assert "[ERROR" not in ours and "[WARNING" not in ours, ours
+    assert f"created {len(CELLS)} library cells" in ours, ours

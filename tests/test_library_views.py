@@ -57,3 +57,13 @@ def test_openroad_reads_lef_with_kit_tech_lef(tmp_path):
     ours = out.split("=== ours ===", 1)[1]
     assert "[ERROR" not in ours and "[WARNING" not in ours, ours
     assert f"created {len(CELLS)} library cells" in ours, ours
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_datasheet_equals_regenerated(library_build, cell):
+    info = library.cell(cell)
+    built = Path(library_build["reports"]["datasheets"][cell]).parent
+    for f in sorted(built.iterdir()):
+        committed = info.folder / f.name
+        assert committed.exists(), f"{committed} is not committed: run make lib"
+        assert f.read_text() == committed.read_text(), f"{committed} differs from the regenerated one: run make lib"

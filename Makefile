@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 # the kit's .spiceinit and kpex read PDK; the machine presets another kit
 export PDK := ihp-sg13g2
 
-.PHONY: all venv lib cells signoff test gallery clean
+.PHONY: all venv lib cells signoff test gallery block clean
 
 all: lib
 
@@ -29,6 +29,9 @@ cells: $(STAMP)
 
 signoff: $(STAMP)
 	$(PY) -m avantlatch.flow signoff
+
+block: $(STAMP)
+	$(MAKE) -C block
 
 gallery: $(STAMP)
 	$(PY) -m avantlatch.gallery build/gallery/primitive_gallery.gds

@@ -24,13 +24,13 @@ module al_dlat_c2mos_1 (Q, D, GATE);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tpd_gate_r = 0.2165;
-    specparam tpd_gate_f = 0.2749;
-    specparam tpd_d_r = 0.2166;
-    specparam tpd_d_f = 0.2392;
-    specparam tsu_falling_rise = 0.1171;
+    specparam tpd_gate_r = 0.2315;
+    specparam tpd_gate_f = 0.3210;
+    specparam tpd_d_r = 0.2317;
+    specparam tpd_d_f = 0.2615;
+    specparam tsu_falling_rise = 0.1340;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.0992;
+    specparam tsu_falling_fall = 0.1165;
     specparam th_falling_fall = 0.0000;
     (posedge GATE => (Q +: D)) = (tpd_gate_r, tpd_gate_f);
     (D => Q) = (tpd_d_r, tpd_d_f);
@@ -61,13 +61,13 @@ module al_dlat_tg_1 (Q, D, GATE);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tpd_gate_r = 0.2197;
-    specparam tpd_gate_f = 0.2600;
-    specparam tpd_d_r = 0.2414;
-    specparam tpd_d_f = 0.2648;
-    specparam tsu_falling_rise = 0.1410;
+    specparam tpd_gate_r = 0.2467;
+    specparam tpd_gate_f = 0.3009;
+    specparam tpd_d_r = 0.2690;
+    specparam tpd_d_f = 0.2962;
+    specparam tsu_falling_rise = 0.1729;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.1615;
+    specparam tsu_falling_fall = 0.1947;
     specparam th_falling_fall = 0.0000;
     (posedge GATE => (Q +: D)) = (tpd_gate_r, tpd_gate_f);
     (D => Q) = (tpd_d_r, tpd_d_f);
@@ -75,6 +75,74 @@ module al_dlat_tg_1 (Q, D, GATE);
     $hold(negedge GATE, posedge D, th_falling_rise, notifier);
     $setup(negedge D, negedge GATE, tsu_falling_fall, notifier);
     $hold(negedge GATE, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_dff_tspc_1: flip-flop, captures D at the rising edge of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_dff_tspc_1 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.1993;
+    specparam tcq_rising_f = 0.2643;
+    specparam tsu_rising_rise = 0.0047;
+    specparam th_rising_rise = 0.0728;
+    specparam tsu_rising_fall = 0.1055;
+    specparam th_rising_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_dff_tspcs_1: flip-flop, captures D at the rising edge of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_dff_tspcs_1 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.2804;
+    specparam tcq_rising_f = 0.4546;
+    specparam tsu_rising_rise = 0.0461;
+    specparam th_rising_rise = 0.0231;
+    specparam tsu_rising_fall = 0.2179;
+    specparam th_rising_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
   endspecify
 `endif
 endmodule

@@ -249,7 +249,7 @@ def route(layout: Layout):
         if len(nets[net].terminals) == 1 and net not in layout.netlist.pins:
             # a lone contacted terminal that needs no wire (cannot happen: contacts need two places)
             del nets[net]
-    router = Router(layout.ncolumns, len(T.tracks), list(nets.values()), fixed)
+    router = Router(layout.ncolumns, len(T.tracks), list(nets.values()), fixed, pins=layout.netlist.pins)
     layout.routes = router.route()
     layout.attempts = router.attempts
     return layout.routes
@@ -329,6 +329,12 @@ def _draw_pins(cell, layout: Layout, shapes: dict):
         # a label on every Metal1 piece (pieces joined through Metal2 are one pin, several shapes)
         for piece in Router.m1_components(layout.routes[net]):
             c, j = min(piece)
+            prim.label(cell, "Metal1.text", net, T.column_x(c), T.tracks[j])
+    # internal nets get their schematic name too (text only, no pin shape): the extracted netlist
+    # then names them, so benches can probe them (e.g. a storage node during a clock stop)
+    for net, route in layout.routes.items():
+        if net not in layout.netlist.pins and route.m1_nodes:
+            c, j = min(route.m1_nodes)
             prim.label(cell, "Metal1.text", net, T.column_x(c), T.tracks[j])
     w = layout.width
     half = T.rail_half

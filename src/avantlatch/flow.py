@@ -109,7 +109,8 @@ def cell_spec(info, pex_netlist, width):
     from .characterize import CellSpec
 
     return CellSpec(name=info.name, kind=info.function, clock=info.clock, data=info.data, output=info.output,
-                    netlist=Path(pex_netlist), subckt=info.name, area=round(width * kit.ROW_HEIGHT, 4))
+                    netlist=Path(pex_netlist), subckt=info.name, area=round(width * kit.ROW_HEIGHT, 4),
+                    dynamic=info.lowest_frequency)
 
 
 def _pairs(items, corners):
@@ -174,11 +175,11 @@ def stage_hold(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
             if c.static_hold is not None:
                 for corner in CORNERS:
                     futures[(c.name, "static_hold", corner)] = pool.submit(
-                        static_hold, spec, corner, build / "hold", 1e-6, c.static_hold, 1)
+                        static_hold, spec, corner, build / "hold" / "static", 1e-6, c.static_hold, 1)
             if c.lowest_frequency:
                 for level in ("low", "high"):
                     futures[(c.name, "longest_hold", level)] = pool.submit(
-                        longest_hold, spec, "slow", build / "hold", level, 1e-3, 10e-9, 1)
+                        longest_hold, spec, "slow", build / "hold" / level, level, 1e-3, 10e-9, 1)
         for (name, bench, key), fut in futures.items():
             value = fut.result()
             entry = out.setdefault(name, {}).setdefault(bench, {})

@@ -188,12 +188,14 @@ def match_schematic(extracted: Path, cell: str, schematic: Path) -> list[str]:
 
 # ------------------------------------------------------------------------------------ extraction
 def pin_labels(gds: Path, cell: str) -> set[str]:
-    """Names on the pin text layers of ``cell`` itself (its pins)."""
+    """Names of the pins of ``cell``: text labels that sit on a pin shape (a label elsewhere names
+    an internal net)."""
+    from .views.lef import gds_pins
+
     lib = gdstk.read_gds(str(gds))
-    cells = {c.name: c for c in lib.cells}
-    if cell not in cells:
+    if cell not in {c.name for c in lib.cells}:
         raise kit.KitError(f"cell {cell!r} is not in {gds}")
-    return {lab.text for lab in cells[cell].labels if (lab.layer, lab.texttype) in PIN_TEXT_LAYERS}
+    return set(gds_pins(gds, cell))
 
 
 def check_extraction(netlist: Path, cell: str, labels: set[str]) -> None:

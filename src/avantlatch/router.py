@@ -83,10 +83,15 @@ class Router:
     Metal2 is used as straight jumpers of at least two grid steps between two vias, so a jumper
     always meets the Metal2 minimum area and its vias keep V1.b."""
 
-    def __init__(self, ncols: int, ntracks: int, nets: list[RouteNet], fixed: dict | None = None):
+    def __init__(self, ncols: int, ntracks: int, nets: list[RouteNet], fixed: dict | None = None,
+                 pins=()):
         """``fixed``: (column, track) -> net for Metal1 nodes that belong to a net whatever the
-        router does (contacts, rail straps). They and their Metal1 neighbours are closed to others."""
+        router does (contacts, rail straps). They and their Metal1 neighbours are closed to others.
+        ``pins``: nets that are pins; each keeps one Metal1 node with no Metal2 in its eight
+        neighbours, where a block router can drop a Via1 (pin access)."""
         self.ncols, self.ntracks = ncols, ntracks
+        self.pins = tuple(sorted(pins))
+        self.m2_keepout: set = set()
         self.nets = nets
         self.fixed = dict(fixed or {})
         for net in nets:
@@ -167,6 +172,8 @@ class Router:
                         return None
                     passed |= blockers
                 for node in data["m2"]:
+                    if node in self.m2_keepout:
+                        return None
                     passed |= self._others(M2, name, *node)
             # do not sit on, or beside, the poly-contact places of nets still waiting
             waiting = self.candidate_reach.get(v, set()) & self.unrouted
@@ -325,9 +332,57 @@ class Router:
                     failed = exc.nets
                     continue
                 assert not self._conflicts(), self._conflicts()
+                blocked = [p for p in self.pins if p in routes and not self._accessible(routes[p])
+                           and not self._extend_to_access(p, routes[p])]
+                if blocked:   # keep Metal2 off a place on each, and route again
+                    for p in blocked:
+                        self.m2_keepout |= set(self.box[self._access_node(routes[p])])
+                    failed = blocked
+                    continue
                 self.attempts = attempt + 1
                 return routes
         raise RoutingError(f"cannot route nets {', '.join(failed)} in {ATTEMPTS} attempts", failed)
+
+    def _m2_near(self, node) -> int:
+        return sum(1 for m in self.box[node] if self.use[M2].get(m))
+
+    def _accessible(self, route: NetRoute) -> bool:
+        return any(self._m2_near(n) == 0 for n in route.m1_nodes)
+
+    def _extend_to_access(self, name: str, route: NetRoute) -> bool:
+        """Lead the pin on Metal1 (free nodes only) to the nearest node with no Metal2 around it."""
+        from collections import deque
+
+        prev = {n: None for n in sorted(route.m1_nodes)}
+        queue = deque(prev)
+        while queue:
+            u = queue.popleft()
+            if self._m2_near(u) == 0 and u not in route.m1_nodes:
+                path = [u]
+                while prev[path[-1]] is not None:
+                    path.append(prev[path[-1]])
+                new = NetRoute(m1_nodes=set(path) - route.m1_nodes)
+                route.m1_nodes |= new.m1_nodes
+                route.m1_edges |= {frozenset(e) for e in zip(path, path[1:])}
+                self._commit(name, new, +1)
+                return True
+            c, j = u
+            for v in ((c + 1, j), (c - 1, j), (c, j + 1), (c, j - 1)):
+                if v in prev or not (0 <= v[0] < self.ncols and 0 <= v[1] < self.ntracks):
+                    continue
+                if self._closed_m1(name, *v) or self._others(M1, name, *v):
+                    continue
+                prev[v] = u
+                queue.append(v)
+        return False
+
+    def _access_node(self, route: NetRoute):
+        """The pin node with the least Metal2 around it (ties: the lowest)."""
+        return min(sorted(route.m1_nodes), key=self._m2_near)
+
+    def access_nodes(self, routes) -> dict:
+        """For each pin, its Metal1 nodes where a Via1 from above fits."""
+        return {p: sorted(n for n in routes[p].m1_nodes if self._m2_near(n) == 0) for p in self.pins if p in routes}
 
     def _conflicts(self) -> set:
         bad = set()

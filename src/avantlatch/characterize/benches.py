@@ -43,6 +43,9 @@ TOGGLE_RESOLUTION = 0.01           # toggle-rate search stops at 1 % of the peri
 TOGGLE_BITS = 32
 LEAK_QUIET = 10000 * NS             # leakage: quiet time after the state is set ...
 LEAK_AVERAGE = 1000 * NS            # ... of which the end is averaged
+# A dynamic cell's floating nodes decay within microseconds at 125 C and then draw crowbar
+# current: its leakage is taken within its hold time.
+LEAK_QUIET_DYNAMIC = 2000 * NS
 WAVE_TOLERANCE = 0.005             # waveform kept for the datasheet: within 0.5 % of VDD
 
 
@@ -329,7 +332,8 @@ def leakage_states(kind: str):
 
 def leakage(sim: Sim):
     # gear integration: trapezoidal ringing would swamp pA currents; long steps once quiet
-    deck = Deck(title=f"leakage {sim.spec.name}", tstop=0.0, max_step=LEAK_QUIET / 20, method="gear")
+    quiet = LEAK_QUIET_DYNAMIC if sim.spec.dynamic else LEAK_QUIET
+    deck = Deck(title=f"leakage {sim.spec.name}", tstop=0.0, max_step=quiet / 20, method="gear")
     idle, kind = sim.settle(0), sim.spec.kind
     copies = []
     for k, (c, d, q) in enumerate(leakage_states(kind)):
@@ -343,7 +347,7 @@ def leakage(sim: Sim):
             if c == 0:
                 s.clock(0, fs, idle)
         s.data(d, fs, idle)
-        s.wait(LEAK_QUIET)                     # quiet: currents settle to leakage
+        s.wait(quiet)                          # quiet: currents settle to leakage
         sim.add_copy(deck, k, s, 0.0)
         copies.append((k, (c, d, q), s))
 
@@ -352,9 +356,16 @@ def leakage(sim: Sim):
         t = data["time"]
         out = []
         for k, state, s in copies:
-            sim.check_level(data, k, s.t, state[2], f"leakage state clock={state[0]} D={state[1]} Q={state[2]}")
+            try:
+                sim.check_level(data, k, s.t, state[2], f"leakage state clock={state[0]} D={state[1]} Q={state[2]}")
+            except CharacterizationError:
+                if not sim.spec.dynamic:
+                    raise
+                continue    # a dynamic cell does not keep this state for LEAK_QUIET: not a static state
             i = -integral(t, data[f"vvdd{k}#branch"], s.t - LEAK_AVERAGE, s.t) / LEAK_AVERAGE
             out.append((state, sim.vdd * i))
+        if not out:
+            raise CharacterizationError(f"{sim.what('leakage')}: the cell keeps none of its states")
         return out
 
     return sim.submit(deck, "leakage states"), interpret

@@ -118,6 +118,9 @@ def characterize(spec: CellSpec, corner="typ", workdir: Path = Path("build/char"
                "cell_leakage_power": float(np.mean([p for _, p in leak])) * 1e12}
 
     notes = [
+        *([f"dynamic cell: leakage {B.LEAK_QUIET_DYNAMIC / NS / 1e3:g} us after the clock stops, within its "
+           f"hold time, over the states it keeps ({len(leak)} of {len(B.leakage_states(spec.kind))})"]
+          if spec.dynamic else []),
         "NLDM: delay 50 % in to 50 % out, transition 20-80 %, linear input ramps (slew = 20-80 % time)",
         f"setup/hold: bisection to {B.RESOLUTION / 1e-12:g} ps at Q load {B.CONSTRAINT_LOAD / PF:g} pF; "
         "pass = Q takes the captured value with one 50 % crossing and CK->Q at most "

@@ -45,6 +45,7 @@ class CellSpec:
     subckt: str
     ties: dict = field(default_factory=dict)   # extra input pins tied to "VDD" / "VSS"
     area: float = 0.0
+    dynamic: bool = False     # a dynamic cell: states it cannot hold are left out of its leakage
 
     def __post_init__(self):
         if self.kind not in KINDS:

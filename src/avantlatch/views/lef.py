@@ -110,8 +110,8 @@ def _on(polygons: list[gdstk.Polygon], layer: tuple[int, int]) -> list[gdstk.Pol
 def gds_pins(gds: Path, cell: str) -> dict[str, dict[str, list[Rect]]]:
     """Pin name -> LEF layer -> rectangles (nm) of the pin shapes touching that name's labels.
 
-    Raises ValueError for a label on no pin shape, a pin shape under no label, or one pin shape
-    carrying two different names.
+    A label on no pin shape names an internal net and is not a pin. Raises ValueError for a pin
+    shape under no label, or one pin shape carrying two different names.
     """
     top = _cell(gds, cell)
     polygons = top.get_polygons()  # flattened: subcells count too
@@ -124,7 +124,7 @@ def gds_pins(gds: Path, cell: str) -> dict[str, dict[str, list[Rect]]]:
             x, y = round(label.origin[0] * DBU), round(label.origin[1] * DBU)
             hit = [i for i, rs in enumerate(shape_rects) if any(_touches(r, x, y) for r in rs)]
             if not hit:
-                raise ValueError(f"{cell}: label {label.text} at {tuple(label.origin)} is on no {layer} pin shape")
+                continue   # an internal net's name
             for i in hit:
                 if owner.setdefault(i, label.text) != label.text:
                     raise ValueError(f"{cell}: one {layer} pin shape carries {owner[i]} and {label.text}")

@@ -1,0 +1,133 @@
+# Lab 2: the true-single-phase-clock flip-flop, dynamic and static
+
+Build a positive-edge D flip-flop as a standard cell for IHP SG13G2, twice: first as the classic
+dynamic true-single-phase-clock (TSPC) flip-flop of Yuan and Svensson (`al_dff_tspc_1`), then the
+same flip-flop made static (`al_dff_tspcs_1`), so that it keeps its state however long the clock
+stops. Both are measured beside the kit's `sg13g2_dfrbp_1`, which has a reset (RESET_B) and an
+inverted output (Q_N) that yours do not have.
+
+| pin | direction | meaning |
+|---|---|---|
+| D | input | data |
+| CLK | input | Q takes the value of D at each rising edge of CLK and holds it otherwise |
+| Q | output | stored value |
+| VDD, VSS | supply | the row's rails |
+
+`cell.toml` says `function = "dff"`, `clock = "CLK"`, `data = "D"`, `output = "Q"`,
+`compare = "sg13g2_dfrbp_1"`.
+
+Reading: `../shared/references/001_b1ff62af45ba839c.txt` (flip-flop and latch definitions,
+CK-to-Q, setup and hold, and where TSPC comes from), `002_0b63ecf8780f0383.txt` (a TSPC flip-flop
+against a master-slave one) and `004_72724682edf4c9da.txt` (dynamic against static storage). Copy
+a reference into your working folder with `cp` if you need it at hand; do not retype it.
+
+## What is in the lab folder
+
+    labs/lab2_tspc/
+      al_dff_tspc_1/       the dynamic cell
+        al_dff_tspc_1.spice  your schematic: M-cards of sg13_lv_nmos / sg13_lv_pmos, with comments
+        place.py             your placement: which device goes on which column, how wide
+        nets.txt             your router net list: the terminals of each net, which nets are pins
+        cell.toml            what the benches need to know (function, pins, which hold bench)
+      al_dff_tspcs_1/      the static cell, the same four files
+
+`place.py`, `nets.txt` and the generator work as in lab 1 (`src/avantlatch/placement.py`,
+`python -m avantlatch.template` for the row's numbers). Build a cell with
+
+    .venv/bin/python -m avantlatch.build labs/lab2_tspc/al_dff_tspc_1 -o build/lab2_tspc/gds
+
+## The circuit
+
+A TSPC flip-flop needs no inverted clock. It is three clocked stages in a row:
+
+1. a p-type latch, transparent while CLK is 0: `X = not D` (the pull-up is the D and CLK PMOS in
+   series, the pull-down the D NMOS);
+2. a precharged stage: while CLK is 0 it pulls Y high; when CLK rises it may only discharge Y,
+   through the X NMOS and the CLK NMOS in series, so `Y = not X` is fixed at the rising edge;
+3. an n-type latch, transparent while CLK is 1: `QB = not Y`.
+
+QB is the inverse of the sampled D, so the cell needs an output inverter for polarity; it also
+gives the _1 drive (0.74/1.12 um, as the kit's _1 cells) and keeps the load off the storage node.
+Say so in your schematic's comments. The dynamic cell is 9 + 2 = 11 transistors.
+
+Nodes that nothing drives keep their value only as charge on their capacitance:
+
+| clock | floating nodes in the dynamic cell |
+|---|---|
+| CLK = 0 | QB (stage 3 is off) |
+| CLK = 1 | Y when it stayed high; X when D changed after the edge (stage 1's CLK PMOS is off) |
+
+Leakage discharges them, fastest at the slow corner's 125 C: below some clock frequency the
+dynamic cell forgets. For the static cell, add feedback ("keepers") so that every one of these
+nodes is driven at both clock levels, and design the keepers so that they do not break writing:
+
+- a keeper that opposes a write must lose that fight at every corner: make it weak (minimum
+  width, 0.30 um for a contacted diffusion, or a longer effective length from two devices in
+  series, since L is fixed at 0.13 um in this row);
+- better, gate a keeper with a node that switches with the write, so that it never fights.
+
+The reference `al_dff_tspcs_1` (18 transistors) adds: a weak inverter from Q back to QB (the CLK = 0
+hold); a PMOS on Y gated by X and a PMOS on X gated by Y (X and Y then form a latch while CLK is
+1); an NMOS in stage 1's pull-down gated by Y, so that D rising after the edge cannot pull X low
+once Y has fallen; and a pull-down on X gated by Y through two minimum NMOS in series to the foot
+of stage 2 (grounded only while CLK is 1). That last keeper does fight: at a rising edge that
+samples D = 0 over Q = 1, Y is still precharged, so it pulls X down while stage 2 discharges Y.
+One 0.30 um device there passes with little margin, 0.42 um fails at typ and 0.55 um fails at both
+corners (`tests/cases/lab2_tspc_strong_keeper.spice`); the two in series have a margin of more than
+three in strength.
+
+## The benches
+
+The library's shared benches (`src/avantlatch/characterize/`) run ngspice with the kit's models at
+typ (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V, 125 C) on the Magic extraction of your cell;
+`make lib` runs every one that your `cell.toml` asks for:
+
+- the function check: 200 rising edges of random D, Q compared with the Verilog model's Q at every
+  check point;
+- `static_hold` (`[benches] static_hold = ["X", "Y", "QB"]`): write 0 and 1, stop CLK low or high
+  for 1 us with D flipped meanwhile, read Q and the named internal nodes at the end of the stop
+  (the generator labels every internal net with its net-list name, so the extraction keeps it),
+  and Q again after the next clock edges;
+- `longest_hold` (`[benches] lowest_frequency = true`): stops of growing length up to 1 ms, then a
+  bisection to 5 %: the longest stop the cell survives at each clock level, and the lowest clock
+  frequency that follows (at 50 % duty, half a period may not exceed the shortest survival). The
+  figure goes into the cell's datasheet and its Liberty comment.
+
+## How a cell is signed off
+
+1. the kit's DRC deck (`run_drc.py --no_density`, full mode): zero errors, alone and in an abutment
+   array beside itself, mirrored, and beside `sg13g2_inv_1` and `sg13g2_dfrbp_1`, in two rows
+   sharing a rail;
+2. the kit's LVS (`run_lvs.py`): the layout matches your hand-written schematic;
+3. Magic RC extraction, then ngspice at typ and slow: the function check over at least 200 clock
+   edges passes at both corners (the library's `check_function` compares Q with the Verilog
+   model's Q; this lab's `function` bench does the same against D);
+4. the hold tests at slow 125 C:
+   - the dynamic cell: the longest clock stop it survives, low and high, and its lowest clock
+     frequency (`lowest_frequency = true` in its cell.toml);
+   - the static cell: a 1 us stop at each clock level with Q = 0 and Q = 1, Q and the internal
+     nodes at full levels (`static_hold` in its cell.toml, and `tests/test_lab2_tspc.py`), and
+     it must still hold after a stop that the dynamic cell does not survive;
+5. characterization beside `sg13g2_dfrbp_1`: CLK-to-Q tables, setup and hold, clock energy,
+   toggle rate.
+
+`make test` runs all of these for every cell of the library; `tests/test_lab2_tspc.py` holds this
+lab's own checks (the 1 us static hold with its node voltages, a 100 us stop that the dynamic cell
+loses and the static one survives, and the too-strong keeper that must fail).
+
+## The reference cells
+
+| cell | transistors | width | area | lowest clock, slow 125 C |
+|---|---|---|---|---|
+| al_dff_tspc_1 | 11 | 9 sites, 4.32 um | 16.33 um2 | about 140 kHz (extracted) |
+| al_dff_tspcs_1 | 18 | 13 sites, 6.24 um | 23.59 um2 | none: static |
+| sg13g2_dfrbp_1 (kit) | 34 | 29 sites, 13.92 um | 52.62 um2 | none: static |
+
+The dynamic cell's extraction at slow 125 C survives a clock stopped low for about 13 us with
+Q = 1 (with Q = 0, QB settles high on leakage and stayed for 10 ms), and a clock stopped high for
+about 3.6 us with Q = 1 (20 us with Q = 0): Y, left floating high, leaks away through stage 2.
+Reports of the whole library are in `reports/`.
+
+## Grading
+
+The grader and its bands are described in this lab's grading file, which comes with the graders.

@@ -99,7 +99,7 @@ module al_dff_tspc_1 (Q, D, CLK);
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
     specparam tcq_rising_r = 0.1993;
-    specparam tcq_rising_f = 0.2643;
+    specparam tcq_rising_f = 0.2642;
     specparam tsu_rising_rise = 0.0047;
     specparam th_rising_rise = 0.0728;
     specparam tsu_rising_fall = 0.1055;

@@ -10,6 +10,7 @@ and leaves no GDS behind.
 from __future__ import annotations
 
 import argparse
+import datetime
 import os
 import sys
 import tempfile
@@ -26,6 +27,9 @@ from .router import RouteNet, Router, RoutingError, Terminal
 from .template import TEMPLATE
 
 T = TEMPLATE
+
+
+GDS_TIMESTAMP = datetime.datetime(2026, 1, 1)
 
 
 class BuildError(RuntimeError):
@@ -352,7 +356,7 @@ def write_gds(cell: gdstk.Cell, path: Path) -> Path:
     fd, tmp = tempfile.mkstemp(suffix=".gds", dir=path.parent)
     os.close(fd)
     try:
-        lib.write_gds(tmp)
+        lib.write_gds(tmp, timestamp=GDS_TIMESTAMP)   # fixed: the same cell gives the same bytes
         os.replace(tmp, path)
     finally:
         if os.path.exists(tmp):

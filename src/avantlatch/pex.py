@@ -239,6 +239,35 @@ def extract(gds: Path, cell: str, out_dir: Path) -> Path:
     check_extraction(raw, cell, labels)
     final = out_dir / f"{cell}_pex.spice"
     tmp = final.with_suffix(".spice.tmp")
-    tmp.write_text(raw.read_text())
+    tmp.write_text(canonical(raw.read_text()))
     tmp.replace(final)
     return final
+
+
+def canonical(netlist: str) -> str:
+    """The same netlist with its elements in a fixed order and numbered in that order.
+
+    Magic lists parasitic elements in an order that changes from run to run; ngspice's results
+    then differ in the last digits. Sorted, the same layout always gives the same simulation."""
+    out, body, inside = [], [], False
+    for card in _cards(netlist):
+        head = card.split()[0].lower() if card.split() else ""
+        if head == ".subckt":
+            inside = True
+            out.append(card)
+        elif head == ".ends":
+            kinds: dict[str, list[str]] = {}
+            for c in body:
+                kind, words = c[0].upper(), c.split()[1:]
+                if kind in "RC" and len(words) >= 3:   # two-terminal and symmetric: nodes in order
+                    words[:2] = sorted(words[:2])
+                kinds.setdefault(kind, []).append(" ".join(words))
+            for kind in sorted(kinds):
+                out += [f"{kind}{k} {rest}" for k, rest in enumerate(sorted(kinds[kind]))]
+            out.append(card)
+            body, inside = [], False
+        elif inside and not card.startswith("*"):
+            body.append(card)
+        else:
+            out.append(card)
+    return "\n".join(out) + "\n"

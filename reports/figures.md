@@ -15,14 +15,14 @@ Conditions:
 
 | cell | lab | corner | area um2 | CK->Q rise / fall ps | setup ps (D rise / fall) | hold ps (D rise / fall) | max clock MHz | max data Mb/s | clock energy VDD fJ/cycle | clock energy clock source fJ/cycle | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 124.8 / 188.7 | 4.7 / 105.5 | 72.8 / -59.2 | 3055 | 3055 | 13.23 | 7.74 | 182.0 |
-| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 198.8 / 303.7 | 12.5 / 162.1 | 119.3 / -89.3 | 2022 | 2022 | 10.71 | 6.05 | 1088.1 |
-| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 183.5 / 364.6 | 46.1 / 217.9 | 23.1 / -146.7 | 1459 | 1459 | 22.75 | 10.58 | 211.5 |
-| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 302.7 / 538.3 | 76.1 / 343.1 | 43.2 / -214.4 | 977 | 977 | 17.80 | 8.39 | 1004.5 |
+| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 124.8 / 188.7 | 4.7 / 105.5 | 72.8 / -59.2 | 3055 | 3055 | 13.23 | 7.74 | 181.9 |
+| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 198.8 / 303.7 | 12.5 / 162.1 | 119.3 / -89.3 | 2022 | 2022 | 10.71 | 6.05 | 1088.0 |
+| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 183.5 / 364.6 | 46.1 / 217.9 | 23.1 / -146.7 | 1459 | 1459 | 22.75 | 10.58 | 211.3 |
+| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 302.7 / 538.3 | 76.1 / 343.1 | 43.2 / -214.4 | 977 | 977 | 17.80 | 8.39 | 1004.4 |
 | al_dlat_c2mos_1 | lab1_latch | typ | 18.14 | CK rise -> Q 154.4 / 238.3; D -> Q 155.5 / 185.5 | 134.0 / 116.5 | -88.4 / -74.6 | 1242 | 1242 | 13.90 | 10.20 | 174.5 |
 | al_dlat_c2mos_1 | lab1_latch | slow | 18.14 | CK rise -> Q 247.2 / 378.6; D -> Q 249.1 / 291.4 | 212.1 / 185.4 | -140.5 / -116.0 | 824 | 824 | 11.33 | 8.05 | 886.5 |
-| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 165.4 / 213.4; D -> Q 184.7 / 212.2 | 172.9 / 194.7 | -123.0 / -122.6 | 1314 | 1314 | 14.38 | 8.61 | 188.0 |
-| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 268.6 / 340.5; D -> Q 301.0 / 339.0 | 283.8 / 317.7 | -199.1 / -192.1 | 873 | 873 | 11.70 | 6.80 | 1065.7 |
+| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 165.4 / 213.4; D -> Q 184.7 / 212.2 | 172.9 / 194.7 | -123.0 / -122.6 | 1314 | 1314 | 14.38 | 8.61 | 188.2 |
+| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 268.6 / 340.5; D -> Q 301.0 / 339.0 | 283.8 / 317.7 | -199.1 / -192.1 | 873 | 873 | 11.70 | 6.80 | 1065.8 |
 | sg13g2_dfrbp_1 | kit | typ | 52.62 | CK rise -> Q 207.2 / 183.5 | 114.3 / 114.9 | -49.0 / -26.2 | 2726 | 2726 | 26.89 | 5.29 | 545.9 |
 | sg13g2_dfrbp_1 | kit | slow | 52.62 | CK rise -> Q 323.5 / 290.3 | 194.2 / 186.8 | -75.4 / -35.5 | 1849 | 1849 | 21.25 | 4.09 | 2784.3 |
 | sg13g2_dlhq_1 | kit | typ | 30.84 | CK rise -> Q 172.8 / 175.6; D -> Q 192.2 / 166.9 | 99.2 / 46.5 | -91.4 / -38.1 | 1530 | 1530 | 18.97 | 4.56 | 326.9 |
@@ -71,5 +71,5 @@ Both tables at the same (data slew, clock slew) points. Where data and clock bot
 
 ## Run
 
-- characterization_wall_s: 60.1
+- characterization_wall_s: 87.9
 - nproc: 8

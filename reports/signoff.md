@@ -14,4 +14,4 @@ Abutment array (every cell beside itself, mirrored, and beside sg13g2_inv_1 and 
 
 Primitive gallery (MOS fingers from the minimum contacted width to the row's widest, four fingers sharing diffusion, contacts, poly contacts and straps, Metal1, Via1, Metal2): 0 DRC errors.
 
-Wall time: layout 3.1 s, drc+lvs 18.2 s, pex 0.3 s, function 4.1 s, clock-stop benches 3.0 s, characterization 60.1 s, views 0.0 s, reports 0.1 s on 8 cores.
+Wall time: layout 3.9 s, drc+lvs 22.3 s, pex 0.3 s, function 5.0 s, clock-stop benches 3.2 s, characterization 87.9 s, views 0.0 s, reports 0.2 s on 8 cores.

@@ -150,6 +150,10 @@ def plan(placement: Placement, nl: RouterNetlist) -> Layout:
     for g in gates:
         places.setdefault(g.net, []).append(("gate", g.column))
 
+    for net, where in places.items():
+        if len(where) == 1 and where[0][0] == "gate" and net not in nl.pins:
+            who = "+".join(f"{f.device.name}.g" for g in gates if g.net == net for f in g.fingers)
+            raise BuildError(f"{nl.nets[net].where}: net {net} joins only the gate {who}: a floating gate")
     contacts = {}
     for (side, col), (net, owners) in diffusion.items():
         needs_contact = net in SUPPLIES or len(places[net]) > 1 or net in nl.pins
@@ -305,19 +309,32 @@ def draw(layout: Layout) -> gdstk.Cell:
         for edge in r.m2_edges:
             (c0, j0), (c1, j1) = sorted(edge)
             prim.metal2_strap(cell, T.column_x(c0), T.tracks[j0], T.column_x(c1), T.tracks[j1])
-        for c, j in r.m2_nodes:   # diagonal Metal2 neighbours of one net: fill the corner (M2.b)
-            if (c + 1, j + 1) in r.m2_nodes or (c + 1, j - 1) in r.m2_nodes:
-                for dj in (1, -1):
-                    if (c + 1, j + dj) in r.m2_nodes:
-                        a = (T.column_x(c), T.tracks[j])
-                        b = (T.column_x(c + 1), T.tracks[j + dj])
-                        w, h = T.m2_pad
-                        prim.rect(cell, "Metal2", a[0] - w / 2, min(a[1], b[1]) - h / 2, b[0] + w / 2, max(a[1], b[1]) + h / 2)
+        for (c, j), (c2, j2) in _neighbour_pairs(r.m2_nodes):
+            # Metal2 landings of one net one grid step apart but not joined by a wire (and the middle
+            # of a 2 x 2 block) would leave a notch below M2.b: fill between them (no other net is
+            # that close)
+            w, h = T.m2_pad
+            xa, xb = sorted((T.column_x(c), T.column_x(c2)))
+            ya, yb = sorted((T.tracks[j], T.tracks[j2]))
+            prim.rect(cell, "Metal2", xa - w / 2, ya - h / 2, xb + w / 2, yb + h / 2)
         for c, j in r.vias:
             prim.via1(cell, T.column_x(c), T.tracks[j])
     _draw_pins(cell, layout, pin_shapes)
     layout.cell = cell
     return cell
+
+
+def _neighbour_pairs(nodes):
+    """Pairs of grid nodes one step apart in x or y, and the corners of every 2 x 2 block of them
+    (whose four fills would leave a slit in the middle). A diagonal pair is already joined through
+    a corner node of the net (the router never leaves one without: Router._diagonal_only)."""
+    nodes = set(nodes)
+    for c, j in sorted(nodes):
+        for dc, dj in ((1, 0), (0, 1)):
+            if (c + dc, j + dj) in nodes:
+                yield (c, j), (c + dc, j + dj)
+        if {(c + 1, j), (c, j + 1), (c + 1, j + 1)} <= nodes:
+            yield (c, j), (c + 1, j + 1)
 
 
 def _draw_pins(cell, layout: Layout, shapes: dict):

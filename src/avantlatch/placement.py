@@ -98,6 +98,10 @@ class Placement:
         need = TEMPLATE.width_for_columns(self.ncolumns)
         if self.width is None:
             return need
+        sites = self.width / kit.SITE_WIDTH
+        if abs(sites - round(sites)) > 1e-6:
+            raise PlacementError(f"{self.name}: width {self.width} um is not a whole number of "
+                                 f"{kit.SITE_WIDTH} um sites")
         if self.width + 1e-9 < need:
             raise PlacementError(f"{self.name}: width {self.width} um is less than the {need} um the devices need")
         return self.width

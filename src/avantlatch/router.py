@@ -175,6 +175,8 @@ class Router:
                     if node in self.m2_keepout:
                         return None
                     passed |= self._others(M2, name, *node)
+                if self._diagonal_only(route.m2_nodes, data["m2"]):
+                    return None
             # do not sit on, or beside, the poly-contact places of nets still waiting
             waiting = self.candidate_reach.get(v, set()) & self.unrouted
             if waiting - {name}:
@@ -331,7 +333,12 @@ class Router:
                 except RoutingError as exc:
                     failed = exc.nets
                     continue
-                assert not self._conflicts(), self._conflicts()
+                clash = self._conflicts()
+                diagonal = sorted(n for n, r in routes.items()
+                                  if any(self._diagonal_only({m}, r.m2_nodes - {m}) for m in r.m2_nodes))
+                if clash or diagonal:   # a path that broke a neighbourhood inside itself: try again
+                    failed = diagonal or sorted({n for k in clash for n in self.use[k[0]].get(k[1:], ())})
+                    continue
                 blocked = [p for p in self.pins if p in routes and not self._accessible(routes[p])
                            and not self._extend_to_access(p, routes[p])]
                 if blocked:   # keep Metal2 off a place on each, and route again
@@ -342,6 +349,19 @@ class Router:
                 self.attempts = attempt + 1
                 return routes
         raise RoutingError(f"cannot route nets {', '.join(failed)} in {ATTEMPTS} attempts", failed)
+
+    @staticmethod
+    def _diagonal_only(own, new) -> bool:
+        """Would Metal2 nodes ``new`` sit diagonally beside the net's own Metal2 ``own`` with neither
+        corner between them on the net? Such landings cannot be joined without reaching towards
+        another net's neighbourhood (M2.b), so the router never makes them."""
+        nodes = set(own) | set(new)
+        for c, j in new:
+            for dc, dj in ((1, 1), (1, -1), (-1, 1), (-1, -1)):
+                m = (c + dc, j + dj)
+                if m in own and (c + dc, j) not in nodes and (c, j + dj) not in nodes:
+                    return True
+        return False
 
     def _m2_near(self, node) -> int:
         return sum(1 for m in self.box[node] if self.use[M2].get(m))

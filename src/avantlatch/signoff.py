@@ -359,3 +359,18 @@ def lvs_many(cells: dict[str, tuple[Path, Path]], run_dir: Path, jobs: int = 4) 
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         futures = {n: pool.submit(run_lvs, g, n, s, run_dir / n) for n, (g, s) in cells.items()}
         return {n: f.result() for n, f in futures.items()}
+
+
+# ------------------------------------------------------------------------------------ kit copies
+KIT_XOR = Path(__file__).with_name("kit_xor.py")
+
+
+def kit_copies(gds: Path, cell: str) -> list[str]:
+    """Names of sg13g2_stdcell cells that a KLayout XOR of Activ, GatPoly and Metal1 finds equal
+    to ``cell`` (same boundary size, no difference on all three layers): a copied kit cell."""
+    _require_topcell(gds, cell)
+    proc = subprocess.run([_klayout_python(), str(KIT_XOR), str(Path(gds).resolve()), cell, str(kit.STDCELL_GDS)],
+                          capture_output=True, text=True, timeout=300)
+    if proc.returncode != 0:
+        raise SignoffError(f"kit XOR of {cell} failed: {proc.stderr.strip()[-500:]}")
+    return json.loads(proc.stdout.strip().splitlines()[-1])["copies"]

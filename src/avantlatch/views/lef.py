@@ -256,3 +256,11 @@ def check_lef_against_gds(lef_path: Path, gds: Path, cell: str) -> list[str]:
                 problems.append(f"{cell}: pin {name} on {layer} differs from the GDS by {area / 1e6:.4g} um2 "
                                 f"around ({box[0][0] / DBU:g},{box[0][1] / DBU:g})-({box[1][0] / DBU:g},{box[1][1] / DBU:g})")
     return problems
+
+
+def read_lef_size(lef_path: Path, cell: str) -> tuple[float, float]:
+    """SIZE of a MACRO in a LEF file, um."""
+    m = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(lef_path).read_text(), re.S)
+    if not m:
+        raise ValueError(f"{lef_path}: no MACRO {cell} with a SIZE")
+    return float(m.group(1)), float(m.group(2))

@@ -1,6 +1,9 @@
-"""Liberty view: write_liberty(results, corner, path) from CellResults of one corner."""
+"""Liberty view: write_liberty(results, corner, path) from CellResults of one corner, and a reader
+(parse_liberty) for checking a Liberty file against a cell."""
 from __future__ import annotations
 
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -98,3 +101,96 @@ def write_liberty(results, corner, path: Path) -> Path:
     tmp.write_text(text)
     tmp.replace(path)
     return path
+
+
+# ---- reading a Liberty file (ours, a student's) ---------------------------------------------------
+@dataclass
+class Group:
+    kind: str                  # e.g. "cell", "pin", "timing"
+    args: list                 # e.g. ["al_dlat_tg_1"]
+    attrs: dict = field(default_factory=dict)     # simple and complex attributes: name -> value(s)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind: str, name: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+
+class LibertyError(ValueError):
+    pass
+
+
+_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+def _tokens(text: str):
+    text = text.replace("\\\n", " ")
+    pos = 0
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip():
+                raise LibertyError(f"cannot read Liberty near {text[pos:pos + 40]!r}")
+            return
+        pos = m.end()
+        if m.group(1):
+            continue
+        yield m.group(2)[1:-1] if m.group(2) is not None else (m.group(3) or m.group(4))
+
+
+def parse_liberty(text: str) -> Group:
+    """The group tree of a Liberty text (enough of the syntax for cells, pins and tables)."""
+    tokens = list(_tokens(text))
+    pos = 0
+
+    def group_body(g: Group):
+        nonlocal pos
+        while pos < len(tokens) and tokens[pos] != "}":
+            name = tokens[pos]
+            pos += 1
+            if tokens[pos] == ":":
+                value = tokens[pos + 1]
+                pos += 2
+                if pos < len(tokens) and tokens[pos] == ";":
+                    pos += 1
+                g.attrs[name] = value
+            elif tokens[pos] == "(":
+                pos += 1
+                args = []
+                while tokens[pos] != ")":
+                    if tokens[pos] != ",":
+                        args.append(tokens[pos])
+                    pos += 1
+                pos += 1
+                if pos < len(tokens) and tokens[pos] == "{":
+                    pos += 1
+                    child = Group(name, args)
+                    group_body(child)
+                    pos += 1   # "}"
+                    g.groups.append(child)
+                else:
+                    if pos < len(tokens) and tokens[pos] == ";":
+                        pos += 1
+                    g.attrs.setdefault(name, []).append(args) if name not in ("index_1", "index_2", "values") \
+                        else g.attrs.__setitem__(name, args)
+            else:
+                raise LibertyError(f"unexpected {tokens[pos]!r} after {name!r}")
+
+    root = Group("root", [])
+    try:
+        group_body(root)
+    except IndexError as exc:
+        raise LibertyError("Liberty text ends inside a group") from exc
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise LibertyError("expected one library group")
+    return libs[0]
+
+
+def table_values(table: Group) -> tuple[list[float], list[float], list[list[float]]]:
+    """(index_1, index_2, values) of a table group, as numbers."""
+    def floats(s):
+        return [float(v) for v in s.replace(" ", "").split(",") if v]
+    idx1 = floats(table.attrs.get("index_1", [""])[0])
+    idx2 = floats(table.attrs.get("index_2", [""])[0])
+    rows = [floats(r) for r in table.attrs.get("values", [])]
+    return idx1, idx2, rows

@@ -63,11 +63,14 @@ class NetRoute:
 
 
 # Costs of one step, in units of a Metal1 column step.
+# Metal1 runs along the rows and Metal2 across them (a Metal1 wire across the channel would
+# shut the poly contacts beside it), but either may take the other direction at a price.
 COST_M1_ALONG = 1.0
-COST_M1_ACROSS = 2.0
-COST_M2 = 1.2
+COST_M1_ACROSS = 4.0
+COST_M2_ACROSS = 1.0
+COST_M2_ALONG = 4.0
 COST_VIA = 3.0
-COST_OTHER_CANDIDATE = 3.0     # stepping on a node another net may need for its poly contact
+COST_OTHER_CANDIDATE = 3.0
 COST_RIP = 40.0                # soft mode: passing another net, which will be ripped up
 MAX_RIPUPS_PER_NET = 12
 ATTEMPTS = 24
@@ -117,20 +120,18 @@ class Router:
                             self.candidate_reach.setdefault(m, set()).add(net.name)
 
     def _grid_graph(self) -> nx.Graph:
-        """Metal1 grid edges plus every straight Metal2 jumper (two or more steps) between two
-        Metal1 nodes; a jumper edge carries the Metal2 nodes it covers."""
+        """Two layers of the template's grid: Metal1 and Metal2 edges between grid neighbours,
+        and a Via1 edge between the two layers at every grid node."""
         g = nx.Graph()
         for c, j in itertools.product(range(self.ncols), range(self.ntracks)):
-            g.add_node((c, j))
+            g.add_edge((M1, c, j), (M2, c, j), kind="via")
             if c + 1 < self.ncols:
-                g.add_edge((c, j), (c + 1, j), kind="m1_along")
+                g.add_edge((M1, c, j), (M1, c + 1, j), kind="m1_along")
+                g.add_edge((M2, c, j), (M2, c + 1, j), kind="m2_along")
             if j + 1 < self.ntracks:
-                g.add_edge((c, j), (c, j + 1), kind="m1_across")
-        for c, j in itertools.product(range(self.ncols), range(self.ntracks)):
-            for c2 in range(c + 2, self.ncols):
-                g.add_edge((c, j), (c2, j), kind="m2", m2=tuple((cc, j) for cc in range(c, c2 + 1)))
-            for j2 in range(j + 2, self.ntracks):
-                g.add_edge((c, j), (c, j2), kind="m2", m2=tuple((c, jj) for jj in range(j, j2 + 1)))
+                g.add_edge((M1, c, j), (M1, c, j + 1), kind="m1_across")
+                g.add_edge((M2, c, j), (M2, c, j + 1), kind="m2_across")
+        self.adjacency = {u: [(v, d["kind"]) for v, d in sorted(g[u].items())] for u in sorted(g.nodes)}
         return g
 
     # ---- neighbourhoods -------------------------------------------------------------------
@@ -155,32 +156,44 @@ class Router:
 
     # ---- the search -------------------------------------------------------------------------
     def _step(self, name, route: NetRoute, soft: bool):
-        """Edge cost for net ``name``: (cost, nets passed) or None where the edge is illegal."""
-        def step(u, v, data):
-            kind = data["kind"]
-            if self._closed_m1(name, *v):
+        """Cost of a step for net ``name``: (cost, nets passed) or None where it is illegal.
+        The state it reads is fixed while one search runs, so every answer is remembered."""
+        memo = {}
+        danger = self._diagonal_danger(route.m2_nodes)
+
+        def step(u, v, kind):
+            key = (u, v)
+            if key not in memo:
+                memo[key] = evaluate(u, v, kind)
+            return memo[key]
+
+        def evaluate(u, v, kind):
+            layer, c, j = v
+            if kind == "via":   # both landings as well as the cut
+                blockers, own_clash = self._via_blockers(name, c, j, route.vias)
+                if own_clash or self._closed_m1(name, c, j) or (c, j) in self.m2_keepout:
+                    return None
+                if (c, j) in danger and self._diagonal_only(route.m2_nodes, {(c, j)}):
+                    return None
+                passed = set(blockers) | self._others(M1, name, c, j) | self._others(M2, name, c, j)
+                return finish(COST_VIA, passed, v)
+            if layer == M1:
+                if self._closed_m1(name, c, j):
+                    return None
+                return finish(COST_M1_ALONG if kind == "m1_along" else COST_M1_ACROSS,
+                              set(self._others(M1, name, c, j)), v)
+            if (c, j) in self.m2_keepout:
                 return None
-            passed = set(self._others(M1, name, *v))
-            cost = {"m1_along": COST_M1_ALONG, "m1_across": COST_M1_ACROSS}.get(kind, 0.0)
-            if kind == "m2":
-                if self._closed_m1(name, *u):
-                    return None
-                cost = 2 * COST_VIA + COST_M2 * (len(data["m2"]) - 1)
-                for end in (u, v):
-                    blockers, own_clash = self._via_blockers(name, *end, route.vias)
-                    if own_clash:
-                        return None
-                    passed |= blockers
-                for node in data["m2"]:
-                    if node in self.m2_keepout:
-                        return None
-                    passed |= self._others(M2, name, *node)
-                if self._diagonal_only(route.m2_nodes, data["m2"]):
-                    return None
-            # do not sit on, or beside, the poly-contact places of nets still waiting
-            waiting = self.candidate_reach.get(v, set()) & self.unrouted
-            if waiting - {name}:
-                cost += COST_OTHER_CANDIDATE * len(waiting - {name})
+            if (c, j) in danger and self._diagonal_only(route.m2_nodes | {u[1:]}, {(c, j)}):
+                return None
+            return finish(COST_M2_ALONG if kind == "m2_along" else COST_M2_ACROSS,
+                          set(self._others(M2, name, c, j)), v)
+
+        def finish(cost, passed, v):
+            if v[0] == M1:   # do not sit on, or beside, the poly-contact places of nets still waiting
+                waiting = self.candidate_reach.get(v[1:], set()) & self.unrouted
+                if waiting - {name}:
+                    cost += COST_OTHER_CANDIDATE * len(waiting - {name})
             if passed:
                 if not soft:
                     return None
@@ -188,11 +201,17 @@ class Router:
             return cost, passed
         return step
 
-    def _shortest(self, sources, targets, step):
-        """Multi-source Dijkstra to the nearest target; returns (path, edges data, nets passed).
+    @staticmethod
+    def _diagonal_danger(own) -> set:
+        """Nodes diagonal to the net's Metal2 (candidates for Router._diagonal_only)."""
+        return {(c + dc, j + dj) for c, j in own for dc in (1, -1) for dj in (1, -1)}
 
-        A search state is a node and the via the path left last if it is still a neighbour:
-        two vias of one path must keep V1.b too."""
+    def _shortest(self, sources, targets, step):
+        """Multi-source Dijkstra to the nearest target; returns (node path, nets passed).
+
+        A search state is a node and the place of the path's last Via1 while that is still a
+        neighbour: two vias of one path keep V1.b, and a Metal2 run between two vias is at least
+        two grid steps long (so it also meets M2.d)."""
         def near(a, b):
             return a is not None and max(abs(a[0] - b[0]), abs(a[1] - b[1])) <= 1
 
@@ -206,26 +225,26 @@ class Router:
                 continue
             u, last_via = state
             if u in targets and u not in sources:
-                path, edges, passed = [u], [], set()
+                path, passed = [u], set()
                 while state in prev:
-                    state, data, nets = prev[state]
-                    edges.append(data)
+                    state, nets = prev[state]
                     passed |= nets
                     path.append(state[0])
-                return path[::-1], edges[::-1], passed
-            for v, data in self.graph[u].items():
-                if data["kind"] == "m2":
-                    if near(last_via, u) and last_via != u:
+                return path[::-1], passed
+            for v, kind in self.adjacency[u]:
+                here = v[1:]
+                if kind == "via":
+                    if near(last_via, here):
                         continue
-                    nxt = (v, v)
+                    nxt = (v, here)
                 else:
-                    nxt = (v, last_via if near(last_via, v) else None)
-                result = step(u, v, data)
+                    nxt = (v, last_via if near(last_via, here) else None)
+                result = step(u, v, kind)
                 if result is None:
                     continue
                 nd = d + result[0]
                 if nd < dist.get(nxt, float("inf")):
-                    dist[nxt], prev[nxt] = nd, (state, data, result[1])
+                    dist[nxt], prev[nxt] = nd, (state, result[1])
                     heapq.heappush(heap, (nd, next(counter), nxt))
         return None
 
@@ -241,41 +260,45 @@ class Router:
         for t in fixed_terms:
             route.m1_nodes |= set(t.nodes)
         step = self._step(net.name, route, soft)
+
+        def usable(n):
+            return step(None, (M1,) + n, "m1_along")
+
         if first.fixed:
-            tree = set(first.nodes)
+            tree = {(M1,) + n for n in first.nodes}
             self._add_column_strap(route, first)
             seed = None
         else:
-            tree = {n for n in first.nodes if step(n, n, {"kind": "m1_along"}) is not None}
+            tree = {(M1,) + n for n in first.nodes if usable(n) is not None}
             seed = first
         if not pending:   # one terminal: a pin on a single gate; take its cheapest candidate
-            options = sorted((step(n, n, {"kind": "m1_along"})[0], n) for n in tree)
+            options = sorted((usable(n[1:])[0], n[1:]) for n in tree)
             if not options:
                 return None
             node = options[0][1]
-            passed_all |= step(node, node, {"kind": "m1_along"})[1]
+            passed_all |= usable(node)[1]
             route.m1_nodes.add(node)
             route.chosen[first.name] = node
             return route, passed_all
         while pending:
-            targets = {n: t for t in pending for n in sorted(t.nodes)}
-            found = self._shortest(tree, targets, step)
+            targets = {(M1,) + n: t for t in pending for n in sorted(t.nodes)}
+            found = self._shortest(tree, targets, self._step(net.name, route, soft))
             if found is None:
                 return None
-            path, edges, passed = found
+            path, passed = found
             passed_all |= passed
             reached = targets[path[-1]]
             pending.remove(reached)
             if seed is not None:  # the first terminal was a gate: keep the candidate the path left
-                route.chosen[seed.name] = path[0]
+                route.chosen[seed.name] = path[0][1:]
                 tree = {path[0]}
                 seed = None
             if not reached.fixed:
-                route.chosen[reached.name] = path[-1]
-            self._add_path(route, path, edges)
+                route.chosen[reached.name] = path[-1][1:]
+            self._add_path(route, path)
             tree |= set(path)
             if reached.fixed:
-                tree |= set(reached.nodes)
+                tree |= {(M1,) + n for n in reached.nodes}
                 self._add_column_strap(route, reached)
         return route, passed_all
 
@@ -426,16 +449,16 @@ class Router:
             route.m1_edges.add(frozenset((a, b)))
 
     @staticmethod
-    def _add_path(route: NetRoute, path, edges):
-        route.m1_nodes |= set(path)
-        for u, v, data in zip(path, path[1:], edges):
-            if data["kind"] == "m2":
-                route.vias |= {u, v}
-                route.m2_nodes |= set(data["m2"])
-                for a, b in zip(data["m2"], data["m2"][1:]):
-                    route.m2_edges.add(frozenset((a, b)))
+    def _add_path(route: NetRoute, path):
+        for layer, c, j in path:
+            (route.m1_nodes if layer == M1 else route.m2_nodes).add((c, j))
+        for u, v in zip(path, path[1:]):
+            if u[0] != v[0]:
+                route.vias.add(u[1:])
+            elif u[0] == M1:
+                route.m1_edges.add(frozenset((u[1:], v[1:])))
             else:
-                route.m1_edges.add(frozenset((u, v)))
+                route.m2_edges.add(frozenset((u[1:], v[1:])))
 
     # ---- Metal1 minimum area (M1.d) --------------------------------------------------------
     def _meet_min_area(self, routes: dict[str, NetRoute]):

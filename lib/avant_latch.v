@@ -24,13 +24,13 @@ module al_dlat_c2mos_1 (Q, D, GATE);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tpd_gate_r = 0.2315;
-    specparam tpd_gate_f = 0.3210;
-    specparam tpd_d_r = 0.2317;
-    specparam tpd_d_f = 0.2615;
-    specparam tsu_falling_rise = 0.1340;
+    specparam tpd_gate_r = 0.2335;
+    specparam tpd_gate_f = 0.3177;
+    specparam tpd_d_r = 0.2344;
+    specparam tpd_d_f = 0.2630;
+    specparam tsu_falling_rise = 0.1311;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.1165;
+    specparam tsu_falling_fall = 0.1219;
     specparam th_falling_fall = 0.0000;
     (posedge GATE => (Q +: D)) = (tpd_gate_r, tpd_gate_f);
     (D => Q) = (tpd_d_r, tpd_d_f);
@@ -61,13 +61,13 @@ module al_dlat_tg_1 (Q, D, GATE);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tpd_gate_r = 0.2467;
+    specparam tpd_gate_r = 0.2487;
     specparam tpd_gate_f = 0.3009;
-    specparam tpd_d_r = 0.2690;
-    specparam tpd_d_f = 0.2962;
-    specparam tsu_falling_rise = 0.1729;
+    specparam tpd_d_r = 0.2692;
+    specparam tpd_d_f = 0.2968;
+    specparam tsu_falling_rise = 0.1731;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.1947;
+    specparam tsu_falling_fall = 0.1962;
     specparam th_falling_fall = 0.0000;
     (posedge GATE => (Q +: D)) = (tpd_gate_r, tpd_gate_f);
     (D => Q) = (tpd_d_r, tpd_d_f);
@@ -98,11 +98,11 @@ module al_dff_tspc_1 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.1993;
-    specparam tcq_rising_f = 0.2642;
-    specparam tsu_rising_rise = 0.0047;
-    specparam th_rising_rise = 0.0728;
-    specparam tsu_rising_fall = 0.1055;
+    specparam tcq_rising_r = 0.1892;
+    specparam tcq_rising_f = 0.2414;
+    specparam tsu_rising_rise = 0.0071;
+    specparam th_rising_rise = 0.0574;
+    specparam tsu_rising_fall = 0.1097;
     specparam th_rising_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
@@ -132,11 +132,11 @@ module al_dff_tspcs_1 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.2804;
-    specparam tcq_rising_f = 0.4546;
-    specparam tsu_rising_rise = 0.0461;
-    specparam th_rising_rise = 0.0231;
-    specparam tsu_rising_fall = 0.2179;
+    specparam tcq_rising_r = 0.2726;
+    specparam tcq_rising_f = 0.4576;
+    specparam tsu_rising_rise = 0.0697;
+    specparam th_rising_rise = 0.0321;
+    specparam tsu_rising_fall = 0.2473;
     specparam th_rising_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);

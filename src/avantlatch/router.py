@@ -91,7 +91,8 @@ class Router:
         """``fixed``: (column, track) -> net for Metal1 nodes that belong to a net whatever the
         router does (contacts, rail straps). They and their Metal1 neighbours are closed to others.
         ``pins``: nets that are pins; each keeps one Metal1 node with no Metal2 in its eight
-        neighbours, where a block router can drop a Via1 (pin access)."""
+        neighbours, where a block router can drop a Via1 (pin access), no two pins' places in each
+        other's 3 x 3 box (a Via1 on every pin at once)."""
         self.ncols, self.ntracks = ncols, ntracks
         self.pins = tuple(sorted(pins))
         self.m2_keepout: set = set()
@@ -362,8 +363,7 @@ class Router:
                 if clash or diagonal:   # a path that broke a neighbourhood inside itself: try again
                     failed = diagonal or sorted({n for k in clash for n in self.use[k[0]].get(k[1:], ())})
                     continue
-                blocked = [p for p in self.pins if p in routes and not self._accessible(routes[p])
-                           and not self._extend_to_access(p, routes[p])]
+                blocked = self._settle_access(routes)
                 if blocked:   # keep Metal2 off a place on each, and route again
                     for p in blocked:
                         self.m2_keepout |= set(self.box[self._access_node(routes[p])])
@@ -389,18 +389,36 @@ class Router:
     def _m2_near(self, node) -> int:
         return sum(1 for m in self.box[node] if self.use[M2].get(m))
 
-    def _accessible(self, route: NetRoute) -> bool:
-        return any(self._m2_near(n) == 0 for n in route.m1_nodes)
+    def _settle_access(self, routes) -> list[str]:
+        """Give every pin an access node (see _access_plan), leading a pin on Metal1 to a new
+        place where it has none; returns the pins left without one."""
+        if self._access_plan(routes) is not None:
+            return []
+        chosen, blocked = {}, []
+        pins = [p for p in self.pins if p in routes]
+        for p in sorted(pins, key=lambda p: (sum(self._m2_near(n) == 0 for n in routes[p].m1_nodes), p)):
+            free = [n for n in sorted(routes[p].m1_nodes) if self._m2_near(n) == 0 and self._apart(n, chosen)]
+            node = free[0] if free else self._extend_to_access(p, routes[p], chosen)
+            if node is None:
+                blocked.append(p)
+            else:
+                chosen[p] = node
+        return blocked
 
-    def _extend_to_access(self, name: str, route: NetRoute) -> bool:
-        """Lead the pin on Metal1 (free nodes only) to the nearest node with no Metal2 around it."""
+    def _apart(self, node, chosen: dict) -> bool:
+        """Outside the 3 x 3 box of every node already chosen for another pin."""
+        return all(max(abs(node[0] - m[0]), abs(node[1] - m[1])) > 1 for m in chosen.values())
+
+    def _extend_to_access(self, name: str, route: NetRoute, chosen: dict):
+        """Lead the pin on Metal1 (free nodes only) to the nearest node with no Metal2 around it
+        and apart from the other pins' access nodes; returns that node (None: there is none)."""
         from collections import deque
 
         prev = {n: None for n in sorted(route.m1_nodes)}
         queue = deque(prev)
         while queue:
             u = queue.popleft()
-            if self._m2_near(u) == 0 and u not in route.m1_nodes:
+            if self._m2_near(u) == 0 and u not in route.m1_nodes and self._apart(u, chosen):
                 path = [u]
                 while prev[path[-1]] is not None:
                     path.append(prev[path[-1]])
@@ -408,7 +426,7 @@ class Router:
                 route.m1_nodes |= new.m1_nodes
                 route.m1_edges |= {frozenset(e) for e in zip(path, path[1:])}
                 self._commit(name, new, +1)
-                return True
+                return u
             c, j = u
             for v in ((c + 1, j), (c - 1, j), (c, j + 1), (c, j - 1)):
                 if v in prev or not (0 <= v[0] < self.ncols and 0 <= v[1] < self.ntracks):
@@ -417,15 +435,32 @@ class Router:
                     continue
                 prev[v] = u
                 queue.append(v)
-        return False
+        return None
+
+    def _access_plan(self, routes):
+        """One access node per pin, with no Metal2 around it and no two in each other's 3 x 3 box,
+        so that a block router can drop a Via1 on every pin at once (its Metal2 landings keep
+        M2.b, the cuts V1.b). None where no such choice exists."""
+        pins = [p for p in self.pins if p in routes]
+        options = {p: [n for n in sorted(routes[p].m1_nodes) if self._m2_near(n) == 0] for p in pins}
+        pins.sort(key=lambda p: (len(options[p]), p))   # the most constrained pin first
+
+        def place(k, chosen):
+            if k == len(pins):
+                return dict(chosen)
+            for node in options[pins[k]]:
+                if self._apart(node, chosen):
+                    chosen[pins[k]] = node
+                    found = place(k + 1, chosen)
+                    if found:
+                        return found
+                    del chosen[pins[k]]
+            return None
+        return place(0, {})
 
     def _access_node(self, route: NetRoute):
         """The pin node with the least Metal2 around it (ties: the lowest)."""
         return min(sorted(route.m1_nodes), key=self._m2_near)
-
-    def access_nodes(self, routes) -> dict:
-        """For each pin, its Metal1 nodes where a Via1 from above fits."""
-        return {p: sorted(n for n in routes[p].m1_nodes if self._m2_near(n) == 0) for p in self.pins if p in routes}
 
     def _conflicts(self) -> set:
         bad = set()

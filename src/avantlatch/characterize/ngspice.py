@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import jinja2
@@ -142,9 +142,26 @@ def _run_ngspice(exe: str, deck_name: str, rundir: Path, log_path: Path) -> tupl
     return proc.returncode, usage.ru_utime + usage.ru_stime
 
 
+class NoConvergence(CharacterizationError):
+    """ngspice stopped on a numerical failure (time step, singular matrix, iteration limit)."""
+
+
 def run_deck(deck: Deck, corner: Corner, netlist: Path, subckt: str, rundir: Path, what: str) -> SimData:
     """Simulate one deck in `rundir` (holding the kit .spiceinit). `what` names cell, corner and
-    the points in the deck for error messages. The deck and log of a failed run are kept."""
+    the points in the deck for error messages. The deck and log of a failed run are kept.
+
+    A trapezoidal run that stops on a numerical failure is run once more with Gear integration,
+    which damps the trapezoidal rule's ringing on stiff extracted nodes; a second failure is
+    reported."""
+    try:
+        return _run_deck(deck, corner, netlist, subckt, rundir, what)
+    except NoConvergence:
+        if deck.method != "trap":
+            raise
+        return _run_deck(replace(deck, method="gear"), corner, netlist, subckt, rundir, what + " (gear)")
+
+
+def _run_deck(deck: Deck, corner: Corner, netlist: Path, subckt: str, rundir: Path, what: str) -> SimData:
     exe = check_kit()
     fd, deck_path = tempfile.mkstemp(prefix="deck_", suffix=".sp", dir=rundir)
     os.close(fd)
@@ -164,8 +181,10 @@ def run_deck(deck: Deck, corner: Corner, netlist: Path, subckt: str, rundir: Pat
                 raise kit.KitError(f"{what}: a device model or subcircuit is missing "
                                    f"({MODEL_LIB}, {netlist}): {line.strip()} [{deck_path}]")
         problem = next((l.strip() for l in log.splitlines() if any(k in l.lower() for k in _SIM_ERRORS)), None)
-        if problem or status != 0 or not raw.exists():
-            reason = problem or f"ngspice exit {status}: " + " | ".join(log.strip().splitlines()[-4:])
+        if problem:
+            raise NoConvergence(f"{what}: simulation did not converge / failed: {problem} [{deck_path}]")
+        if status != 0 or not raw.exists():
+            reason = f"ngspice exit {status}: " + " | ".join(log.strip().splitlines()[-4:])
             raise CharacterizationError(f"{what}: simulation did not converge / failed: {reason} [{deck_path}]")
         data = SimData(read_raw(raw))
         data.cpu_s = cpu

@@ -15,14 +15,14 @@ Conditions:
 
 | cell | lab | corner | area um2 | CK->Q rise / fall ps | setup ps (D rise / fall) | hold ps (D rise / fall) | max clock MHz | max data Mb/s | clock energy VDD fJ/cycle | clock energy clock source fJ/cycle | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 124.8 / 188.7 | 4.7 / 105.5 | 72.8 / -59.2 | 3055 | 3055 | 13.23 | 7.74 | 181.9 |
-| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 198.8 / 303.7 | 12.5 / 162.1 | 119.3 / -89.3 | 2022 | 2022 | 10.71 | 6.05 | 1088.0 |
-| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 183.5 / 364.6 | 46.1 / 217.9 | 23.1 / -146.7 | 1459 | 1459 | 22.75 | 10.58 | 211.3 |
-| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 302.7 / 538.3 | 76.1 / 343.1 | 43.2 / -214.4 | 977 | 977 | 17.80 | 8.39 | 1004.4 |
-| al_dlat_c2mos_1 | lab1_latch | typ | 18.14 | CK rise -> Q 154.4 / 238.3; D -> Q 155.5 / 185.5 | 134.0 / 116.5 | -88.4 / -74.6 | 1242 | 1242 | 13.90 | 10.20 | 174.5 |
-| al_dlat_c2mos_1 | lab1_latch | slow | 18.14 | CK rise -> Q 247.2 / 378.6; D -> Q 249.1 / 291.4 | 212.1 / 185.4 | -140.5 / -116.0 | 824 | 824 | 11.33 | 8.05 | 886.5 |
-| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 165.4 / 213.4; D -> Q 184.7 / 212.2 | 172.9 / 194.7 | -123.0 / -122.6 | 1314 | 1314 | 14.38 | 8.61 | 188.2 |
-| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 268.6 / 340.5; D -> Q 301.0 / 339.0 | 283.8 / 317.7 | -199.1 / -192.1 | 873 | 873 | 11.70 | 6.80 | 1065.8 |
+| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 116.4 / 174.8 | 7.1 / 109.7 | 57.4 / -63.5 | 3173 | 3173 | 12.39 | 8.12 | 117.0 |
+| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 184.3 / 275.7 | 16.7 / 170.4 | 94.6 / -95.5 | 2102 | 2102 | 10.03 | 6.39 | 815.5 |
+| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 176.4 / 366.5 | 69.7 / 247.3 | 32.1 / -162.4 | 1418 | 1418 | 23.82 | 9.58 | 212.0 |
+| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 289.5 / 545.4 | 114.5 / 380.4 | 56.7 / -237.5 | 936 | 936 | 18.64 | 7.54 | 1004.2 |
+| al_dlat_c2mos_1 | lab1_latch | typ | 18.14 | CK rise -> Q 156.2 / 235.7; D -> Q 156.3 / 186.5 | 131.1 / 121.9 | -88.1 / -78.8 | 1254 | 1254 | 13.31 | 10.25 | 175.3 |
+| al_dlat_c2mos_1 | lab1_latch | slow | 18.14 | CK rise -> Q 250.2 / 371.2; D -> Q 250.5 / 293.7 | 207.8 / 193.8 | -139.5 / -122.7 | 833 | 833 | 10.84 | 8.07 | 887.2 |
+| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 165.6 / 213.3; D -> Q 184.7 / 212.5 | 173.1 / 196.2 | -122.8 / -122.5 | 1314 | 1314 | 14.62 | 8.87 | 189.1 |
+| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 268.8 / 339.6; D -> Q 301.0 / 339.1 | 282.7 / 319.1 | -198.0 / -192.1 | 873 | 873 | 11.91 | 7.03 | 1066.4 |
 | sg13g2_dfrbp_1 | kit | typ | 52.62 | CK rise -> Q 207.2 / 183.5 | 114.3 / 114.9 | -49.0 / -26.2 | 2726 | 2726 | 26.89 | 5.29 | 545.9 |
 | sg13g2_dfrbp_1 | kit | slow | 52.62 | CK rise -> Q 323.5 / 290.3 | 194.2 / 186.8 | -75.4 / -35.5 | 1849 | 1849 | 21.25 | 4.09 | 2784.3 |
 | sg13g2_dlhq_1 | kit | typ | 30.84 | CK rise -> Q 172.8 / 175.6; D -> Q 192.2 / 166.9 | 99.2 / 46.5 | -91.4 / -38.1 | 1530 | 1530 | 18.97 | 4.56 | 326.9 |
@@ -37,11 +37,11 @@ Power at 100 Mb/s, 25% data activity, Q load 0.001 pF: a DET clocked at 50 MHz b
 | cell | lab | corner | kind | clock MHz | data Mb/s | VDD uW | clock source uW | total uW | fJ/bit |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | kit | typ | dff | 100 | 100 | 2.689 | 0.529 | 3.218 | 32.18 |
-| al_dff_tspc_1 | lab2_tspc | typ | dff | 100 | 100 | 1.323 | 0.774 | 2.097 | 20.97 |
-| al_dff_tspcs_1 | lab2_tspc | typ | dff | 100 | 100 | 2.275 | 1.058 | 3.334 | 33.34 |
+| al_dff_tspc_1 | lab2_tspc | typ | dff | 100 | 100 | 1.239 | 0.812 | 2.051 | 20.51 |
+| al_dff_tspcs_1 | lab2_tspc | typ | dff | 100 | 100 | 2.382 | 0.958 | 3.340 | 33.40 |
 | sg13g2_dfrbp_1 | kit | slow | dff | 100 | 100 | 2.125 | 0.409 | 2.533 | 25.33 |
-| al_dff_tspc_1 | lab2_tspc | slow | dff | 100 | 100 | 1.071 | 0.605 | 1.676 | 16.76 |
-| al_dff_tspcs_1 | lab2_tspc | slow | dff | 100 | 100 | 1.780 | 0.839 | 2.619 | 26.19 |
+| al_dff_tspc_1 | lab2_tspc | slow | dff | 100 | 100 | 1.003 | 0.639 | 1.642 | 16.42 |
+| al_dff_tspcs_1 | lab2_tspc | slow | dff | 100 | 100 | 1.864 | 0.754 | 2.618 | 26.18 |
 
 ## Table I for SG13G2 (dual-edge flip-flops)
 
@@ -71,5 +71,5 @@ Both tables at the same (data slew, clock slew) points. Where data and clock bot
 
 ## Run
 
-- characterization_wall_s: 87.9
+- characterization_wall_s: 150.0
 - nproc: 8

@@ -14,4 +14,4 @@ Abutment array (every cell beside itself, mirrored, and beside sg13g2_inv_1 and 
 
 Primitive gallery (MOS fingers from the minimum contacted width to the row's widest, four fingers sharing diffusion, contacts, poly contacts and straps, Metal1, Via1, Metal2): 0 DRC errors.
 
-Wall time: layout 3.9 s, drc+lvs 22.3 s, pex 0.3 s, function 5.0 s, clock-stop benches 3.2 s, characterization 87.9 s, views 0.0 s, reports 0.2 s on 8 cores.
+Wall time: layout 1.8 s, drc+lvs 51.5 s, pex 0.7 s, function 9.3 s, clock-stop benches 6.4 s, characterization 150.0 s, views 0.1 s, reports 0.3 s on 8 cores.

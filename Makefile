@@ -37,7 +37,7 @@ gallery: $(STAMP)
 	$(PY) -m avantlatch.gallery build/gallery/primitive_gallery.gds
 
 test: $(STAMP)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -v tests
 
 clean:
 	rm -rf build

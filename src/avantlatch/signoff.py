@@ -336,7 +336,7 @@ def run_lvs(gds: Path, topcell: str, schematic: Path, run_dir: Path) -> LvsResul
         raise kit.KitError(f"schematic {schematic} has no .subckt {topcell}")
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    lvsdb = run_dir / f"{topcell}.lvsdb"
+    lvsdb = run_dir / f"{Path(gds).stem}.lvsdb"   # the deck names it after the layout file
     lvsdb.unlink(missing_ok=True)
     log = run_dir / "lvs.log"
     rc = _run([python, str(kit.RUN_LVS), f"--layout={Path(gds).resolve()}",

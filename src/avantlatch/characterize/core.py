@@ -272,3 +272,48 @@ def summary(r: CellResult, slew: float = REF_SLEW, load: float = REF_LOAD) -> di
     out["leakage_pw"] = round(r.leakage["cell_leakage_power"], 1)
     out["cap_ff"] = {p: round(c["capacitance"] * 1e3, 2) for p, c in r.pin_capacitance.items()}
     return out
+
+
+# --- one Liberty arc simulated again --------------------------------------------------------------
+
+ARC_RECHECK_TOLERANCE = 0.10       # a committed table entry must be within 10 % of a fresh simulation
+
+
+def liberty_delay(lib_text: str, cell: str, clock: str, output: str, timing_type: str, table: str,
+                  slew: float, load: float) -> float:
+    """The delay (ns) a Liberty text gives for one arc of ``cell`` at a point of its index."""
+    from ..views.liberty import parse_liberty, table_values
+
+    for pin in (parse_liberty(lib_text).find("cell", cell) or [None])[0].find("pin", output):
+        for t in pin.find("timing"):
+            if t.attrs.get("related_pin") == clock and t.attrs.get("timing_type") == timing_type:
+                idx1, idx2, values = table_values(t.find(table)[0])
+                i = min(range(len(idx1)), key=lambda k: abs(idx1[k] - slew))
+                j = min(range(len(idx2)), key=lambda k: abs(idx2[k] - load))
+                if abs(idx1[i] - slew) > 1e-6 * max(1.0, slew) or abs(idx2[j] - load) > 1e-6 * max(1.0, load):
+                    break
+                return values[i][j]
+    raise CharacterizationError(f"no {timing_type} {table} arc {clock} -> {output} of {cell} in the Liberty")
+
+
+def recheck_arc(spec: CellSpec, corner: str, lib_text: str, rng, workdir: Path) -> dict:
+    """Pick one clock-to-Q table entry of ``spec`` in a Liberty text at random (``rng``: a
+    random.Random, so a run can be repeated from its seed), simulate that point again on the
+    cell's netlist and compare. Returns the point, both values and whether they agree within
+    ARC_RECHECK_TOLERANCE."""
+    timing_type = rng.choice([f"{EDGE_NAME[e]}_edge" for e in spec.launch_edges()])
+    table = rng.choice(["cell_rise", "cell_fall"])
+    slew = rng.choice(delay_slews())
+    load = rng.choice(delay_loads())
+    listed = liberty_delay(lib_text, spec.name, spec.clock, spec.output, timing_type, table, slew, load)
+    corner = _corner(corner)
+    rundir = prepare_rundir(Path(workdir) / spec.name / corner.name / "recheck")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sim = B.Sim(spec, corner, rundir, pool)
+        (fut, interpret), = B.nldm(sim, [slew * NS], [load * PF])
+        row = interpret(fut)
+    simulated = row["arcs"][(timing_type, table.split("_")[1])][0][0] / NS
+    off = abs(listed - simulated) / simulated
+    return {"cell": spec.name, "corner": corner.name, "arc": f"{spec.clock} {timing_type} -> {spec.output} {table}",
+            "slew_ns": slew, "load_pf": load, "liberty_ns": listed, "simulated_ns": round(simulated, 5),
+            "off": off, "ok": off <= ARC_RECHECK_TOLERANCE}

@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 # the kit's .spiceinit and kpex read PDK; the machine presets another kit
 export PDK := ihp-sg13g2
 
-.PHONY: all venv lib cells signoff test gallery block clean
+.PHONY: all venv lib cells signoff test gallery block ci-report clean
 
 all: lib
 
@@ -38,6 +38,9 @@ gallery: $(STAMP)
 
 test: $(STAMP)
 	$(PY) -m pytest -v tests
+
+ci-report: $(STAMP)
+	$(PY) -m avantlatch.ci_report
 
 clean:
 	rm -rf build

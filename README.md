@@ -18,7 +18,16 @@ On a fresh machine of this kind (the EDA tools and the kit preinstalled, `$PDK_R
 the outcomes: kit DRC counts, LVS matches read from the lvsdb, simulated Q values.
 
 Other targets: `make signoff` (regenerates `reports/signoff.md`), `make cells` (layouts only),
-`make gallery` (the primitive gallery GDS).
+`make gallery` (the primitive gallery GDS), `make block` (the demonstration block, see below),
+`make ci-report` (runs the whole check on 2 cores and on all cores and regenerates `reports/ci.md`).
+
+What `make test` proves, besides each cell's DRC, LVS and function after extraction: damaged copies
+of a cell in `build/damage/` are each caught by the check meant for them
+(`tests/test_ci_damage.py`: Metal1 spacing below M1.b by DRC, a gate's only contact removed and an
+inner Via1 cut by LVS, D and CLK labels swapped by the function check, a LEF pin moved by the
+LEF-vs-GDS check, a halved Liberty table by the arc re-simulation); one clock-to-Q arc per cell,
+chosen afresh each run (its seed is printed; `AVANT_ARC_SEED` repeats it), re-simulates within 10 %
+of the committed Liberty; and a KLayout XOR finds no cell equal to a kit cell.
 
 Python: 3.11 with gdstk, numpy, networkx, jinja2 and pytest, all from PyPI into `.venv` (all are served).
 
@@ -39,6 +48,8 @@ Python: 3.11 with gdstk, numpy, networkx, jinja2 and pytest, all from PyPI into 
 | `src/avantlatch/characterize/` | ngspice benches: NLDM tables, setup/hold, power, toggle rate, function check |
 | `src/avantlatch/views/` | LEF, Liberty, Verilog and datasheet writers |
 | `src/avantlatch/flow.py` | the stages, in order, into `build/` |
+| `src/avantlatch/damage.py` | damaged copies of a cell for the CI's proof that sign-off catches them |
+| `src/avantlatch/ci_report.py` | `reports/ci.md`: the whole check timed on 2 cores and on all cores |
 | `labs/<lab>/<cell>/` | one cell: `<cell>.spice` (schematic), `place.py`, `nets.txt` (router net list), `cell.toml` |
 | `labs/<lab>/README.md` | the lab handout |
 | `lib/` | committed views: `avant_latch.lef`, Liberty at typ and slow, `avant_latch.v` |

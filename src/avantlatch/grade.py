@@ -169,9 +169,9 @@ def step_function(gds: Path, info, width: float, scratch: Path):
 
 
 def step_simulate(spec, scratch: Path):
-    from .characterize import characterize
+    from .characterize.core import delay_tables
 
-    return characterize(spec, "typ", scratch / "char", None), "typ characterization of the submitted cell"
+    return delay_tables(spec, "typ", scratch / "char"), "typ NLDM delay tables of the submitted cell"
 
 
 def _capture_arcs(kind: str) -> set:

@@ -6,6 +6,7 @@ import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -78,18 +79,7 @@ def characterize(spec: CellSpec, corner="typ", workdir: Path = Path("build/char"
         toggle = toggle_job.result()
         constraint_job.result()
 
-    arcs = []
-    tags = sorted({tag[0] for row in rows for tag in row["arcs"]})
-    for timing_type in tags:
-        table = {}
-        for qdir in ("rise", "fall"):
-            table[f"cell_{qdir}"] = [_ns(row["arcs"][(timing_type, qdir)][0]) for row in rows]
-            table[f"{qdir}_transition"] = [_ns(row["arcs"][(timing_type, qdir)][1]) for row in rows]
-        related = spec.data if timing_type == "combinational" else spec.clock
-        sense = "positive_unate" if timing_type == "combinational" else "non_unate"
-        arcs.append(TimingArc(related, timing_type, sense, **table))
-    order = {"rising_edge": 0, "falling_edge": 1, "combinational": 2}
-    arcs.sort(key=lambda a: order[a.timing_type])
+    arcs = _timing_arcs(spec, rows)
 
     constraints = []
     for edge in spec.capture_edges():
@@ -160,6 +150,48 @@ def characterize(spec: CellSpec, corner="typ", workdir: Path = Path("build/char"
         tmp.write_text(json.dumps(result.to_json(), indent=1, sort_keys=True))
         tmp.replace(json_path)
     return result
+
+
+def _timing_arcs(spec: CellSpec, rows) -> list[TimingArc]:
+    """The NLDM rows (one per slew) as Liberty timing arcs, clock edges first."""
+    arcs = []
+    tags = sorted({tag[0] for row in rows for tag in row["arcs"]})
+    for timing_type in tags:
+        table = {}
+        for qdir in ("rise", "fall"):
+            table[f"cell_{qdir}"] = [_ns(row["arcs"][(timing_type, qdir)][0]) for row in rows]
+            table[f"{qdir}_transition"] = [_ns(row["arcs"][(timing_type, qdir)][1]) for row in rows]
+        related = spec.data if timing_type == "combinational" else spec.clock
+        sense = "positive_unate" if timing_type == "combinational" else "non_unate"
+        arcs.append(TimingArc(related, timing_type, sense, **table))
+    order = {"rising_edge": 0, "falling_edge": 1, "combinational": 2}
+    arcs.sort(key=lambda a: order[a.timing_type])
+    return arcs
+
+
+@dataclass
+class DelayTables:
+    """The NLDM delay and transition tables of one cell at one corner, nothing else."""
+    cell: str
+    corner: str
+    index_1: list
+    index_2: list
+    arcs: list
+
+
+def delay_tables(spec: CellSpec, corner="typ", workdir: Path = Path("build/char"),
+                 jobs: int | None = None) -> DelayTables:
+    """Only the NLDM benches of characterize() (what a grader's bands and Liberty check need)."""
+    corner = _corner(corner)
+    check_kit()
+    rundir = prepare_rundir(Path(workdir) / spec.name / corner.name / "nldm")
+    slews = [s * NS for s in delay_slews()]
+    loads = [c * PF for c in delay_loads()]
+    with ThreadPoolExecutor(max_workers=jobs or default_jobs()) as pool:
+        sim = B.Sim(spec, corner, rundir, pool)
+        rows = [interpret(fut) for fut, interpret in B.nldm(sim, slews, loads)]
+    return DelayTables(spec.name, corner.name, [s / NS for s in slews], [c / PF for c in loads],
+                       _timing_arcs(spec, rows))
 
 
 def _reference(spec: CellSpec, rows, slews, loads):

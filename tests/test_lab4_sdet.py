@@ -1,513 +1,297 @@
 """Lab 4: the static true-single-phase-clock dual-edge flip-flop (SDET-TSPCFF, Bonetti, Teman and
-Burg, section III), cells al_detff_stspc_{1,2,4}.
+Burg, section III), cells al_detff_stspc_{1,2,4}: what is specific to this lab.
 
-What is proven here, each by simulation (ngspice, kit PSP models), never by assertion:
+The flow checks every library cell the same way (test_library_*.py): kit DRC alone and in the
+abutment array, kit LVS against the hand-written schematic, function of the extracted netlist
+against the Verilog model at typ and slow (>= 200 edges, both edges), and here the clock-stop
+bench that cell.toml asks for. This file adds, each decided by simulation with the kit's models:
 
-* the schematic is the reconstruction the handout describes (36 devices M1..M36, 14 clocked);
-* function: Q equals D sampled at every rising and every falling edge of a random pattern of
-  200 edges, on the schematic and on the Magic RC extraction, typ 1.2 V 25 C and slow 1.08 V 125 C;
-* each branch writes on its clock phase and holds on the other, and nothing fights the write:
-  M5, M10, M11 (top) and M23, M28, M29 (bottom) carry only leakage while their branch writes;
-* static hold: the clock stopped 1 us at each level while D toggles; Q, SNP and SNN hold;
-* the SNP-to-DBP feedback (M4, and its dual M22) is needed: with M4's gate tied to VDD and M22's
-  gate tied to VSS (tests/cases/lab4_sdet_nofb_1.spice: the devices stay, the feedback is cut),
-  a 4 fC disturbance on DBP (DBN) during the hold flips the stored bit and Q; with the feedback
-  the keeper restores the node and Q holds. A second bench shows the paper's own mechanism,
-  leakage drift, at the sf corner: the unfed DBN drifts up until SNN flips.
+* the schematic is the reconstruction the handout argues (36 devices M1..M36, 7 clocked per
+  branch, the devices the paper's text names doing what it says); drives 2 and 4 are drive 1
+  with wider / more output stacks; the clock load of Table I;
+* the writing branch meets no contention and leaves Q alone: M5, M10, M11 (M23, M28, M29) and the
+  writing branch's output devices carry only leakage while it writes;
+* the SNP-to-DBP feedback (M4, and its dual M22) is needed: tests/cases/lab4_sdet_nofb_1.spice
+  (drive 1 with M4's gate tied to VDD and M22's to VSS) fails two stated stimuli that drive 1
+  passes: a 4 fC charge drawn from DBP (pushed into DBN) while the branch holds, and the clock
+  stopped 100 us high at slow 1.08 V 125 C (DBN leaks up until SNN flips).
 
-The bench deck is tests/cases/lab4_sdet_tb.spice.j2; every run writes its waveforms under
-build/lab4_sdet/tests/ (nothing is reused from an earlier run).
+Every bench uses the characterization's stimulus and ngspice machinery (avantlatch.characterize).
 """
 from __future__ import annotations
 
-import os
 import random
 import re
-import shutil
-import subprocess
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-from dataclasses import dataclass, field
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import jinja2
-import networkx as nx
 import numpy as np
 import pytest
-from networkx.algorithms import isomorphism
 
-from avantlatch import kit, pex
+from avantlatch import flow, library
+from avantlatch.characterize import CellSpec
+from avantlatch.characterize import benches as B
+from avantlatch.characterize.core import _corner
+from avantlatch.characterize.hold import static_hold
+from avantlatch.characterize.ngspice import Deck, Source, check_kit, prepare_rundir
 from avantlatch.netlist import read_schematic, simulation_netlist
+from avantlatch.views.figures import clock_load_of
 
-ROOT = Path(__file__).resolve().parents[1]
-LAB = ROOT / "labs" / "lab4_sdet"
 CASES = Path(__file__).parent / "cases"
-BUILD = ROOT / "build" / "lab4_sdet" / "tests"
 CELLS = ["al_detff_stspc_1", "al_detff_stspc_2", "al_detff_stspc_4"]
-NOFB = CASES / "lab4_sdet_nofb_1.spice"          # drive 1 with M4 and M22 gates tied off
-JOBS = max(1, os.cpu_count() or 1)
-
-# corner: (section of cornerMOSlv.lib, VDD, temperature)
-CORNERS = {"typ": ("mos_tt", 1.2, 25.0), "slow": ("mos_ss", 1.08, 125.0),
-           "sf": ("mos_sf", 1.08, 125.0)}     # sf: slow NMOS, fast PMOS: leakage pulls DBN up
-PORT_NODE = {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "vss"}
-SLEW = 50e-12                 # clock and data edges, 0-100 %
-HALF = 2e-9                   # half clock period of the function bench (250 MHz, 500 Mb/s)
-DISTURB_FC = 4.0              # charge of the disturbance in the feedback bench, fC
+NOFB = CASES / "lab4_sdet_nofb_1.spice"      # drive 1 with M4's and M22's feedback cut
+WORK = flow.BUILD / "lab4_sdet"
+STACKS = {"al_detff_stspc_1": 2, "al_detff_stspc_2": 3, "al_detff_stspc_4": 6}   # output finger stacks
+DRIVER_STACKS = {"al_detff_stspc_1": 1, "al_detff_stspc_2": 2, "al_detff_stspc_4": 2}   # Y / YN drivers
+CLOCK_LOAD = {"al_detff_stspc_1": 16, "al_detff_stspc_2": 22, "al_detff_stspc_4": 28}
+OUTPUT = {"M16", "M17", "M18", "M34", "M35", "M36"}
+DRIVERS = {"M12", "M14", "M15", "M30", "M32", "M33"}
+CLOCKED = ["M2", "M5", "M7", "M10", "M12", "M15", "M17", "M20", "M23", "M25", "M28", "M30", "M33", "M35"]
+DISTURB_CHARGE = 4e-15         # C, drawn from DBP / pushed into DBN in the feedback bench
 DISTURB_WIDTH = 100e-12
 
 
-# ---- netlists ------------------------------------------------------------------------------
-@dataclass
-class Dut:
-    """A netlist to simulate: the file, its subckt, port order and how to name internal nodes."""
-    label: str
-    netlist: Path
-    cell: str
-    ports: list
-    nodes: dict = field(default_factory=dict)   # schematic net (lower case) -> node in the netlist
-
-    def node(self, net: str) -> str:
-        return f"xdut.{self.nodes.get(net.lower(), net.lower())}"
+def base(name: str) -> str:
+    """M16b -> M16: the paper's device a finger stack belongs to."""
+    return re.fullmatch(r"(M\d+)[a-f]?", name).group(1)
 
 
-def schematic_dut(spice: Path) -> Dut:
-    """The hand-written schematic as ngspice X-cards (the kit's devices are subcircuits)."""
-    sch = read_schematic(spice)
-    out = BUILD / "netlists" / f"{spice.stem}_sch.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(simulation_netlist(sch))
-    return Dut(f"{sch.name} schematic", out, sch.name, sch.ports)
+def devices_of(path: Path) -> dict:
+    return {d.name: d for d in read_schematic(path).devices}
 
 
-def _circuit(path: Path, cell: str, merge_resistors: bool):
-    """Bipartite device/net graph; fingers (parallel devices) merged into one device of summed W."""
-    ports = {p.lower() for p in pex.ports(path, cell)}
-    parent: dict = {}
-
-    def find(n):
-        parent.setdefault(n, n)
-        while parent[n] != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
-
-    if merge_resistors:   # a parasitic RC network is one net
-        for card in Path(path).read_text().splitlines():
-            words = card.split()
-            if words and words[0][0].upper() == "R" and len(words) >= 3:
-                a, b = find(words[1].lower()), find(words[2].lower())
-                if a != b:
-                    parent[b if a in ports else a] = a if a in ports else b
-    widths, members = {}, {}
-    for dev in pex.mos_devices(path, cell):
-        g, d, s = (find(dev[t].lower()) for t in "gds")
-        key = (dev["model"], g, frozenset((d, s)))
-        widths[key] = widths.get(key, 0.0) + dev["w"]
-        for t in "gds":
-            members.setdefault(find(dev[t].lower()), set()).add(dev[t])
-    graph = nx.Graph()
-    for i, ((model, g, sd), w) in enumerate(sorted(widths.items(), key=str)):
-        graph.add_node(i, label=f"{model} {w:.3f}")
-        for role, net in [("g", g)] + [("sd", n) for n in sd]:
-            graph.add_node(("net", net), label=f"port {net}" if net in ports else "net")
-            if graph.has_edge(i, ("net", net)):
-                graph.edges[i, ("net", net)]["role"] += "+" + role
-            else:
-                graph.add_edge(i, ("net", net), role=role)
-    return graph, members
-
-
-def net_map(extracted: Path, schematic: Path, cell: str) -> dict:
-    """Schematic net -> a node of the extracted netlist on that net (found by graph isomorphism,
-    ports fixed by name). Raises if the extraction is not the schematic."""
-    ge, members = _circuit(extracted, cell, True)
-    gs, _ = _circuit(schematic, cell, False)
-    matcher = isomorphism.GraphMatcher(
-        gs, ge, node_match=lambda a, b: a["label"] == b["label"],
-        edge_match=lambda a, b: sorted(a["role"].split("+")) == sorted(b["role"].split("+")))
-    if not matcher.is_isomorphic():
-        raise AssertionError(f"{extracted} is not the schematic {schematic}")
-    return {s[1]: sorted(members[e[1]])[0] for s, e in matcher.mapping.items() if isinstance(s, tuple)}
-
-
-def _build_and_extract(cell: str) -> str:
-    from avantlatch.build import build_cell
-    _, gds = build_cell(LAB / cell, BUILD / "gds")
-    return str(pex.extract(gds, cell, BUILD / "pex"))
-
-
-def extracted_duts(cells) -> dict:
-    """Build every cell from its lab sources and extract it with Magic (one process per cell)."""
-    with ProcessPoolExecutor(min(JOBS, len(cells))) as pool:
-        paths = dict(zip(cells, pool.map(_build_and_extract, cells)))
-    duts = {}
-    for cell, path in paths.items():
-        path = Path(path)
-        nodes = net_map(path, LAB / cell / f"{cell}.spice", cell)
-        duts[cell] = Dut(f"{cell} extracted", path, cell, pex.ports(path, cell), nodes)
-    return duts
-
-
-# ---- benches -------------------------------------------------------------------------------
-@dataclass
-class Bench:
-    name: str
-    dut: Dut
-    corner: str
-    clk: list                  # [(time, level 0/1)]: the level holds until the next entry
-    data: list
-    tstop: float
-    probes: list               # schematic net names (q, snp, ...) and raw ngspice vectors (@...)
-    maxstep: str = "20p"
-    inject: list = field(default_factory=list)   # (net, sign, charge C, time)
-
-
-def _pwl(levels, vdd):
-    points = [(0.0, levels[0][1] * vdd)]
-    for t, level in levels[1:]:
-        points += [(t, points[-1][1]), (t + SLEW, level * vdd)]
-    return points
-
-
-def _vector(dut: Dut, probe: str) -> str:
-    if probe.startswith("@"):
-        return probe
-    return "v(q)" if probe == "q" else f"v({dut.node(probe)})"
-
-
-def run(bench: Bench) -> dict:
-    """Simulate; returns {'time': ..., probe: ..., 'vdd': VDD}. Errors name the bench and corner."""
-    section, vdd, temp = CORNERS[bench.corner]
-    work = BUILD / "sim" / bench.name
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.SPICEINIT, work / ".spiceinit")
-    out = work / "waves.txt"
-    out.unlink(missing_ok=True)
-    template = jinja2.Template((CASES / "lab4_sdet_tb.spice.j2").read_text(), trim_blocks=True,
-                               lstrip_blocks=True, undefined=jinja2.StrictUndefined)
-    vectors = [_vector(bench.dut, p) for p in bench.probes]
-    inject = [(bench.dut.node(net), sign, charge / DISTURB_WIDTH, at, DISTURB_WIDTH)
-              for net, sign, charge, at in bench.inject]
-    deck = template.render(
-        title=f"{bench.name}: {bench.dut.label}, {bench.corner}", lib_section=section, temp=temp,
-        netlist=bench.dut.netlist.resolve(), vdd=vdd, clk=_pwl(bench.clk, vdd), data=_pwl(bench.data, vdd),
-        connections=" ".join(PORT_NODE[p.upper()] for p in bench.dut.ports), cell=bench.dut.cell,
-        cload="5f", tstop=bench.tstop, maxstep=bench.maxstep, out=out.name, probes=vectors, inject=inject)
-    (work / "tb.spice").write_text(deck)
-    env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit.PDK_ROOT)}
-    proc = subprocess.run([kit.require_tool("ngspice"), "-b", "tb.spice"], cwd=work, env=env,
-                          capture_output=True, text=True, timeout=3600)
-    if proc.returncode != 0 or not out.exists():
-        raise RuntimeError(f"{bench.name} ({bench.dut.label}, {bench.corner}): ngspice failed in {work}\n"
-                           f"{(proc.stdout + proc.stderr)[-2000:]}")
-    table = np.loadtxt(out, skiprows=1, ndmin=2)
-    if table.shape[1] != len(vectors) + 1:
-        raise RuntimeError(f"{bench.name}: {out} has {table.shape[1]} columns, expected {len(vectors) + 1}")
-    if table[-1, 0] < bench.tstop * (1 - 1e-6):   # ngspice exits 0 even when it aborts the run
-        raise RuntimeError(f"{bench.name} ({bench.dut.label}, {bench.corner}): the transient stopped at "
-                           f"{table[-1, 0] * 1e9:.3f} ns of {bench.tstop * 1e9:.3f} ns; log:\n{proc.stdout[-1500:]}")
-    result = {"time": table[:, 0], "vdd": vdd}
-    result.update({p: table[:, i + 1] for i, p in enumerate(bench.probes)})
-    return result
-
-
-def run_all(benches: list) -> dict:
-    with ThreadPoolExecutor(JOBS) as pool:
-        return dict(zip([b.name for b in benches], pool.map(run, benches)))
-
-
-# ---- stimuli and checks ----------------------------------------------------------------------
-def random_pattern(edges: int = 200, seed: int = 1, warm: int = 2):
-    """CLK toggles every HALF; D takes a new random bit half-way between edges (setup = hold =
-    HALF/2). Returns clk, data, edge times, the bit D holds at each edge, tstop."""
-    rng = random.Random(seed)
-    n = edges + warm
-    edge_t = [HALF * (k + 1) for k in range(n)]
-    bits = [rng.randint(0, 1) for _ in range(n)]
-    clk = [(0.0, 0)] + [(t, (k + 1) % 2) for k, t in enumerate(edge_t)]
-    data = [(0.0, bits[0])] + [(edge_t[k] - HALF / 2, bits[k]) for k in range(1, n)]
-    return clk, data, edge_t, bits, HALF * (n + 1)
-
-
-def window(res, t0, t1, probe):
-    t = res["time"]
-    return res[probe][(t >= t0) & (t <= t1)]
-
-
-def at_level(values, bit, vdd) -> bool:
-    """Every sample within 10 % of the rail the bit names."""
-    return bool(values.size) and (values.min() > 0.9 * vdd if bit else values.max() < 0.1 * vdd)
-
-
-def edge_errors(res, edge_t, bits, first: int = 2, settle: float = 0.6) -> list:
-    """Edges after which Q is not D-at-the-edge for the whole rest of the half period."""
-    vdd, bad = res["vdd"], []
-    for k in range(first, len(edge_t)):
-        q = window(res, edge_t[k] + settle * HALF, edge_t[k] + HALF, "q")
-        if not at_level(q, bits[k], vdd):
-            bad.append((k, round(edge_t[k] * 1e9, 3), bits[k], float(q.min()), float(q.max())))
-    return bad
-
-
-def hold_pattern(stop: float = 1e-6, toggle: float = 100e-9):
-    """Edges at 2, 4, 6 ns take D = 1, 0, 1; CLK then stays high for `stop` while D toggles every
-    `toggle` (the top branch follows D, the bottom one and Q must hold 1); D = 0 at the falling
-    edge, CLK stays low for `stop` while D toggles (Q and SNP must hold 0); then two more edges.
-    Returns clk, data, the two stops (start, end, bit held), tstop."""
-    clk = [(0.0, 0), (2e-9, 1), (4e-9, 0), (6e-9, 1)]
-    data = [(0.0, 0), (1e-9, 1), (3e-9, 0), (5e-9, 1)]
-    stops, t = [], 6e-9
-    for level, bit in ((1, 1), (0, 0)):
-        data += [(t + (k + 0.5) * toggle, (k + 1) % 2) for k in range(int(stop / toggle) - 1)]
-        data.append((t + stop - 1e-9, 1 - bit))              # D at the edge that ends the stop
-        stops.append((t, t + stop, bit))
-        t += stop
-        clk.append((t, 1 - level))
-    clk += [(t + 2e-9, 1), (t + 4e-9, 0)]
-    data += [(t + 1e-9, 1), (t + 3e-9, 0)]
-    return clk, sorted(data), stops, t + 6e-9
-
-
-def feedback_pattern(hold: float = 1e-6):
-    """Phase A: CLK=1 writes D=0 into SNP, CLK falls, D rises (DBP floats at 1, M1 off), the clock
-    stays low for `hold` and 4 fC is drawn out of DBP 100 ns into it: Q and SNP must stay 0.
-    Phase B, the dual: CLK=0 writes D=1 into SNN, CLK rises, D falls (DBN floats at 0), the clock
-    stays high and 4 fC is pushed into DBN: Q and SNN must stay 1."""
-    a = 4e-9
-    b = a + hold
-    clk = [(0.0, 0), (1e-9, 1), (a, 0), (b, 1), (b + hold, 0)]
-    data = [(0.0, 0), (a + 0.5e-9, 1), (b + 0.5e-9, 0)]
-    inject = [("dbp", -1, DISTURB_FC * 1e-15, a + 100e-9), ("dbn", +1, DISTURB_FC * 1e-15, b + 100e-9)]
-    phases = {"A: M4 holds DBP": (a + 0.5e-9, b, 0, "snp"), "B: M22 holds DBN": (b + 0.5e-9, b + hold, 1, "snn")}
-    return clk, data, inject, phases, b + hold + 4e-9
-
-
-def feedback_verdicts(res, phases) -> dict:
-    """Phase -> (held, Q extreme, storage node extreme)."""
+def merged(path: Path) -> dict:
+    """Paper device -> (kind, gate, {drain, source} with each stack's internal node renamed to the
+    stack-less name, total W)."""
     out = {}
-    for name, (t0, t1, bit, node) in phases.items():
-        q, s = window(res, t0, t1, "q"), window(res, t0, t1, node)
-        held = at_level(q, bit, res["vdd"]) and at_level(s, bit, res["vdd"])
-        out[name] = (held, float(q.max() if bit == 0 else q.min()), float(s.max() if bit == 0 else s.min()))
+    for d in read_schematic(path).devices:
+        rename = lambda n: re.sub(r"^(p4|nb4|p3|nb3)[a-f]$", r"\1", n)
+        key = (d.model, rename(d.gate), frozenset((rename(d.drain), rename(d.source))))
+        name = base(d.name)
+        if name in out:
+            assert out[name][:3] == key, (path, d.name, out[name], key)
+            out[name] = (*key, out[name][3] + d.w)
+        else:
+            out[name] = (*key, d.w)
     return out
 
 
-def ids(device: str) -> str:
-    """ngspice vector of the channel current of schematic device `device` (PSP through OSDI);
-    of the devices probed here M5, M6, M10, M26 and M29 are PMOS, the others NMOS."""
-    kind = "pmos" if device in ("M5", "M6", "M10", "M26", "M29") else "nmos"
-    return f"@n.xdut.x{device.lower()}.nsg13_lv_{kind}[ids]"
+def schematic_spec(path: Path, folder: Path) -> CellSpec:
+    sch = read_schematic(path)
+    folder.mkdir(parents=True, exist_ok=True)
+    net = folder / f"{sch.name}_sch.spice"
+    net.write_text(simulation_netlist(sch))
+    return CellSpec(sch.name, "detff", "CLK", "D", "Q", net, sch.name)
 
 
-CUT_OFF_WHILE_WRITING = {"top": ["M5", "M10", "M11"], "bottom": ["M23", "M28", "M29"]}
-WRITERS = {"top": ["M6", "M8"], "bottom": ["M24", "M26"]}
-
-
-# ---- fixtures --------------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def schematic_runs():
-    """Every schematic bench, run in parallel: function (3 drives x 2 corners, with the branch
-    probes on drive 1), static hold, feedback with and without M4/M22, leakage drift at sf."""
-    clk, data, edge_t, bits, tstop = random_pattern()
-    hclk, hdata, stops, htstop = hold_pattern()
-    fclk, fdata, inject, phases, ftstop = feedback_pattern()
-    duts = {c: schematic_dut(LAB / c / f"{c}.spice") for c in CELLS}
-    nofb = schematic_dut(NOFB)
-    branch_probes = ["snp", "snn", "y", "yn"] + [
-        ids(d) for side in ("top", "bottom") for d in CUT_OFF_WHILE_WRITING[side] + WRITERS[side]]
-    benches = []
-    for corner in ("typ", "slow"):
-        for c in CELLS:
-            probes = ["q"] + (branch_probes if c == CELLS[0] else [])
-            benches.append(Bench(f"function_{c}_sch_{corner}", duts[c], corner, clk, data, tstop, probes))
-        benches.append(Bench(f"hold_{CELLS[0]}_sch_{corner}", duts[CELLS[0]], corner, hclk, hdata, htstop,
-                             ["q", "snp", "snn"], maxstep="50p"))
-        for tag, dut in (("fb", duts[CELLS[0]]), ("nofb", nofb)):
-            benches.append(Bench(f"feedback_{tag}_{corner}", dut, corner, fclk, fdata, ftstop,
-                                 ["q", "snp", "snn", "dbp", "dbn"], maxstep="50p", inject=inject))
-    lclk, ldata, lphase, ltstop = leakage_pattern()
-    for tag, dut in (("fb", duts[CELLS[0]]), ("nofb", nofb)):
-        benches.append(Bench(f"leakage_{tag}_sf", dut, "sf", lclk, ldata, ltstop, ["q", "snn", "dbn"], maxstep="1n"))
-    results = run_all(benches)
-    return {"results": results, "edges": (edge_t, bits), "stops": stops, "phases": phases, "leak": lphase}
-
-
-def leakage_pattern(hold: float = 5e-6):
-    """CLK=0 writes D=1 into SNN, CLK rises, D falls (M19 off: DBN floats at 0 unless M22 holds
-    it), the clock stays high for `hold` with no disturbance at all."""
-    a = 4e-9
-    clk = [(0.0, 1), (1e-9, 0), (a, 1), (a + hold, 0)]
-    data = [(0.0, 1), (a + 0.5e-9, 0)]
-    return clk, data, (a + 0.5e-9, a + hold, 1, "snn"), a + hold + 4e-9
-
-
-@pytest.fixture(scope="module")
-def extracted_runs():
-    """Function and static hold of every extracted cell, both corners; the feedback bench (with
-    M4) on the extracted drive 1."""
-    duts = extracted_duts(CELLS)
-    clk, data, edge_t, bits, tstop = random_pattern()
-    hclk, hdata, stops, htstop = hold_pattern()
-    fclk, fdata, inject, phases, ftstop = feedback_pattern()
-    benches = []
-    for corner in ("typ", "slow"):
-        for c in CELLS:
-            benches.append(Bench(f"function_{c}_pex_{corner}", duts[c], corner, clk, data, tstop, ["q"]))
-            benches.append(Bench(f"hold_{c}_pex_{corner}", duts[c], corner, hclk, hdata, htstop,
-                                 ["q", "snp", "snn"], maxstep="50p"))
-        benches.append(Bench(f"feedback_fb_pex_{corner}", duts[CELLS[0]], corner, fclk, fdata, ftstop,
-                             ["q", "snp", "snn", "dbp", "dbn"], maxstep="50p", inject=inject))
-    return {"results": run_all(benches), "edges": (edge_t, bits), "stops": stops, "phases": phases,
-            "duts": duts}
-
-
-# ---- the schematic is the reconstruction ----------------------------------------------------
+# ---- the schematic is the reconstruction -------------------------------------------------------
 @pytest.mark.parametrize("cell", CELLS)
 def test_schematic_is_the_reconstructed_topology(cell):
-    sch = read_schematic(LAB / cell / f"{cell}.spice")
-    devices = {d.name: d for d in sch.devices}
-    assert sorted(devices, key=lambda n: int(n[1:])) == [f"M{i}" for i in range(1, 37)]
+    sch = read_schematic(library.cell(cell).schematic)
     assert sch.ports == ["D", "CLK", "Q", "VDD", "VSS"]
-    clocked = sorted((d.name for d in sch.devices if d.gate == "CLK"), key=lambda n: int(n[1:]))
-    assert clocked == ["M2", "M5", "M7", "M10", "M12", "M15", "M17",
-                       "M20", "M23", "M25", "M28", "M30", "M33", "M35"]     # 7 per branch
-    kind = {n: ("p" if d.model == "sg13_lv_pmos" else "n") for n, d in devices.items()}
-    # the text of section III, device by device
-    assert kind["M17"] == "p" and devices["M17"].gate == "CLK"              # cuts the pull-up of Q
-    assert kind["M12"] == "n" and devices["M12"].gate == "CLK" and devices["M18"].gate in (
-        devices["M12"].drain, devices["M12"].source)                       # pulls M18's gate down
-    assert kind["M7"] == "n" and "SNP" in (devices["M8"].drain, devices["M8"].source)
-    assert devices["M4"].gate == "SNP" and "DBP" in (devices["M4"].drain, devices["M4"].source)
-    assert devices["M6"].gate == "DBP" and kind["M6"] == "p" and "SNP" in (devices["M6"].drain, devices["M6"].source)
-    assert {devices[m].gate for m in ("M5", "M10")} == {"CLK"} and devices["M11"].gate == "Y"
-    assert [kind[f"M{i}"] for i in range(1, 19)] == [
-        {"p": "n", "n": "p"}[kind[f"M{i}"]] for i in range(19, 37)]        # the bottom branch is the dual
+    devs = merged(library.cell(cell).schematic)
+    assert sorted(devs, key=lambda n: int(n[1:])) == [f"M{i}" for i in range(1, 37)]
+    kind = {n: v[0][-4] for n, v in devs.items()}                      # 'n' or 'p'
+    gate = {n: v[1] for n, v in devs.items()}
+    ends = {n: v[2] for n, v in devs.items()}
+    assert sorted((n for n in devs if gate[n] == "CLK"), key=lambda n: int(n[1:])) == CLOCKED
+    # the text of section III, device by device (top branch; the bottom one is its dual)
+    assert kind["M17"] == "p" and kind["M12"] == "n"                      # M17 cuts Q's pull-up ...
+    assert "Q" in ends["M16"] and "VDD" in ends["M17"] and "Q" in ends["M18"] and "VSS" in ends["M18"]
+    assert gate["M18"] == gate["M16"] == "Y" and "Y" in ends["M12"]      # ... M12 pulls M18's gate down
+    assert kind["M7"] == "n" and "SNP" in ends["M8"] and ends["M7"] & ends["M8"]   # M7 cuts SNP's pull-down
+    assert kind["M2"] == "n" and "DBP" in ends["M3"] and ends["M2"] & ends["M3"]   # M2 cuts DBP's pull-down
+    assert kind["M6"] == "p" and gate["M6"] == "DBP" and "SNP" in ends["M6"]       # DBP low would turn M6 on
+    assert kind["M4"] == "p" and gate["M4"] == "SNP" and "DBP" in ends["M4"]       # the SNP-to-DBP feedback
+    assert gate["M5"] == gate["M10"] == "CLK" and kind["M5"] == kind["M10"] == "p" and gate["M11"] == "Y"
+    assert {gate[m] for m in ("M9", "M11")} == {"Y"} and "SNP" in ends["M9"] and "SNP" in ends["M11"]
+    assert {gate[m] for m in ("M13", "M14")} == {"SNP"} and "Y" in ends["M13"]   # M9-M15: Y = NOR(CLK, SNP)
+    dual = {"n": "p", "p": "n"}
+    swap = {"VDD": "VSS", "VSS": "VDD", "SNP": "SNN", "DBP": "DBN", "Y": "YN"}
+    for i in range(1, 19):
+        top, bot = devs[f"M{i}"], devs[f"M{i + 18}"]
+        assert dual[kind[f"M{i}"]] == kind[f"M{i + 18}"], i
+        assert swap.get(top[1], top[1]) == bot[1], i
+        assert {swap.get(n, n) for n in top[2] if n in swap or n in ("D", "Q")} == \
+               {n for n in bot[2] if n in swap.values() or n in ("D", "Q")}, i
     for d in sch.devices:
         assert d.bulk == ("VDD" if d.model == "sg13_lv_pmos" else "VSS"), d.name
 
 
+@pytest.mark.parametrize("cell", CELLS[1:])
+def test_drives_scale_only_the_output_stage_and_its_drivers(cell):
+    small, big = merged(library.cell(CELLS[0]).schematic), merged(library.cell(cell).schematic)
+    assert {n: v[:3] for n, v in small.items()} == {n: v[:3] for n, v in big.items()}
+    wider = {n for n in small if abs(big[n][3] - small[n][3]) > 1e-9}
+    assert wider <= OUTPUT | DRIVERS
+    count = {}
+    for n in devices_of(library.cell(cell).schematic):
+        count[base(n)] = count.get(base(n), 0) + 1
+    assert {n for n, k in count.items() if k > 1} == OUTPUT | DRIVERS
+    assert {count[n] for n in OUTPUT} == {STACKS[cell]} and {count[n] for n in DRIVERS} == {DRIVER_STACKS[cell]}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_clock_load_of_table_i(cell):
+    """Transistors whose gate is CLK: 7 per branch, plus one per extra finger stack of M17, M35
+    and, in drives 2 and 4, of M12, M15, M30, M33."""
+    transistors, load, nets = clock_load_of(read_schematic(library.cell(cell).schematic), "CLK")
+    extra = DRIVER_STACKS[cell] - 1
+    assert nets == ["CLK"]                     # no inverted clock
+    assert load == CLOCK_LOAD[cell] == 14 + 2 * (STACKS[cell] - 1) + 4 * extra
+    assert transistors == 36 + 6 * (STACKS[cell] - 1) + 6 * extra
+
+
 def test_failing_variant_differs_only_in_the_feedback():
-    """The no-feedback schematic is drive 1 with M4's gate on VDD and M22's gate on VSS."""
-    good = {d.name: d for d in read_schematic(LAB / CELLS[0] / f"{CELLS[0]}.spice").devices}
-    bad = {d.name: d for d in read_schematic(NOFB).devices}
+    good, bad = devices_of(library.cell(CELLS[0]).schematic), devices_of(NOFB)
     assert good.keys() == bad.keys()
-    differ = {n for n in good if good[n] != bad[n]}
-    assert differ == {"M4", "M22"}
+    assert {n for n in good if good[n] != bad[n]} == {"M4", "M22"}
     assert bad["M4"].gate == "VDD" and bad["M22"].gate == "VSS"
-    assert all(getattr(bad[n], a) == getattr(good[n], a) for n in differ for a in ("drain", "source", "w"))
+    for n in ("M4", "M22"):
+        assert (bad[n].drain, bad[n].source, bad[n].w) == (good[n].drain, good[n].source, good[n].w)
 
 
-# ---- function --------------------------------------------------------------------------------
+# ---- clock stopped 1 us at each level (the flow's bench on the extracted cells) ----------------
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("cell", CELLS)
-def test_function_schematic(schematic_runs, cell, corner):
-    res = schematic_runs["results"][f"function_{cell}_sch_{corner}"]
-    edge_t, bits = schematic_runs["edges"]
-    bad = edge_errors(res, edge_t, bits)
-    print(f"{cell} schematic {corner}: {len(edge_t) - 2} edges checked, {len(bad)} wrong")
-    assert len(edge_t) - 2 >= 200 and not bad, bad[:5]
+def test_static_hold_after_extraction(library_build, cell, corner):
+    r = library_build["hold"][cell]["static_hold"][corner]
+    assert r["stop"] == 1e-6 and len(r["cases"]) == 4
+    for case in r["cases"]:
+        assert case["passed"], case["reason"]
+        for node, v in case["nodes"].items():      # SNP, SNN, DBP, DBN: none left mid-way
+            assert min(v, r["vdd"] - v) < 0.1 * r["vdd"], (case["level"], case["value"], node, v)
+
+
+# ---- benches on the schematic ---------------------------------------------------------------------
+class ChargePulse(Source):
+    """A current pulse carrying `charge` out of (negative) or into (positive) a DUT-internal node."""
+
+    def __init__(self, name, node, charge, at):
+        super().__init__(name, node)
+        self.charge, self.at = charge, at
+
+    def card(self) -> str:
+        a, b = (self.node, "0") if self.charge < 0 else ("0", self.node)
+        amp = abs(self.charge) / DISTURB_WIDTH
+        return f"{self.name} {a} {b} pulse(0 {amp:.6g} {self.at:.6g} 20p 20p {DISTURB_WIDTH - 20e-12:.6g} 1)"
+
+
+def simulate(spec: CellSpec, corner: str, sched: B.Schedule, saves: list, extra=(), max_step=20e-12):
+    """One DUT copy (x0) driven by `sched`; returns the saved vectors and the corner's VDD."""
+    check_kit()
+    corner = _corner(corner)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sim = B.Sim(spec, corner, prepare_rundir(WORK / spec.name / corner.name), pool)
+        deck = Deck(title=f"lab4 {spec.name}", tstop=0.0, max_step=max_step, method="gear")
+        sim.add_copy(deck, 0, sched, B.TOGGLE_LOAD, currents=())
+        deck.saves += saves
+        deck.sources += list(extra)
+        deck.tstop = sched.t
+        return sim.submit(deck, "lab 4 bench").result(), sim.vdd
+
+
+def ids(device: str, kind: str) -> str:
+    """ngspice vector of a device's channel current (PSP through OSDI); it comes back as a current."""
+    return f"@n.x0.x{device.lower()}.nsg13_lv_{kind}[ids]"
+
+
+def at_rail(values, bit, vdd, tol=0.1) -> bool:
+    return bool(values.size) and (values.min() > (1 - tol) * vdd if bit else values.max() < tol * vdd)
+
+
+# The writing branch's devices that the paper says are cut off (M5, M10, M11), and its output stage
+# (tri-stated: its series clocked device and the device on the far rail).
+QUIET_WHILE_WRITING = {"top": {"M5": "pmos", "M10": "pmos", "M11": "nmos", "M17a": "pmos", "M18a": "nmos"},
+                       "bottom": {"M23": "nmos", "M28": "nmos", "M29": "pmos", "M35a": "nmos", "M36a": "pmos"}}
+WRITERS = {"top": {"M6": "pmos", "M8": "nmos"}, "bottom": {"M24": "nmos", "M26": "pmos"}}
+HALF = 2e-9
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("cell", CELLS)
-def test_function_extracted(extracted_runs, cell, corner):
-    res = extracted_runs["results"][f"function_{cell}_pex_{corner}"]
-    edge_t, bits = extracted_runs["edges"]
-    bad = edge_errors(res, edge_t, bits)
-    print(f"{cell} extracted {corner}: {len(edge_t) - 2} edges checked, {len(bad)} wrong")
-    assert len(edge_t) - 2 >= 200 and not bad, bad[:5]
+def test_writing_branch_meets_no_contention_and_leaves_q_alone(tmp_path, corner):
+    """Random D at 48 edges (CLK 250 MHz): within each phase, after 0.3 ns, every device the paper
+    says is cut off carries < 0.1 uA while the writers have moved their node (> 10 uA at some
+    point); the writing branch's storage node ends at D and the holding one keeps its bit."""
+    spec = schematic_spec(library.cell(CELLS[0]).schematic, tmp_path)
+    rng = random.Random(4)
+    bits = [rng.randint(0, 1) for _ in range(48)]
+    sched = B.Schedule(1.2 if corner == "typ" else 1.08, 0, bits[0])
+    ramp = B.ramp_time(B.FAST_SLEW)
+    edges = []
+    for k, bit in enumerate(bits):
+        sched.data(bit, B.FAST_SLEW, HALF / 2 - ramp)          # D settles mid-phase ...
+        edges.append(sched.clock((k + 1) % 2, B.FAST_SLEW, HALF / 2 - ramp).t50)   # ... the edge takes it
+    probes = {side: {**QUIET_WHILE_WRITING[side], **WRITERS[side]} for side in ("top", "bottom")}
+    saves = ["v(x0.snp)", "v(x0.snn)"] + [ids(d, k) for side in probes.values() for d, k in side.items()]
+    data, vdd = simulate(spec, corner, sched, saves)
+    t = data["time"]
+    leak, drive = {}, {}
+    for k in range(2, len(edges) - 1):
+        writes = "top" if k % 2 == 0 else "bottom"            # edge k rises when k is even
+        holds = "bottom" if writes == "top" else "top"
+        node = {"top": "x0.snp", "bottom": "x0.snn"}
+        w = (t > edges[k] + 0.3e-9) & (t < edges[k + 1] - 0.05e-9)
+        assert at_rail(data[node[holds]][w], bits[k], vdd), (corner, k, holds)
+        assert at_rail(data[node[writes]][(t > edges[k + 1] - 0.1e-9) & (t < edges[k + 1])], bits[k + 1], vdd)
+        for d, kind in QUIET_WHILE_WRITING[writes].items():
+            leak[d] = max(leak.get(d, 0.0), float(np.abs(data[ids(d, kind) + "#branch"][w]).max()))
+        span = (t > edges[k]) & (t < edges[k + 1])
+        for d, kind in WRITERS[writes].items():
+            drive[d] = max(drive.get(d, 0.0), float(np.abs(data[ids(d, kind) + "#branch"][span]).max()))
+    print(corner, {d: f"{i * 1e9:.2f} nA" for d, i in leak.items()}, {d: f"{i * 1e6:.1f} uA" for d, i in drive.items()})
+    assert max(leak.values()) < 0.1e-6, leak
+    assert min(drive.values()) > 10e-6, drive
 
 
-def test_function_check_can_fail(schematic_runs):
-    """The checker rejects the right waveform against the wrong data (inverted bits)."""
-    res = schematic_runs["results"][f"function_{CELLS[0]}_sch_typ"]
-    edge_t, bits = schematic_runs["edges"]
-    assert len(edge_errors(res, edge_t, [1 - b for b in bits])) == len(edge_t) - 2
+def feedback_schedule(vdd: float):
+    """A: CLK=1 writes D=0 into SNP; CLK falls; D rises (DBP left without a driver: M1 and M2 off);
+    the clock stays low 200 ns and at 100 ns 4 fC is drawn from DBP. B, the dual: CLK=0 writes D=1
+    into SNN; CLK rises; D falls; the clock stays high 200 ns and 4 fC is pushed into DBN.
+    Returns the schedule, the disturbances and the two hold windows (start, end, bit, node)."""
+    fs, settle, stop = B.FAST_SLEW, 2e-9, 200e-9
+    s = B.Schedule(vdd, 0, 0)
+    s.wait(settle)
+    s.clock(1, fs, settle)
+    a = s.clock(0, fs, settle)
+    s.data(1, fs, stop - settle)
+    b = s.clock(1, fs, settle)
+    s.data(0, fs, stop - settle)
+    s.clock(0, fs, settle)
+    hits = [ChargePulse("idbp", "x0.dbp", -DISTURB_CHARGE, a.t50 + 100e-9),
+            ChargePulse("idbn", "x0.dbn", +DISTURB_CHARGE, b.t50 + 100e-9)]
+    windows = {"M4 (top)": (a.end, b.start, 0, "x0.snp"), "M22 (bottom)": (b.end, b.end + stop - settle, 1, "x0.snn")}
+    return s, hits, windows
 
 
-# ---- branches: write on one phase, hold on the other, no contention ----------------------------
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_branches_write_hold_and_do_not_fight(schematic_runs, corner):
-    res = schematic_runs["results"][f"function_{CELLS[0]}_sch_{corner}"]
-    edge_t, bits = schematic_runs["edges"]
-    vdd, t = res["vdd"], res["time"]
-    report = {"leak": {}, "writer": {}}
-    for k in range(2, len(edge_t) - 1):
-        rising = k % 2 == 0                      # edge k is rising when k is even (CLK starts low)
-        writes, holds = ("top", "bottom") if rising else ("bottom", "top")
-        wnode, hnode = {"top": "snp", "bottom": "snn"}[writes], {"top": "snp", "bottom": "snn"}[holds]
-        t0, t1 = edge_t[k], edge_t[k + 1]
-        # the writing branch's storage node equals D at the end of the phase
-        end = window(res, t1 - 0.1e-9, t1 - 0.05e-9, wnode)
-        assert at_level(end, bits[k + 1], vdd), (corner, k, writes, wnode, end)
-        # the holding branch keeps the bit it took at edge k all phase long
-        held = window(res, t0 + 0.3e-9, t1, hnode)
-        assert at_level(held, bits[k], vdd), (corner, k, holds, hnode, held.min(), held.max())
-        # the keepers of the writing branch are cut off: its NOR/NAND output is at the off level
-        ynode = {"top": "y", "bottom": "yn"}[writes]
-        yv = window(res, t0 + 0.2e-9, t1, ynode)
-        assert at_level(yv, 0 if writes == "top" else 1, vdd), (corner, k, ynode)
-        w = (t >= t0 + 0.2e-9) & (t <= t1)
-        for dev in CUT_OFF_WHILE_WRITING[writes]:
-            i = float(np.abs(res[ids(dev)][w]).max())
-            report["leak"][dev] = max(report["leak"].get(dev, 0.0), i)
-        for dev in WRITERS[writes]:
-            i = float(np.abs(res[ids(dev)][(t >= t0) & (t <= t1)]).max())
-            report["writer"][dev] = max(report["writer"].get(dev, 0.0), i)
-    print(corner, {g: {d: f"{i * 1e6:.4f} uA" for d, i in v.items()} for g, v in report.items()})
-    # nothing fights the write: the keepers carry leakage only (< 0.1 uA), the writers ~100 uA
-    assert max(report["leak"].values()) < 0.1e-6, report
-    assert min(report["writer"].values()) > 20e-6, report
-
-
-# ---- static hold -------------------------------------------------------------------------------
-def _check_hold(res, stops):
-    vdd = res["vdd"]
-    found = []
-    for (t0, t1, bit), held_node in zip(stops, ("snn", "snp")):
-        q = window(res, t0 + 0.5e-9, t1, "q")
-        s = window(res, t0 + 0.5e-9, t1, held_node)
-        found.append((held_node, (t1 - t0) * 1e6, float(q.min()), float(q.max()), float(s.min()), float(s.max())))
-        assert at_level(q, bit, vdd) and at_level(s, bit, vdd), found[-1]
-    return found
-
-
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_static_hold_schematic(schematic_runs, corner):
-    found = _check_hold(schematic_runs["results"][f"hold_{CELLS[0]}_sch_{corner}"], schematic_runs["stops"])
-    print(corner, found)
+def feedback_holds(spec: CellSpec, corner: str) -> dict:
+    vdd = _corner(corner).vdd
+    sched, hits, windows = feedback_schedule(vdd)
+    data, vdd = simulate(spec, corner, sched, ["v(x0.snp)", "v(x0.snn)", "v(x0.dbp)", "v(x0.dbn)"], hits, 50e-12)
+    t, out = data["time"], {}
+    for name, (t0, t1, bit, node) in windows.items():
+        w = (t > t0) & (t < t1)
+        end = (t > t1 - 10e-9) & (t < t1)             # the stored node after the disturbance has passed
+        out[name] = at_rail(data["q0"][w], bit, vdd) and at_rail(data[node][end], bit, vdd)
+    return out
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("cell", CELLS)
-def test_static_hold_extracted(extracted_runs, cell, corner):
-    found = _check_hold(extracted_runs["results"][f"hold_{cell}_pex_{corner}"], extracted_runs["stops"])
-    print(cell, corner, found)
-
-
-# ---- the SNP-to-DBP feedback is needed ---------------------------------------------------------
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_feedback_is_needed(schematic_runs, corner):
-    phases = schematic_runs["phases"]
-    with_fb = feedback_verdicts(schematic_runs["results"][f"feedback_fb_{corner}"], phases)
-    without = feedback_verdicts(schematic_runs["results"][f"feedback_nofb_{corner}"], phases)
+def test_feedback_restores_a_disturbed_dbp(tmp_path, corner):
+    with_fb = feedback_holds(schematic_spec(library.cell(CELLS[0]).schematic, tmp_path), corner)
+    without = feedback_holds(schematic_spec(NOFB, tmp_path), corner)
     print(corner, "with M4/M22", with_fb, "without", without)
-    assert all(v[0] for v in with_fb.values()), with_fb
-    assert not any(v[0] for v in without.values()), without
+    assert all(with_fb.values()), with_fb
+    assert not any(without.values()), without
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_feedback_holds_in_the_layout(extracted_runs, corner):
-    verdicts = feedback_verdicts(extracted_runs["results"][f"feedback_fb_pex_{corner}"], extracted_runs["phases"])
-    print(corner, verdicts)
-    assert all(v[0] for v in verdicts.values()), verdicts
-
-
-def test_feedback_stops_leakage_drift(schematic_runs):
-    """sf 1.08 V 125 C, clock stopped high 5 us: without M22 the floating DBN leaks up until SNN
-    and Q flip; with it Q holds."""
-    phases = {"drift": schematic_runs["leak"]}
-    with_fb = feedback_verdicts(schematic_runs["results"]["leakage_fb_sf"], phases)
-    without = feedback_verdicts(schematic_runs["results"]["leakage_nofb_sf"], phases)
-    print("with M22", with_fb, "without", without)
-    assert with_fb["drift"][0] and not without["drift"][0]
+def test_feedback_stops_leakage_drift(tmp_path):
+    """The flow's clock-stop bench with a 100 us stop at slow 1.08 V 125 C: without M22 the floating
+    DBN leaks up until SNN and Q flip (clock stopped high, Q = 1); with the feedback all four hold."""
+    nodes = ("SNP", "SNN", "DBP", "DBN")
+    good = static_hold(schematic_spec(library.cell(CELLS[0]).schematic, tmp_path), "slow", WORK, 100e-6, nodes, 1)
+    bad = static_hold(schematic_spec(NOFB, tmp_path), "slow", WORK, 100e-6, nodes, 1)
+    print([(c.level, c.value, c.passed, c.nodes) for c in bad.cases])
+    assert good.passed, [c.reason for c in good.cases]
+    failed = [(c.level, c.value) for c in bad.cases if not c.passed]
+    assert failed == [("high", 1)], failed

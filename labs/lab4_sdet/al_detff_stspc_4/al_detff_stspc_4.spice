@@ -1,61 +1,100 @@
 * al_detff_stspc_4: static true-single-phase-clock dual-edge-triggered flip-flop (SDET-TSPCFF of
 * Bonetti, Teman and Burg, section III), drive 4. Q takes D at every CLK edge; no inverted clock.
-* Device names M1..M36 and node names SNP/DBP/SNN/DBN as in the paper (its Fig. 4 is reconstructed
-* from the text: see labs/lab4_sdet/README.md). Internal stack nodes: n*/p* (top), nb*/pb* (bottom).
+* Device names M1..M36 and node names SNP/DBP (top branch), SNN/DBN (bottom branch) as in the paper;
+* its Fig. 4 is reconstructed from the text (labs/lab4_sdet/README.md, "Reconstruction").
+* Other nodes: Y, YN (gates of the output stages), n*/p* (top) and nb*/pb* (bottom) inside stacks.
+* A device built as parallel finger stacks is written finger by finger (M16a, M16b ...), each
+* stack with its own internal node (p4a, p4b ...), exactly as the layout draws it.
 *
-* Top branch M1-M18 (writes while CLK=1, holds and drives Q while CLK=0):
-*   DBP = not D while CLK=1:  M1 (P, D) pull-up; M3 (N, D) over M2 (N, CLK) pull-down
-*   keeper on DBP:            M4 (P, SNP) over M5 (P, CLK): DBP stays 1 while SNP holds 0
-*   SNP = not DBP while CLK=1: M6 (P, DBP) pull-up; M8 (N, DBP) over M7 (N, CLK) pull-down
-*   Y = NOR(CLK, SNP):         M14 (P, SNP) + M15 (P, CLK) in series; M13 (N, SNP) || M12 (N, CLK)
-*   hold loop on SNP:          M9 (P, Y) over M10 (P, CLK) pull-up; M11 (N, Y) pull-down
-*   tri-state output:          M16 (P, Y) over M17 (P, CLK) pull-up; M18 (N, Y) pull-down
-* Bottom branch M19-M36 is the dual (NMOS <-> PMOS, VDD <-> VSS, NOR -> NAND), so it writes while
-* CLK=0 and holds and drives Q while CLK=1:
-*   DBN: M19 (N, D); M21 (P, D) under M20 (P, CLK).   keeper: M22 (N, SNN) over M23 (N, CLK)
-*   SNN: M24 (N, DBN); M26 (P, DBN) under M25 (P, CLK).  YN = NAND(CLK, SNN): M32+M33 / M31 || M30
-*   hold loop: M27 (N, YN) over M28 (N, CLK); M29 (P, YN).  output: M34 (N, YN) over M35 (N, CLK); M36 (P, YN)
-* Sizing for 1.2 V (README has the table): nothing ever fights a keeper while writing (M5, M10,
-* M11 and their duals are off), so keepers M4/M5, M9/M10/M11 are the narrowest contacted devices;
-* write paths are sized for speed into their gate load; the output stage matches the kit's _1
-* inverter (N 0.74 um, P 1.12 um per finger; a series pair gets two fingers each).
+* Top branch M1-M18: writes while CLK=1, holds and drives Q while CLK=0.
+*   DBP = not D (CLK=1):       M1 (P, D) pull-up; M3 (N, D) over M2 (N, CLK) pull-down
+*   DBP feedback:              M4 (P, SNP) over M5 (P, CLK): keeps DBP at 1 while SNP holds 0
+*   SNP = not DBP (CLK=1):     M6 (P, DBP) pull-up; M8 (N, DBP) over M7 (N, CLK) pull-down
+*   Y = NOR(CLK, SNP):         M15 (P, CLK) over M14 (P, SNP); M12 (N, CLK) || M13 (N, SNP)
+*   hold loop on SNP:          M9 (P, Y) over M10 (P, CLK); M11 (N, Y)
+*   tri-state inverter to Q:   M16 (P, Y) over M17 (P, CLK); M18 (N, Y)
+* Bottom branch M19-M36, the dual (NMOS <-> PMOS, VDD <-> VSS, NOR -> NAND): writes while CLK=0,
+* holds and drives Q while CLK=1.
+*   DBN:  M19 (N, D); M21 (P, D) under M20 (P, CLK)      feedback: M22 (N, SNN) over M23 (N, CLK)
+*   SNN:  M24 (N, DBN); M26 (P, DBN) under M25 (P, CLK)  YN = NAND(CLK, SNN): M33/M32, M30 || M31
+*   hold loop: M27 (N, YN) over M28 (N, CLK); M29 (P, YN)
+*   tri-state inverter to Q: M34 (N, YN) over M35 (N, CLK); M36 (P, YN)
+* Drive 4: the output stage is six finger stacks per branch (drive 1: two), and the Y / YN
+* drivers (M12, M14, M15 and M30, M32, M33) are two stacks each (drive 1: one).
+* Sizing for 1.2 V (what limits each device: README.md, "Sizing"). Widths in um, L = 0.13 um.
 .subckt al_detff_stspc_4 D CLK Q VDD VSS
 * ---- top branch ----
-M1  DBP D   VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-M2  n1  CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-M3  DBP D   n1  VSS sg13_lv_nmos w=0.42u l=0.13u
-M4  DBP SNP p1  VDD sg13_lv_pmos w=0.42u l=0.13u
-M5  p1  CLK VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-M6  SNP DBP VDD VDD sg13_lv_pmos w=0.64u l=0.13u
-M7  n2  CLK VSS VSS sg13_lv_nmos w=0.55u l=0.13u
-M8  SNP DBP n2  VSS sg13_lv_nmos w=0.55u l=0.13u
-M9  SNP Y   p2  VDD sg13_lv_pmos w=0.30u l=0.13u
-M10 p2  CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-M11 SNP Y   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-M12 Y   CLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-M13 Y   SNP VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-M14 p3  SNP VDD VDD sg13_lv_pmos w=1.04u l=0.13u
-M15 Y   CLK p3  VDD sg13_lv_pmos w=1.04u l=0.13u
-M16 Q   Y   p4  VDD sg13_lv_pmos w=4.16u l=0.13u ng=4
-M17 p4  CLK VDD VDD sg13_lv_pmos w=4.16u l=0.13u ng=4
-M18 Q   Y   VSS VSS sg13_lv_nmos w=2.56u l=0.13u ng=4
+M1   DBP  D   VDD  VDD sg13_lv_pmos w=0.42u l=0.13u
+M2   n1   CLK VSS  VSS sg13_lv_nmos w=0.42u l=0.13u
+M3   DBP  D   n1   VSS sg13_lv_nmos w=0.42u l=0.13u
+M4   DBP  SNP p1   VDD sg13_lv_pmos w=0.30u l=0.13u
+M5   p1   CLK VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+M6   SNP  DBP VDD  VDD sg13_lv_pmos w=0.64u l=0.13u
+M7   n2   CLK VSS  VSS sg13_lv_nmos w=0.55u l=0.13u
+M8   SNP  DBP n2   VSS sg13_lv_nmos w=0.55u l=0.13u
+M9   SNP  Y   p2   VDD sg13_lv_pmos w=0.30u l=0.13u
+M10  p2   CLK VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+M11  SNP  Y   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u
+M12a Y    CLK VSS  VSS sg13_lv_nmos w=0.68u l=0.13u
+M12b Y    CLK VSS  VSS sg13_lv_nmos w=0.68u l=0.13u
+M13  Y    SNP VSS  VSS sg13_lv_nmos w=0.30u l=0.13u
+M14a p3a  SNP VDD  VDD sg13_lv_pmos w=1.24u l=0.13u
+M14b p3b  SNP VDD  VDD sg13_lv_pmos w=1.24u l=0.13u
+M15a Y    CLK p3a  VDD sg13_lv_pmos w=1.24u l=0.13u
+M15b Y    CLK p3b  VDD sg13_lv_pmos w=1.24u l=0.13u
+M16a Q    Y   p4a  VDD sg13_lv_pmos w=1.24u l=0.13u
+M16b Q    Y   p4b  VDD sg13_lv_pmos w=1.24u l=0.13u
+M16c Q    Y   p4c  VDD sg13_lv_pmos w=1.24u l=0.13u
+M16d Q    Y   p4d  VDD sg13_lv_pmos w=1.24u l=0.13u
+M16e Q    Y   p4e  VDD sg13_lv_pmos w=1.24u l=0.13u
+M16f Q    Y   p4f  VDD sg13_lv_pmos w=1.24u l=0.13u
+M17a p4a  CLK VDD  VDD sg13_lv_pmos w=1.24u l=0.13u
+M17b p4b  CLK VDD  VDD sg13_lv_pmos w=1.24u l=0.13u
+M17c p4c  CLK VDD  VDD sg13_lv_pmos w=1.24u l=0.13u
+M17d p4d  CLK VDD  VDD sg13_lv_pmos w=1.24u l=0.13u
+M17e p4e  CLK VDD  VDD sg13_lv_pmos w=1.24u l=0.13u
+M17f p4f  CLK VDD  VDD sg13_lv_pmos w=1.24u l=0.13u
+M18a Q    Y   VSS  VSS sg13_lv_nmos w=0.43u l=0.13u
+M18b Q    Y   VSS  VSS sg13_lv_nmos w=0.43u l=0.13u
+M18c Q    Y   VSS  VSS sg13_lv_nmos w=0.43u l=0.13u
+M18d Q    Y   VSS  VSS sg13_lv_nmos w=0.43u l=0.13u
+M18e Q    Y   VSS  VSS sg13_lv_nmos w=0.43u l=0.13u
+M18f Q    Y   VSS  VSS sg13_lv_nmos w=0.43u l=0.13u
 * ---- bottom branch ----
-M19 DBN D   VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-M20 pb1 CLK VDD VDD sg13_lv_pmos w=0.64u l=0.13u
-M21 DBN D   pb1 VDD sg13_lv_pmos w=0.64u l=0.13u
-M22 DBN SNN nb1 VSS sg13_lv_nmos w=0.30u l=0.13u
-M23 nb1 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-M24 SNN DBN VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-M25 pb2 CLK VDD VDD sg13_lv_pmos w=0.64u l=0.13u
-M26 SNN DBN pb2 VDD sg13_lv_pmos w=0.64u l=0.13u
-M27 SNN YN  nb2 VSS sg13_lv_nmos w=0.30u l=0.13u
-M28 nb2 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-M29 SNN YN  VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-M30 YN  CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u
-M31 YN  SNN VDD VDD sg13_lv_pmos w=0.64u l=0.13u
-M32 nb3 SNN VSS VSS sg13_lv_nmos w=0.96u l=0.13u
-M33 YN  CLK nb3 VSS sg13_lv_nmos w=0.96u l=0.13u
-M34 Q   YN  nb4 VSS sg13_lv_nmos w=2.56u l=0.13u ng=4
-M35 nb4 CLK VSS VSS sg13_lv_nmos w=2.56u l=0.13u ng=4
-M36 Q   YN  VDD VDD sg13_lv_pmos w=4.16u l=0.13u ng=4
+M19  DBN  D   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u
+M20  pb1  CLK VDD  VDD sg13_lv_pmos w=0.64u l=0.13u
+M21  DBN  D   pb1  VDD sg13_lv_pmos w=0.64u l=0.13u
+M22  DBN  SNN nb1  VSS sg13_lv_nmos w=0.30u l=0.13u
+M23  nb1  CLK VSS  VSS sg13_lv_nmos w=0.30u l=0.13u
+M24  SNN  DBN VSS  VSS sg13_lv_nmos w=0.42u l=0.13u
+M25  pb2  CLK VDD  VDD sg13_lv_pmos w=0.84u l=0.13u
+M26  SNN  DBN pb2  VDD sg13_lv_pmos w=0.84u l=0.13u
+M27  SNN  YN  nb2  VSS sg13_lv_nmos w=0.30u l=0.13u
+M28  nb2  CLK VSS  VSS sg13_lv_nmos w=0.30u l=0.13u
+M29  SNN  YN  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+M30a YN   CLK VDD  VDD sg13_lv_pmos w=0.92u l=0.13u
+M30b YN   CLK VDD  VDD sg13_lv_pmos w=0.92u l=0.13u
+M31  YN   SNN VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+M32a nb3a SNN VSS  VSS sg13_lv_nmos w=0.86u l=0.13u
+M32b nb3b SNN VSS  VSS sg13_lv_nmos w=0.86u l=0.13u
+M33a YN   CLK nb3a VSS sg13_lv_nmos w=0.86u l=0.13u
+M33b YN   CLK nb3b VSS sg13_lv_nmos w=0.86u l=0.13u
+M34a Q    YN  nb4a VSS sg13_lv_nmos w=0.86u l=0.13u
+M34b Q    YN  nb4b VSS sg13_lv_nmos w=0.86u l=0.13u
+M34c Q    YN  nb4c VSS sg13_lv_nmos w=0.86u l=0.13u
+M34d Q    YN  nb4d VSS sg13_lv_nmos w=0.86u l=0.13u
+M34e Q    YN  nb4e VSS sg13_lv_nmos w=0.86u l=0.13u
+M34f Q    YN  nb4f VSS sg13_lv_nmos w=0.86u l=0.13u
+M35a nb4a CLK VSS  VSS sg13_lv_nmos w=0.86u l=0.13u
+M35b nb4b CLK VSS  VSS sg13_lv_nmos w=0.86u l=0.13u
+M35c nb4c CLK VSS  VSS sg13_lv_nmos w=0.86u l=0.13u
+M35d nb4d CLK VSS  VSS sg13_lv_nmos w=0.86u l=0.13u
+M35e nb4e CLK VSS  VSS sg13_lv_nmos w=0.86u l=0.13u
+M35f nb4f CLK VSS  VSS sg13_lv_nmos w=0.86u l=0.13u
+M36a Q    YN  VDD  VDD sg13_lv_pmos w=0.62u l=0.13u
+M36b Q    YN  VDD  VDD sg13_lv_pmos w=0.62u l=0.13u
+M36c Q    YN  VDD  VDD sg13_lv_pmos w=0.62u l=0.13u
+M36d Q    YN  VDD  VDD sg13_lv_pmos w=0.62u l=0.13u
+M36e Q    YN  VDD  VDD sg13_lv_pmos w=0.62u l=0.13u
+M36f Q    YN  VDD  VDD sg13_lv_pmos w=0.62u l=0.13u
 .ends

@@ -14,6 +14,7 @@ import json
 from pathlib import Path
 
 from .. import kit
+from ..template import TEMPLATE
 from ..characterize.benches import ENERGY_ACTIVITY, ENERGY_FREQ, ENERGY_LOAD
 from ..characterize.core import REF_LOAD, REF_SLEW, kit_liberty_table, table_at
 
@@ -160,6 +161,12 @@ def clock_load_of(schematic, clock: str) -> tuple[int, int, list[str]]:
     return transistors, load, sorted(clock_nets)
 
 
+def clock_gate_width(schematic, clock_nets) -> float:
+    """Gate width (um, times m) on the clock nets: the clock load when the devices are not all of
+    the minimum size."""
+    return round(sum(d.w * d.m for d in schematic.devices if d.gate in set(clock_nets)), 3)
+
+
 def _cell_info(name: str, meta: dict) -> dict:
     """lab, transistors, clock_load of a library cell: meta first, else the library and schematic."""
     given = dict((meta.get("cells") or {}).get(name, {}))
@@ -173,9 +180,12 @@ def _cell_info(name: str, meta: dict) -> dict:
         return {"lab": given.get("lab"), "transistors": given.get("transistors"),
                 "clock_load": given.get("clock_load")}
     schematic = Path(given.get("schematic") or info.schematic)
-    count = clock_load_of(read_schematic(schematic, name), info.clock) if schematic.exists() else (None, None, [])
+    sch = read_schematic(schematic, name) if schematic.exists() else None
+    count = clock_load_of(sch, info.clock) if sch else (None, None, [])
+    width = clock_gate_width(sch, count[2]) if sch else None
     return {"lab": given.get("lab", info.lab), "transistors": given.get("transistors", count[0]),
-            "clock_load": given.get("clock_load", count[1]), "clock_nets": count[2]}
+            "clock_load": given.get("clock_load", count[1]), "clock_nets": count[2],
+            "clock_gate_um": given.get("clock_gate_um", width)}
 
 
 # --- the report ----------------------------------------------------------------------------------
@@ -252,7 +262,8 @@ def figures(cells_results: dict, kit_results: dict, meta: dict) -> dict:
             t_cq = ck_q_worst_ps(h)
             data["table_i"].append({
                 "cell": name, "corner": corner, "transistors": info[name]["transistors"],
-                "clock_load": info[name]["clock_load"], "ck_q_ps": t_cq,
+                "clock_load": info[name]["clock_load"], "clock_gate_um": info[name].get("clock_gate_um"),
+                "ck_q_ps": t_cq,
                 "clock_mhz": _r(e["clock_mhz"], 1), "data_activity": e["data_activity"],
                 "internal_power_uw": _r(e["vdd_uw"], 3), "clock_source_uw": _r(e["clock_source_uw"], 3),
                 "total_power_uw": _r(e["total_uw"], 3), "leakage_pw": h["leakage_pw"],
@@ -325,18 +336,20 @@ def markdown(data: dict) -> str:
               "- transistors: devices of the schematic times their multiplier m",
               "- clock load: transistors whose gate is on the clock pin or on a net driven only by "
               "inverters from the clock (local clock buffers / inverted clocks)",
+              "- clock gate W: the gate width on those nets, um; divided by the narrowest contacted "
+              f"device of the row ({TEMPLATE.min_contacted_width} um) it is the clock load in minimum-size devices",
               f"- CK->Q: the slower of Q rise / fall over both clock edges, {c['ck_q']}",
               f"- internal power: from the cell's VDD at the stated clock, {ENERGY_ACTIVITY:.0%} data activity, "
               f"Q load {ENERGY_LOAD * 1e12:g} pF",
               "- total power: internal + what the clock source delivers into the clock pin",
               "- leakage: mean over the static states",
               "- PDP = CK->Q x total power", "",
-              "| cell | corner | transistors | clock load | CK->Q ps | clock MHz | internal power uW | "
-              "total power uW | leakage pW | PDP fJ |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| cell | corner | transistors | clock load | clock gate W um | CK->Q ps | clock MHz | "
+              "internal power uW | total power uW | leakage pW | PDP fJ |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in data["table_i"]:
         lines.append(f"| {row['cell']} | {row['corner']} | {_f(row['transistors'], 0)} | {_f(row['clock_load'], 0)} | "
-                     f"{_f(row['ck_q_ps'])} | {_f(row['clock_mhz'], 0)} | {_f(row['internal_power_uw'], 3)} | "
+                     f"{_f(row.get('clock_gate_um'), 2)} | {_f(row['ck_q_ps'])} | {_f(row['clock_mhz'], 0)} | {_f(row['internal_power_uw'], 3)} | "
                      f"{_f(row['total_power_uw'], 3)} | {_f(row['leakage_pw'])} | {_f(row['pdp_fj'], 3)} |")
     lines += ["", "## Setup and hold of the kit cells against the kit Liberty", "",
               "Both tables at the same (data slew, clock slew) points. Where data and clock both ramp fast "

@@ -15,14 +15,20 @@ Conditions:
 
 | cell | lab | corner | area um2 | CK->Q rise / fall ps | setup ps (D rise / fall) | hold ps (D rise / fall) | max clock MHz | max data Mb/s | clock energy VDD fJ/cycle | clock energy clock source fJ/cycle | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 124.8 / 188.7 | 4.7 / 105.5 | 72.8 / -59.2 | 3055 | 3055 | 13.23 | 7.74 | 181.9 |
-| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 198.8 / 303.7 | 12.5 / 162.1 | 119.3 / -89.3 | 2022 | 2022 | 10.71 | 6.05 | 1088.0 |
-| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 183.5 / 364.6 | 46.1 / 217.9 | 23.1 / -146.7 | 1459 | 1459 | 22.75 | 10.58 | 211.3 |
-| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 302.7 / 538.3 | 76.1 / 343.1 | 43.2 / -214.4 | 977 | 977 | 17.80 | 8.39 | 1004.4 |
-| al_dlat_c2mos_1 | lab1_latch | typ | 18.14 | CK rise -> Q 154.4 / 238.3; D -> Q 155.5 / 185.5 | 134.0 / 116.5 | -88.4 / -74.6 | 1242 | 1242 | 13.90 | 10.20 | 174.5 |
-| al_dlat_c2mos_1 | lab1_latch | slow | 18.14 | CK rise -> Q 247.2 / 378.6; D -> Q 249.1 / 291.4 | 212.1 / 185.4 | -140.5 / -116.0 | 824 | 824 | 11.33 | 8.05 | 886.5 |
-| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 165.4 / 213.4; D -> Q 184.7 / 212.2 | 172.9 / 194.7 | -123.0 / -122.6 | 1314 | 1314 | 14.38 | 8.61 | 188.2 |
-| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 268.6 / 340.5; D -> Q 301.0 / 339.0 | 283.8 / 317.7 | -199.1 / -192.1 | 873 | 873 | 11.70 | 6.80 | 1065.8 |
+| al_detff_stspc_1 | lab4_sdet | typ | 54.43 | CK rise -> Q 199.1 / 92.3; CK fall -> Q 126.3 / 242.7 | R: 232.5 / 173.6; F: 123.4 / 220.1 | R: -149.1 / -95.3; F: -73.6 / -152.7 | 1077 | 2154 | 41.85 | 39.67 | 391.9 |
+| al_detff_stspc_1 | lab4_sdet | slow | 54.43 | CK rise -> Q 316.4 / 148.3; CK fall -> Q 194.8 / 387.6 | R: 370.9 / 265.1; F: 201.6 / 354.9 | R: -240.3 / -145.7; F: -117.1 / -242.0 | 697 | 1394 | 34.02 | 31.38 | 2048.0 |
+| al_detff_stspc_2 | lab4_sdet | typ | 74.39 | CK rise -> Q 176.7 / 66.5; CK fall -> Q 96.4 / 190.9 | R: 288.3 / 193.7; F: 171.7 / 262.8 | R: -177.3 / -107.2; F: -95.1 / -177.2 | 1037 | 2074 | 63.56 | 58.24 | 625.0 |
+| al_detff_stspc_2 | lab4_sdet | slow | 74.39 | CK rise -> Q 280.5 / 105.5; CK fall -> Q 147.9 / 301.4 | R: 464.1 / 293.4; F: 272.2 / 415.1 | R: -293.1 / -163.3; F: -152.7 / -281.1 | 676 | 1351 | 51.87 | 46.07 | 3319.0 |
+| al_detff_stspc_4 | lab4_sdet | typ | 97.98 | CK rise -> Q 166.6 / 56.0; CK fall -> Q 78.6 / 198.8 | R: 303.6 / 195.8; F: 158.6 / 256.1 | R: -180.5 / -108.0; F: -81.4 / -165.1 | 1077 | 2154 | 97.07 | 86.53 | 992.5 |
+| al_detff_stspc_4 | lab4_sdet | slow | 97.98 | CK rise -> Q 262.1 / 86.3; CK fall -> Q 119.8 / 312.0 | R: 480.3 / 306.6; F: 250.0 / 408.1 | R: -289.0 / -166.0; F: -129.2 / -264.3 | 702 | 1405 | 78.74 | 68.44 | 5291.4 |
+| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 116.4 / 174.8 | 7.1 / 109.7 | 57.4 / -63.5 | 3173 | 3173 | 12.39 | 8.12 | 117.0 |
+| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 184.3 / 275.7 | 16.7 / 170.4 | 94.6 / -95.5 | 2102 | 2102 | 10.03 | 6.39 | 815.5 |
+| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 176.4 / 366.5 | 69.7 / 247.3 | 32.1 / -162.4 | 1418 | 1418 | 23.82 | 9.58 | 212.0 |
+| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 289.5 / 545.4 | 114.5 / 380.4 | 56.7 / -237.5 | 936 | 936 | 18.64 | 7.54 | 1004.2 |
+| al_dlat_c2mos_1 | lab1_latch | typ | 18.14 | CK rise -> Q 156.2 / 235.7; D -> Q 156.3 / 186.5 | 131.1 / 121.9 | -88.1 / -78.8 | 1254 | 1254 | 13.31 | 10.25 | 175.3 |
+| al_dlat_c2mos_1 | lab1_latch | slow | 18.14 | CK rise -> Q 250.2 / 371.2; D -> Q 250.5 / 293.7 | 207.8 / 193.8 | -139.5 / -122.7 | 833 | 833 | 10.84 | 8.07 | 887.2 |
+| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 167.7 / 212.9; D -> Q 185.5 / 213.1 | 172.9 / 195.0 | -123.5 / -123.1 | 1314 | 1314 | 14.15 | 8.88 | 188.1 |
+| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 272.7 / 339.3; D -> Q 302.4 / 340.4 | 282.4 / 318.0 | -199.2 / -193.0 | 870 | 870 | 11.54 | 7.04 | 1065.6 |
 | sg13g2_dfrbp_1 | kit | typ | 52.62 | CK rise -> Q 207.2 / 183.5 | 114.3 / 114.9 | -49.0 / -26.2 | 2726 | 2726 | 26.89 | 5.29 | 545.9 |
 | sg13g2_dfrbp_1 | kit | slow | 52.62 | CK rise -> Q 323.5 / 290.3 | 194.2 / 186.8 | -75.4 / -35.5 | 1849 | 1849 | 21.25 | 4.09 | 2784.3 |
 | sg13g2_dlhq_1 | kit | typ | 30.84 | CK rise -> Q 172.8 / 175.6; D -> Q 192.2 / 166.9 | 99.2 / 46.5 | -91.4 / -38.1 | 1530 | 1530 | 18.97 | 4.56 | 326.9 |
@@ -37,11 +43,17 @@ Power at 100 Mb/s, 25% data activity, Q load 0.001 pF: a DET clocked at 50 MHz b
 | cell | lab | corner | kind | clock MHz | data Mb/s | VDD uW | clock source uW | total uW | fJ/bit |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | kit | typ | dff | 100 | 100 | 2.689 | 0.529 | 3.218 | 32.18 |
-| al_dff_tspc_1 | lab2_tspc | typ | dff | 100 | 100 | 1.323 | 0.774 | 2.097 | 20.97 |
-| al_dff_tspcs_1 | lab2_tspc | typ | dff | 100 | 100 | 2.275 | 1.058 | 3.334 | 33.34 |
+| al_detff_stspc_1 | lab4_sdet | typ | detff | 50 | 100 | 2.094 | 1.981 | 4.075 | 40.75 |
+| al_detff_stspc_2 | lab4_sdet | typ | detff | 50 | 100 | 3.177 | 2.909 | 6.086 | 60.86 |
+| al_detff_stspc_4 | lab4_sdet | typ | detff | 50 | 100 | 4.851 | 4.336 | 9.187 | 91.87 |
+| al_dff_tspc_1 | lab2_tspc | typ | dff | 100 | 100 | 1.239 | 0.812 | 2.051 | 20.51 |
+| al_dff_tspcs_1 | lab2_tspc | typ | dff | 100 | 100 | 2.382 | 0.958 | 3.340 | 33.40 |
 | sg13g2_dfrbp_1 | kit | slow | dff | 100 | 100 | 2.125 | 0.409 | 2.533 | 25.33 |
-| al_dff_tspc_1 | lab2_tspc | slow | dff | 100 | 100 | 1.071 | 0.605 | 1.676 | 16.76 |
-| al_dff_tspcs_1 | lab2_tspc | slow | dff | 100 | 100 | 1.780 | 0.839 | 2.619 | 26.19 |
+| al_detff_stspc_1 | lab4_sdet | slow | detff | 50 | 100 | 1.710 | 1.559 | 3.269 | 32.69 |
+| al_detff_stspc_2 | lab4_sdet | slow | detff | 50 | 100 | 2.603 | 2.296 | 4.899 | 48.99 |
+| al_detff_stspc_4 | lab4_sdet | slow | detff | 50 | 100 | 3.947 | 3.417 | 7.363 | 73.63 |
+| al_dff_tspc_1 | lab2_tspc | slow | dff | 100 | 100 | 1.003 | 0.639 | 1.642 | 16.42 |
+| al_dff_tspcs_1 | lab2_tspc | slow | dff | 100 | 100 | 1.864 | 0.754 | 2.618 | 26.18 |
 
 ## Table I for SG13G2 (dual-edge flip-flops)
 
@@ -49,14 +61,21 @@ Columns and their conditions:
 
 - transistors: devices of the schematic times their multiplier m
 - clock load: transistors whose gate is on the clock pin or on a net driven only by inverters from the clock (local clock buffers / inverted clocks)
+- clock gate W: the gate width on those nets, um; divided by the narrowest contacted device of the row (0.3 um) it is the clock load in minimum-size devices
 - CK->Q: the slower of Q rise / fall over both clock edges, 50 % clock to 50 % Q, clock slew 0.0186 ns (20-80 %), Q load 0.01 pF (interpolated in the NLDM tables)
 - internal power: from the cell's VDD at the stated clock, 25% data activity, Q load 0.001 pF
 - total power: internal + what the clock source delivers into the clock pin
 - leakage: mean over the static states
 - PDP = CK->Q x total power
 
-| cell | corner | transistors | clock load | CK->Q ps | clock MHz | internal power uW | total power uW | leakage pW | PDP fJ |
-|---|---|---|---|---|---|---|---|---|---|
+| cell | corner | transistors | clock load | clock gate W um | CK->Q ps | clock MHz | internal power uW | total power uW | leakage pW | PDP fJ |
+|---|---|---|---|---|---|---|---|---|---|---|
+| al_detff_stspc_1 | typ | 42 | 16 | 9.39 | 242.7 | 100 | 4.185 | 8.152 | 391.9 | 1.979 |
+| al_detff_stspc_2 | typ | 54 | 22 | 15.19 | 190.9 | 100 | 6.356 | 12.181 | 625.0 | 2.325 |
+| al_detff_stspc_4 | typ | 72 | 28 | 23.65 | 198.8 | 100 | 9.707 | 18.360 | 992.5 | 3.650 |
+| al_detff_stspc_1 | slow | 42 | 16 | 9.39 | 387.6 | 100 | 3.402 | 6.540 | 2048.0 | 2.535 |
+| al_detff_stspc_2 | slow | 54 | 22 | 15.19 | 301.4 | 100 | 5.187 | 9.793 | 3319.0 | 2.952 |
+| al_detff_stspc_4 | slow | 72 | 28 | 23.65 | 312.0 | 100 | 7.874 | 14.718 | 5291.4 | 4.592 |
 
 ## Setup and hold of the kit cells against the kit Liberty
 
@@ -71,5 +90,5 @@ Both tables at the same (data slew, clock slew) points. Where data and clock bot
 
 ## Run
 
-- characterization_wall_s: 87.9
-- nproc: 8
+- characterization_wall_s: 1448.1
+- nproc: 3

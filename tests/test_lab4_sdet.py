@@ -3,12 +3,15 @@ Burg, section III), cells al_detff_stspc_{1,2,4}: what is specific to this lab.
 
 The flow checks every library cell the same way (test_library_*.py): kit DRC alone and in the
 abutment array, kit LVS against the hand-written schematic, function of the extracted netlist
-against the Verilog model at typ and slow (>= 200 edges, both edges), and here the clock-stop
-bench that cell.toml asks for. This file adds, each decided by simulation with the kit's models:
+against the Verilog model at typ and slow (>= 200 edges, both edges); the clock-stop bench that
+cell.toml asks for is asserted here from the same flow run. This file adds:
 
 * the schematic is the reconstruction the handout argues (36 devices M1..M36, 7 clocked per
   branch, the devices the paper's text names doing what it says); drives 2 and 4 are drive 1
-  with wider / more output stacks; the clock load of Table I;
+  with more output finger stacks and two-stack Y / YN drivers; the clock load of Table I;
+
+and, each decided by simulation of the schematic with the kit's models:
+
 * the writing branch meets no contention and leaves Q alone: M5, M10, M11 (M23, M28, M29) and the
   writing branch's output devices carry only leakage while it writes;
 * the SNP-to-DBP feedback (M4, and its dual M22) is needed: tests/cases/lab4_sdet_nofb_1.spice
@@ -35,7 +38,7 @@ from avantlatch.characterize.core import _corner
 from avantlatch.characterize.hold import static_hold
 from avantlatch.characterize.ngspice import Deck, Source, check_kit, prepare_rundir
 from avantlatch.netlist import read_schematic, simulation_netlist
-from avantlatch.views.figures import clock_load_of
+from avantlatch.views.figures import clock_gate_width, clock_load_of
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ["al_detff_stspc_1", "al_detff_stspc_2", "al_detff_stspc_4"]
@@ -44,6 +47,7 @@ WORK = flow.BUILD / "lab4_sdet"
 STACKS = {"al_detff_stspc_1": 2, "al_detff_stspc_2": 3, "al_detff_stspc_4": 6}   # output finger stacks
 DRIVER_STACKS = {"al_detff_stspc_1": 1, "al_detff_stspc_2": 2, "al_detff_stspc_4": 2}   # Y / YN drivers
 CLOCK_LOAD = {"al_detff_stspc_1": 16, "al_detff_stspc_2": 22, "al_detff_stspc_4": 28}
+CLOCK_GATE_UM = {"al_detff_stspc_1": 9.39, "al_detff_stspc_2": 15.19, "al_detff_stspc_4": 23.65}   # README
 OUTPUT = {"M16", "M17", "M18", "M34", "M35", "M36"}
 DRIVERS = {"M12", "M14", "M15", "M30", "M32", "M33"}
 CLOCKED = ["M2", "M5", "M7", "M10", "M12", "M15", "M17", "M20", "M23", "M25", "M28", "M30", "M33", "M35"]
@@ -135,8 +139,10 @@ def test_drives_scale_only_the_output_stage_and_its_drivers(cell):
 def test_clock_load_of_table_i(cell):
     """Transistors whose gate is CLK: 7 per branch, plus one per extra finger stack of M17, M35
     and, in drives 2 and 4, of M12, M15, M30, M33."""
-    transistors, load, nets = clock_load_of(read_schematic(library.cell(cell).schematic), "CLK")
+    sch = read_schematic(library.cell(cell).schematic)
+    transistors, load, nets = clock_load_of(sch, "CLK")
     extra = DRIVER_STACKS[cell] - 1
+    assert clock_gate_width(sch, nets) == pytest.approx(CLOCK_GATE_UM[cell], abs=5e-3)
     assert nets == ["CLK"]                     # no inverted clock
     assert load == CLOCK_LOAD[cell] == 14 + 2 * (STACKS[cell] - 1) + 4 * extra
     assert transistors == 36 + 6 * (STACKS[cell] - 1) + 6 * extra

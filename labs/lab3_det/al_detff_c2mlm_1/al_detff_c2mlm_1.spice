@@ -22,12 +22,16 @@
 * 32 devices, clock load 14 (M3C, M4C, M13C, M14C, M11C, M12C, M21C, M22C, M7, M10, M17, M20,
 * M25, M26). Table I of the paper counts 22 / 8 for a reduced, partly dynamic version whose
 * schematic it does not give; this one is fully static.
-* Sizes: M23-M24 drive Q like the kit's _1 cells (0.74/1.12 um); the MUX stages drive QB; the loops
-* are small (they never fight the input stage, which is off while the loop is on).
+* Sizes: M23-M24 drive Q like the kit's _1 cells (0.74/1.12 um, drawn as two fingers each); the MUX
+* stages drive QB; the clock inverter is the kit flip-flops' (0.74/1.12 um, two fingers): CKB runs
+* the length of the cell and loads six gates. The loops are small (they never fight the input
+* stage, which is off while the loop is on). Every PMOS is at most 0.64 um per finger and every
+* NMOS at most 0.55 um, so that one contact row serves each diffusion and the channel keeps its
+* routing tracks.
 .subckt al_detff_c2mlm_1 D CLK Q VDD VSS
 * clock inverter: CKB = not CLK
-M25 CKB CLK VDD VDD sg13_lv_pmos w=0.64u l=0.13u
-M26 CKB CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+M25 CKB CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+M26 CKB CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 * latch P: input stage (on while CLK=1), inverter, feedback stage (on while CLK=0)
 M3C n3 CKB VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 M3 XP D n3 VDD sg13_lv_pmos w=0.64u l=0.13u

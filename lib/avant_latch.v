@@ -24,13 +24,13 @@ module al_dlat_c2mos_1 (Q, D, GATE);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tpd_gate_r = 0.2315;
-    specparam tpd_gate_f = 0.3210;
-    specparam tpd_d_r = 0.2317;
-    specparam tpd_d_f = 0.2615;
-    specparam tsu_falling_rise = 0.1340;
+    specparam tpd_gate_r = 0.2335;
+    specparam tpd_gate_f = 0.3177;
+    specparam tpd_d_r = 0.2344;
+    specparam tpd_d_f = 0.2630;
+    specparam tsu_falling_rise = 0.1311;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.1165;
+    specparam tsu_falling_fall = 0.1219;
     specparam th_falling_fall = 0.0000;
     (posedge GATE => (Q +: D)) = (tpd_gate_r, tpd_gate_f);
     (D => Q) = (tpd_d_r, tpd_d_f);
@@ -61,13 +61,13 @@ module al_dlat_tg_1 (Q, D, GATE);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tpd_gate_r = 0.2467;
-    specparam tpd_gate_f = 0.3009;
-    specparam tpd_d_r = 0.2690;
-    specparam tpd_d_f = 0.2962;
+    specparam tpd_gate_r = 0.2494;
+    specparam tpd_gate_f = 0.3014;
+    specparam tpd_d_r = 0.2703;
+    specparam tpd_d_f = 0.2999;
     specparam tsu_falling_rise = 0.1729;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.1947;
+    specparam tsu_falling_fall = 0.1950;
     specparam th_falling_fall = 0.0000;
     (posedge GATE => (Q +: D)) = (tpd_gate_r, tpd_gate_f);
     (D => Q) = (tpd_d_r, tpd_d_f);
@@ -98,11 +98,11 @@ module al_dff_tspc_1 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.1993;
-    specparam tcq_rising_f = 0.2642;
-    specparam tsu_rising_rise = 0.0047;
-    specparam th_rising_rise = 0.0728;
-    specparam tsu_rising_fall = 0.1055;
+    specparam tcq_rising_r = 0.1892;
+    specparam tcq_rising_f = 0.2414;
+    specparam tsu_rising_rise = 0.0071;
+    specparam th_rising_rise = 0.0574;
+    specparam tsu_rising_fall = 0.1097;
     specparam th_rising_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
@@ -132,17 +132,197 @@ module al_dff_tspcs_1 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.2804;
-    specparam tcq_rising_f = 0.4546;
-    specparam tsu_rising_rise = 0.0461;
-    specparam th_rising_rise = 0.0231;
-    specparam tsu_rising_fall = 0.2179;
+    specparam tcq_rising_r = 0.2726;
+    specparam tcq_rising_f = 0.4576;
+    specparam tsu_rising_rise = 0.0697;
+    specparam th_rising_rise = 0.0321;
+    specparam tsu_rising_fall = 0.2473;
     specparam th_rising_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
     $hold(posedge CLK, posedge D, th_rising_rise, notifier);
     $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
     $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_c2mlm_1: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_c2mlm_1 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.2974;
+    specparam tcq_rising_f = 0.5145;
+    specparam tcq_falling_r = 0.3949;
+    specparam tcq_falling_f = 0.3913;
+    specparam tsu_rising_rise = 0.1769;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.1618;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.1092;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.1634;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_c2mlm_2: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_c2mlm_2 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.2797;
+    specparam tcq_rising_f = 0.4976;
+    specparam tcq_falling_r = 0.3636;
+    specparam tcq_falling_f = 0.3821;
+    specparam tsu_rising_rise = 0.2000;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.1810;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.1108;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.1626;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_tglm_1: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_tglm_1 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.3979;
+    specparam tcq_rising_f = 0.3867;
+    specparam tcq_falling_r = 0.3490;
+    specparam tcq_falling_f = 0.4558;
+    specparam tsu_rising_rise = 0.2653;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.2958;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.2380;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.1473;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_tglm_2: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_tglm_2 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.4167;
+    specparam tcq_rising_f = 0.3955;
+    specparam tcq_falling_r = 0.3443;
+    specparam tcq_falling_f = 0.4907;
+    specparam tsu_rising_rise = 0.2664;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.2886;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.2200;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.1266;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
   endspecify
 `endif
 endmodule

@@ -15,14 +15,22 @@ Conditions:
 
 | cell | lab | corner | area um2 | CK->Q rise / fall ps | setup ps (D rise / fall) | hold ps (D rise / fall) | max clock MHz | max data Mb/s | clock energy VDD fJ/cycle | clock energy clock source fJ/cycle | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 124.8 / 188.7 | 4.7 / 105.5 | 72.8 / -59.2 | 3055 | 3055 | 13.23 | 7.74 | 181.9 |
-| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 198.8 / 303.7 | 12.5 / 162.1 | 119.3 / -89.3 | 2022 | 2022 | 10.71 | 6.05 | 1088.0 |
-| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 183.5 / 364.6 | 46.1 / 217.9 | 23.1 / -146.7 | 1459 | 1459 | 22.75 | 10.58 | 211.3 |
-| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 302.7 / 538.3 | 76.1 / 343.1 | 43.2 / -214.4 | 977 | 977 | 17.80 | 8.39 | 1004.4 |
-| al_dlat_c2mos_1 | lab1_latch | typ | 18.14 | CK rise -> Q 154.4 / 238.3; D -> Q 155.5 / 185.5 | 134.0 / 116.5 | -88.4 / -74.6 | 1242 | 1242 | 13.90 | 10.20 | 174.5 |
-| al_dlat_c2mos_1 | lab1_latch | slow | 18.14 | CK rise -> Q 247.2 / 378.6; D -> Q 249.1 / 291.4 | 212.1 / 185.4 | -140.5 / -116.0 | 824 | 824 | 11.33 | 8.05 | 886.5 |
-| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 165.4 / 213.4; D -> Q 184.7 / 212.2 | 172.9 / 194.7 | -123.0 / -122.6 | 1314 | 1314 | 14.38 | 8.61 | 188.2 |
-| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 268.6 / 340.5; D -> Q 301.0 / 339.0 | 283.8 / 317.7 | -199.1 / -192.1 | 873 | 873 | 11.70 | 6.80 | 1065.8 |
+| al_detff_c2mlm_1 | lab3_det | typ | 50.80 | CK rise -> Q 210.3 / 412.2; CK fall -> Q 304.8 / 296.5 | R: 176.9 / 161.8; F: 109.2 / 163.4 | R: -56.4 / -126.2; F: -79.9 / -32.6 | 818 | 1637 | 49.25 | 22.54 | 351.8 |
+| al_detff_c2mlm_1 | lab3_det | slow | 50.80 | CK rise -> Q 344.2 / 662.8; CK fall -> Q 494.0 / 472.7 | R: 291.3 / 257.1; F: 178.8 / 258.4 | R: -95.9 / -196.4; F: -127.4 / -51.4 | 529 | 1058 | 39.58 | 17.92 | 1695.7 |
+| al_detff_c2mlm_2 | lab3_det | typ | 54.43 | CK rise -> Q 213.7 / 414.6; CK fall -> Q 295.4 / 313.6 | R: 200.0 / 181.0; F: 110.8 / 162.6 | R: -74.0 / -136.8; F: -79.1 / -40.6 | 866 | 1733 | 48.79 | 26.20 | 409.8 |
+| al_detff_c2mlm_2 | lab3_det | slow | 54.43 | CK rise -> Q 348.7 / 667.8; CK fall -> Q 477.5 / 499.6 | R: 333.9 / 286.9; F: 181.1 / 261.4 | R: -126.1 / -214.5; F: -125.8 / -65.2 | 563 | 1126 | 39.19 | 20.75 | 1980.7 |
+| al_detff_tglm_1 | lab3_det | typ | 56.25 | CK rise -> Q 317.0 / 303.1; CK fall -> Q 270.1 / 370.8 | R: 265.3 / 295.8; F: 238.0 / 147.3 | R: -58.2 / -97.0; F: -107.4 / -37.9 | 917 | 1834 | 84.40 | 7.33 | 409.1 |
+| al_detff_tglm_1 | lab3_det | slow | 56.25 | CK rise -> Q 515.3 / 486.8; CK fall -> Q 429.5 / 594.4 | R: 433.3 / 487.2; F: 388.0 / 254.5 | R: -82.1 / -120.6; F: -169.8 / -65.1 | 590 | 1179 | 67.79 | 5.75 | 2185.8 |
+| al_detff_tglm_2 | lab3_det | typ | 59.88 | CK rise -> Q 350.9 / 324.7; CK fall -> Q 280.6 / 422.3 | R: 266.4 / 288.6; F: 220.0 / 126.6 | R: -56.7 / -74.3; F: -93.8 / -23.8 | 883 | 1766 | 91.17 | 7.35 | 466.6 |
+| al_detff_tglm_2 | lab3_det | slow | 59.88 | CK rise -> Q 569.2 / 525.3; CK fall -> Q 447.4 / 672.9 | R: 436.6 / 481.1; F: 364.2 / 216.7 | R: -82.0 / -90.2; F: -138.4 / -43.3 | 565 | 1130 | 73.27 | 5.77 | 2470.9 |
+| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 116.4 / 174.8 | 7.1 / 109.7 | 57.4 / -63.5 | 3173 | 3173 | 12.39 | 8.12 | 117.0 |
+| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 184.3 / 275.7 | 16.7 / 170.4 | 94.6 / -95.5 | 2102 | 2102 | 10.03 | 6.39 | 815.5 |
+| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 176.4 / 366.5 | 69.7 / 247.3 | 32.1 / -162.4 | 1418 | 1418 | 23.82 | 9.58 | 212.0 |
+| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 289.5 / 545.4 | 114.5 / 380.4 | 56.7 / -237.5 | 936 | 936 | 18.64 | 7.54 | 1004.2 |
+| al_dlat_c2mos_1 | lab1_latch | typ | 18.14 | CK rise -> Q 156.2 / 235.7; D -> Q 156.3 / 186.5 | 131.1 / 121.9 | -88.1 / -78.8 | 1254 | 1254 | 13.31 | 10.25 | 175.3 |
+| al_dlat_c2mos_1 | lab1_latch | slow | 18.14 | CK rise -> Q 250.2 / 371.2; D -> Q 250.5 / 293.7 | 207.8 / 193.8 | -139.5 / -122.7 | 833 | 833 | 10.84 | 8.07 | 887.2 |
+| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 167.7 / 212.9; D -> Q 185.5 / 213.1 | 172.9 / 195.0 | -123.5 / -123.1 | 1314 | 1314 | 14.15 | 8.88 | 188.1 |
+| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 272.7 / 339.3; D -> Q 302.4 / 340.4 | 282.4 / 318.0 | -199.2 / -193.0 | 870 | 870 | 11.54 | 7.04 | 1065.6 |
 | sg13g2_dfrbp_1 | kit | typ | 52.62 | CK rise -> Q 207.2 / 183.5 | 114.3 / 114.9 | -49.0 / -26.2 | 2726 | 2726 | 26.89 | 5.29 | 545.9 |
 | sg13g2_dfrbp_1 | kit | slow | 52.62 | CK rise -> Q 323.5 / 290.3 | 194.2 / 186.8 | -75.4 / -35.5 | 1849 | 1849 | 21.25 | 4.09 | 2784.3 |
 | sg13g2_dlhq_1 | kit | typ | 30.84 | CK rise -> Q 172.8 / 175.6; D -> Q 192.2 / 166.9 | 99.2 / 46.5 | -91.4 / -38.1 | 1530 | 1530 | 18.97 | 4.56 | 326.9 |
@@ -37,11 +45,19 @@ Power at 100 Mb/s, 25% data activity, Q load 0.001 pF: a DET clocked at 50 MHz b
 | cell | lab | corner | kind | clock MHz | data Mb/s | VDD uW | clock source uW | total uW | fJ/bit |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | kit | typ | dff | 100 | 100 | 2.689 | 0.529 | 3.218 | 32.18 |
-| al_dff_tspc_1 | lab2_tspc | typ | dff | 100 | 100 | 1.323 | 0.774 | 2.097 | 20.97 |
-| al_dff_tspcs_1 | lab2_tspc | typ | dff | 100 | 100 | 2.275 | 1.058 | 3.334 | 33.34 |
+| al_detff_c2mlm_1 | lab3_det | typ | detff | 50 | 100 | 2.466 | 1.128 | 3.595 | 35.95 |
+| al_detff_c2mlm_2 | lab3_det | typ | detff | 50 | 100 | 2.441 | 1.311 | 3.751 | 37.51 |
+| al_detff_tglm_1 | lab3_det | typ | detff | 50 | 100 | 4.226 | 0.367 | 4.592 | 45.92 |
+| al_detff_tglm_2 | lab3_det | typ | detff | 50 | 100 | 4.560 | 0.367 | 4.927 | 49.27 |
+| al_dff_tspc_1 | lab2_tspc | typ | dff | 100 | 100 | 1.239 | 0.812 | 2.051 | 20.51 |
+| al_dff_tspcs_1 | lab2_tspc | typ | dff | 100 | 100 | 2.382 | 0.958 | 3.340 | 33.40 |
 | sg13g2_dfrbp_1 | kit | slow | dff | 100 | 100 | 2.125 | 0.409 | 2.533 | 25.33 |
-| al_dff_tspc_1 | lab2_tspc | slow | dff | 100 | 100 | 1.071 | 0.605 | 1.676 | 16.76 |
-| al_dff_tspcs_1 | lab2_tspc | slow | dff | 100 | 100 | 1.780 | 0.839 | 2.619 | 26.19 |
+| al_detff_c2mlm_1 | lab3_det | slow | detff | 50 | 100 | 1.986 | 0.893 | 2.879 | 28.79 |
+| al_detff_c2mlm_2 | lab3_det | slow | detff | 50 | 100 | 1.963 | 1.040 | 3.003 | 30.03 |
+| al_detff_tglm_1 | lab3_det | slow | detff | 50 | 100 | 3.392 | 0.288 | 3.679 | 36.79 |
+| al_detff_tglm_2 | lab3_det | slow | detff | 50 | 100 | 3.666 | 0.287 | 3.953 | 39.53 |
+| al_dff_tspc_1 | lab2_tspc | slow | dff | 100 | 100 | 1.003 | 0.639 | 1.642 | 16.42 |
+| al_dff_tspcs_1 | lab2_tspc | slow | dff | 100 | 100 | 1.864 | 0.754 | 2.618 | 26.18 |
 
 ## Table I for SG13G2 (dual-edge flip-flops)
 
@@ -57,6 +73,14 @@ Columns and their conditions:
 
 | cell | corner | transistors | clock load | CK->Q ps | clock MHz | internal power uW | total power uW | leakage pW | PDP fJ |
 |---|---|---|---|---|---|---|---|---|---|
+| al_detff_c2mlm_1 | typ | 32 | 14 | 412.2 | 100 | 4.925 | 7.179 | 351.8 | 2.959 |
+| al_detff_c2mlm_2 | typ | 32 | 14 | 414.6 | 100 | 4.879 | 7.499 | 409.8 | 3.109 |
+| al_detff_tglm_1 | typ | 30 | 16 | 370.8 | 100 | 8.440 | 9.173 | 409.1 | 3.401 |
+| al_detff_tglm_2 | typ | 30 | 16 | 422.3 | 100 | 9.117 | 9.852 | 466.6 | 4.161 |
+| al_detff_c2mlm_1 | slow | 32 | 14 | 662.8 | 100 | 3.958 | 5.750 | 1695.7 | 3.811 |
+| al_detff_c2mlm_2 | slow | 32 | 14 | 667.8 | 100 | 3.919 | 5.994 | 1980.7 | 4.003 |
+| al_detff_tglm_1 | slow | 30 | 16 | 594.4 | 100 | 6.779 | 7.354 | 2185.8 | 4.371 |
+| al_detff_tglm_2 | slow | 30 | 16 | 672.9 | 100 | 7.327 | 7.904 | 2470.9 | 5.319 |
 
 ## Setup and hold of the kit cells against the kit Liberty
 
@@ -71,5 +95,5 @@ Both tables at the same (data slew, clock slew) points. Where data and clock bot
 
 ## Run
 
-- characterization_wall_s: 87.9
-- nproc: 8
+- characterization_wall_s: 1087.8
+- nproc: 3

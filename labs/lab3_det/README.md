@@ -118,7 +118,22 @@ twice the load as the kit's `_2` does.
 
 ## The reference cells
 
-REFERENCE_TABLE
+| cell | transistors | clock load | width | area | worst CK-to-Q, typ | max clock / data rate, typ | clock energy at 100 MHz, typ: VDD / clock source |
+|---|---|---|---|---|---|---|---|
+| al_detff_tglm_1 | 30 | 16 | 31 sites, 14.88 um | 56.25 um2 | 371 ps | 917 MHz / 1834 Mb/s | 84.4 / 7.3 fJ a cycle |
+| al_detff_tglm_2 | 30 | 16 | 33 sites, 15.84 um | 59.88 um2 | 422 ps | 883 MHz / 1766 Mb/s | 91.2 / 7.4 fJ a cycle |
+| al_detff_c2mlm_1 | 32 | 14 | 28 sites, 13.44 um | 50.80 um2 | 412 ps | 818 MHz / 1637 Mb/s | 49.3 / 22.5 fJ a cycle |
+| al_detff_c2mlm_2 | 32 | 14 | 30 sites, 14.40 um | 54.43 um2 | 415 ps | 866 MHz / 1733 Mb/s | 48.8 / 26.2 fJ a cycle |
+| sg13g2_dfrbp_1 (kit, single edge) | 34 | - | 29 sites, 13.92 um | 52.62 um2 | 207 ps | 2726 MHz / 2726 Mb/s | 26.9 / 5.3 fJ a cycle |
+
+CK-to-Q is the worst of both clock edges and both Q edges at slew 0.0186 ns into 0.01 pF; the
+data rate of a DET is twice its clock; clock energy from VDD is the cell's supply per clock cycle
+at 25 % data activity, and the clock source's is what the clock driver pays on the CLK pin (the
+C2MOSLM's CLK drives half its clocked devices directly). Clock load is Table I's rule (devices
+whose gate is a clock phase). The latch-MUX DETs are about twice as slow as the kit's flip-flop:
+two clock inverters and a transmission-gate MUX stand between CLK and Q, and the clock nets and
+the storage nodes run the length of a cell that needs room for its routing. At the same data rate
+(a DET at half the clock) their power is in `reports/figures.md`.
 
 Every figure (both corners, both edges) is in the cells' datasheets and in `reports/figures.md`.
 

@@ -16,16 +16,16 @@ Compared with the kit cell sg13g2_dlhq_1, simulated from the kit's schematic net
 
 | figure | conditions | al_dlat_c2mos_1 typ | kit typ | kit Liberty typ | al_dlat_c2mos_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 154.4 / 238.3 | 172.8 / 175.6 | 177.3 / 183.3 | 247.2 / 378.6 | 269.7 / 277.7 | 274.4 / 287.5 |
-| D -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 155.5 / 185.5 | 192.2 / 166.9 | 203.3 / 179.0 | 249.1 / 291.4 | 301.6 / 263.8 | 314.6 / 278.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 134.0 / 116.5 | 99.2 / 46.5 | 102.7 / 46.5 | 212.1 / 185.4 | 157.2 / 80.4 | 158.9 / 75.8 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -88.4 / -74.6 | -91.4 / -38.1 | -95.4 / -36.7 | -140.5 / -116.0 | -142.4 / -63.4 | -146.7 / -61.1 |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1242 / 1242 | 1530 / 1530 | - | 824 / 824 | 1048 / 1048 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 13.90 | 18.97 | - | 11.33 | 15.03 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 10.20 | 4.56 | - | 8.05 | 3.51 | - |
-| GATE capacitance, fF | mean of rise and fall | 7.10 | 3.21 | 2.28 | 6.90 | 3.04 | 2.13 |
-| D capacitance, fF | mean of rise and fall | 3.15 | 2.74 | 2.28 | 3.06 | 2.61 | 2.13 |
-| leakage, pW | mean over the static states | 174.5 | 326.9 | 368.5 | 886.5 | 1676.9 | 1700.6 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 156.2 / 235.7 | 172.8 / 175.6 | 177.3 / 183.3 | 250.2 / 371.2 | 269.7 / 277.7 | 274.4 / 287.5 |
+| D -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 156.3 / 186.5 | 192.2 / 166.9 | 203.3 / 179.0 | 250.5 / 293.7 | 301.6 / 263.8 | 314.6 / 278.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 131.1 / 121.9 | 99.2 / 46.5 | 102.7 / 46.5 | 207.8 / 193.8 | 157.2 / 80.4 | 158.9 / 75.8 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -88.1 / -78.8 | -91.4 / -38.1 | -95.4 / -36.7 | -139.5 / -122.7 | -142.4 / -63.4 | -146.7 / -61.1 |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1254 / 1254 | 1530 / 1530 | - | 833 / 833 | 1048 / 1048 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 13.31 | 18.97 | - | 10.84 | 15.03 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 10.25 | 4.56 | - | 8.07 | 3.51 | - |
+| GATE capacitance, fF | mean of rise and fall | 7.13 | 3.21 | 2.28 | 6.92 | 3.04 | 2.13 |
+| D capacitance, fF | mean of rise and fall | 3.35 | 2.74 | 2.28 | 3.26 | 2.61 | 2.13 |
+| leakage, pW | mean over the static states | 175.3 | 326.9 | 368.5 | 887.2 | 1676.9 | 1700.6 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

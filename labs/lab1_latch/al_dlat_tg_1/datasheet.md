@@ -16,16 +16,16 @@ Compared with the kit cell sg13g2_dlhq_1, simulated from the kit's schematic net
 
 | figure | conditions | al_dlat_tg_1 typ | kit typ | kit Liberty typ | al_dlat_tg_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 165.4 / 213.4 | 172.8 / 175.6 | 177.3 / 183.3 | 268.6 / 340.5 | 269.7 / 277.7 | 274.4 / 287.5 |
-| D -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 184.7 / 212.2 | 192.2 / 166.9 | 203.3 / 179.0 | 301.0 / 339.0 | 301.6 / 263.8 | 314.6 / 278.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 172.9 / 194.7 | 99.2 / 46.5 | 102.7 / 46.5 | 283.8 / 317.7 | 157.2 / 80.4 | 158.9 / 75.8 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -123.0 / -122.6 | -91.4 / -38.1 | -95.4 / -36.7 | -199.1 / -192.1 | -142.4 / -63.4 | -146.7 / -61.1 |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1314 / 1314 | 1530 / 1530 | - | 873 / 873 | 1048 / 1048 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 14.38 | 18.97 | - | 11.70 | 15.03 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 8.61 | 4.56 | - | 6.80 | 3.51 | - |
-| GATE capacitance, fF | mean of rise and fall | 6.02 | 3.21 | 2.28 | 5.87 | 3.04 | 2.13 |
-| D capacitance, fF | mean of rise and fall | 3.16 | 2.74 | 2.28 | 3.07 | 2.61 | 2.13 |
-| leakage, pW | mean over the static states | 188.2 | 326.9 | 368.5 | 1065.8 | 1676.9 | 1700.6 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 167.7 / 212.9 | 172.8 / 175.6 | 177.3 / 183.3 | 272.7 / 339.3 | 269.7 / 277.7 | 274.4 / 287.5 |
+| D -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 185.5 / 213.1 | 192.2 / 166.9 | 203.3 / 179.0 | 302.4 / 340.4 | 301.6 / 263.8 | 314.6 / 278.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 172.9 / 195.0 | 99.2 / 46.5 | 102.7 / 46.5 | 282.4 / 318.0 | 157.2 / 80.4 | 158.9 / 75.8 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -123.5 / -123.1 | -91.4 / -38.1 | -95.4 / -36.7 | -199.2 / -193.0 | -142.4 / -63.4 | -146.7 / -61.1 |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1314 / 1314 | 1530 / 1530 | - | 870 / 870 | 1048 / 1048 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 14.15 | 18.97 | - | 11.54 | 15.03 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 8.88 | 4.56 | - | 7.04 | 3.51 | - |
+| GATE capacitance, fF | mean of rise and fall | 6.21 | 3.21 | 2.28 | 6.06 | 3.04 | 2.13 |
+| D capacitance, fF | mean of rise and fall | 3.16 | 2.74 | 2.28 | 3.06 | 2.61 | 2.13 |
+| leakage, pW | mean over the static states | 188.1 | 326.9 | 368.5 | 1065.6 | 1676.9 | 1700.6 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

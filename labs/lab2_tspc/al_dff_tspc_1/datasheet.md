@@ -16,15 +16,15 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_dff_tspc_1 typ | kit typ | kit Liberty typ | al_dff_tspc_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 124.8 / 188.7 | 207.2 / 183.5 | 213.5 / 193.0 | 198.8 / 303.7 | 323.5 / 290.3 | 330.4 / 303.8 |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 4.7 / 105.5 | 114.3 / 114.9 | 112.5 / 114.9 | 12.5 / 162.1 | 194.2 / 186.8 | 188.3 / 183.4 |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 72.8 / -59.2 | -49.0 / -26.2 | -56.2 / -31.8 | 119.3 / -89.3 | -75.4 / -35.5 | -92.9 / -46.5 |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 3055 / 3055 | 2726 / 2726 | - | 2022 / 2022 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 13.23 | 26.89 | - | 10.71 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 7.74 | 5.29 | - | 6.05 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 5.75 | 3.73 | 2.80 | 5.58 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 2.91 | 1.70 | 1.55 | 2.85 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 181.9 | 545.9 | 567.0 | 1088.0 | 2784.3 | 2633.7 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 116.4 / 174.8 | 207.2 / 183.5 | 213.5 / 193.0 | 184.3 / 275.7 | 323.5 / 290.3 | 330.4 / 303.8 |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 7.1 / 109.7 | 114.3 / 114.9 | 112.5 / 114.9 | 16.7 / 170.4 | 194.2 / 186.8 | 188.3 / 183.4 |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 57.4 / -63.5 | -49.0 / -26.2 | -56.2 / -31.8 | 94.6 / -95.5 | -75.4 / -35.5 | -92.9 / -46.5 |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 3173 / 3173 | 2726 / 2726 | - | 2102 / 2102 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 12.39 | 26.89 | - | 10.03 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 8.12 | 5.29 | - | 6.39 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 6.04 | 3.73 | 2.80 | 5.87 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 2.87 | 1.70 | 1.55 | 2.80 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 117.0 | 545.9 | 567.0 | 815.5 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 
@@ -38,4 +38,4 @@ Conditions:
 
 ## Lab notes
 
-- note 1: dynamic: lowest clock 84 kHz at slow 1.08 V 125 C (50 % duty; longest stop clock low 16.70 us, high 5.94 us)
+- note 1: dynamic: lowest clock 84 kHz at slow 1.08 V 125 C (50 % duty; longest stop clock low 15.26 us, high 5.94 us)

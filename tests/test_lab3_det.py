@@ -18,8 +18,10 @@ FAMILIES = [("al_detff_tglm_1", "al_detff_tglm_2"), ("al_detff_c2mlm_1", "al_det
 
 @pytest.mark.parametrize("cell", sorted(TRANSISTORS))
 def test_extraction_is_the_schematic(library_build, cell):
+    """Table I's transistor count, with a device's fingers counted once."""
     net = library_build["pex"][cell]
-    assert len(pex.mos_devices(net, cell)) == TRANSISTORS[cell]
+    assert len(pex.devices_on_nets(net, cell, True)) == TRANSISTORS[cell]
+    assert len(pex.mos_devices(net, cell)) > TRANSISTORS[cell]        # the drawn fingers
     assert pex.match_schematic(net, cell, library.cell(cell).schematic) == []
 
 
@@ -73,15 +75,16 @@ report_checks -from [get_pins u1/CLK] -to [get_pins u2/D] -path_delay min -group
     assert proc.returncode == 0, out
     assert not re.search(r"warning|error", out, re.I), out
     assert "fall registers 2" in out, out
-    for check in out.split("Startpoint:")[1:]:
-        assert "library setup time" in check or "library hold time" in check, check
-    starts = re.findall(r"Startpoint: u1 \((\w+) edge-triggered", out)
-    ends = re.findall(r"Endpoint: u2 \((\w+) edge-triggered", out)
-    assert len(starts) == len(ends) == 8, out
-    assert set(zip(starts, ends)) == {("rising", "rising"), ("rising", "falling"),
-                                      ("falling", "rising"), ("falling", "falling")}, out
-    slacks = [float(s) for s in re.findall(r"(-?\d+\.\d+)\s+slack \(MET\)", out)]
-    assert len(slacks) == 8, out
+    pairs = {"setup": set(), "hold": set()}
+    for path in out.split("Startpoint:")[1:]:
+        check = "setup" if "library setup time" in path else "hold" if "library hold time" in path else None
+        assert check, path
+        start = re.search(r"^ u1 \((\w+) edge-triggered", path)
+        end = re.search(r"Endpoint: u2 \((\w+) edge-triggered", path)
+        assert start and end and "slack (MET)" in path, path
+        pairs[check].add((start.group(1), end.group(1)))
+    both = {("rising", "rising"), ("rising", "falling"), ("falling", "rising"), ("falling", "falling")}
+    assert pairs == {"setup": both, "hold": both}, out
 
 
 def interpolate(loads, row, load_pf):

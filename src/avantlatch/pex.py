@@ -6,7 +6,9 @@ the devices as X-calls of sg13_lv_nmos / sg13_lv_pmos (PSP subcircuits), resisto
 port order: read it with ``ports()``, never assume the schematic's.
 
 ``match_schematic`` proves an extraction faithful: with the resistors collapsed, the extracted
-netlist must be the schematic's graph (same devices, W, L and connections, ports by name).
+netlist must be the schematic's graph (same devices, W, L and connections, ports by name). Fingers
+are one device, as the kit's LVS sees them: parallel devices (same model, L, gate, bulk and
+source/drain nets) count once with their widths summed, on both sides.
 """
 from __future__ import annotations
 
@@ -122,12 +124,10 @@ def element_counts(netlist: Path, subckt: str) -> Counter:
     return Counter(card[0].upper() for card in _subckt_body(netlist, subckt)[1])
 
 
-def _circuit_graph(netlist: Path, subckt: str, merge_resistors: bool) -> nx.Graph:
-    """Bipartite graph: net nodes (ports keep their name) and device nodes labelled model/W/L.
-
-    Edges carry the terminal role; source and drain share the role 'sd' (they are interchangeable).
-    With ``merge_resistors`` every R-card's two nodes become one net (parasitic networks collapse).
-    """
+def devices_on_nets(netlist: Path, subckt: str, merge_resistors: bool) -> list[dict]:
+    """MOSFETs with their terminals resolved to nets and parallel fingers merged into one device
+    (W summed). With ``merge_resistors`` every R-card's two nodes become one net (parasitic
+    networks collapse); a port keeps its name as the net's name."""
     port_names = {p.lower() for p in ports(netlist, subckt)}
     parent: dict[str, str] = {}
 
@@ -148,12 +148,30 @@ def _circuit_graph(netlist: Path, subckt: str, merge_resistors: bool) -> nx.Grap
                         parent[b] = a
                     else:
                         parent[a] = b
+    merged: dict[tuple, dict] = {}
+    for dev in mos_devices(netlist, subckt):
+        nets = {t: find(dev[t].lower()) for t in ("d", "g", "s", "b")}
+        key = (dev["model"], dev["l"], nets["g"], nets["b"], frozenset((nets["d"], nets["s"])))
+        if key in merged:
+            merged[key]["w"] = round(merged[key]["w"] + dev["w"], 4)
+        else:
+            merged[key] = {**dev, **nets}
+    return list(merged.values())
+
+
+def _circuit_graph(netlist: Path, subckt: str, merge_resistors: bool) -> nx.Graph:
+    """Bipartite graph: net nodes (ports keep their name) and device nodes labelled model/W/L
+    (parallel fingers merged, see ``devices_on_nets``).
+
+    Edges carry the terminal role; source and drain share the role 'sd' (they are interchangeable).
+    """
+    port_names = {p.lower() for p in ports(netlist, subckt)}
     graph = nx.Graph()
-    for i, dev in enumerate(mos_devices(netlist, subckt)):
+    for i, dev in enumerate(devices_on_nets(netlist, subckt, merge_resistors)):
         node = f"dev{i}"
         graph.add_node(node, label=f"{dev['model']} {dev['w']:g}/{dev['l']:g}")
         for role, terminal in (("g", "g"), ("b", "b"), ("sd", "d"), ("sd", "s")):
-            net = find(dev[terminal].lower())
+            net = dev[terminal]
             graph.add_node(f"net:{net}", label=f"port {net}" if net in port_names else "net")
             if graph.has_edge(node, f"net:{net}"):  # drain and source on one net
                 graph.edges[node, f"net:{net}"]["role"] += "+" + role
@@ -173,8 +191,8 @@ def match_schematic(extracted: Path, cell: str, schematic: Path) -> list[str]:
     sch_ports = {p.lower() for p in ports(schematic, cell)}
     if ext_ports != sch_ports:
         problems.append(f"ports differ: extracted {sorted(ext_ports)} schematic {sorted(sch_ports)}")
-    ext = Counter((d["model"], d["w"], d["l"]) for d in mos_devices(extracted, cell))
-    sch = Counter((d["model"], d["w"], d["l"]) for d in mos_devices(schematic, cell))
+    ext = Counter((d["model"], d["w"], d["l"]) for d in devices_on_nets(extracted, cell, True))
+    sch = Counter((d["model"], d["w"], d["l"]) for d in devices_on_nets(schematic, cell, False))
     if ext != sch:
         problems.append(f"devices differ: only extracted {dict(ext - sch)}, only schematic {dict(sch - ext)}")
     if not problems:

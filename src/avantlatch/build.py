@@ -402,13 +402,47 @@ def build_cell(folder: Path, out_dir: Path) -> tuple[Layout, Path]:
     return layout, write_gds(layout.cell, out)
 
 
+def column_plan(folder: Path, per_line: int = 20) -> str:
+    """The placement's column plan (what each column holds on each row: a diffusion column's
+    net, a gate column's device, '.' for nothing), the table a place.py docstring shows."""
+    folder = Path(folder)
+    placement = load_placement_isolated(folder / "place.py")
+    layout = plan(placement, read_router_netlist(folder / "nets.txt"))
+    ncols = placement.ncolumns
+
+    def entry(side, col):
+        if col % 2:
+            dev = placement.gate_at(side, col)
+            return dev.name if dev else "."
+        net, _ = layout.diffusion.get((side, col), (None, None))
+        return net or "."
+
+    blocks = []
+    for start in range(0, ncols, per_line):
+        cols = range(start, min(ncols, start + per_line))
+        rows = [["column", *map(str, cols)]] + [[f"{side}mos", *(entry(side[0], c) for c in cols)]
+                                                for side in ("p", "n")]
+        width = max(len(x) for row in rows for x in row[1:])
+        blocks.append("\n".join("    " + f"{row[0]:6s} " + " ".join(f"{x:>{width}s}" for x in row[1:])
+                                for row in rows))
+    return "\n\n".join(blocks)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="+", type=Path, help="cell folders (place.py, nets.txt)")
     ap.add_argument("-o", "--out", type=Path, default=Path("build/gds"))
+    ap.add_argument("--plan", action="store_true", help="print each placement's column plan, build nothing")
     args = ap.parse_args(argv)
     status = 0
     for folder in args.cells:
+        if args.plan:
+            try:
+                print(column_plan(folder))
+            except (PlacementError, NetlistError, BuildError) as exc:
+                print(f"error: {exc}", file=sys.stderr)
+                status = 1
+            continue
         try:
             layout, path = build_cell(folder, args.out)
             print(f"{layout.name}: {layout.width:.2f} um x {T.height} um -> {path}")

@@ -37,6 +37,9 @@ class RoutingError(RuntimeError):
         super().__init__(message)
         self.nets = nets
 
+    def __reduce__(self):   # so that a worker process can hand it back
+        return type(self), (str(self), self.nets)
+
 
 @dataclass(frozen=True)
 class Terminal:
@@ -90,12 +93,14 @@ class Router:
                  pins=()):
         """``fixed``: (column, track) -> net for Metal1 nodes that belong to a net whatever the
         router does (contacts, rail straps). They and their Metal1 neighbours are closed to others.
-        ``pins``: nets that are pins; each keeps one Metal1 node with no Metal2 in its eight
-        neighbours, where a block router can drop a Via1 (pin access), no two pins' places in each
-        other's 3 x 3 box (a Via1 on every pin at once)."""
+        ``pins``: nets that are pins; each keeps one Metal1 node with no Metal2 in its access box
+        (see _neighbourhoods), where a block router can drop a Via1 (pin access), no two pins'
+        places in each other's 3 x 3 box (a Via1 on every pin at once)."""
         self.ncols, self.ntracks = ncols, ntracks
         self.pins = tuple(sorted(pins))
-        self.m2_keepout: set = set()
+        self.m2_keepout: set = set()      # nodes kept free of Metal2 for the pins' vias
+        self.pin_keepout: dict = {}        # pin -> its part of m2_keepout
+        self.pin_blocked: dict = {}        # pin -> attempts it ended without a via place
         self.nets = nets
         self.fixed = dict(fixed or {})
         for net in nets:
@@ -142,6 +147,13 @@ class Router:
         self.box = {(c, j): [(cc, jj) for cc in (c - 1, c, c + 1) for jj in (j - 1, j, j + 1)
                              if 0 <= cc < self.ncols and 0 <= jj < self.ntracks] for c, j in nodes}
         self.closed_to = {n: {self.fixed[m] for m in self.halo[n] if m in self.fixed} for n in nodes}
+        # A pin's access node keeps Metal2 off its 3 x 3 box and off the column two steps away on
+        # at least one side: the block router tries a Via1 only on its Metal2 tracks and half
+        # tracks (0.21 um apart here), and with Metal2 two columns away on both sides the window
+        # left for the via's Metal2 landing is narrower than that.
+        self.access_sides = {(c, j): [[(cc, jj) for jj in (j - 1, j, j + 1)
+                                       if 0 <= cc < self.ncols and 0 <= jj < self.ntracks]
+                                      for cc in (c - 2, c + 2)] for c, j in nodes}
 
     def _closed_m1(self, net: str, c: int, j: int) -> bool:
         return bool(self.closed_to[(c, j)] - {net})
@@ -366,7 +378,12 @@ class Router:
                 blocked = self._settle_access(routes)
                 if blocked:   # keep Metal2 off a place on each, and route again
                     for p in blocked:
-                        self.m2_keepout |= set(self.box[self._access_node(routes[p])])
+                        # each time a pin is blocked again, reserve another of its places
+                        tries = self.pin_blocked.get(p, 0)
+                        self.pin_blocked[p] = tries + 1
+                        nodes = sorted(routes[p].m1_nodes, key=lambda n: (self._m2_near(n), n))
+                        self.pin_keepout[p] = self._access_keepout(nodes[tries % len(nodes)])
+                    self.m2_keepout = set().union(*self.pin_keepout.values())
                     failed = blocked
                     continue
                 self.attempts = attempt + 1
@@ -387,7 +404,14 @@ class Router:
         return False
 
     def _m2_near(self, node) -> int:
-        return sum(1 for m in self.box[node] if self.use[M2].get(m))
+        """Metal2 nodes of any net in the way of a Via1 on ``node`` from above (0: free)."""
+        inside = sum(1 for m in self.box[node] if self.use[M2].get(m))
+        return inside + min(sum(1 for m in side if self.use[M2].get(m)) for side in self.access_sides[node])
+
+    def _access_keepout(self, node) -> set:
+        """The nodes a pin's access node needs free of Metal2: its box and the freer side column."""
+        side = min(self.access_sides[node], key=lambda s: sum(1 for m in s if self.use[M2].get(m)))
+        return set(self.box[node]) | set(side)
 
     def _settle_access(self, routes) -> list[str]:
         """Give every pin an access node (see _access_plan), leading a pin on Metal1 to a new
@@ -457,10 +481,6 @@ class Router:
                     del chosen[pins[k]]
             return None
         return place(0, {})
-
-    def _access_node(self, route: NetRoute):
-        """The pin node with the least Metal2 around it (ties: the lowest)."""
-        return min(sorted(route.m1_nodes), key=self._m2_near)
 
     def _conflicts(self) -> set:
         bad = set()

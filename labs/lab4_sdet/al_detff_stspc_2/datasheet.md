@@ -26,7 +26,7 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 63.56 | 26.89 | - | 51.87 | 21.25 | - |
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 58.24 | 5.29 | - | 46.07 | 4.09 | - |
 | CLK capacitance, fF | mean of rise and fall | 41.14 | 3.73 | 2.80 | 39.81 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 4.79 | 1.70 | 1.55 | 4.74 | 1.61 | 1.46 |
+| D capacitance, fF | mean of rise and fall | 4.80 | 1.70 | 1.55 | 4.74 | 1.61 | 1.46 |
 | leakage, pW | mean over the static states | 625.0 | 545.9 | 567.0 | 3319.0 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).

@@ -17,8 +17,9 @@ LABS = ROOT / "labs"
 # case -> (lab, expected score, the step that fails (None: none), reason pattern)
 EXPECTED = {
     "grade_lab1_reference": ("lab1_latch", 100, None, None),
-    # 14 sites vs 10: area band 0.4 of 30; routed longer, CK-to-Q 1.035 x: band 0.8 of 30
-    "grade_lab1_larger": ("lab1_latch", 76, None, None),
+    # 14 sites vs 10: area band 0.4 of 30; CK-to-Q 0.999 x the reference routed by today's router
+    # (lib/ regenerated with it): band 1.0 of 30
+    "grade_lab1_larger": ("lab1_latch", 82, None, None),
     "grade_lab1_open_net": ("lab1_latch", 0, "lvs", r"kit LVS against the reference schematic: mismatch"),
     "grade_lab1_offgrid_width": ("lab1_latch", 0, "build", r"not a whole number of 0.48 um sites"),
     "grade_lab1_kit_copy": ("lab1_latch", 0, "build", r"the placement has no devices"),

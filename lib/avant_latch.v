@@ -61,13 +61,13 @@ module al_dlat_tg_1 (Q, D, GATE);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tpd_gate_r = 0.2487;
-    specparam tpd_gate_f = 0.3009;
-    specparam tpd_d_r = 0.2692;
-    specparam tpd_d_f = 0.2968;
-    specparam tsu_falling_rise = 0.1731;
+    specparam tpd_gate_r = 0.2457;
+    specparam tpd_gate_f = 0.3023;
+    specparam tpd_d_r = 0.2664;
+    specparam tpd_d_f = 0.2929;
+    specparam tsu_falling_rise = 0.1702;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.1962;
+    specparam tsu_falling_fall = 0.1966;
     specparam th_falling_fall = 0.0000;
     (posedge GATE => (Q +: D)) = (tpd_gate_r, tpd_gate_f);
     (D => Q) = (tpd_d_r, tpd_d_f);
@@ -98,11 +98,11 @@ module al_dff_tspc_1 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.1892;
-    specparam tcq_rising_f = 0.2414;
-    specparam tsu_rising_rise = 0.0071;
-    specparam th_rising_rise = 0.0574;
-    specparam tsu_rising_fall = 0.1097;
+    specparam tcq_rising_r = 0.1883;
+    specparam tcq_rising_f = 0.2454;
+    specparam tsu_rising_rise = 0.0041;
+    specparam th_rising_rise = 0.0601;
+    specparam tsu_rising_fall = 0.1154;
     specparam th_rising_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
@@ -132,17 +132,332 @@ module al_dff_tspcs_1 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.2726;
-    specparam tcq_rising_f = 0.4576;
-    specparam tsu_rising_rise = 0.0697;
-    specparam th_rising_rise = 0.0321;
-    specparam tsu_rising_fall = 0.2473;
+    specparam tcq_rising_r = 0.2724;
+    specparam tcq_rising_f = 0.4461;
+    specparam tsu_rising_rise = 0.0708;
+    specparam th_rising_rise = 0.0332;
+    specparam tsu_rising_fall = 0.2565;
     specparam th_rising_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
     $hold(posedge CLK, posedge D, th_rising_rise, notifier);
     $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
     $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_c2mlm_1: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_c2mlm_1 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.2973;
+    specparam tcq_rising_f = 0.5149;
+    specparam tcq_falling_r = 0.3952;
+    specparam tcq_falling_f = 0.3880;
+    specparam tsu_rising_rise = 0.1765;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.1618;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.1096;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.1636;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_c2mlm_2: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_c2mlm_2 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.2805;
+    specparam tcq_rising_f = 0.4986;
+    specparam tcq_falling_r = 0.3642;
+    specparam tcq_falling_f = 0.3830;
+    specparam tsu_rising_rise = 0.2000;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.1813;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.1108;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.1625;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_tglm_1: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_tglm_1 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.4037;
+    specparam tcq_rising_f = 0.3925;
+    specparam tcq_falling_r = 0.3520;
+    specparam tcq_falling_f = 0.4630;
+    specparam tsu_rising_rise = 0.2430;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.3254;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.2297;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.1375;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_tglm_2: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_tglm_2 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.4167;
+    specparam tcq_rising_f = 0.3955;
+    specparam tcq_falling_r = 0.3442;
+    specparam tcq_falling_f = 0.4907;
+    specparam tsu_rising_rise = 0.2662;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.2879;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.2198;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.1261;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_stspc_1: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_stspc_1 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.2767;
+    specparam tcq_rising_f = 0.1562;
+    specparam tcq_falling_r = 0.1996;
+    specparam tcq_falling_f = 0.3115;
+    specparam tsu_rising_rise = 0.2325;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.1736;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.1234;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.2201;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_stspc_2: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_stspc_2 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.2262;
+    specparam tcq_rising_f = 0.1154;
+    specparam tcq_falling_r = 0.1462;
+    specparam tcq_falling_f = 0.2650;
+    specparam tsu_rising_rise = 0.2764;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.1984;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.1447;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.2411;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
+  endspecify
+`endif
+endmodule
+`endcelldefine
+
+// al_detff_stspc_4: dual-edge flip-flop, captures D at both edges of CLK
+`timescale 1ns/1ps
+`celldefine
+module al_detff_stspc_4 (Q, D, CLK);
+  output Q;
+  input D, CLK;
+  reg IQ;
+  reg notifier;
+
+  // function
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+  always @(notifier)
+    IQ <= 1'bx;
+  buf (Q, IQ);
+
+`ifndef AVANT_LATCH_FUNCTIONAL
+  specify
+    specparam tcq_rising_r = 0.2043;
+    specparam tcq_rising_f = 0.0955;
+    specparam tcq_falling_r = 0.1162;
+    specparam tcq_falling_f = 0.2459;
+    specparam tsu_rising_rise = 0.2781;
+    specparam th_rising_rise = 0.0000;
+    specparam tsu_rising_fall = 0.1838;
+    specparam th_rising_fall = 0.0000;
+    specparam tsu_falling_rise = 0.1558;
+    specparam th_falling_rise = 0.0000;
+    specparam tsu_falling_fall = 0.2635;
+    specparam th_falling_fall = 0.0000;
+    (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
+    (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
+    $setup(posedge D, posedge CLK, tsu_rising_rise, notifier);
+    $hold(posedge CLK, posedge D, th_rising_rise, notifier);
+    $setup(negedge D, posedge CLK, tsu_rising_fall, notifier);
+    $hold(posedge CLK, negedge D, th_rising_fall, notifier);
+    $setup(posedge D, negedge CLK, tsu_falling_rise, notifier);
+    $hold(negedge CLK, posedge D, th_falling_rise, notifier);
+    $setup(negedge D, negedge CLK, tsu_falling_fall, notifier);
+    $hold(negedge CLK, negedge D, th_falling_fall, notifier);
   endspecify
 `endif
 endmodule

@@ -71,3 +71,16 @@ our cells abut the kit's `sg13g2_stdcell` cells.
 A broken placement script, a net list naming an unknown terminal, a device outside the cell or a
 net the router cannot connect gives an error naming the file and line or the net, a non-zero exit,
 and no GDS.
+
+## The demonstration block
+
+`block/` holds an eight-bit dual-edge shift register (one stage per DET cell of the library) and a
+four-bit counter (our single-edge flip-flops and latches with kit logic), written as a structural
+netlist by `block/netlist.py` from `block/block.toml`. `make block` (after `make lib`) places and
+routes it with OpenROAD-flow-scripts, runs the kit's DRC and LVS on the merged GDS, OpenSTA at both
+corners (both clock edges), a gate-level simulation with the SDF, and writes `reports/block.md` and
+a picture of the routed block:
+
+![the routed block (make block writes it)](build/block/avant_block.png)
+
+The picture is generated, never committed: it appears above once `make block` has run.

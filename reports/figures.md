@@ -15,14 +15,28 @@ Conditions:
 
 | cell | lab | corner | area um2 | CK->Q rise / fall ps | setup ps (D rise / fall) | hold ps (D rise / fall) | max clock MHz | max data Mb/s | clock energy VDD fJ/cycle | clock energy clock source fJ/cycle | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 116.4 / 174.8 | 7.1 / 109.7 | 57.4 / -63.5 | 3173 | 3173 | 12.39 | 8.12 | 117.0 |
-| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 184.3 / 275.7 | 16.7 / 170.4 | 94.6 / -95.5 | 2102 | 2102 | 10.03 | 6.39 | 815.5 |
-| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 176.4 / 366.5 | 69.7 / 247.3 | 32.1 / -162.4 | 1418 | 1418 | 23.82 | 9.58 | 212.0 |
-| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 289.5 / 545.4 | 114.5 / 380.4 | 56.7 / -237.5 | 936 | 936 | 18.64 | 7.54 | 1004.2 |
+| al_detff_c2mlm_1 | lab3_det | typ | 50.80 | CK rise -> Q 210.4 / 412.3; CK fall -> Q 305.1 / 296.1 | R: 176.5 / 161.8; F: 109.6 / 163.6 | R: -56.2 / -126.2; F: -80.0 / -31.0 | 818 | 1637 | 49.44 | 22.54 | 351.8 |
+| al_detff_c2mlm_1 | lab3_det | slow | 50.80 | CK rise -> Q 344.1 / 663.5; CK fall -> Q 494.8 / 472.4 | R: 290.4 / 257.0; F: 179.4 / 259.4 | R: -95.4 / -196.4; F: -127.6 / -51.1 | 529 | 1058 | 39.73 | 17.92 | 1695.7 |
+| al_detff_c2mlm_2 | lab3_det | typ | 54.43 | CK rise -> Q 214.6 / 415.8; CK fall -> Q 296.3 / 314.1 | R: 200.0 / 181.3; F: 110.8 / 162.5 | R: -74.4 / -137.0; F: -79.1 / -40.6 | 866 | 1733 | 48.89 | 26.21 | 409.8 |
+| al_detff_c2mlm_2 | lab3_det | slow | 54.43 | CK rise -> Q 350.4 / 669.7; CK fall -> Q 478.9 / 501.5 | R: 333.9 / 287.6; F: 181.0 / 261.3 | R: -126.3 / -214.8; F: -125.8 / -65.0 | 561 | 1121 | 39.26 | 20.75 | 1980.7 |
+| al_detff_stspc_1 | lab4_sdet | typ | 54.43 | CK rise -> Q 199.1 / 92.3; CK fall -> Q 126.3 / 242.7 | R: 232.5 / 173.6; F: 123.4 / 220.1 | R: -149.1 / -95.3; F: -73.6 / -152.7 | 1077 | 2154 | 41.85 | 39.67 | 391.9 |
+| al_detff_stspc_1 | lab4_sdet | slow | 54.43 | CK rise -> Q 316.4 / 148.3; CK fall -> Q 194.8 / 387.6 | R: 370.9 / 265.1; F: 201.6 / 354.9 | R: -240.3 / -145.7; F: -117.1 / -242.0 | 697 | 1394 | 34.02 | 31.38 | 2048.0 |
+| al_detff_stspc_2 | lab4_sdet | typ | 74.39 | CK rise -> Q 170.8 / 67.0; CK fall -> Q 94.8 / 213.8 | R: 276.4 / 198.4; F: 144.7 / 241.1 | R: -170.7 / -109.8; F: -75.3 / -159.1 | 1108 | 2217 | 66.44 | 58.60 | 624.0 |
+| al_detff_stspc_2 | lab4_sdet | slow | 74.39 | CK rise -> Q 270.6 / 105.7; CK fall -> Q 144.4 / 338.1 | R: 443.8 / 306.7; F: 232.7 / 385.4 | R: -280.5 / -168.1; F: -119.7 / -254.0 | 711 | 1421 | 54.39 | 46.08 | 3315.9 |
+| al_detff_stspc_4 | lab4_sdet | typ | 99.79 | CK rise -> Q 159.0 / 55.1; CK fall -> Q 77.4 / 205.3 | R: 278.1 / 183.8; F: 155.8 / 263.5 | R: -162.1 / -100.1; F: -78.5 / -173.2 | 1057 | 2114 | 96.41 | 88.27 | 994.5 |
+| al_detff_stspc_4 | lab4_sdet | slow | 99.79 | CK rise -> Q 250.1 / 86.4; CK fall -> Q 117.4 / 321.7 | R: 442.8 / 280.5; F: 247.2 / 418.5 | R: -266.3 / -153.7; F: -124.4 / -274.3 | 681 | 1362 | 78.59 | 69.42 | 5292.4 |
+| al_detff_tglm_1 | lab3_det | typ | 56.25 | CK rise -> Q 324.7 / 312.0; CK fall -> Q 272.0 / 381.4 | R: 243.0 / 325.4; F: 229.7 / 137.5 | R: -44.3 / -152.8; F: -108.0 / -30.8 | 908 | 1817 | 90.94 | 7.36 | 408.6 |
+| al_detff_tglm_1 | lab3_det | slow | 56.25 | CK rise -> Q 526.0 / 511.6; CK fall -> Q 432.6 / 610.3 | R: 397.4 / 547.6; F: 380.6 / 232.1 | R: -66.5 / -233.4; F: -173.8 / -53.5 | 578 | 1157 | 73.12 | 5.75 | 2185.8 |
+| al_detff_tglm_2 | lab3_det | typ | 63.50 | CK rise -> Q 350.4 / 324.7; CK fall -> Q 280.5 / 422.3 | R: 266.2 / 287.9; F: 219.8 / 126.1 | R: -56.3 / -74.5; F: -93.3 / -23.4 | 883 | 1766 | 91.16 | 7.36 | 466.6 |
+| al_detff_tglm_2 | lab3_det | slow | 63.50 | CK rise -> Q 569.2 / 525.3; CK fall -> Q 447.1 / 672.9 | R: 436.1 / 480.0; F: 365.3 / 215.7 | R: -81.2 / -89.4; F: -137.1 / -41.8 | 565 | 1130 | 73.26 | 5.78 | 2470.9 |
+| al_dff_tspc_1 | lab2_tspc | typ | 16.33 | CK rise -> Q 115.3 / 179.5 | 4.1 / 115.4 | 60.1 / -66.6 | 3113 | 3113 | 13.10 | 9.00 | 106.1 |
+| al_dff_tspc_1 | lab2_tspc | slow | 16.33 | CK rise -> Q 182.4 / 283.4 | 10.2 / 184.7 | 100.8 / -101.1 | 2061 | 2061 | 10.58 | 7.12 | 759.8 |
+| al_dff_tspcs_1 | lab2_tspc | typ | 23.59 | CK rise -> Q 176.5 / 356.9 | 70.8 / 256.5 | 33.2 / -170.9 | 1445 | 1445 | 24.42 | 11.97 | 212.5 |
+| al_dff_tspcs_1 | lab2_tspc | slow | 23.59 | CK rise -> Q 288.3 / 531.6 | 117.6 / 387.7 | 60.3 / -247.7 | 974 | 974 | 19.46 | 9.60 | 1004.5 |
 | al_dlat_c2mos_1 | lab1_latch | typ | 18.14 | CK rise -> Q 156.2 / 235.7; D -> Q 156.3 / 186.5 | 131.1 / 121.9 | -88.1 / -78.8 | 1254 | 1254 | 13.31 | 10.25 | 175.3 |
 | al_dlat_c2mos_1 | lab1_latch | slow | 18.14 | CK rise -> Q 250.2 / 371.2; D -> Q 250.5 / 293.7 | 207.8 / 193.8 | -139.5 / -122.7 | 833 | 833 | 10.84 | 8.07 | 887.2 |
-| al_dlat_tg_1 | lab1_latch | typ | 18.14 | CK rise -> Q 165.6 / 213.3; D -> Q 184.7 / 212.5 | 173.1 / 196.2 | -122.8 / -122.5 | 1314 | 1314 | 14.62 | 8.87 | 189.1 |
-| al_dlat_tg_1 | lab1_latch | slow | 18.14 | CK rise -> Q 268.8 / 339.6; D -> Q 301.0 / 339.1 | 282.7 / 319.1 | -198.0 / -192.1 | 873 | 873 | 11.91 | 7.03 | 1066.4 |
+| al_dlat_tg_1 | lab1_latch | typ | 19.96 | CK rise -> Q 165.5 / 216.4; D -> Q 182.0 / 209.4 | 170.2 / 196.6 | -118.8 / -117.4 | 1302 | 1302 | 16.13 | 12.84 | 189.5 |
+| al_dlat_tg_1 | lab1_latch | slow | 19.96 | CK rise -> Q 268.4 / 348.0; D -> Q 296.6 / 334.3 | 279.3 / 319.3 | -193.2 / -181.0 | 866 | 866 | 13.22 | 10.22 | 1066.6 |
 | sg13g2_dfrbp_1 | kit | typ | 52.62 | CK rise -> Q 207.2 / 183.5 | 114.3 / 114.9 | -49.0 / -26.2 | 2726 | 2726 | 26.89 | 5.29 | 545.9 |
 | sg13g2_dfrbp_1 | kit | slow | 52.62 | CK rise -> Q 323.5 / 290.3 | 194.2 / 186.8 | -75.4 / -35.5 | 1849 | 1849 | 21.25 | 4.09 | 2784.3 |
 | sg13g2_dlhq_1 | kit | typ | 30.84 | CK rise -> Q 172.8 / 175.6; D -> Q 192.2 / 166.9 | 99.2 / 46.5 | -91.4 / -38.1 | 1530 | 1530 | 18.97 | 4.56 | 326.9 |
@@ -37,11 +51,25 @@ Power at 100 Mb/s, 25% data activity, Q load 0.001 pF: a DET clocked at 50 MHz b
 | cell | lab | corner | kind | clock MHz | data Mb/s | VDD uW | clock source uW | total uW | fJ/bit |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | kit | typ | dff | 100 | 100 | 2.689 | 0.529 | 3.218 | 32.18 |
-| al_dff_tspc_1 | lab2_tspc | typ | dff | 100 | 100 | 1.239 | 0.812 | 2.051 | 20.51 |
-| al_dff_tspcs_1 | lab2_tspc | typ | dff | 100 | 100 | 2.382 | 0.958 | 3.340 | 33.40 |
+| al_detff_c2mlm_1 | lab3_det | typ | detff | 50 | 100 | 2.476 | 1.129 | 3.605 | 36.05 |
+| al_detff_c2mlm_2 | lab3_det | typ | detff | 50 | 100 | 2.448 | 1.310 | 3.758 | 37.58 |
+| al_detff_stspc_1 | lab4_sdet | typ | detff | 50 | 100 | 2.094 | 1.981 | 4.075 | 40.75 |
+| al_detff_stspc_2 | lab4_sdet | typ | detff | 50 | 100 | 3.316 | 2.935 | 6.251 | 62.51 |
+| al_detff_stspc_4 | lab4_sdet | typ | detff | 50 | 100 | 4.845 | 4.382 | 9.227 | 92.27 |
+| al_detff_tglm_1 | lab3_det | typ | detff | 50 | 100 | 4.548 | 0.368 | 4.916 | 49.16 |
+| al_detff_tglm_2 | lab3_det | typ | detff | 50 | 100 | 4.559 | 0.368 | 4.927 | 49.27 |
+| al_dff_tspc_1 | lab2_tspc | typ | dff | 100 | 100 | 1.310 | 0.900 | 2.210 | 22.10 |
+| al_dff_tspcs_1 | lab2_tspc | typ | dff | 100 | 100 | 2.442 | 1.197 | 3.638 | 36.38 |
 | sg13g2_dfrbp_1 | kit | slow | dff | 100 | 100 | 2.125 | 0.409 | 2.533 | 25.33 |
-| al_dff_tspc_1 | lab2_tspc | slow | dff | 100 | 100 | 1.003 | 0.639 | 1.642 | 16.42 |
-| al_dff_tspcs_1 | lab2_tspc | slow | dff | 100 | 100 | 1.864 | 0.754 | 2.618 | 26.18 |
+| al_detff_c2mlm_1 | lab3_det | slow | detff | 50 | 100 | 1.993 | 0.893 | 2.886 | 28.86 |
+| al_detff_c2mlm_2 | lab3_det | slow | detff | 50 | 100 | 1.967 | 1.041 | 3.008 | 30.08 |
+| al_detff_stspc_1 | lab4_sdet | slow | detff | 50 | 100 | 1.710 | 1.559 | 3.269 | 32.69 |
+| al_detff_stspc_2 | lab4_sdet | slow | detff | 50 | 100 | 2.724 | 2.300 | 5.024 | 50.24 |
+| al_detff_stspc_4 | lab4_sdet | slow | detff | 50 | 100 | 3.964 | 3.454 | 7.419 | 74.19 |
+| al_detff_tglm_1 | lab3_det | slow | detff | 50 | 100 | 3.658 | 0.287 | 3.945 | 39.45 |
+| al_detff_tglm_2 | lab3_det | slow | detff | 50 | 100 | 3.665 | 0.288 | 3.953 | 39.53 |
+| al_dff_tspc_1 | lab2_tspc | slow | dff | 100 | 100 | 1.058 | 0.712 | 1.770 | 17.70 |
+| al_dff_tspcs_1 | lab2_tspc | slow | dff | 100 | 100 | 1.946 | 0.960 | 2.905 | 29.05 |
 
 ## Table I for SG13G2 (dual-edge flip-flops)
 
@@ -49,14 +77,29 @@ Columns and their conditions:
 
 - transistors: devices of the schematic times their multiplier m
 - clock load: transistors whose gate is on the clock pin or on a net driven only by inverters from the clock (local clock buffers / inverted clocks)
+- clock gate W: the gate width on those nets, um; divided by the narrowest contacted device of the row (0.3 um) it is the clock load in minimum-size devices
 - CK->Q: the slower of Q rise / fall over both clock edges, 50 % clock to 50 % Q, clock slew 0.0186 ns (20-80 %), Q load 0.01 pF (interpolated in the NLDM tables)
 - internal power: from the cell's VDD at the stated clock, 25% data activity, Q load 0.001 pF
 - total power: internal + what the clock source delivers into the clock pin
 - leakage: mean over the static states
 - PDP = CK->Q x total power
 
-| cell | corner | transistors | clock load | CK->Q ps | clock MHz | internal power uW | total power uW | leakage pW | PDP fJ |
-|---|---|---|---|---|---|---|---|---|---|
+| cell | corner | transistors | clock load | clock gate W um | CK->Q ps | clock MHz | internal power uW | total power uW | leakage pW | PDP fJ |
+|---|---|---|---|---|---|---|---|---|---|---|
+| al_detff_c2mlm_1 | typ | 32 | 14 | 7.80 | 412.3 | 100 | 4.944 | 7.198 | 351.8 | 2.968 |
+| al_detff_c2mlm_2 | typ | 32 | 14 | 7.80 | 415.8 | 100 | 4.889 | 7.511 | 409.8 | 3.123 |
+| al_detff_stspc_1 | typ | 42 | 16 | 9.39 | 242.7 | 100 | 4.185 | 8.152 | 391.9 | 1.979 |
+| al_detff_stspc_2 | typ | 54 | 22 | 15.19 | 213.8 | 100 | 6.644 | 12.504 | 624.0 | 2.673 |
+| al_detff_stspc_4 | typ | 72 | 28 | 23.65 | 205.3 | 100 | 9.641 | 18.469 | 994.5 | 3.792 |
+| al_detff_tglm_1 | typ | 30 | 16 | 9.66 | 381.4 | 100 | 9.094 | 9.830 | 408.6 | 3.749 |
+| al_detff_tglm_2 | typ | 30 | 16 | 9.66 | 422.3 | 100 | 9.116 | 9.851 | 466.6 | 4.160 |
+| al_detff_c2mlm_1 | slow | 32 | 14 | 7.80 | 663.5 | 100 | 3.973 | 5.764 | 1695.7 | 3.824 |
+| al_detff_c2mlm_2 | slow | 32 | 14 | 7.80 | 669.7 | 100 | 3.926 | 6.002 | 1980.7 | 4.019 |
+| al_detff_stspc_1 | slow | 42 | 16 | 9.39 | 387.6 | 100 | 3.402 | 6.540 | 2048.0 | 2.535 |
+| al_detff_stspc_2 | slow | 54 | 22 | 15.19 | 338.1 | 100 | 5.439 | 10.047 | 3315.9 | 3.397 |
+| al_detff_stspc_4 | slow | 72 | 28 | 23.65 | 321.7 | 100 | 7.859 | 14.801 | 5292.4 | 4.761 |
+| al_detff_tglm_1 | slow | 30 | 16 | 9.66 | 610.3 | 100 | 7.312 | 7.886 | 2185.8 | 4.813 |
+| al_detff_tglm_2 | slow | 30 | 16 | 9.66 | 672.9 | 100 | 7.326 | 7.904 | 2470.9 | 5.318 |
 
 ## Setup and hold of the kit cells against the kit Liberty
 
@@ -71,5 +114,5 @@ Both tables at the same (data slew, clock slew) points. Where data and clock bot
 
 ## Run
 
-- characterization_wall_s: 150.0
+- characterization_wall_s: 679.8
 - nproc: 8

@@ -6,7 +6,7 @@ Function: D latch: Q follows D while the clock is high and holds while it is low
 
 Pins: D (data input), GATE (clock input), Q (output), VDD, VSS.
 
-Area: 18.14 um2 (0.59 x sg13g2_dlhq_1, 30.84 um2).
+Area: 19.96 um2 (0.65 x sg13g2_dlhq_1, 30.84 um2).
 
 Compared with the kit cell sg13g2_dlhq_1, simulated from the kit's schematic netlist with the very same benches ("kit"), and the kit's own Liberty values where it has them ("kit Liberty"; the kit's setup/hold criterion is not published, its values can differ at the same point).
 
@@ -16,16 +16,16 @@ Compared with the kit cell sg13g2_dlhq_1, simulated from the kit's schematic net
 
 | figure | conditions | al_dlat_tg_1 typ | kit typ | kit Liberty typ | al_dlat_tg_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 165.6 / 213.3 | 172.8 / 175.6 | 177.3 / 183.3 | 268.8 / 339.6 | 269.7 / 277.7 | 274.4 / 287.5 |
-| D -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 184.7 / 212.5 | 192.2 / 166.9 | 203.3 / 179.0 | 301.0 / 339.1 | 301.6 / 263.8 | 314.6 / 278.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 173.1 / 196.2 | 99.2 / 46.5 | 102.7 / 46.5 | 282.7 / 319.1 | 157.2 / 80.4 | 158.9 / 75.8 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -122.8 / -122.5 | -91.4 / -38.1 | -95.4 / -36.7 | -198.0 / -192.1 | -142.4 / -63.4 | -146.7 / -61.1 |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1314 / 1314 | 1530 / 1530 | - | 873 / 873 | 1048 / 1048 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 14.62 | 18.97 | - | 11.91 | 15.03 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 8.87 | 4.56 | - | 7.03 | 3.51 | - |
-| GATE capacitance, fF | mean of rise and fall | 6.22 | 3.21 | 2.28 | 6.07 | 3.04 | 2.13 |
-| D capacitance, fF | mean of rise and fall | 3.17 | 2.74 | 2.28 | 3.07 | 2.61 | 2.13 |
-| leakage, pW | mean over the static states | 189.1 | 326.9 | 368.5 | 1066.4 | 1676.9 | 1700.6 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 165.5 / 216.4 | 172.8 / 175.6 | 177.3 / 183.3 | 268.4 / 348.0 | 269.7 / 277.7 | 274.4 / 287.5 |
+| D -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 182.0 / 209.4 | 192.2 / 166.9 | 203.3 / 179.0 | 296.6 / 334.3 | 301.6 / 263.8 | 314.6 / 278.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 170.2 / 196.6 | 99.2 / 46.5 | 102.7 / 46.5 | 279.3 / 319.3 | 157.2 / 80.4 | 158.9 / 75.8 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -118.8 / -117.4 | -91.4 / -38.1 | -95.4 / -36.7 | -193.2 / -181.0 | -142.4 / -63.4 | -146.7 / -61.1 |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1302 / 1302 | 1530 / 1530 | - | 866 / 866 | 1048 / 1048 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 16.13 | 18.97 | - | 13.22 | 15.03 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 12.84 | 4.56 | - | 10.22 | 3.51 | - |
+| GATE capacitance, fF | mean of rise and fall | 8.97 | 3.21 | 2.28 | 8.83 | 3.04 | 2.13 |
+| D capacitance, fF | mean of rise and fall | 3.66 | 2.74 | 2.28 | 3.57 | 2.61 | 2.13 |
+| leakage, pW | mean over the static states | 189.5 | 326.9 | 368.5 | 1066.6 | 1676.9 | 1700.6 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

@@ -16,15 +16,15 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_dff_tspc_1 typ | kit typ | kit Liberty typ | al_dff_tspc_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 116.4 / 174.8 | 207.2 / 183.5 | 213.5 / 193.0 | 184.3 / 275.7 | 323.5 / 290.3 | 330.4 / 303.8 |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 7.1 / 109.7 | 114.3 / 114.9 | 112.5 / 114.9 | 16.7 / 170.4 | 194.2 / 186.8 | 188.3 / 183.4 |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 57.4 / -63.5 | -49.0 / -26.2 | -56.2 / -31.8 | 94.6 / -95.5 | -75.4 / -35.5 | -92.9 / -46.5 |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 3173 / 3173 | 2726 / 2726 | - | 2102 / 2102 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 12.39 | 26.89 | - | 10.03 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 8.12 | 5.29 | - | 6.39 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 6.04 | 3.73 | 2.80 | 5.87 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 2.87 | 1.70 | 1.55 | 2.80 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 117.0 | 545.9 | 567.0 | 815.5 | 2784.3 | 2633.7 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 115.3 / 179.5 | 207.2 / 183.5 | 213.5 / 193.0 | 182.4 / 283.4 | 323.5 / 290.3 | 330.4 / 303.8 |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 4.1 / 115.4 | 114.3 / 114.9 | 112.5 / 114.9 | 10.2 / 184.7 | 194.2 / 186.8 | 188.3 / 183.4 |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 60.1 / -66.6 | -49.0 / -26.2 | -56.2 / -31.8 | 100.8 / -101.1 | -75.4 / -35.5 | -92.9 / -46.5 |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 3113 / 3113 | 2726 / 2726 | - | 2061 / 2061 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 13.10 | 26.89 | - | 10.58 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 9.00 | 5.29 | - | 7.12 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 6.74 | 3.73 | 2.80 | 6.55 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 3.39 | 1.70 | 1.55 | 3.32 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 106.1 | 545.9 | 567.0 | 759.8 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 
@@ -38,4 +38,4 @@ Conditions:
 
 ## Lab notes
 
-- note 1: dynamic: lowest clock 84 kHz at slow 1.08 V 125 C (50 % duty; longest stop clock low 15.26 us, high 5.94 us)
+- note 1: dynamic: lowest clock 77 kHz at slow 1.08 V 125 C (50 % duty; longest stop clock low 15.26 us, high 6.49 us)

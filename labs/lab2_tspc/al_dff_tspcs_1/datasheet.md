@@ -16,15 +16,15 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_dff_tspcs_1 typ | kit typ | kit Liberty typ | al_dff_tspcs_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 176.4 / 366.5 | 207.2 / 183.5 | 213.5 / 193.0 | 289.5 / 545.4 | 323.5 / 290.3 | 330.4 / 303.8 |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 69.7 / 247.3 | 114.3 / 114.9 | 112.5 / 114.9 | 114.5 / 380.4 | 194.2 / 186.8 | 188.3 / 183.4 |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 32.1 / -162.4 | -49.0 / -26.2 | -56.2 / -31.8 | 56.7 / -237.5 | -75.4 / -35.5 | -92.9 / -46.5 |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1418 / 1418 | 2726 / 2726 | - | 936 / 936 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 23.82 | 26.89 | - | 18.64 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 9.58 | 5.29 | - | 7.54 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 6.92 | 3.73 | 2.80 | 6.74 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 3.25 | 1.70 | 1.55 | 3.10 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 212.0 | 545.9 | 567.0 | 1004.2 | 2784.3 | 2633.7 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 176.5 / 356.9 | 207.2 / 183.5 | 213.5 / 193.0 | 288.3 / 531.6 | 323.5 / 290.3 | 330.4 / 303.8 |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 70.8 / 256.5 | 114.3 / 114.9 | 112.5 / 114.9 | 117.6 / 387.7 | 194.2 / 186.8 | 188.3 / 183.4 |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 33.2 / -170.9 | -49.0 / -26.2 | -56.2 / -31.8 | 60.3 / -247.7 | -75.4 / -35.5 | -92.9 / -46.5 |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1445 / 1445 | 2726 / 2726 | - | 974 / 974 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 24.42 | 26.89 | - | 19.46 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 11.97 | 5.29 | - | 9.60 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 8.70 | 3.73 | 2.80 | 8.53 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 4.20 | 1.70 | 1.55 | 4.09 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 212.5 | 545.9 | 567.0 | 1004.5 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

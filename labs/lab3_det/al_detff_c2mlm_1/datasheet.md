@@ -16,17 +16,17 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_c2mlm_1 typ | kit typ | kit Liberty typ | al_detff_c2mlm_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 210.3 / 412.2 | 207.2 / 183.5 | 213.5 / 193.0 | 344.2 / 662.8 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 304.8 / 296.5 | - | - | 494.0 / 472.7 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 176.9 / 161.8 | 114.3 / 114.9 | 112.5 / 114.9 | 291.3 / 257.1 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 109.2 / 163.4 | - | - | 178.8 / 258.4 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -56.4 / -126.2 | -49.0 / -26.2 | -56.2 / -31.8 | -95.9 / -196.4 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -79.9 / -32.6 | - | - | -127.4 / -51.4 | - | - |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 210.4 / 412.3 | 207.2 / 183.5 | 213.5 / 193.0 | 344.1 / 663.5 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 305.1 / 296.1 | - | - | 494.8 / 472.4 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 176.5 / 161.8 | 114.3 / 114.9 | 112.5 / 114.9 | 290.4 / 257.0 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 109.6 / 163.6 | - | - | 179.4 / 259.4 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -56.2 / -126.2 | -49.0 / -26.2 | -56.2 / -31.8 | -95.4 / -196.4 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -80.0 / -31.0 | - | - | -127.6 / -51.1 | - | - |
 | max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 818 / 1637 | 2726 / 2726 | - | 529 / 1058 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 49.25 | 26.89 | - | 39.58 | 21.25 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 49.44 | 26.89 | - | 39.73 | 21.25 | - |
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 22.54 | 5.29 | - | 17.92 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 15.91 | 3.73 | 2.80 | 15.45 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 8.78 | 1.70 | 1.55 | 8.47 | 1.61 | 1.46 |
+| CLK capacitance, fF | mean of rise and fall | 15.90 | 3.73 | 2.80 | 15.45 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 8.93 | 1.70 | 1.55 | 8.66 | 1.61 | 1.46 |
 | leakage, pW | mean over the static states | 351.8 | 545.9 | 567.0 | 1695.7 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).

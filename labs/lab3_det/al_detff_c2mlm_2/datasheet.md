@@ -16,17 +16,17 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_c2mlm_2 typ | kit typ | kit Liberty typ | al_detff_c2mlm_2 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 213.7 / 414.6 | 207.2 / 183.5 | 213.5 / 193.0 | 348.7 / 667.8 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 295.4 / 313.6 | - | - | 477.5 / 499.6 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 200.0 / 181.0 | 114.3 / 114.9 | 112.5 / 114.9 | 333.9 / 286.9 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 110.8 / 162.6 | - | - | 181.1 / 261.4 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -74.0 / -136.8 | -49.0 / -26.2 | -56.2 / -31.8 | -126.1 / -214.5 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -79.1 / -40.6 | - | - | -125.8 / -65.2 | - | - |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 866 / 1733 | 2726 / 2726 | - | 563 / 1126 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 48.79 | 26.89 | - | 39.19 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 26.20 | 5.29 | - | 20.75 | 4.09 | - |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 214.6 / 415.8 | 207.2 / 183.5 | 213.5 / 193.0 | 350.4 / 669.7 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 296.3 / 314.1 | - | - | 478.9 / 501.5 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 200.0 / 181.3 | 114.3 / 114.9 | 112.5 / 114.9 | 333.9 / 287.6 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 110.8 / 162.5 | - | - | 181.0 / 261.3 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -74.4 / -137.0 | -49.0 / -26.2 | -56.2 / -31.8 | -126.3 / -214.8 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -79.1 / -40.6 | - | - | -125.8 / -65.0 | - | - |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 866 / 1733 | 2726 / 2726 | - | 561 / 1121 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 48.89 | 26.89 | - | 39.26 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 26.21 | 5.29 | - | 20.75 | 4.09 | - |
 | CLK capacitance, fF | mean of rise and fall | 18.39 | 3.73 | 2.80 | 17.95 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 8.21 | 1.70 | 1.55 | 8.07 | 1.61 | 1.46 |
+| D capacitance, fF | mean of rise and fall | 8.21 | 1.70 | 1.55 | 8.08 | 1.61 | 1.46 |
 | leakage, pW | mean over the static states | 409.8 | 545.9 | 567.0 | 1980.7 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).

@@ -16,18 +16,18 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_tglm_1 typ | kit typ | kit Liberty typ | al_detff_tglm_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 317.0 / 303.1 | 207.2 / 183.5 | 213.5 / 193.0 | 515.3 / 486.8 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 270.1 / 370.8 | - | - | 429.5 / 594.4 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 265.3 / 295.8 | 114.3 / 114.9 | 112.5 / 114.9 | 433.3 / 487.2 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 238.0 / 147.3 | - | - | 388.0 / 254.5 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -58.2 / -97.0 | -49.0 / -26.2 | -56.2 / -31.8 | -82.1 / -120.6 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -107.4 / -37.9 | - | - | -169.8 / -65.1 | - | - |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 917 / 1834 | 2726 / 2726 | - | 590 / 1179 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 84.40 | 26.89 | - | 67.79 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 7.33 | 5.29 | - | 5.75 | 4.09 | - |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 324.7 / 312.0 | 207.2 / 183.5 | 213.5 / 193.0 | 526.0 / 511.6 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 272.0 / 381.4 | - | - | 432.6 / 610.3 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 243.0 / 325.4 | 114.3 / 114.9 | 112.5 / 114.9 | 397.4 / 547.6 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 229.7 / 137.5 | - | - | 380.6 / 232.1 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -44.3 / -152.8 | -49.0 / -26.2 | -56.2 / -31.8 | -66.5 / -233.4 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -108.0 / -30.8 | - | - | -173.8 / -53.5 | - | - |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 908 / 1817 | 2726 / 2726 | - | 578 / 1157 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 90.94 | 26.89 | - | 73.12 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 7.36 | 5.29 | - | 5.75 | 4.09 | - |
 | CLK capacitance, fF | mean of rise and fall | 5.16 | 3.73 | 2.80 | 4.97 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 2.72 | 1.70 | 1.55 | 2.65 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 409.1 | 545.9 | 567.0 | 2185.8 | 2784.3 | 2633.7 |
+| D capacitance, fF | mean of rise and fall | 2.55 | 1.70 | 1.55 | 2.48 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 408.6 | 545.9 | 567.0 | 2185.8 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

@@ -6,7 +6,7 @@ Function: dual-edge-triggered D flip-flop: Q takes D at every rising and every f
 
 Pins: D (data input), CLK (clock input), Q (output), VDD, VSS.
 
-Area: 59.88 um2 (1.14 x sg13g2_dfrbp_1, 52.62 um2).
+Area: 63.50 um2 (1.21 x sg13g2_dfrbp_1, 52.62 um2).
 
 Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic netlist with the very same benches ("kit"), and the kit's own Liberty values where it has them ("kit Liberty"; the kit's setup/hold criterion is not published, its values can differ at the same point).
 
@@ -16,17 +16,17 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_tglm_2 typ | kit typ | kit Liberty typ | al_detff_tglm_2 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 350.9 / 324.7 | 207.2 / 183.5 | 213.5 / 193.0 | 569.2 / 525.3 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 280.6 / 422.3 | - | - | 447.4 / 672.9 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 266.4 / 288.6 | 114.3 / 114.9 | 112.5 / 114.9 | 436.6 / 481.1 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 220.0 / 126.6 | - | - | 364.2 / 216.7 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -56.7 / -74.3 | -49.0 / -26.2 | -56.2 / -31.8 | -82.0 / -90.2 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -93.8 / -23.8 | - | - | -138.4 / -43.3 | - | - |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 350.4 / 324.7 | 207.2 / 183.5 | 213.5 / 193.0 | 569.2 / 525.3 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 280.5 / 422.3 | - | - | 447.1 / 672.9 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 266.2 / 287.9 | 114.3 / 114.9 | 112.5 / 114.9 | 436.1 / 480.0 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 219.8 / 126.1 | - | - | 365.3 / 215.7 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -56.3 / -74.5 | -49.0 / -26.2 | -56.2 / -31.8 | -81.2 / -89.4 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -93.3 / -23.4 | - | - | -137.1 / -41.8 | - | - |
 | max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 883 / 1766 | 2726 / 2726 | - | 565 / 1130 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 91.17 | 26.89 | - | 73.27 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 7.35 | 5.29 | - | 5.77 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 5.16 | 3.73 | 2.80 | 4.97 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 2.71 | 1.70 | 1.55 | 2.64 | 1.61 | 1.46 |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 91.16 | 26.89 | - | 73.26 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 7.36 | 5.29 | - | 5.78 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 5.17 | 3.73 | 2.80 | 4.98 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 2.61 | 1.70 | 1.55 | 2.54 | 1.61 | 1.46 |
 | leakage, pW | mean over the static states | 466.6 | 545.9 | 567.0 | 2470.9 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).

@@ -16,18 +16,18 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_stspc_2 typ | kit typ | kit Liberty typ | al_detff_stspc_2 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 176.7 / 66.5 | 207.2 / 183.5 | 213.5 / 193.0 | 280.5 / 105.5 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 96.4 / 190.9 | - | - | 147.9 / 301.4 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 288.3 / 193.7 | 114.3 / 114.9 | 112.5 / 114.9 | 464.1 / 293.4 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 171.7 / 262.8 | - | - | 272.2 / 415.1 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -177.3 / -107.2 | -49.0 / -26.2 | -56.2 / -31.8 | -293.1 / -163.3 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -95.1 / -177.2 | - | - | -152.7 / -281.1 | - | - |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1037 / 2074 | 2726 / 2726 | - | 676 / 1351 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 63.56 | 26.89 | - | 51.87 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 58.24 | 5.29 | - | 46.07 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 41.14 | 3.73 | 2.80 | 39.81 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 4.80 | 1.70 | 1.55 | 4.74 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 625.0 | 545.9 | 567.0 | 3319.0 | 2784.3 | 2633.7 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 170.8 / 67.0 | 207.2 / 183.5 | 213.5 / 193.0 | 270.6 / 105.7 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 94.8 / 213.8 | - | - | 144.4 / 338.1 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 276.4 / 198.4 | 114.3 / 114.9 | 112.5 / 114.9 | 443.8 / 306.7 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 144.7 / 241.1 | - | - | 232.7 / 385.4 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -170.7 / -109.8 | -49.0 / -26.2 | -56.2 / -31.8 | -280.5 / -168.1 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -75.3 / -159.1 | - | - | -119.7 / -254.0 | - | - |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1108 / 2217 | 2726 / 2726 | - | 711 / 1421 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 66.44 | 26.89 | - | 54.39 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 58.60 | 5.29 | - | 46.08 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 41.66 | 3.73 | 2.80 | 40.26 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 4.76 | 1.70 | 1.55 | 4.79 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 624.0 | 545.9 | 567.0 | 3315.9 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

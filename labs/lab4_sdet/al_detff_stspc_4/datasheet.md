@@ -6,7 +6,7 @@ Function: dual-edge-triggered D flip-flop: Q takes D at every rising and every f
 
 Pins: D (data input), CLK (clock input), Q (output), VDD, VSS.
 
-Area: 97.98 um2 (1.86 x sg13g2_dfrbp_1, 52.62 um2).
+Area: 99.79 um2 (1.90 x sg13g2_dfrbp_1, 52.62 um2).
 
 Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic netlist with the very same benches ("kit"), and the kit's own Liberty values where it has them ("kit Liberty"; the kit's setup/hold criterion is not published, its values can differ at the same point).
 
@@ -16,18 +16,18 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_stspc_4 typ | kit typ | kit Liberty typ | al_detff_stspc_4 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 166.6 / 56.0 | 207.2 / 183.5 | 213.5 / 193.0 | 262.1 / 86.3 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 78.6 / 198.8 | - | - | 119.8 / 312.0 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 303.6 / 195.8 | 114.3 / 114.9 | 112.5 / 114.9 | 480.3 / 306.6 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 158.6 / 256.1 | - | - | 250.0 / 408.1 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -180.5 / -108.0 | -49.0 / -26.2 | -56.2 / -31.8 | -289.0 / -166.0 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -81.4 / -165.1 | - | - | -129.2 / -264.3 | - | - |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1077 / 2154 | 2726 / 2726 | - | 702 / 1405 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 97.07 | 26.89 | - | 78.74 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 86.53 | 5.29 | - | 68.44 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 61.55 | 3.73 | 2.80 | 59.46 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 4.53 | 1.70 | 1.55 | 4.44 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 992.5 | 545.9 | 567.0 | 5291.4 | 2784.3 | 2633.7 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 159.0 / 55.1 | 207.2 / 183.5 | 213.5 / 193.0 | 250.1 / 86.4 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 77.4 / 205.3 | - | - | 117.4 / 321.7 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 278.1 / 183.8 | 114.3 / 114.9 | 112.5 / 114.9 | 442.8 / 280.5 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 155.8 / 263.5 | - | - | 247.2 / 418.5 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -162.1 / -100.1 | -49.0 / -26.2 | -56.2 / -31.8 | -266.3 / -153.7 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -78.5 / -173.2 | - | - | -124.4 / -274.3 | - | - |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1057 / 2114 | 2726 / 2726 | - | 681 / 1362 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 96.41 | 26.89 | - | 78.59 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 88.27 | 5.29 | - | 69.42 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 62.63 | 3.73 | 2.80 | 60.58 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 4.80 | 1.70 | 1.55 | 4.57 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 994.5 | 545.9 | 567.0 | 5292.4 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

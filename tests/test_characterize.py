@@ -12,12 +12,13 @@ from pathlib import Path
 
 import pytest
 
-from avantlatch import kit
+from avantlatch import flow, kit
 from avantlatch.characterize import (CORNERS, CellSpec, CharacterizationError, Corner, characterize,
                                      check_function, kit_cell_spec, kit_liberty_table, load_result,
                                      subckt_ports)
 from avantlatch.characterize import benches, ngspice
-from avantlatch.characterize.core import REF_LOAD, REF_SLEW, summary, table_at
+from avantlatch.characterize.core import KIT_CELLS, REF_LOAD, REF_SLEW, summary, table_at
+from conftest import build_library
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -36,6 +37,11 @@ def spec_of(cell: str) -> CellSpec:
 
 @functools.lru_cache(maxsize=None)
 def result(cell: str, corner: str):
+    """The kit cells' results are the library flow's (it characterizes them with the same
+    characterize() for the datasheets); the test DET flop is characterized here."""
+    if cell in KIT_CELLS:
+        build_library()
+        return load_result(flow.BUILD / "char", cell, corner)
     t0 = time.monotonic()
     r = characterize(spec_of(cell), corner, workdir=WORKDIR, jobs=JOBS)
     print(f"\n{cell} {corner}: characterized in {time.monotonic() - t0:.1f} s wall with {JOBS} jobs")
@@ -201,10 +207,10 @@ def test_toggle_rate_is_a_boundary():
 
 
 def test_json_written_and_read_back():
-    r = result("sg13g2_dlhq_1", "typ")
-    path = WORKDIR / "sg13g2_dlhq_1" / "typ.json"
-    assert json.loads(path.read_text())["cell"] == "sg13g2_dlhq_1"
-    assert load_result(WORKDIR, "sg13g2_dlhq_1", "typ") == r
+    r = result("det_latchmux_1", "typ")
+    path = WORKDIR / "det_latchmux_1" / "typ.json"
+    assert json.loads(path.read_text())["cell"] == "det_latchmux_1"
+    assert load_result(WORKDIR, "det_latchmux_1", "typ") == r
 
 
 # --- bad input ----------------------------------------------------------------------------------------

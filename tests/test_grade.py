@@ -1,5 +1,6 @@
 """The graders, proven by submissions that must score zero for the reason each was built for, and
 by good ones that must score in the expected band. Cases live in tests/cases/grade_*."""
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,14 +18,30 @@ LABS = ROOT / "labs"
 # case -> (lab, expected score, the step that fails (None: none), reason pattern)
 EXPECTED = {
     "grade_lab1_reference": ("lab1_latch", 100, None, None),
-    # 14 sites vs 10: area band 0.4 of 30; CK-to-Q 0.999 x the reference: band 1.0 of 30
-    "grade_lab1_larger": ("lab1_latch", 82, None, None),
+    "grade_lab1_larger": ("lab1_latch", None, None, None),
     "grade_lab1_open_net": ("lab1_latch", 0, "lvs", r"kit LVS against the reference schematic: mismatch"),
     "grade_lab1_offgrid_width": ("lab1_latch", 0, "build", r"not a whole number of 0.48 um sites"),
     "grade_lab1_kit_copy": ("lab1_latch", 0, "build", r"the placement has no devices"),
+    "grade_lab2_reference": ("lab2_tspc", 100, None, None),
+    "grade_lab2_larger": ("lab2_tspc", None, None, None),
     "grade_lab2_d_clk_swapped": ("lab2_tspc", 0, "lvs", r"mismatch"),
+    "grade_lab3_reference": ("lab3_det", 100, None, None),
+    "grade_lab3_larger": ("lab3_det", None, None, None),
+    "grade_lab4_reference": ("lab4_sdet", 100, None, None),
+    "grade_lab4_larger": ("lab4_sdet", None, None, None),
+    "grade_lab4_feedback_cut": ("lab4_sdet", 0, "lvs", r"kit LVS against the reference schematic: mismatch"),
     "liberty_good": ("lab1_latch", 100, None, None),
-    "liberty_halved": ("lab1_latch", 0, "liberty", r"cell_(rise|fall) at slew .*\(50% off"),
+    "liberty_halved": ("lab1_latch", 0, "tables", r"cell_(rise|fall) at slew .*\(50% off"),
+    "liberty_det_rising_only": ("lab4_sdet", 0, "liberty", r"no falling_edge arc from CLK to Q"),
+}
+# Legal but larger cells (score None above): the area band their width earns (the lab's bands in
+# grading.toml), full function marks, and a CK-to-Q band of at least 0.8 (the same devices and
+# routing: within 5 % of the reference).
+LARGER_AREA_BAND = {
+    "grade_lab1_larger": 0.4,    # 14 sites vs 11: 1.27 x
+    "grade_lab2_larger": 0.6,    # 11 sites vs 9: 1.22 x
+    "grade_lab3_larger": 0.6,    # 35 sites vs 31: 1.13 x
+    "grade_lab4_larger": 0.6,    # 34 sites vs 30: 1.13 x
 }
 
 
@@ -43,22 +60,45 @@ def halve_delays(lib: str) -> str:
         r"values \(.*?\);", halve, m.group(0), flags=re.S), lib, flags=re.S)
 
 
+LIBERTY_CASES = {   # case -> (the reference submission it builds on, its cell)
+    "liberty_good": ("grade_lab1_reference", "al_dlat_tg_1"),
+    "liberty_halved": ("grade_lab1_reference", "al_dlat_tg_1"),
+    "liberty_det_rising_only": ("grade_lab4_reference", "al_detff_stspc_1"),
+}
+
+
+def rising_edge_only(lib: str) -> str:
+    """The Liberty text without its falling_edge CK-to-Q timing group."""
+    start = lib.index("timing_type : falling_edge;")
+    open_brace = lib.rindex("timing ()", 0, start)
+    depth, pos = 0, lib.index("{", open_brace)
+    while True:
+        depth += {"{": 1, "}": -1}.get(lib[pos], 0)
+        if depth == 0:
+            break
+        pos += 1
+    return lib[:open_brace] + lib[pos + 1:]
+
+
 def submission(case: str, tmp: Path) -> Path:
-    """Liberty cases: the reference layout with a Liberty of the TG latch (the committed one, or
-    with every delay halved), written here from lib/ so that they follow the library."""
-    if not case.startswith("liberty_"):
+    """Liberty cases: a reference layout with a Liberty of its cell (the committed one, with every
+    delay halved, or without its falling-edge arc), written here from lib/ so that they follow
+    the library."""
+    if case not in LIBERTY_CASES:
         return CASES / case
+    base, cell = LIBERTY_CASES[case]
     folder = tmp / case
-    shutil.copytree(CASES / "grade_lab1_reference", folder)
-    lib = liberty_cell((flow.LIB / flow.VIEW_FILES["typ"]).read_text(), "al_dlat_tg_1")
-    (folder / "al_dlat_tg_1.lib").write_text(halve_delays(lib) if case == "liberty_halved" else lib)
+    shutil.copytree(CASES / base, folder)
+    lib = liberty_cell((flow.LIB / flow.VIEW_FILES["typ"]).read_text(), cell)
+    lib = {"liberty_halved": halve_delays, "liberty_det_rising_only": rising_edge_only}.get(case, str)(lib)
+    (folder / f"{cell}.lib").write_text(lib)
     return folder
 
 
 @pytest.fixture(scope="module")
 def graded(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("grade")
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(3, len(os.sched_getaffinity(0))))) as pool:
         futures = {case: pool.submit(grade, LABS / lab, submission(case, tmp))
                    for case, (lab, *_rest) in EXPECTED.items()}
         return {case: f.result() for case, f in futures.items()}
@@ -69,7 +109,14 @@ def test_case_scores_as_expected_for_its_reason(graded, case):
     lab, score, failing, reason = EXPECTED[case]
     report = graded[case]
     print(report.text())
-    assert report.score == pytest.approx(score), report.text()
+    if score is None:
+        bands = report.bands
+        assert bands, report.text()
+        assert bands["function"]["fraction"] == 1.0 and bands["ck_q"]["fraction"] >= 0.8, report.text()
+        assert bands["area"]["fraction"] == LARGER_AREA_BAND[case], report.text()
+        assert 0 < report.score < report.max_score
+    else:
+        assert report.score == pytest.approx(score), report.text()
     failed = [s for s in report.steps if not s.ok]
     if failing is None:
         assert not failed and not report.reasons

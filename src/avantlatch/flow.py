@@ -128,14 +128,18 @@ def stage_char(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
     per_run = 2 if jobs >= 2 else 1
     specs = {c.name: cell_spec(c, pex[c.name], layouts[c.name]["width"]) for c in cells}
     kit_cells = sorted({c.compare for c in cells})
-    with ThreadPoolExecutor(max_workers=max(1, jobs // per_run)) as pool:
+    # Twice as many runs as the cores hold: a run waits on its own searches now and then, and
+    # the other runs fill the cores meanwhile (the grouping of simulations, hence every number,
+    # does not depend on it).
+    with ThreadPoolExecutor(max_workers=max(2, 2 * (jobs // per_run))) as pool:
+        # the largest cells first, so that none of them starts last and runs alone
         ours = {pair: pool.submit(characterize, specs[pair[0]], pair[1], workdir, per_run)
-                for pair in _pairs(specs, CORNERS)}
+                for pair in sorted(_pairs(specs, CORNERS), key=lambda p: -specs[p[0]].area)}
         theirs = {pair: pool.submit(characterize_kit_cell, pair[0], pair[1], workdir, per_run)
                   for pair in _pairs(kit_cells, CORNERS)}
         results = {"cells": {}, "kit": {}}
-        for (name, corner), fut in ours.items():
-            results["cells"].setdefault(name, {})[corner] = fut.result()
+        for name, corner in _pairs(specs, CORNERS):   # in library order, whatever ran first
+            results["cells"].setdefault(name, {})[corner] = ours[(name, corner)].result()
         for (name, corner), fut in theirs.items():
             results["kit"].setdefault(name, {})[corner] = fut.result()
     return results

@@ -10,11 +10,11 @@ repository; LVS is against the lab's own reference schematic; the function check
 cell.toml. Any failed step scores 0 with the reason. Only a cell that passes every step earns the
 bands of the lab's ``grading.toml`` (documented in the lab handout).
 
-Steps: build (placement and router) -> kit DRC -> kit LVS against the reference schematic ->
-copy check (KLayout XOR against every kit cell) -> Magic RC extraction and the function check at
-typ and slow -> the submitted Liberty, if any (arcs for every capturing edge, tables within the
-lab's tolerance of our simulation of the submitted cell) -> bands (area and CK-to-Q at typ relative
-to the reference cell's, from lib/).
+Steps: build (placement and router) -> the submitted Liberty, if any, read and holding an arc for
+every capturing edge -> kit DRC -> kit LVS against the reference schematic -> copy check (KLayout
+XOR against every kit cell) -> Magic RC extraction and the function check at typ and slow -> our
+NLDM simulation of the submitted cell at typ -> the submitted Liberty's tables within the lab's
+tolerance of it -> bands (area and CK-to-Q at typ relative to the reference cell's, from lib/).
 """
 from __future__ import annotations
 
@@ -178,13 +178,12 @@ def _capture_arcs(kind: str) -> set:
     return {"latch": {"rising_edge"}, "dff": {"rising_edge"}, "detff": {"rising_edge", "falling_edge"}}[kind]
 
 
-def step_liberty(paths: list, info, ours, tolerance: float):
-    """The submitted Liberty against our simulation of the submitted cell (typ)."""
+def step_liberty(paths: list, info):
+    """The submitted Liberty file read, with a CK-to-Q arc for every edge the cell captures on."""
     if len(paths) > 1:
         raise Fail(f"the submission has {len(paths)} Liberty files; give one")
     path = paths[0]
-    from .characterize.core import table_at
-    from .views.liberty import LibertyError, parse_liberty, table_values
+    from .views.liberty import LibertyError, parse_liberty
 
     try:
         lib = parse_liberty(path.read_text(errors="replace"))
@@ -202,7 +201,16 @@ def step_liberty(paths: list, info, ours, tolerance: float):
     if missing:
         raise Fail(f"Liberty {path.name}: no {' / '.join(missing)} arc from {info.clock} to {info.output} "
                    f"(a {info.function} captures on {' and '.join(sorted(_capture_arcs(info.function)))})")
-    ref = {a.timing_type: a for a in ours.arcs if a.related_pin == info.clock}
+    return (path, arcs, info.clock), f"arcs {', '.join(sorted(arcs))}"
+
+
+def step_tables(liberty, ours, tolerance: float):
+    """The submitted Liberty's delay tables against our simulation of the submitted cell (typ)."""
+    from .characterize.core import table_at
+    from .views.liberty import table_values
+
+    path, arcs, clock = liberty
+    ref = {a.timing_type: a for a in ours.arcs if a.related_pin == clock}
     worst = 0.0
     for timing_type, t in arcs.items():
         if timing_type not in ref:
@@ -222,7 +230,7 @@ def step_liberty(paths: list, info, ours, tolerance: float):
                         raise Fail(f"Liberty {path.name}: {timing_type} {table} at slew {slew} ns, load {load} pF "
                                    f"is {values[i][j]:g} ns; the cell simulates {want:.4g} ns "
                                    f"({off:.0%} off, tolerance {tolerance:.0%})")
-    return None, f"arcs {', '.join(sorted(arcs))}; tables within {worst:.1%} of the simulation"
+    return None, f"{', '.join(sorted(arcs))} tables within {worst:.1%} of the simulation"
 
 
 def reference_ck_q(info) -> float:
@@ -285,13 +293,14 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
     try:
         info, layout, gds = run("build", step_build, submission, lab, scratch, cell)
         report.cell = info.name
+        libs = sorted(submission.glob("*.lib"))
+        liberty = run("liberty", step_liberty, libs, info) if libs else None   # cheap: before the rest
         run("drc", step_drc, gds, info.name, scratch)
         run("lvs", step_lvs, gds, info, scratch)
         spec = run("function", step_function, gds, info, layout.width, scratch)
         ours = run("simulate", step_simulate, spec, scratch)
-        libs = sorted(submission.glob("*.lib"))
-        if libs:
-            run("liberty", step_liberty, libs, info, ours, float(rules["liberty"]["tolerance"]))
+        if liberty:
+            run("tables", step_tables, liberty, ours, float(rules["liberty"]["tolerance"]))
         step_bands(info, layout.width, ours, rules, report)
     except Fail:
         report.score = 0.0

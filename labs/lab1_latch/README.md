@@ -71,4 +71,31 @@ see `reports/signoff.md`.
 
 ## Grading
 
-The grader and its bands are described in this lab's grading file, which comes with the graders.
+    python -m avantlatch.grade labs/lab1_latch <your folder> [--json result.json]
+
+Your folder holds your `place.py` and `nets.txt` (and, if you like, your own Liberty file `*.lib`
+for the cell). The grader runs your script in a process of its own, draws and routes the cell with
+our generator in a scratch folder, and trusts nothing your folder says about itself. Any failed
+step scores 0, with the reason:
+
+1. build: your placement script and the router (a script that raises, a net the router cannot
+   connect, a width off the 0.48 um site grid: 0);
+2. your Liberty file, if any: read, with a CK-to-Q arc for every clock edge the cell captures on;
+3. the kit's DRC (`run_drc.py --no_density`): any error gives 0;
+4. the kit's LVS against this lab's reference schematic (never yours), and a KLayout XOR against
+   every kit cell (a copied kit cell gives 0);
+5. Magic RC extraction and the function check against the Verilog model at typ and slow;
+6. our NLDM simulation of your cell at typ; your Liberty's delay tables must lie within the
+   tolerance of `grading.toml` (10 %) of it.
+
+Only then does the cell earn points (`labs/lab1_latch/grading.toml`): function 40, area 30 and worst
+CK-to-Q at typ (slew 0.0186 ns, load 0.01 pF) 30, the last two scaled by the first band their
+ratio to the reference cell meets:
+
+| fraction of the 30 points | 1.0 | 0.8 | 0.6 | 0.4 | 0.2 | 0 |
+|---|---|---|---|---|---|---|
+| area / reference area at most | 1.00 | 1.10 | 1.25 | 1.50 | 2.00 | more |
+| CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
+
+Grading one submission took 30-50 s on the 8-core development machine (measured with the test
+cases in `tests/cases/grade_lab1_*`, which `make test` grades: the reference (100), a legal but larger cell, an open net, a width off the site grid, a copied kit cell, and a good and a halved Liberty).

@@ -23,7 +23,7 @@ from conftest import build_library
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 WORKDIR = ROOT / "build" / "char-test"
-JOBS = os.cpu_count() or 2
+JOBS = len(os.sched_getaffinity(0))
 
 
 def det_spec(name="det_latchmux_1") -> CellSpec:

@@ -37,7 +37,8 @@ def _corner(corner) -> Corner:
 
 
 def default_jobs() -> int:
-    return max(1, os.cpu_count() or 1)
+    # the cores this process may use (taskset / CI limits), not the machine's
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def _when(spec: CellSpec, state) -> str:

@@ -357,7 +357,7 @@ def png() -> Path:
     return out
 
 
-def signoff_all() -> None:
+def signoff_all(report_path: Path = REPORT) -> None:
     cdl = write_cdl()
     with ThreadPoolExecutor(3) as pool:  # DRC, LVS and STA are independent
         jobs = [pool.submit(drc), pool.submit(lvs, cdl), pool.submit(sta)]
@@ -365,11 +365,11 @@ def signoff_all() -> None:
             job.result()
     sim()
     png()
-    report()
+    report(report_path)
 
 
 # ----------------------------------------------------------------------------------------- report
-def report() -> Path:
+def report(path: Path = REPORT) -> Path:
     f, d, l, s, g = (read_json(n) for n in ("flow", "drc", "lvs", "sta", "sim"))
 
     def slack(corner, key):
@@ -413,10 +413,10 @@ def report() -> Path:
         lines.append(f"| {name} | {slack(corner, 'setup_rise')} | {slack(corner, 'setup_fall')} | "
                      f"{slack(corner, 'hold_rise')} | {slack(corner, 'hold_fall')} |")
     lines.append("")
-    tmp = REPORT.with_suffix(".tmp")
+    tmp = path.with_suffix(".tmp")
     tmp.write_text("\n".join(lines))
-    tmp.replace(REPORT)
-    return REPORT
+    tmp.replace(path)
+    return path
 
 
 def main(argv=None) -> int:
@@ -426,19 +426,21 @@ def main(argv=None) -> int:
     ap.add_argument("--cores", type=int)
     ap.add_argument("--set", action="append", default=[], metavar="VAR=VALUE",
                     help="extra OpenROAD-flow-scripts variable (development only; shown in the report)")
+    ap.add_argument("--report", type=Path, default=REPORT,
+                    help=f"where the page goes (default {REPORT.relative_to(ROOT)}; the tests write theirs under build/)")
     args = ap.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     try:
         if args.step in ("all", "flow"):
             print(f"flow: {flow(args.netlist, args.cores, args.set)['wall_s']} s")
         if args.step in ("all", "signoff"):
-            signoff_all()
+            signoff_all(args.report)
         if args.step == "report":
-            report()
+            report(args.report)
     except (BlockFlowError, kit.KitError) as exc:
         print(f"block: {exc}", file=sys.stderr)
         return 1
-    print(REPORT.read_text() if REPORT.exists() else "")
+    print(args.report.read_text() if args.report.exists() else "")
     return 0
 
 

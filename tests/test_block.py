@@ -113,7 +113,8 @@ END x
 @pytest.fixture(scope="session")
 def routed_block():
     if not (os.environ.get("AVANT_BLOCK_REUSE") and (block_flow.BUILD / "sim.json").exists()):
-        proc = subprocess.run([sys.executable, str(ROOT / "block" / "block_flow.py"), "all"],
+        proc = subprocess.run([sys.executable, str(ROOT / "block" / "block_flow.py"), "all",
+                               "--report", str(block_flow.BUILD / "block.md")],
                               capture_output=True, text=True)
         assert proc.returncode == 0, f"make -C block failed:\n{proc.stderr[-4000:]}"
     return block_flow.read_json("flow")

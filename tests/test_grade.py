@@ -1,5 +1,6 @@
 """The graders, proven by submissions that must score zero for the reason each was built for, and
-by good ones that must score in the expected band. Cases live in tests/cases/grade_*."""
+by good ones that must score in the expected band. Cases live in tests/cases/grade_*; the
+reference submissions are copied from the lab folders."""
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -60,6 +61,17 @@ def halve_delays(lib: str) -> str:
         r"values \(.*?\);", halve, m.group(0), flags=re.S), lib, flags=re.S)
 
 
+# The reference submissions are the lab's own reference cell (its place.py and nets.txt), copied
+# from the lab folder at test time, so that they always follow it.
+REFERENCE_CASES = {
+    "grade_lab1_reference": "lab1_latch/al_dlat_tg_1",
+    "grade_lab2_reference": "lab2_tspc/al_dff_tspc_1",
+    "grade_lab3_reference": "lab3_det/al_detff_tglm_1",
+    "grade_lab4_reference": "lab4_sdet/al_detff_stspc_1",
+}
+# The slowest submission to grade (the largest reference): graded alone, for the time promise.
+TIMED_CASE = "grade_lab3_reference"
+
 LIBERTY_CASES = {   # case -> (the reference submission it builds on, its cell)
     "liberty_good": ("grade_lab1_reference", "al_dlat_tg_1"),
     "liberty_halved": ("grade_lab1_reference", "al_dlat_tg_1"),
@@ -81,14 +93,20 @@ def rising_edge_only(lib: str) -> str:
 
 
 def submission(case: str, tmp: Path) -> Path:
-    """Liberty cases: a reference layout with a Liberty of its cell (the committed one, with every
-    delay halved, or without its falling-edge arc), written here from lib/ so that they follow
-    the library."""
+    """A case's submission folder. Reference cases: the lab cell's place.py and nets.txt. Liberty
+    cases: a reference layout with a Liberty of its cell (the committed one, with every delay
+    halved, or without its falling-edge arc), written here from lib/ so that they follow the
+    library. Others: the folder under tests/cases."""
+    folder = tmp / case
+    if case in REFERENCE_CASES:
+        folder.mkdir()
+        for name in ("place.py", "nets.txt"):
+            shutil.copy(LABS / REFERENCE_CASES[case] / name, folder / name)
+        return folder
     if case not in LIBERTY_CASES:
         return CASES / case
     base, cell = LIBERTY_CASES[case]
-    folder = tmp / case
-    shutil.copytree(CASES / base, folder)
+    shutil.copytree(submission(base, tmp / "base"), folder)
     lib = liberty_cell((flow.LIB / flow.VIEW_FILES["typ"]).read_text(), cell)
     lib = {"liberty_halved": halve_delays, "liberty_det_rising_only": rising_edge_only}.get(case, str)(lib)
     (folder / f"{cell}.lib").write_text(lib)
@@ -97,11 +115,16 @@ def submission(case: str, tmp: Path) -> Path:
 
 @pytest.fixture(scope="module")
 def graded(tmp_path_factory):
+    """Every case graded. The slowest one first and alone, so that its time is a single grading's
+    time on this machine; the rest three at a time."""
     tmp = tmp_path_factory.mktemp("grade")
+    (tmp / "base").mkdir()
+    reports = {TIMED_CASE: grade(LABS / EXPECTED[TIMED_CASE][0], submission(TIMED_CASE, tmp))}
     with ThreadPoolExecutor(max_workers=max(1, min(3, len(os.sched_getaffinity(0))))) as pool:
         futures = {case: pool.submit(grade, LABS / lab, submission(case, tmp))
-                   for case, (lab, *_rest) in EXPECTED.items()}
-        return {case: f.result() for case, f in futures.items()}
+                   for case, (lab, *_rest) in EXPECTED.items() if case != TIMED_CASE}
+        reports.update({case: f.result() for case, f in futures.items()})
+    return reports
 
 
 @pytest.mark.parametrize("case", sorted(EXPECTED))
@@ -125,5 +148,10 @@ def test_case_scores_as_expected_for_its_reason(graded, case):
         assert re.search(reason, failed[0].detail), failed[0].detail
 
 
+@pytest.mark.skipif(len(os.sched_getaffinity(0)) < (os.cpu_count() or 1),
+                    reason="pinned to fewer cores than the machine has (taskset): the promise is for "
+                           "the whole machine")
 def test_grading_takes_under_two_minutes(graded):
-    assert max(r.seconds for r in graded.values()) < 120, {c: r.seconds for c, r in graded.items()}
+    """Issue 7: grading one submission takes under 2 minutes on this machine (the slowest lab's
+    reference, graded alone)."""
+    assert graded[TIMED_CASE].seconds < 120, graded[TIMED_CASE].text()

@@ -12,6 +12,7 @@ source/drain nets) count once with their widths summed, on both sides.
 """
 from __future__ import annotations
 
+import platform
 import re
 import subprocess
 from collections import Counter
@@ -237,6 +238,11 @@ def check_extraction(netlist: Path, cell: str, labels: set[str]) -> None:
 def extract(gds: Path, cell: str, out_dir: Path) -> Path:
     """Magic RC extraction of ``cell``; returns ``out_dir/<cell>_pex.spice`` (checked, then renamed)."""
     magic = kit.require_tool("magic")
+    # Magic's sums of coupling capacitance depend on the order of its pointer-keyed tables: with
+    # address randomization a value now and then prints one unit different in its last digit
+    # (measured: 1 run in 8 of al_detff_tglm_1), and the committed views are compared exactly.
+    # Without randomization (setarch -R, util-linux) every run writes the same netlist.
+    setarch = kit.require_tool("setarch")
     kit.require_file(kit.MAGICRC, "kit magicrc")
     gds = kit.require_file(Path(gds), "layout").resolve()
     labels = pin_labels(gds, cell)
@@ -249,7 +255,7 @@ def extract(gds: Path, cell: str, out_dir: Path) -> Path:
     script.write_text(MAGIC_SCRIPT.format(gds=gds, cell=cell, spice=raw.name))
     log = work / "magic.log"
     with open(log, "w") as out:
-        proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.MAGICRC), script.name],
+        proc = subprocess.run([setarch, platform.machine(), "-R", magic, "-dnull", "-noconsole", "-rcfile", str(kit.MAGICRC), script.name],
                               cwd=work, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if proc.returncode != 0 or not raw.exists():
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])

@@ -21,7 +21,7 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 243.0 / 325.4 | 114.3 / 114.9 | 112.5 / 114.9 | 397.4 / 547.6 | 194.2 / 186.8 | 188.3 / 183.4 |
 | setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 229.7 / 137.5 | - | - | 380.6 / 232.1 | - | - |
 | hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -44.3 / -152.8 | -49.0 / -26.2 | -56.2 / -31.8 | -66.5 / -233.4 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -107.8 / -30.8 | - | - | -173.8 / -53.5 | - | - |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -108.0 / -30.8 | - | - | -173.8 / -53.5 | - | - |
 | max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 908 / 1817 | 2726 / 2726 | - | 578 / 1157 | 1849 / 1849 | - |
 | clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 90.94 | 26.89 | - | 73.12 | 21.25 | - |
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 7.36 | 5.29 | - | 5.75 | 4.09 | - |

@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from avantlatch import kit
 
 LEF = Path(__file__).resolve().parents[1] / "lib" / "avant_latch.lef"
@@ -41,8 +43,11 @@ def _gap(a: Box, b: Box) -> float:
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _shift(box: Box, x: float, y: float) -> Box:
-    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+def _gaps(box: Box, other: Box, xs: np.ndarray, ys: np.ndarray) -> np.ndarray:
+    """_gap(box shifted by (x, y), other) for every x of xs and y of ys: shape (len(xs), len(ys))."""
+    dx = np.maximum(np.maximum(other[0] - (box[2] + xs), (box[0] + xs) - other[2]), 0.0)
+    dy = np.maximum(np.maximum(other[1] - (box[3] + ys), (box[1] + ys) - other[3]), 0.0)
+    return np.sqrt(dx[:, None] ** 2 + dy[None, :] ** 2)
 
 
 def via1_defs(tech_lef: Path | None = None) -> dict[str, tuple[Box, Box, Box]]:
@@ -74,14 +79,16 @@ def access_points(lef_text: str, vias: dict | None = None) -> dict[tuple[str, st
             for x0, y0, x1, y1 in _rects(pin_body):
                 near = (x0 - REACH, y0 - REACH, x1 + REACH, y1 + REACH)  # only these can interfere
                 m1n, m2n, v1n = ([r for r in rs if _gap(r, near) == 0] for rs in (m1, m2, v1))
-                for i in range(round((x1 - x0) / STEP) + 1):
-                    for j in range(round((y1 - y0) / STEP) + 1):
-                        x, y = round(x0 + i * STEP, 4), round(y0 + j * STEP, 4)
-                        for via, (m1_box, cut_box, m2_box) in vias.items():
-                            if all(_gap(_shift(cut_box, x, y), r) >= v1b - 1e-9 for r in v1n) and \
-                               all(_gap(_shift(m2_box, x, y), r) >= m2b - 1e-9 for r in m2n) and \
-                               all(_gap(_shift(m1_box, x, y), r) >= m1b - 1e-9 for r in m1n):
-                                found.append((via, x, y))
+                xs = np.round(x0 + np.arange(round((x1 - x0) / STEP) + 1) * STEP, 4)
+                ys = np.round(y0 + np.arange(round((y1 - y0) / STEP) + 1) * STEP, 4)
+                names = list(vias)
+                clear = np.ones((len(xs), len(ys), len(names)), dtype=bool)
+                for k, name in enumerate(names):
+                    for box, obstructions, rule in zip(vias[name], (m1n, v1n, m2n), (m1b, v1b, m2b)):
+                        for r in obstructions:
+                            clear[:, :, k] &= _gaps(box, r, xs, ys) >= rule - 1e-9
+                # cut centres in the order x, then y, then via (as the router's list reads)
+                found += [(names[k], float(xs[i]), float(ys[j])) for i, j, k in np.argwhere(clear)]
             points[(cell, pin)] = found
     return points
 

@@ -99,7 +99,7 @@ def submission(case: str, tmp: Path) -> Path:
     library. Others: the folder under tests/cases."""
     folder = tmp / case
     if case in REFERENCE_CASES:
-        folder.mkdir()
+        folder.mkdir(parents=True, exist_ok=True)      # the Liberty cases copy a reference too
         for name in ("place.py", "nets.txt"):
             shutil.copy(LABS / REFERENCE_CASES[case] / name, folder / name)
         return folder
@@ -118,7 +118,6 @@ def graded(tmp_path_factory):
     """Every case graded. The slowest one first and alone, so that its time is a single grading's
     time on this machine; the rest three at a time."""
     tmp = tmp_path_factory.mktemp("grade")
-    (tmp / "base").mkdir()
     reports = {TIMED_CASE: grade(LABS / EXPECTED[TIMED_CASE][0], submission(TIMED_CASE, tmp))}
     with ThreadPoolExecutor(max_workers=max(1, min(3, len(os.sched_getaffinity(0))))) as pool:
         futures = {case: pool.submit(grade, LABS / lab, submission(case, tmp))

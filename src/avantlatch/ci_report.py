@@ -46,7 +46,9 @@ def run_suite(cores: list[int], label: str) -> dict:
     for src, name in ((BUILD / "flow.json", "flow.json"), (BUILD / "block" / "flow.json", "block_flow.json")):
         if src.exists():
             shutil.copy(src, keep / name)
-    record = {"label": label, "cores": len(cores), "wall_s": round(wall, 1), "exit": proc.returncode}
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    record = {"label": label, "cores": len(cores), "wall_s": round(wall, 1), "exit": proc.returncode,
+              "commit": commit or "?"}
     (keep / "run.json").write_text(json.dumps(record, indent=1))
     return record
 
@@ -76,9 +78,15 @@ def write_report(runs: list[dict]) -> Path:
              "(`make test`, which `.ci/run` calls) from an empty `build/`, once pinned to two cores with "
              f"`taskset` and once on all {len(os.sched_getaffinity(0))} cores of this machine. Budget: {BUDGET_MIN} min on 2 cores.",
              "",
-             "| run | cores | tests | failed | wall min |",
-             "|---|---|---|---|---|"]
-    lines += [f"| {r['label']} | {r['cores']} | {r['tests']} | {r['failures']} | {minutes(r['wall_s'])} |" for r in runs]
+             "| run | commit | cores | tests | failed | wall min |",
+             "|---|---|---|---|---|---|"]
+    lines += [f"| {r['label']} | {r.get('commit', '?')} | {r['cores']} | {r['tests']} | {r['failures']} | "
+              f"{minutes(r['wall_s'])} |" for r in runs]
+    two = [r for r in runs if r["cores"] == 2]
+    if two:
+        verdict = "within" if two[0]["wall_s"] <= BUDGET_MIN * 60 else "OVER"
+        lines += ["", f"On 2 cores the check is **{verdict}** the {BUDGET_MIN}-minute budget "
+                      f"({minutes(two[0]['wall_s'])} min)."]
     stages = sorted({s for r in runs for s in r["stages"]}, key=lambda s: list(runs[0]["stages"]).index(s)
                     if s in runs[0]["stages"] else 99)
     lines += ["", "Library flow stages (inside the tests' session fixture), seconds:", "",
@@ -103,7 +111,7 @@ def main(argv=None) -> int:
     if not args.from_runs:
         run_suite([0, 1], labels[0])
         run_suite(sorted(os.sched_getaffinity(0)), labels[1])
-    runs = [read_run(RUNS / label) for label in labels if (RUNS / label / "run.json").exists()]
+    runs = sorted((read_run(folder.parent) for folder in RUNS.glob("*/run.json")), key=lambda r: r["cores"])
     if not runs:
         print(f"no runs under {RUNS}: run without --from-runs", file=sys.stderr)
         return 1

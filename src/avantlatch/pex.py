@@ -14,7 +14,9 @@ from __future__ import annotations
 
 import platform
 import re
+import shutil
 import subprocess
+import tempfile
 from collections import Counter
 from pathlib import Path
 
@@ -238,10 +240,11 @@ def check_extraction(netlist: Path, cell: str, labels: set[str]) -> None:
 def extract(gds: Path, cell: str, out_dir: Path) -> Path:
     """Magic RC extraction of ``cell``; returns ``out_dir/<cell>_pex.spice`` (checked, then renamed)."""
     magic = kit.require_tool("magic")
-    # Magic's sums of coupling capacitance depend on the order of its pointer-keyed tables: with
-    # address randomization a value now and then prints one unit different in its last digit
-    # (measured: 1 run in 8 of al_detff_tglm_1), and the committed views are compared exactly.
-    # Without randomization (setarch -R, util-linux) every run writes the same netlist.
+    # Magic sums coupling capacitance in the order of pointer-keyed tables, so a value now and then
+    # prints one unit different in its last digit (measured: 1 run in 8 of al_detff_tglm_1), and
+    # the committed views are compared exactly. Addresses repeat only when everything that shapes
+    # the heap repeats: no address randomization (setarch -R, util-linux), a fixed environment, a
+    # run folder of fixed path length and fixed file names.
     setarch = kit.require_tool("setarch")
     kit.require_file(kit.MAGICRC, "kit magicrc")
     gds = kit.require_file(Path(gds), "layout").resolve()
@@ -251,12 +254,19 @@ def extract(gds: Path, cell: str, out_dir: Path) -> Path:
     work.mkdir(parents=True, exist_ok=True)
     raw = work / f"{cell}_pex.spice"
     raw.unlink(missing_ok=True)
-    script = work / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=gds, cell=cell, spice=raw.name))
     log = work / "magic.log"
-    with open(log, "w") as out:
-        proc = subprocess.run([setarch, platform.machine(), "-R", magic, "-dnull", "-noconsole", "-rcfile", str(kit.MAGICRC), script.name],
-                              cwd=work, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    env = {"PATH": f"{Path(magic).parent}:/usr/bin:/bin", "HOME": "/tmp", "LANG": "C",
+           "PDK_ROOT": str(kit.PDK_ROOT), "PDK": "ihp-sg13g2"}
+    with tempfile.TemporaryDirectory(prefix="avant-pex-", dir="/tmp") as run_dir:
+        run = Path(run_dir)
+        shutil.copyfile(gds, run / "layout.gds")
+        (run / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds="layout.gds", cell=cell, spice="out.spice"))
+        with open(log, "w") as out:
+            proc = subprocess.run([setarch, platform.machine(), "-R", magic, "-dnull", "-noconsole",
+                                   "-rcfile", str(kit.MAGICRC), "extract.tcl"],
+                                  cwd=run, env=env, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        if (run / "out.spice").exists():
+            shutil.copyfile(run / "out.spice", raw)
     if proc.returncode != 0 or not raw.exists():
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
         raise PexError(f"Magic extraction of {cell} failed (exit {proc.returncode}); log {log}:\n{tail}")

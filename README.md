@@ -44,7 +44,7 @@ Python: 3.11 with gdstk, numpy, networkx, jinja2 and pytest, all from PyPI into 
 | `src/avantlatch/router.py` | the channel router (networkx grid over the declared Metal1/Metal2 tracks) |
 | `src/avantlatch/build.py` | placement + net list -> routed GDS (`python -m avantlatch.build <cell folder>`) |
 | `src/avantlatch/signoff.py`, `abutment.py`, `gallery.py` | kit DRC (batched) and LVS, the abutment array, the primitive gallery |
-| `src/avantlatch/pex.py` | Magic RC extraction |
+| `src/avantlatch/pex.py` | Magic RC extraction, run so that it repeats exactly (no address randomization, fixed environment; its parasitics then sorted) |
 | `src/avantlatch/characterize/` | ngspice benches: NLDM tables, setup/hold, power, toggle rate, function check |
 | `src/avantlatch/views/` | LEF, Liberty, Verilog and datasheet writers |
 | `src/avantlatch/flow.py` | the stages, in order, into `build/` |

@@ -98,4 +98,4 @@ ratio to the reference cell meets:
 | CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
 
 Grading one submission took 30-50 s on the 8-core development machine (measured with the test
-cases in `tests/cases/grade_lab1_*`, which `make test` grades: the reference (100), a legal but larger cell, an open net, a width off the site grid, a copied kit cell, and a good and a halved Liberty).
+cases in `tests/cases/grade_lab1_*` and the lab's own reference cell, which `make test` grades: the reference (100), a legal but larger cell, an open net, a width off the site grid, a copied kit cell, and a good and a halved Liberty).

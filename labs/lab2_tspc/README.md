@@ -157,4 +157,4 @@ ratio to the reference cell meets:
 | CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
 
 Grading one submission took about 30 s on the 8-core development machine (measured with the test
-cases in `tests/cases/grade_lab2_*`, which `make test` grades: the reference (100), a legal but larger cell, and D and CLK swapped).
+cases in `tests/cases/grade_lab2_*` and the lab's own reference cell, which `make test` grades: the reference (100), a legal but larger cell, and D and CLK swapped).

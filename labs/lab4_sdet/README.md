@@ -239,4 +239,4 @@ ratio to the reference cell meets:
 | CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
 
 Grading one submission took 35-50 s on the 8-core development machine (measured with the test
-cases in `tests/cases/grade_lab4_*`, which `make test` grades: the reference (100), a legal but larger cell, the SNP-to-M4 feedback cut, and a Liberty with a rising-edge arc only).
+cases in `tests/cases/grade_lab4_*` and the lab's own reference cell, which `make test` grades: the reference (100), a legal but larger cell, the SNP-to-M4 feedback cut, and a Liberty with a rising-edge arc only).

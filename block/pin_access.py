@@ -68,6 +68,7 @@ def access_points(lef_text: str, vias: dict | None = None) -> dict[tuple[str, st
     """(cell, pin) -> every (via, x, y) that keeps clear of the cell's own obstructions."""
     vias = vias or via1_defs()
     m1b, m2b, v1b = kit.rule("M1.b"), kit.rule("M2.b"), kit.rule("V1.b")
+    names = list(vias)
     points = {}
     for cell, body in re.findall(r"MACRO\s+(\w+)(.*?)END\s+\1\b", lef_text, re.S):
         obs = body.split("OBS", 1)[1] if "OBS" in body else ""
@@ -81,7 +82,6 @@ def access_points(lef_text: str, vias: dict | None = None) -> dict[tuple[str, st
                 m1n, m2n, v1n = ([r for r in rs if _gap(r, near) == 0] for rs in (m1, m2, v1))
                 xs = np.round(x0 + np.arange(round((x1 - x0) / STEP) + 1) * STEP, 4)
                 ys = np.round(y0 + np.arange(round((y1 - y0) / STEP) + 1) * STEP, 4)
-                names = list(vias)
                 clear = np.ones((len(xs), len(ys), len(names)), dtype=bool)
                 for k, name in enumerate(names):
                     for box, obstructions, rule in zip(vias[name], (m1n, v1n, m2n), (m1b, v1b, m2b)):

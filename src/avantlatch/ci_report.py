@@ -21,6 +21,7 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from .kit import default_jobs
 from .library import ROOT
 
 BUILD = ROOT / "build"
@@ -108,7 +109,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--from-runs", action="store_true", help="rewrite the page from build/ci/ only")
     args = ap.parse_args(argv)
-    labels = ("2 cores", f"{len(os.sched_getaffinity(0))} cores")
+    labels = ("2 cores", f"{default_jobs()} cores")
     if not args.from_runs:
         run_suite([0, 1], labels[0])
         run_suite(sorted(os.sched_getaffinity(0)), labels[1])

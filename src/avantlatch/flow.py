@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import shutil
 import sys
 import time
@@ -21,6 +20,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit, library
+from .kit import default_jobs
 from .library import ROOT
 
 BUILD = ROOT / "build"
@@ -28,10 +28,6 @@ REPORTS = ROOT / "reports"
 LIB = ROOT / "lib"
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_dlhq_1")
 EVERYTHING = ["signoff", "pex", "function", "char"]
-
-
-def default_jobs() -> int:
-    return max(1, len(os.sched_getaffinity(0)))
 
 
 @dataclass

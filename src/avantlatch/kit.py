@@ -116,6 +116,11 @@ def snap_up(value: float) -> float:
     return round(math.ceil(round(value / GRID, 6)) * GRID, 6)
 
 
+def default_jobs() -> int:
+    """The cores this process may use (taskset / CI limits), not the machine's."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def require_tool(name: str) -> str:
     """Path of an executable on PATH, or a KitError naming it."""
     path = shutil.which(name)

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import json
-import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
+from ..kit import default_jobs
 from . import benches as B
 from .ngspice import check_kit, extract_subckt, prepare_rundir
 from .spec import (CORNERS, CellResult, CellSpec, CharacterizationError, ConstraintArc, Corner,
@@ -34,11 +34,6 @@ def _corner(corner) -> Corner:
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}; known: {sorted(CORNERS)}")
     return CORNERS[corner]
-
-
-def default_jobs() -> int:
-    # the cores this process may use (taskset / CI limits), not the machine's
-    return max(1, len(os.sched_getaffinity(0)))
 
 
 def _when(spec: CellSpec, state) -> str:

@@ -77,8 +77,15 @@ def stage_signoff(cells, layouts: dict, build: Path, jobs: int) -> dict:
     gds = {c.name: Path(layouts[c.name]["gds"]) for c in cells}
     array_gds, array_top = abutment.abutment_array(gds, KIT_NEIGHBOURS, build / "abutment" / "abutment.gds")
     gallery_gds = write_gds(gallery.build(), build / "gallery" / f"{gallery.NAME}.gds")
-    drc = signoff.drc_many({**gds, array_top: array_gds, gallery.NAME: gallery_gds}, build / "drc", jobs=1)
-    lvs = signoff.lvs_many({c.name: (gds[c.name], c.schematic) for c in cells}, build / "lvs", jobs=jobs)
+    from concurrent.futures import ThreadPoolExecutor
+
+    # One batched DRC run (the deck's start-up is most of a cell's time) beside the LVS runs.
+    with ThreadPoolExecutor(1) as pool:
+        drc_job = pool.submit(signoff.drc_many, {**gds, array_top: array_gds, gallery.NAME: gallery_gds},
+                              build / "drc", 1)
+        lvs = signoff.lvs_many({c.name: (gds[c.name], c.schematic) for c in cells}, build / "lvs",
+                               jobs=max(1, jobs - 1))
+        drc = drc_job.result()
     result = {"drc": {}, "lvs": {}, "abutment": {"top": array_top, "gds": str(array_gds)},
               "gallery": {"top": gallery.NAME, "gds": str(gallery_gds)}}
     for name, r in drc.items():

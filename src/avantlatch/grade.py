@@ -12,7 +12,7 @@ bands of the lab's ``grading.toml`` (documented in the lab handout).
 
 Steps: build (placement and router) -> the submitted Liberty, if any, read and holding an arc for
 every capturing edge -> kit DRC -> kit LVS against the reference schematic -> copy check (KLayout
-XOR against every kit cell) -> Magic RC extraction and the function check at typ and slow -> our
+XOR against every kit cell) -> Magic RC extraction -> the function check at typ and slow -> our
 NLDM simulation of the submitted cell at typ -> the submitted Liberty's tables within the lab's
 tolerance of it -> bands (area and CK-to-Q at typ relative to the reference cell's, from lib/).
 """
@@ -150,13 +150,17 @@ def step_lvs(gds: Path, info, scratch: Path):
     return None, "match; no kit cell copied"
 
 
-def step_function(gds: Path, info, width: float, scratch: Path):
+def step_extract(gds: Path, info, width: float, scratch: Path):
     from . import pex
-    from .characterize import CORNERS, check_function
     from .flow import cell_spec
 
     netlist = pex.extract(gds, info.name, scratch / "pex")
-    spec = cell_spec(info, netlist, width)
+    return cell_spec(info, netlist, width)
+
+
+def step_function(spec, scratch: Path):
+    from .characterize import CORNERS, check_function
+
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         runs = {c: pool.submit(check_function, spec, c, scratch / "function", 200, 1) for c in CORNERS}
         results = {c: f.result() for c, f in runs.items()}
@@ -165,13 +169,18 @@ def step_function(gds: Path, info, width: float, scratch: Path):
             first = r.mismatches[0]
             raise Fail(f"function after extraction at {corner}: Q={first['spice']} where the model says "
                        f"{first['verilog']} at {first['time_ns']} ns ({len(r.mismatches)} wrong of {r.checks})")
-    return spec, f"{results['typ'].checks} checks at typ and slow, all right"
+    return None, f"{results['typ'].checks} checks at typ and slow, all right"
 
 
-def step_simulate(spec, scratch: Path):
-    from .characterize.core import delay_tables
+def step_simulate(spec, scratch: Path, whole_tables: bool):
+    """Our NLDM simulation of the submitted cell at typ: every table point when a submitted
+    Liberty is to be checked against it, else only the clock slew the CK-to-Q band is read at."""
+    from .characterize.core import REF_SLEW, delay_tables
 
-    return delay_tables(spec, "typ", scratch / "char"), "typ NLDM delay tables of the submitted cell"
+    if whole_tables:
+        return delay_tables(spec, "typ", scratch / "char"), "typ NLDM delay tables of the submitted cell"
+    tables = delay_tables(spec, "typ", scratch / "char", slews=[REF_SLEW])
+    return tables, f"typ CK-to-Q of the submitted cell at slew {REF_SLEW} ns, every load"
 
 
 def _capture_arcs(kind: str) -> set:
@@ -272,6 +281,17 @@ def step_bands(info, width: float, ours, rules: dict, report: Report):
 
 
 # ---- the driver -------------------------------------------------------------------------------------
+def _timed(fn, *args):
+    """(True, fn's value, seconds), or (False, the exception, seconds): a step's outcome, kept
+    until the report takes the steps in their order."""
+    t = time.monotonic()
+    try:
+        value = fn(*args)
+    except Exception as exc:   # a Fail scores zero; anything else is re-raised when its turn comes
+        return False, exc, round(time.monotonic() - t, 1)
+    return True, value, round(time.monotonic() - t, 1)
+
+
 def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | None = None) -> Report:
     lab, submission = Path(lab).resolve(), Path(submission).resolve()
     rules = read_grading(lab)
@@ -279,26 +299,44 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
     scratch = Path(tempfile.mkdtemp(prefix="avantlatch-grade-")) if keep is None else Path(keep)
     started = time.monotonic()
 
+    def record(name, outcome):
+        """Enter a finished step in the report; a failed one ends the grading."""
+        ok, value, seconds = outcome
+        if not ok:
+            if not isinstance(value, Fail):
+                raise value
+            report.steps.append(Step(name, False, str(value), seconds))
+            report.reasons.append(str(value))
+            raise value
+        result, detail = value
+        report.steps.append(Step(name, True, detail, seconds))
+        return result
+
     def run(name, fn, *args):
-        t = time.monotonic()
-        try:
-            value, detail = fn(*args)
-        except Fail as exc:
-            report.steps.append(Step(name, False, str(exc), round(time.monotonic() - t, 1)))
-            report.reasons.append(str(exc))
-            raise
-        report.steps.append(Step(name, True, detail, round(time.monotonic() - t, 1)))
-        return value
+        return record(name, _timed(fn, *args))
 
     try:
         info, layout, gds = run("build", step_build, submission, lab, scratch, cell)
         report.cell = info.name
         libs = sorted(submission.glob("*.lib"))
         liberty = run("liberty", step_liberty, libs, info) if libs else None   # cheap: before the rest
-        run("drc", step_drc, gds, info.name, scratch)
-        run("lvs", step_lvs, gds, info, scratch)
-        spec = run("function", step_function, gds, info, layout.width, scratch)
-        ours = run("simulate", step_simulate, spec, scratch)
+        # The slow steps overlap: DRC beside LVS, and the function check beside the NLDM
+        # simulation. Their outcomes are still taken in the order above, so the first step that
+        # fails is the reason and nothing after it counts.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            drc = pool.submit(_timed, step_drc, gds, info.name, scratch)
+            lvs = _timed(step_lvs, gds, info, scratch)
+            extracted = _timed(lambda: (step_extract(gds, info, layout.width, scratch), "Magic RC netlist"))
+            if extracted[0] and lvs[0]:
+                spec = extracted[1][0]
+                function = pool.submit(_timed, step_function, spec, scratch)
+                simulate = _timed(step_simulate, spec, scratch, liberty is not None)
+                function = function.result()
+            record("drc", drc.result())
+            record("lvs", lvs)
+            record("extract", extracted)
+            record("function", function)
+            ours = record("simulate", simulate)
         if liberty:
             run("tables", step_tables, liberty, ours, float(rules["liberty"]["tolerance"]))
         step_bands(info, layout.width, ours, rules, report)

@@ -138,6 +138,10 @@ class Router:
                 g.add_edge((M1, c, j), (M1, c, j + 1), kind="m1_across")
                 g.add_edge((M2, c, j), (M2, c, j + 1), kind="m2_across")
         self.adjacency = {u: [(v, d["kind"]) for v, d in sorted(g[u].items())] for u in sorted(g.nodes)}
+        # the same, as the search reads it: (v, kind, v's grid place, is it a via?)
+        self.search_adjacency = {u: tuple((v, kind, v[1:], kind == "via") for v, kind in edges)
+                                 for u, edges in self.adjacency.items()}
+        self.step_places = {u: frozenset(v[1:] for v, _ in edges) for u, edges in self.adjacency.items()}
         return g
 
     # ---- neighbourhoods -------------------------------------------------------------------
@@ -162,103 +166,149 @@ class Router:
         near = self.near[layer].get((c, j))
         return {n for n, k in near.items() if k and n != name} if near else set()
 
-    def _via_blockers(self, name, c, j, own_vias) -> tuple[set, bool]:
-        """Other nets with a via near (c, j), and whether one of our own vias is too near."""
-        own_clash = any(n in own_vias and n != (c, j) for n in self.box[(c, j)])
-        return self._others("via", name, c, j), own_clash
-
     # ---- the search -------------------------------------------------------------------------
-    def _step(self, name, route: NetRoute, soft: bool):
-        """Cost of a step for net ``name``: (cost, nets passed) or None where it is illegal.
-        The state it reads is fixed while one search runs, so every answer is remembered."""
-        memo = {}
+    def _step(self, name, route: NetRoute, soft: bool, around: dict | None = None):
+        """The steps of net ``name``: (step, steps_from). ``step(u, v, kind)`` is the cost of one
+        step, (cost, nets passed), or None where it is illegal; ``steps_from(u)`` lists the legal
+        steps out of u in adjacency order as (v, v's grid place, via?, cost, nets passed, the state
+        v is entered with when the path's last via is not near it, kind). The sets of nets passed
+        are shared between answers: callers must not change them.
+
+        Only the checks against the net's own route (its vias, its Metal2 diagonals) change from
+        one search of a net to the next; the rest of a step's answer depends on the other nets'
+        routes, the waiting nets and the rip counts, which stay put during one _route_net call.
+        ``around`` remembers that rest; the caller may share it across the searches of one
+        _route_net call."""
+        if around is None:
+            around = {}
+        settled_steps = around.setdefault("steps", {})   # (v, kind) -> answer, before own-route checks
+        settled_from = around.setdefault("from", {})     # u -> its steps, before own-route checks
         danger = self._diagonal_danger(route.m2_nodes)
+        own_m2 = route.m2_nodes
+        rips = self.rips
+        # places with one of the net's own vias in their 3 x 3 box, other than on the place itself
+        own_via_shadow = {n for w in route.vias for n in self.box[w] if n != w}
+        own_route_near = own_via_shadow | danger   # only steps to these places need own-route checks
 
-        def step(u, v, kind):
-            key = (u, v)
-            if key not in memo:
-                memo[key] = evaluate(u, v, kind)
-            return memo[key]
-
-        def evaluate(u, v, kind):
+        def settled(v, kind):
+            """The part of a step's answer that does not depend on the net's own route."""
             layer, c, j = v
+            here = v[1:]
             if kind == "via":   # both landings as well as the cut
-                blockers, own_clash = self._via_blockers(name, c, j, route.vias)
-                if own_clash or self._closed_m1(name, c, j) or (c, j) in self.m2_keepout:
+                if self._closed_m1(name, c, j) or here in self.m2_keepout:
                     return None
-                if (c, j) in danger and self._diagonal_only(route.m2_nodes, {(c, j)}):
-                    return None
-                passed = set(blockers) | self._others(M1, name, c, j) | self._others(M2, name, c, j)
-                return finish(COST_VIA, passed, v)
-            if layer == M1:
+                passed = self._others("via", name, c, j) | self._others(M1, name, c, j) \
+                    | self._others(M2, name, c, j)
+                cost = COST_VIA
+            elif layer == M1:
                 if self._closed_m1(name, c, j):
                     return None
-                return finish(COST_M1_ALONG if kind == "m1_along" else COST_M1_ACROSS,
-                              set(self._others(M1, name, c, j)), v)
-            if (c, j) in self.m2_keepout:
-                return None
-            if (c, j) in danger and self._diagonal_only(route.m2_nodes | {u[1:]}, {(c, j)}):
-                return None
-            return finish(COST_M2_ALONG if kind == "m2_along" else COST_M2_ACROSS,
-                          set(self._others(M2, name, c, j)), v)
-
-        def finish(cost, passed, v):
-            if v[0] == M1:   # do not sit on, or beside, the poly-contact places of nets still waiting
-                waiting = self.candidate_reach.get(v[1:], set()) & self.unrouted
+                passed = self._others(M1, name, c, j)
+                cost = COST_M1_ALONG if kind == "m1_along" else COST_M1_ACROSS
+            else:
+                if here in self.m2_keepout:
+                    return None
+                passed = self._others(M2, name, c, j)
+                cost = COST_M2_ALONG if kind == "m2_along" else COST_M2_ACROSS
+            if layer == M1:   # do not sit on, or beside, the poly-contact places of nets still waiting
+                waiting = self.candidate_reach.get(here, set()) & self.unrouted
                 if waiting - {name}:
                     cost += COST_OTHER_CANDIDATE * len(waiting - {name})
             if passed:
                 if not soft:
                     return None
-                cost += sum(COST_RIP * (1 + self.rips.get(n, 0)) for n in passed)
+                cost += sum(COST_RIP * (1 + rips.get(n, 0)) for n in passed)
             return cost, passed
-        return step
+
+        def own_route_allows(u, v, kind, here) -> bool:
+            if kind == "via":
+                if here in own_via_shadow:
+                    return False
+                if here in danger and self._diagonal_only(own_m2, {here}):
+                    return False
+            elif v[0] == M2:
+                if here in danger and self._diagonal_only(own_m2 | {u[1:]}, {here}):
+                    return False
+            return True
+
+        def step(u, v, kind):
+            if not own_route_allows(u, v, kind, v[1:]):
+                return None
+            key = (v, kind)
+            if key not in settled_steps:
+                settled_steps[key] = settled(v, kind)
+            return settled_steps[key]
+
+        def steps_from(u):
+            edges = settled_from.get(u)
+            if edges is None:
+                edges = settled_from[u] = []
+                for v, kind, here, is_via in self.search_adjacency[u]:
+                    key = (v, kind)
+                    if key not in settled_steps:
+                        settled_steps[key] = settled(v, kind)
+                    result = settled_steps[key]
+                    if result is not None:
+                        edges.append((v, here, is_via, result[0], result[1], (v, here if is_via else None), kind))
+            if self.step_places[u].isdisjoint(own_route_near):
+                return edges
+            return [e for e in edges if own_route_allows(u, e[0], e[6], e[1])]
+        return step, steps_from
 
     @staticmethod
     def _diagonal_danger(own) -> set:
         """Nodes diagonal to the net's Metal2 (candidates for Router._diagonal_only)."""
         return {(c + dc, j + dj) for c, j in own for dc in (1, -1) for dj in (1, -1)}
 
-    def _shortest(self, sources, targets, step):
+    def _shortest(self, sources, targets, steps_from):
         """Multi-source Dijkstra to the nearest target; returns (node path, nets passed).
 
         A search state is a node and the place of the path's last Via1 while that is still a
         neighbour: two vias of one path keep V1.b, and a Metal2 run between two vias is at least
         two grid steps long (so it also meets M2.d)."""
-        def near(a, b):
-            return a is not None and max(abs(a[0] - b[0]), abs(a[1] - b[1])) <= 1
-
+        goals = {t for t in targets if t not in sources}
+        heappush, heappop = heapq.heappush, heapq.heappop
+        # A step's answer depends on the node it leaves, not on the rest of the search state, so
+        # each node's legal steps (see Router._step) are listed once per search.
+        expansions = {}
         dist, prev, heap, counter = {}, {}, [], itertools.count()
         for s in sorted(sources):
             dist[(s, None)] = 0.0
-            heapq.heappush(heap, (0.0, next(counter), (s, None)))
+            heappush(heap, (0.0, next(counter), (s, None)))
         while heap:
-            d, _, state = heapq.heappop(heap)
-            if d > dist.get(state, float("inf")):
+            d, _, state = heappop(heap)
+            if d > dist[state]:
                 continue
             u, last_via = state
-            if u in targets and u not in sources:
+            if u in goals:
                 path, passed = [u], set()
                 while state in prev:
                     state, nets = prev[state]
                     passed |= nets
                     path.append(state[0])
                 return path[::-1], passed
-            for v, kind in self.adjacency[u]:
-                here = v[1:]
-                if kind == "via":
-                    if near(last_via, here):
+            edges = expansions.get(u)
+            if edges is None:
+                edges = expansions[u] = steps_from(u)
+            if last_via is None:
+                for v, here, is_via, cost, passed, nxt, _ in edges:
+                    nd = d + cost
+                    known = dist.get(nxt)   # (state keys are nested tuples: one hash, not two)
+                    if known is None or nd < known:
+                        dist[nxt], prev[nxt] = nd, (state, passed)
+                        heappush(heap, (nd, next(counter), nxt))
+                continue
+            via_c, via_j = last_via
+            for v, here, is_via, cost, passed, nxt, _ in edges:
+                if -1 <= via_c - here[0] <= 1 and -1 <= via_j - here[1] <= 1:   # the last via is near
+                    if is_via:
                         continue
-                    nxt = (v, here)
-                else:
-                    nxt = (v, last_via if near(last_via, here) else None)
-                result = step(u, v, kind)
-                if result is None:
-                    continue
-                nd = d + result[0]
-                if nd < dist.get(nxt, float("inf")):
-                    dist[nxt], prev[nxt] = nd, (state, result[1])
-                    heapq.heappush(heap, (nd, next(counter), nxt))
+                    nxt = (v, last_via)
+                nd = d + cost
+                known = dist.get(nxt)
+                if known is None or nd < known:
+                    dist[nxt], prev[nxt] = nd, (state, passed)
+                    heappush(heap, (nd, next(counter), nxt))
         return None
 
     def _route_net(self, net: RouteNet, soft: bool):
@@ -272,7 +322,8 @@ class Router:
         pending.remove(first)
         for t in fixed_terms:
             route.m1_nodes |= set(t.nodes)
-        step = self._step(net.name, route, soft)
+        around = {}   # this net's steps apart from its own route (see _step); valid throughout this call
+        step, _ = self._step(net.name, route, soft, around)
 
         def usable(n):
             return step(None, (M1,) + n, "m1_along")
@@ -295,7 +346,7 @@ class Router:
             return route, passed_all
         while pending:
             targets = {(M1,) + n: t for t in pending for n in sorted(t.nodes)}
-            found = self._shortest(tree, targets, self._step(net.name, route, soft))
+            found = self._shortest(tree, targets, self._step(net.name, route, soft, around)[1])
             if found is None:
                 return None
             path, passed = found

@@ -36,7 +36,7 @@ CAP_SLEW = 0.3294 * NS             # clock slew of the clock-pin capacitance (ki
 PUSH_OUT = 0.10                    # setup/hold criterion: CK->Q (latch setup: D->Q) within 10 %
 GLITCH = 0.10                      # latch hold: Q stays within 10 % of VDD of its held level
 RESOLUTION = 1e-12                 # setup/hold bisection stops at 1 ps
-TRIES_PER_DECK = 8                 # setup/hold tries run one after another in one ngspice run
+TRIES_PER_DECK = 16                # setup/hold tries run one after another in one ngspice run
 TOGGLE_PROBES = 2                  # toggle-rate periods probed per round (fixed: results must not
                                    # depend on the number of jobs)
 TOGGLE_RESOLUTION = 0.01           # toggle-rate search stops at 1 % of the period

@@ -176,12 +176,15 @@ class DelayTables:
 
 
 def delay_tables(spec: CellSpec, corner="typ", workdir: Path = Path("build/char"),
-                 jobs: int | None = None) -> DelayTables:
-    """Only the NLDM benches of characterize() (what a grader's bands and Liberty check need)."""
+                 jobs: int | None = None, slews=None) -> DelayTables:
+    """Only the NLDM benches of characterize() (what a grader's bands and Liberty check need), at
+    every index_1 slew or at ``slews`` (ns, points of index_1)."""
     corner = _corner(corner)
     check_kit()
     rundir = prepare_rundir(Path(workdir) / spec.name / corner.name / "nldm")
-    slews = [s * NS for s in delay_slews()]
+    if slews is not None and any(s not in delay_slews() for s in slews):
+        raise CharacterizationError(f"slews {slews} are not all NLDM index_1 points {delay_slews()}")
+    slews = [s * NS for s in (delay_slews() if slews is None else slews)]
     loads = [c * PF for c in delay_loads()]
     with ThreadPoolExecutor(max_workers=jobs or default_jobs()) as pool:
         sim = B.Sim(spec, corner, rundir, pool)

@@ -21,4 +21,4 @@ Abutment array (every cell beside itself, mirrored, and beside sg13g2_inv_1 and 
 
 Primitive gallery (MOS fingers from the minimum contacted width to the row's widest, four fingers sharing diffusion, contacts, poly contacts and straps, Metal1, Via1, Metal2): 0 DRC errors.
 
-Wall time: layout 47.2 s, drc+lvs 93.6 s, pex 1.7 s, function 45.4 s, clock-stop benches 8.4 s, characterization 650.0 s, views 0.1 s, reports 0.5 s on 8 cores.
+Wall time: layout 10.1 s, drc+lvs 37.3 s, pex 0.9 s, function 20.8 s, clock-stop benches 3.9 s, characterization 357.9 s, views 0.2 s, reports 0.8 s on 8 cores.

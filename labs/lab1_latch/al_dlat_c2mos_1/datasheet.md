@@ -25,7 +25,7 @@ Compared with the kit cell sg13g2_dlhq_1, simulated from the kit's schematic net
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 10.25 | 4.56 | - | 8.07 | 3.51 | - |
 | GATE capacitance, fF | mean of rise and fall | 7.13 | 3.21 | 2.28 | 6.92 | 3.04 | 2.13 |
 | D capacitance, fF | mean of rise and fall | 3.35 | 2.74 | 2.28 | 3.26 | 2.61 | 2.13 |
-| leakage, pW | mean over the static states | 175.3 | 326.9 | 368.5 | 887.2 | 1676.9 | 1700.6 |
+| leakage, pW | mean over the static states | 175.3 | 327.5 | 368.5 | 887.2 | 1676.9 | 1700.6 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

@@ -25,7 +25,7 @@ Compared with the kit cell sg13g2_dlhq_1, simulated from the kit's schematic net
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 12.84 | 4.56 | - | 10.22 | 3.51 | - |
 | GATE capacitance, fF | mean of rise and fall | 8.97 | 3.21 | 2.28 | 8.83 | 3.04 | 2.13 |
 | D capacitance, fF | mean of rise and fall | 3.66 | 2.74 | 2.28 | 3.57 | 2.61 | 2.13 |
-| leakage, pW | mean over the static states | 189.5 | 326.9 | 368.5 | 1066.6 | 1676.9 | 1700.6 |
+| leakage, pW | mean over the static states | 190.3 | 327.5 | 368.5 | 1067.3 | 1676.9 | 1700.6 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

@@ -24,7 +24,7 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 9.00 | 5.29 | - | 7.12 | 4.09 | - |
 | CLK capacitance, fF | mean of rise and fall | 6.74 | 3.73 | 2.80 | 6.55 | 3.54 | 2.61 |
 | D capacitance, fF | mean of rise and fall | 3.39 | 1.70 | 1.55 | 3.32 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 106.1 | 545.9 | 567.0 | 759.8 | 2784.3 | 2633.7 |
+| leakage, pW | mean over the static states | 107.6 | 545.9 | 567.0 | 761.0 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

@@ -24,7 +24,7 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 11.97 | 5.29 | - | 9.60 | 4.09 | - |
 | CLK capacitance, fF | mean of rise and fall | 8.70 | 3.73 | 2.80 | 8.53 | 3.54 | 2.61 |
 | D capacitance, fF | mean of rise and fall | 4.20 | 1.70 | 1.55 | 4.09 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 212.5 | 545.9 | 567.0 | 1004.5 | 2784.3 | 2633.7 |
+| leakage, pW | mean over the static states | 214.1 | 545.9 | 567.0 | 1005.7 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

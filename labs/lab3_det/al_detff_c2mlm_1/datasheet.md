@@ -26,7 +26,7 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 49.44 | 26.89 | - | 39.73 | 21.25 | - |
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 22.54 | 5.29 | - | 17.92 | 4.09 | - |
 | CLK capacitance, fF | mean of rise and fall | 15.90 | 3.73 | 2.80 | 15.45 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 8.93 | 1.70 | 1.55 | 8.66 | 1.61 | 1.46 |
+| D capacitance, fF | mean of rise and fall | 8.97 | 1.70 | 1.55 | 8.66 | 1.61 | 1.46 |
 | leakage, pW | mean over the static states | 351.8 | 545.9 | 567.0 | 1695.7 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).

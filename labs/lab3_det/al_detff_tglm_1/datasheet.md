@@ -27,7 +27,7 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 7.36 | 5.29 | - | 5.75 | 4.09 | - |
 | CLK capacitance, fF | mean of rise and fall | 5.16 | 3.73 | 2.80 | 4.97 | 3.54 | 2.61 |
 | D capacitance, fF | mean of rise and fall | 2.55 | 1.70 | 1.55 | 2.48 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 408.6 | 545.9 | 567.0 | 2185.8 | 2784.3 | 2633.7 |
+| leakage, pW | mean over the static states | 407.9 | 545.9 | 567.0 | 2185.8 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

@@ -23,11 +23,11 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -149.1 / -95.3 | -49.0 / -26.2 | -56.2 / -31.8 | -240.3 / -145.7 | -75.4 / -35.5 | -92.9 / -46.5 |
 | hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -73.6 / -152.7 | - | - | -117.1 / -242.0 | - | - |
 | max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1077 / 2154 | 2726 / 2726 | - | 697 / 1394 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 41.85 | 26.89 | - | 34.02 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 39.67 | 5.29 | - | 31.38 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 27.94 | 3.73 | 2.80 | 27.10 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 5.04 | 1.70 | 1.55 | 4.80 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 391.9 | 545.9 | 567.0 | 2048.0 | 2784.3 | 2633.7 |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 41.85 | 26.89 | - | 34.05 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 39.67 | 5.29 | - | 31.34 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 27.96 | 3.73 | 2.80 | 27.13 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 5.02 | 1.70 | 1.55 | 4.81 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 391.7 | 545.9 | 567.0 | 2048.0 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

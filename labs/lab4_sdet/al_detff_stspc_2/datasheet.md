@@ -26,7 +26,7 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 66.44 | 26.89 | - | 54.39 | 21.25 | - |
 | clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 58.60 | 5.29 | - | 46.08 | 4.09 | - |
 | CLK capacitance, fF | mean of rise and fall | 41.66 | 3.73 | 2.80 | 40.26 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 4.76 | 1.70 | 1.55 | 4.79 | 1.61 | 1.46 |
+| D capacitance, fF | mean of rise and fall | 4.88 | 1.70 | 1.55 | 4.79 | 1.61 | 1.46 |
 | leakage, pW | mean over the static states | 624.0 | 545.9 | 567.0 | 3315.9 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).

@@ -23,11 +23,11 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 | hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -162.1 / -100.1 | -49.0 / -26.2 | -56.2 / -31.8 | -266.3 / -153.7 | -75.4 / -35.5 | -92.9 / -46.5 |
 | hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -78.5 / -173.2 | - | - | -124.4 / -274.3 | - | - |
 | max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1057 / 2114 | 2726 / 2726 | - | 681 / 1362 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 96.41 | 26.89 | - | 78.59 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 88.27 | 5.29 | - | 69.42 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 62.63 | 3.73 | 2.80 | 60.58 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 4.80 | 1.70 | 1.55 | 4.57 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 994.5 | 545.9 | 567.0 | 5292.4 | 2784.3 | 2633.7 |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 96.32 | 26.89 | - | 78.64 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 88.43 | 5.29 | - | 69.42 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 62.68 | 3.73 | 2.80 | 60.57 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 4.87 | 1.70 | 1.55 | 4.58 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 992.6 | 545.9 | 567.0 | 5292.8 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

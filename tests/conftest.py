@@ -1,21 +1,115 @@
-"""Shared fixtures: one run of the library flow per test session (nothing reused from earlier
-runs: the flow rebuilds every cell from its lab sources into build/)."""
+"""Shared fixtures: one run of the library flow and one of the demonstration block per test session
+(nothing reused from earlier runs: both rebuild from the lab sources into build/).
+
+The two long runs start together, in the background, once the tests are collected (those of them
+that the session's tests need): both take the same layouts, drawn once, first; on a 2-core machine
+each fills the cores the other leaves idle (the block's flow is mostly one thread at a time), and
+the tests that need neither run meanwhile. A test that needs one waits only for that one."""
 import functools
+import os
+import subprocess
+import sys
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import pytest
 
 from avantlatch import flow
 
+ROOT = flow.ROOT
+LONG_RUNS = ("library_build", "routed_block")    # fixtures that stand for the two long runs
+_needed: set[str] = set()
+_started: dict[str, Future] = {}
+_lock = threading.Lock()
+_pool = ThreadPoolExecutor(max_workers=len(LONG_RUNS), thread_name_prefix="long-run")
+
+
+def _block_reused() -> bool:
+    return bool(os.environ.get("AVANT_BLOCK_REUSE")) and (ROOT / "build" / "block" / "sim.json").exists()
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "alone: run last, after the long runs, with the machine to itself "
+                                       "(a test that times itself)")
+
+
+def _turn(item) -> int:
+    """Tests that need neither long run go first (while those run), then the block's, then the
+    library's, and those marked alone last."""
+    if item.get_closest_marker("alone"):
+        return 3
+    return 2 if "library_build" in item.fixturenames else 1 if "routed_block" in item.fixturenames else 0
+
+
+def pytest_collection_modifyitems(items):
+    _needed.update(name for item in items for name in item.fixturenames if name in LONG_RUNS)
+    if _block_reused():
+        _needed.discard("routed_block")
+    items.sort(key=_turn)     # stable: each group keeps the files' order
+
+
+def pytest_collection_finish(session):
+    if _needed and not session.config.option.collectonly:
+        long_run(sorted(_needed)[0])
+
+
+def pytest_sessionfinish(session):
+    running = [name for name, run in _started.items() if not run.done()]
+    if running:   # a session cut short (-x, a failure in a fixture): the runs end before pytest does
+        print(f"\nwaiting for the long runs still going: {', '.join(running)}", file=sys.stderr)
+
 
 @functools.lru_cache(maxsize=None)
+def layouts() -> dict:
+    """Every cell's layout (build/gds/), once per session, for both long runs."""
+    return flow.run([], flow.BUILD)
+
+
+def _library_flow() -> dict:
+    return flow.run(flow.EVERYTHING, flow.BUILD, laid_out=layouts())
+
+
+def _block_flow() -> subprocess.CompletedProcess:
+    """block/block_flow.py all (OpenROAD-flow-scripts and the block's sign-off), on the layouts."""
+    report = ROOT / "build" / "block" / "block.md"
+    return subprocess.run([sys.executable, str(ROOT / "block" / "block_flow.py"), "all", "--report", str(report)],
+                          capture_output=True, text=True)
+
+
+_RUNS = {"library_build": _library_flow, "routed_block": _block_flow}
+
+
+def long_run(name: str) -> Future:
+    """The long run ``name`` (see LONG_RUNS), started now if it is not yet, together with the
+    other one when this session needs it too (after the layouts, drawn here, in this thread)."""
+    with _lock:
+        layouts()
+        for other in (name, *sorted(_needed - {name})):
+            if other not in _started:
+                _started[other] = _pool.submit(_RUNS[other])
+        return _started[name]
+
+
 def build_library() -> dict:
-    """The library flow, once per test session (tests that only need the kit reference cells'
-    characterization, which the flow also does, take it from here instead of running it again)."""
-    return flow.run(flow.EVERYTHING, flow.BUILD)
+    """The library flow: layouts, kit DRC (cells, abutment array, primitive gallery), kit LVS,
+    PEX, the function check of every extracted cell at both corners, characterization of our
+    cells and of the kit reference cells, and the views."""
+    return long_run("library_build").result()
 
 
 @pytest.fixture(scope="session")
 def library_build():
-    """Layouts, kit DRC (cells, abutment array, primitive gallery), kit LVS, PEX, the function
-    check of every extracted cell at both corners, characterization and the views."""
     return build_library()
+
+
+@pytest.fixture(scope="session")
+def routed_block():
+    """The demonstration block placed, routed and signed off (build/block/); its flow record.
+    AVANT_BLOCK_REUSE=1 takes build/block/ of an earlier `make -C block` instead (development)."""
+    sys.path.insert(0, str(ROOT / "block"))
+    import block_flow
+
+    if not _block_reused():
+        proc = long_run("routed_block").result()
+        assert proc.returncode == 0, f"make -C block failed:\n{proc.stderr[-4000:]}"
+    return block_flow.read_json("flow")

@@ -1,11 +1,9 @@
 """The demonstration block (block/): every cell of lib/ in the structural netlist, then one run of
 OpenROAD-flow-scripts and the sign-off on the routed block: kit DRC clean, kit LVS match, the
 gate-level simulation shifts on both clock edges and counts, OpenSTA times both clock edges at both
-corners. The flow runs once per session (a few minutes); AVANT_BLOCK_REUSE=1 reuses build/block/
-from an earlier `make -C block` instead (development only)."""
-import os
+corners. The flow runs once per session (conftest.routed_block, beside the library flow);
+AVANT_BLOCK_REUSE=1 reuses build/block/ from an earlier `make -C block` instead (development only)."""
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -110,16 +108,6 @@ END x
 
 
 # ------------------------------------------------------------------------------ the routed block
-@pytest.fixture(scope="session")
-def routed_block():
-    if not (os.environ.get("AVANT_BLOCK_REUSE") and (block_flow.BUILD / "sim.json").exists()):
-        proc = subprocess.run([sys.executable, str(ROOT / "block" / "block_flow.py"), "all",
-                               "--report", str(block_flow.BUILD / "block.md")],
-                              capture_output=True, text=True)
-        assert proc.returncode == 0, f"make -C block failed:\n{proc.stderr[-4000:]}"
-    return block_flow.read_json("flow")
-
-
 def test_routed_block_holds_every_lib_cell(routed_block):
     routed = block_flow.result("6_final.v").read_text()
     missing = [c for c in lib_cells() if not re.search(rf"^\s*{c}\s", routed, re.MULTILINE)]

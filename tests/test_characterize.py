@@ -1,22 +1,23 @@
-"""Characterization stage on the kit's own flops (compared with the kit Liberty) and on the
-hand-written dual-edge flop of tests/cases/. Results are shared with test_liberty / test_verilog
-through `result()` (one characterization per cell and corner per test session)."""
+"""Characterization stage on the kit's own flops (compared with the kit Liberty) and on a dual-edge
+flop of the library (al_detff_tglm_1: two TG latches and a TG mux), and its bad input on the
+hand-written cases of tests/cases/. Every characterization is the library flow's (one per cell and
+corner per test session, shared with test_liberty, test_verilog and test_datasheet)."""
 from __future__ import annotations
 
 import functools
 import json
 import os
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from avantlatch import flow, kit
+from avantlatch import flow, kit, library
 from avantlatch.characterize import (CORNERS, CellSpec, CharacterizationError, Corner, characterize,
                                      check_function, kit_cell_spec, kit_liberty_table, load_result,
                                      subckt_ports)
 from avantlatch.characterize import benches, ngspice
+from avantlatch.characterize.spec import CellResult
 from avantlatch.characterize.core import KIT_CELLS, REF_LOAD, REF_SLEW, summary, table_at
 from conftest import build_library
 
@@ -24,28 +25,29 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 WORKDIR = ROOT / "build" / "char-test"
 JOBS = len(os.sched_getaffinity(0))
+DET = "al_detff_tglm_1"        # the library's dual-edge flop these tests look at
+pytestmark = pytest.mark.usefixtures("library_build")   # results of the library flow
 
 
 def det_spec(name="det_latchmux_1") -> CellSpec:
+    """A hand-written dual-edge flop of tests/cases/ (for the bad-input tests)."""
     return CellSpec(name=name, kind="detff", clock="CLK", data="D", output="Q",
                     netlist=CASES / f"{name}.spice", subckt=name, area=20.0)
 
 
 def spec_of(cell: str) -> CellSpec:
-    return det_spec(cell) if cell.startswith("det_") else kit_cell_spec(cell, WORKDIR)
+    """A kit reference cell's spec (its schematic), or a library cell's (its extracted netlist)."""
+    if cell in KIT_CELLS:
+        return kit_cell_spec(cell, WORKDIR)
+    built = build_library()
+    return flow.cell_spec(library.cell(cell), built["pex"][cell], built["layouts"][cell]["width"])
 
 
 @functools.lru_cache(maxsize=None)
-def result(cell: str, corner: str):
-    """The kit cells' results are the library flow's (it characterizes them with the same
-    characterize() for the datasheets); the test DET flop is characterized here."""
-    if cell in KIT_CELLS:
-        build_library()
-        return load_result(flow.BUILD / "char", cell, corner)
-    t0 = time.monotonic()
-    r = characterize(spec_of(cell), corner, workdir=WORKDIR, jobs=JOBS)
-    print(f"\n{cell} {corner}: characterized in {time.monotonic() - t0:.1f} s wall with {JOBS} jobs")
-    return r
+def result(cell: str, corner: str) -> CellResult:
+    """A kit reference cell's or a library cell's result at a corner, as the library flow wrote it."""
+    build_library()
+    return load_result(flow.BUILD / "char", cell, corner)
 
 
 def kit_at(cell, corner, pin, timing_type, table):
@@ -143,7 +145,7 @@ def test_slow_corner_dfrbp():
 # --- the dual-edge flop -------------------------------------------------------------------------------
 
 def test_det_has_both_edge_arcs_and_constraints():
-    r = result("det_latchmux_1", "typ")
+    r = result(DET, "typ")
     assert {a.timing_type for a in r.arcs} == {"rising_edge", "falling_edge"}
     assert {c.timing_type for c in r.constraints} == {"setup_rising", "hold_rising", "setup_falling", "hold_falling"}
     for a in r.arcs:
@@ -158,7 +160,7 @@ def test_det_has_both_edge_arcs_and_constraints():
 
 def test_det_setup_hold_window_is_positive():
     """Setup + hold (same data direction, same edge) is the width of the sampling window: > 0."""
-    r = result("det_latchmux_1", "typ")
+    r = result(DET, "typ")
     for edge in ("rising", "falling"):
         su, ho = r.constraint(f"setup_{edge}"), r.constraint(f"hold_{edge}")
         for table in ("rise_constraint", "fall_constraint"):
@@ -169,7 +171,7 @@ def test_det_setup_hold_window_is_positive():
 
 # --- physical cross-checks ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "det_latchmux_1"])
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbp_1", "sg13g2_dlhq_1", DET])
 def test_clock_source_energy_is_pin_charge(cell):
     """What the clock source delivers per cycle is C_clock * VDD^2 (two measurements, two benches)."""
     r = result(cell, "typ")
@@ -207,10 +209,11 @@ def test_toggle_rate_is_a_boundary():
 
 
 def test_json_written_and_read_back():
-    r = result("det_latchmux_1", "typ")
-    path = WORKDIR / "det_latchmux_1" / "typ.json"
-    assert json.loads(path.read_text())["cell"] == "det_latchmux_1"
-    assert load_result(WORKDIR, "det_latchmux_1", "typ") == r
+    """The flow's JSON of a result holds every figure: written again and read back, it is equal."""
+    r = result(DET, "typ")
+    assert json.loads((flow.BUILD / "char" / DET / "typ.json").read_text())["cell"] == DET
+    again = CellResult.from_json(json.loads(json.dumps(r.to_json())))
+    assert again == r and again.arcs and again.constraints and again.toggle and again.energy
 
 
 # --- bad input ----------------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
-"""datasheet.md with its two SVG pictures, for the dual-edge flop of tests/cases/ beside the kit
-sg13g2_dfrbp_1: the numbers of the results and of the kit Liberty, both edges, the lab lines,
+"""datasheet.md with its two SVG pictures, for a dual-edge flop of the library (its results from the
+library flow, a small stand-in layout) beside the kit sg13g2_dfrbp_1: the numbers of the results and of the kit Liberty, both edges, the lab lines,
 well-formed small SVGs, the same files when regenerated, nothing written on bad input."""
 from __future__ import annotations
 
@@ -12,10 +12,11 @@ from avantlatch import kit
 from avantlatch.library import CellInfo
 from avantlatch.views.datasheet import write_datasheet
 from avantlatch.views.figures import headline
-from test_characterize import CASES, WORKDIR, result
+from test_characterize import DET, WORKDIR, result
 
 OUT = WORKDIR / "datasheet"
-INFO = CellInfo(name="det_latchmux_1", lab="tests", folder=CASES, function="detff", clock="CLK", data="D",
+pytestmark = pytest.mark.usefixtures("library_build")   # results of the library flow
+INFO = CellInfo(name=DET, lab="tests", folder=OUT, function="detff", clock="CLK", data="D",
                 output="Q", compare="sg13g2_dfrbp_1", summary="Dual-edge flip-flop of two TG latches and a TG mux")
 EXTRAS = {"clock load": "12 transistors", "lowest clock frequency": "static: none"}
 SVG = "{http://www.w3.org/2000/svg}"
@@ -24,7 +25,7 @@ SVG = "{http://www.w3.org/2000/svg}"
 def layout_gds(folder):
     """A small stand-in layout (kit layers, a boundary and pin labels) for the picture."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = lib.new_cell("det_latchmux_1")
+    cell = lib.new_cell(DET)
     for name, box in (("NWell", (0, 1.75, 4.8, 4.17)), ("Activ", (0.3, 0.3, 4.5, 1.0)), ("GatPoly", (1, 0.1, 1.13, 3.6)),
                       ("Metal1", (0, -0.22, 4.8, 0.22)), ("Metal1", (0, 3.56, 4.8, 4.0)), ("Cont", (0.5, 0.5, 0.66, 0.66)),
                       ("prBoundary", (0, 0, 4.8, 3.78))):
@@ -33,7 +34,7 @@ def layout_gds(folder):
     for text, x in (("D", 0.6), ("CLK", 2.0), ("Q", 4.0)):
         layer, dtype = kit.LAYERS["Metal1.text"]
         cell.add(gdstk.Label(text, (x, 1.9), layer=layer, texttype=dtype))
-    path = folder / "det_latchmux_1.gds"
+    path = folder / f"{DET}.gds"
     lib.write_gds(str(path))
     return path
 
@@ -41,7 +42,7 @@ def layout_gds(folder):
 @pytest.fixture(scope="module")
 def sheet(tmp_path_factory):
     gds = layout_gds(tmp_path_factory.mktemp("gds"))
-    ours = {c: result("det_latchmux_1", c) for c in ("typ", "slow")}
+    ours = {c: result(DET, c) for c in ("typ", "slow")}
     theirs = {c: result("sg13g2_dfrbp_1", c) for c in ("typ", "slow")}
     md = write_datasheet(INFO, ours, theirs, gds, OUT, EXTRAS)
     return ours, theirs, gds, md
@@ -50,7 +51,7 @@ def sheet(tmp_path_factory):
 def test_files_and_regeneration(sheet):
     ours, theirs, gds, md = sheet
     files = sorted(p.name for p in OUT.iterdir())
-    assert files == ["datasheet.md", "det_latchmux_1_layout.svg", "det_latchmux_1_waveform.svg"]
+    assert files == sorted(["datasheet.md", f"{DET}_layout.svg", f"{DET}_waveform.svg"])
     before = {p.name: p.read_bytes() for p in OUT.iterdir()}
     write_datasheet(INFO, ours, theirs, gds, OUT, EXTRAS)
     assert {p.name: p.read_bytes() for p in OUT.iterdir()} == before
@@ -59,9 +60,9 @@ def test_files_and_regeneration(sheet):
 def test_page_numbers(sheet):
     ours, theirs, _, md = sheet
     text = md.read_text()
-    assert text.startswith("# det_latchmux_1\n")
+    assert text.startswith(f"# {DET}\n")
     assert "Q takes D at every rising and every falling clock edge" in text
-    assert "![layout of det_latchmux_1](det_latchmux_1_layout.svg)" in text
+    assert f"![layout of {DET}]({DET}_layout.svg)" in text
     h, k = headline(ours["typ"]), headline(theirs["typ"])
     rise = h["ck_q_ps"]["rising_edge"]
     fall = h["ck_q_ps"]["falling_edge"]
@@ -77,20 +78,20 @@ def test_page_numbers(sheet):
             assert f"| {check} ({edge} clock edge), D rise / fall, ps |" in text
     assert f"{h['energy_25pct']['clock_source_fj_per_cycle']:.2f}" in text
     assert "- clock load: 12 transistors" in text and "- lowest clock frequency: static: none" in text
-    assert "20.00 um2" in text
+    assert f"{ours['typ'].area:.2f} um2" in text
 
 
 def test_svgs_are_small_and_well_formed(sheet):
-    layout = ET.parse(OUT / "det_latchmux_1_layout.svg").getroot()
+    layout = ET.parse(OUT / f"{DET}_layout.svg").getroot()
     titles = {t.text for t in layout.iter(SVG + "title")}
     assert {"NWell", "Activ", "GatPoly", "Metal1", "Cont"} <= titles
     assert {t.text for t in layout.iter(SVG + "text")} == {"D", "CLK", "Q"}
-    wave = ET.parse(OUT / "det_latchmux_1_waveform.svg").getroot()
+    wave = ET.parse(OUT / f"{DET}_waveform.svg").getroot()
     lines = list(wave.iter(SVG + "polyline"))
     assert len(lines) == 3
     points = sum(len(l.get("points").split()) for l in lines)
     assert 20 < points < 600
-    for name in ("det_latchmux_1_layout.svg", "det_latchmux_1_waveform.svg"):
+    for name in (f"{DET}_layout.svg", f"{DET}_waveform.svg"):
         assert (OUT / name).stat().st_size < 40_000
 
 

@@ -9,16 +9,17 @@ import pytest
 
 from avantlatch.netlist import read_schematic
 from avantlatch.views.figures import clock_load_of, headline, write_figures
-from test_characterize import CASES, WORKDIR, result
+from test_characterize import CASES, DET, WORKDIR, result
 
 OUT = WORKDIR / "figures"
+pytestmark = pytest.mark.usefixtures("library_build")   # results of the library flow
 META = {"wall_s": {"characterization": 123.4}, "nproc": 2,
-        "cells": {"det_latchmux_1": {"lab": "tests", "transistors": 32, "clock_load": 12}}}
+        "cells": {DET: {"lab": "tests", "transistors": 32, "clock_load": 12}}}
 
 
 @pytest.fixture(scope="module")
 def written():
-    cells = {"det_latchmux_1": {c: result("det_latchmux_1", c) for c in ("typ", "slow")}}
+    cells = {DET: {c: result(DET, c) for c in ("typ", "slow")}}
     kits = {"sg13g2_dfrbp_1": {c: result("sg13g2_dfrbp_1", c) for c in ("typ", "slow")},
             "sg13g2_dlhq_1": {"typ": result("sg13g2_dlhq_1", "typ")}}
     paths = write_figures(cells, kits, OUT / "figures.json", OUT / "figures.md", META)
@@ -36,8 +37,8 @@ def test_regenerating_gives_the_same_files(written):
 def test_cell_numbers_are_the_results(written):
     cells, kits, (js, md) = written
     data = json.loads(js.read_text())
-    r = cells["det_latchmux_1"]["typ"]
-    h = data["cells"]["det_latchmux_1"]["typ"]
+    r = cells[DET]["typ"]
+    h = data["cells"][DET]["typ"]
     assert h["leakage_pw"] == round(r.leakage["cell_leakage_power"], 1)
     assert h["toggle"]["data_mbps"] == round(r.toggle["data_mbps"])
     assert h["energy_25pct"]["clock_source_fj_per_cycle"] == round(r.energy["25pct"]["clock_source_fj_per_cycle"], 2)
@@ -45,14 +46,14 @@ def test_cell_numbers_are_the_results(written):
     assert h["setup_ps"]["falling"]["rise"] == round(r.constraint("setup_falling").rise_constraint[0][0] * 1e3, 1)
     assert data["kit"]["sg13g2_dfrbp_1"]["slow"]["ck_q_ps"]["rising_edge"]["rise"] == pytest.approx(317, rel=0.05)
     text = md.read_text()
-    assert f"| det_latchmux_1 | tests | typ | 20.00 |" in text
+    assert f"| {DET} | tests | typ | {r.area:.2f} |" in text
     assert f"{h['energy_25pct']['vdd_fj_per_cycle']:.2f}" in text
 
 
 def test_det_shown_at_the_same_data_rate(written):
     _, _, (js, _) = written
     rows = {(r["cell"], r["corner"]): r for r in json.loads(js.read_text())["det_same_data_rate"]}
-    det, dff = rows[("det_latchmux_1", "typ")], rows[("sg13g2_dfrbp_1", "typ")]
+    det, dff = rows[(DET, "typ")], rows[("sg13g2_dfrbp_1", "typ")]
     assert det["data_mbps"] == dff["data_mbps"] == 100
     assert det["clock_mhz"] == 50 and dff["clock_mhz"] == 100
     for row in (det, dff):
@@ -63,9 +64,9 @@ def test_det_shown_at_the_same_data_rate(written):
 def test_table_i_rows(written):
     cells, _, (js, md) = written
     rows = json.loads(js.read_text())["table_i"]
-    assert [(r["cell"], r["corner"]) for r in rows] == [("det_latchmux_1", "typ"), ("det_latchmux_1", "slow")]
+    assert [(r["cell"], r["corner"]) for r in rows] == [(DET, "typ"), (DET, "slow")]
     r = rows[0]
-    res = cells["det_latchmux_1"]["typ"]
+    res = cells[DET]["typ"]
     ck = headline(res)["ck_q_ps"]
     assert r["ck_q_ps"] == max(ck["rising_edge"]["rise"], ck["rising_edge"]["fall"],
                                ck["falling_edge"]["rise"], ck["falling_edge"]["fall"])

@@ -12,6 +12,9 @@ import pytest
 from avantlatch import flow
 from avantlatch.grade import grade
 
+# After the long runs, alone: test_grading_takes_under_two_minutes times a grading on this machine.
+pytestmark = pytest.mark.alone
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LABS = ROOT / "labs"

@@ -9,10 +9,11 @@ import pytest
 
 from avantlatch import kit
 from avantlatch.views.liberty import library_name, render_liberty, write_liberty
-from test_characterize import WORKDIR, result
+from test_characterize import DET, WORKDIR, result
 
-CELLS = {"typ": ["det_latchmux_1", "sg13g2_dfrbp_1", "sg13g2_dlhq_1"], "slow": ["det_latchmux_1", "sg13g2_dfrbp_1"]}
+CELLS = {"typ": [DET, "sg13g2_dfrbp_1", "sg13g2_dlhq_1"], "slow": [DET, "sg13g2_dfrbp_1"]}
 LIBDIR = WORKDIR / "lib"
+pytestmark = pytest.mark.usefixtures("library_build")   # results of the library flow
 
 
 @pytest.fixture(scope="module", params=["typ", "slow"])
@@ -69,8 +70,8 @@ def test_det_pipeline_times_on_both_edges(liberty):
     corner, path = liberty
     (LIBDIR / "det_pair.v").write_text(
         "module det_pair (clk, din, dout);\n  input clk, din;\n  output dout;\n  wire n1;\n"
-        "  det_latchmux_1 u1 (.D(din), .CLK(clk), .Q(n1));\n"
-        "  det_latchmux_1 u2 (.D(n1), .CLK(clk), .Q(dout));\nendmodule\n")
+        f"  {DET} u1 (.D(din), .CLK(clk), .Q(n1));\n"
+        f"  {DET} u2 (.D(n1), .CLK(clk), .Q(dout));\nendmodule\n")
     out = sta(f"""read_liberty {path}
 read_verilog det_pair.v
 link_design det_pair
@@ -89,7 +90,7 @@ report_checks -from [get_pins u1/CLK] -to [get_pins u2/D] -path_delay min -group
     pairs = set(zip(starts, ends))
     assert pairs == {("rising", "rising"), ("rising", "falling"), ("falling", "rising"), ("falling", "falling")}, out
     # the half-cycle paths see the real CK->Q and setup of the DET
-    r = result("det_latchmux_1", corner)
+    r = result(DET, corner)
     assert "library setup time" in out and "library hold time" in out
     slacks = [float(s) for s in re.findall(r"(-?\d+\.\d+)\s+slack \(MET\)", out)]
     assert len(slacks) >= 8 and min(slacks) > 0

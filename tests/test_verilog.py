@@ -10,16 +10,17 @@ import pytest
 from avantlatch import kit
 from avantlatch.characterize import CellSpec
 from avantlatch.views.verilog import render_verilog, write_verilog
-from test_characterize import WORKDIR, det_spec, result, spec_of
+from test_characterize import DET, WORKDIR, det_spec, result, spec_of
 
 VDIR = WORKDIR / "verilog"
-CELLS = ["det_latchmux_1", "sg13g2_dlhq_1", "sg13g2_dfrbp_1"]
+pytestmark = pytest.mark.usefixtures("library_build")   # results of the library flow
+CELLS = [DET, "sg13g2_dlhq_1", "sg13g2_dfrbp_1"]
 
 TB = """`timescale 1ps/1ps
 module tb;
   reg d = 0, ck = 0, g = 0;
   wire q_det, q_lat, q_ff;
-  det_latchmux_1 u_det (.Q(q_det), .D(d), .CLK(ck));
+  {det} u_det (.Q(q_det), .D(d), .CLK(ck));
   sg13g2_dlhq_1 u_lat (.Q(q_lat), .D(d), .GATE(g));
   sg13g2_dfrbp_1 u_ff (.Q(q_ff), .D(d), .CLK(ck), .RESET_B(1'b1));
   initial begin
@@ -33,13 +34,13 @@ module tb;
     $finish;
   end
 endmodule
-"""
+""".format(det=DET)
 
 SDF = """(DELAYFILE (SDFVERSION "3.0") (DESIGN "tb") (TIMESCALE 1ns)
- (CELL (CELLTYPE "det_latchmux_1") (INSTANCE u_det)
+ (CELL (CELLTYPE "{det}") (INSTANCE u_det)
   (DELAY (ABSOLUTE (IOPATH (posedge CLK) Q (0.6:0.6:0.6) (0.6:0.6:0.6))
                    (IOPATH (negedge CLK) Q (0.6:0.6:0.6) (0.6:0.6:0.6))))))
-"""
+""".format(det=DET)
 
 
 @pytest.fixture(scope="module")
@@ -86,8 +87,8 @@ def test_sdf_changes_the_delay(models):
                        capture_output=True)
         run = subprocess.run([vvp, "-n", str(exe)], cwd=VDIR, capture_output=True, text=True)
         outs[name] = next(l.split()[1] for l in run.stdout.splitlines() if l.startswith("T1"))
-    assert result("det_latchmux_1", "typ").arc("rising_edge").cell_rise[1][1] < 0.4
-    assert outs == {"plain": "1", "sdf": "x"}     # 400 ps after the edge: done at ~0.26 ns, not at 0.6 ns
+    assert result(DET, "typ").arc("rising_edge").cell_rise[1][1] < 0.4
+    assert outs == {"plain": "1", "sdf": "x"}     # 400 ps after the edge: done below 0.4 ns, not at 0.6 ns
 
 
 def specify_arcs(text: str, module: str) -> set:

@@ -15,7 +15,7 @@ import json
 import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -77,8 +77,6 @@ def stage_signoff(cells, layouts: dict, build: Path, jobs: int) -> dict:
     gds = {c.name: Path(layouts[c.name]["gds"]) for c in cells}
     array_gds, array_top = abutment.abutment_array(gds, KIT_NEIGHBOURS, build / "abutment" / "abutment.gds")
     gallery_gds = write_gds(gallery.build(), build / "gallery" / f"{gallery.NAME}.gds")
-    from concurrent.futures import ThreadPoolExecutor
-
     # One batched DRC run (the deck's start-up is most of a cell's time) beside the LVS runs.
     with ThreadPoolExecutor(1) as pool:
         drc_job = pool.submit(signoff.drc_many, {**gds, array_top: array_gds, gallery.NAME: gallery_gds},
@@ -103,7 +101,8 @@ def _extract_one(gds: str, name: str, out: str) -> str:
 
 def stage_pex(cells, layouts: dict, build: Path, jobs: int) -> dict:
     out = build / "pex"
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    # threads: the work is Magic's, in its own processes (and the flow may itself run in a thread)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {c.name: pool.submit(_extract_one, layouts[c.name]["gds"], c.name, str(out)) for c in cells}
         return {name: fut.result() for name, fut in futures.items()}
 
@@ -123,8 +122,6 @@ def _pairs(items, corners):
 def stage_char(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
     """Characterize every cell (extracted netlist) and the kit reference cells at both corners.
     Several (cell, corner) runs go at once, each with a share of the cores."""
-    from concurrent.futures import ThreadPoolExecutor
-
     from .characterize import CORNERS, characterize, characterize_kit_cell
 
     workdir = build / "char"
@@ -150,8 +147,6 @@ def stage_char(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
 
 def stage_function(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
     """Extracted netlist against the Verilog model, random stimulus, both corners."""
-    from concurrent.futures import ThreadPoolExecutor
-
     from .characterize import CORNERS, check_function
 
     specs = {c.name: cell_spec(c, pex[c.name], layouts[c.name]["width"]) for c in cells}
@@ -169,8 +164,6 @@ def stage_function(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> d
 def stage_hold(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
     """The clock-stop benches that a cell.toml asks for: the 1 us static hold at both corners, and
     a dynamic cell's longest stop at each level at slow 125 C (its lowest clock frequency)."""
-    from concurrent.futures import ThreadPoolExecutor
-
     from .characterize import CORNERS
     from .characterize.hold import longest_hold, lowest_clock_frequency, static_hold
 
@@ -302,12 +295,22 @@ def signoff_report(cells, layouts: dict, signoff: dict, seconds: dict) -> str:
 
 
 # ---- driver -------------------------------------------------------------------------------------
-def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=None) -> dict:
+def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=None,
+        laid_out: dict | None = None) -> dict:
+    """The stages in order into ``build``. ``laid_out``: the result of an earlier run([]) of the same
+    cells in this process, whose layouts the later stages then take instead of drawing them again
+    (the tests share one set of layouts between this flow and the demonstration block)."""
     jobs = jobs or default_jobs()
     cells = [c for c in library.cells() if not names or c.name in names]
     timer = Timer()
     out = {"cells": [c.name for c in cells]}
-    out["layouts"] = timer.run("layout", stage_cells, cells, build, jobs)
+    if laid_out is not None:
+        if laid_out["cells"] != out["cells"]:
+            raise ValueError(f"laid_out holds {laid_out['cells']}, not {out['cells']}")
+        out["layouts"] = laid_out["layouts"]
+        timer.stages["layout"] = laid_out["seconds"]["layout"]
+    else:
+        out["layouts"] = timer.run("layout", stage_cells, cells, build, jobs)
     if "signoff" in stages:
         out["signoff"] = timer.run("drc+lvs", stage_signoff, cells, out["layouts"], build, jobs)
     if "pex" in stages:

@@ -36,11 +36,12 @@ module tb;
 endmodule
 """.format(det=DET)
 
+SDF_PS = 600          # the SDF's CK->Q of the DET, longer than its model's
 SDF = """(DELAYFILE (SDFVERSION "3.0") (DESIGN "tb") (TIMESCALE 1ns)
  (CELL (CELLTYPE "{det}") (INSTANCE u_det)
-  (DELAY (ABSOLUTE (IOPATH (posedge CLK) Q (0.6:0.6:0.6) (0.6:0.6:0.6))
-                   (IOPATH (negedge CLK) Q (0.6:0.6:0.6) (0.6:0.6:0.6))))))
-""".format(det=DET)
+  (DELAY (ABSOLUTE (IOPATH (posedge CLK) Q ({t}:{t}:{t}) ({t}:{t}:{t}))
+                   (IOPATH (negedge CLK) Q ({t}:{t}:{t}) ({t}:{t}:{t}))))))
+""".format(det=DET, t=SDF_PS / 1000)
 
 
 @pytest.fixture(scope="module")
@@ -75,8 +76,13 @@ def test_models_simulate(models, flags):
 
 
 def test_sdf_changes_the_delay(models):
-    """An SDF IOPATH of 600 ps replaces the characterized CK->Q of the DET model."""
-    tb = TB.replace('#1 $display("T1 %b %b", q_det, q_ff); #999', '#400 $display("T1 %b %b", q_det, q_ff); #600')
+    """An SDF IOPATH of 600 ps replaces the characterized CK->Q of the DET model: Q is looked at
+    halfway between the two."""
+    model_ps = result(DET, "typ").arc("rising_edge").cell_rise[1][1] * 1e3     # the model's tcq_rising_r
+    assert model_ps < SDF_PS - 100
+    probe = round((model_ps + SDF_PS) / 2)
+    tb = TB.replace('#1 $display("T1 %b %b", q_det, q_ff); #999',
+                    f'#{probe} $display("T1 %b %b", q_det, q_ff); #{1000 - probe}')
     (VDIR / "tb.v").write_text(tb)
     iverilog, vvp = kit.require_tool("iverilog"), kit.require_tool("vvp")
     outs = {}
@@ -87,8 +93,7 @@ def test_sdf_changes_the_delay(models):
                        capture_output=True)
         run = subprocess.run([vvp, "-n", str(exe)], cwd=VDIR, capture_output=True, text=True)
         outs[name] = next(l.split()[1] for l in run.stdout.splitlines() if l.startswith("T1"))
-    assert result(DET, "typ").arc("rising_edge").cell_rise[1][1] < 0.4
-    assert outs == {"plain": "1", "sdf": "x"}     # 400 ps after the edge: done below 0.4 ns, not at 0.6 ns
+    assert outs == {"plain": "1", "sdf": "x"}     # the model's delay has passed, the SDF's has not
 
 
 def specify_arcs(text: str, module: str) -> set:

@@ -5,9 +5,10 @@ on two cores and on all of this machine's cores.
     python -m avantlatch.ci_report --from-runs build/ci   # only rewrite the page from earlier runs
 
 Each run starts from an empty build/ (nothing reused), like CI on a clean clone. Stage times come
-from the runs' own records: build/flow.json (library flow stages, inside the tests' session
-fixture), build/block/flow.json (OpenROAD-flow-scripts) and pytest's JUnit XML (time per test file,
-the session fixtures' work included in the first test that needs them).
+from the runs' own records: build/flow.json (library flow stages; the tests run the library flow
+and the block's flow in the background, see tests/conftest.py), build/block/flow.json
+(OpenROAD-flow-scripts) and pytest's JUnit XML (time per test file, the wait for a long run
+included in the first test that needs it).
 """
 from __future__ import annotations
 
@@ -91,13 +92,15 @@ def write_report(runs: list[dict]) -> Path:
                       f"({minutes(two[0]['wall_s'])} min)."]
     stages = sorted({s for r in runs for s in r["stages"]}, key=lambda s: list(runs[0]["stages"]).index(s)
                     if s in runs[0]["stages"] else 99)
-    lines += ["", "Library flow stages (inside the tests' session fixture), seconds:", "",
+    lines += ["", "Library flow stages (in the background from the start of the session, beside the block's "
+                  "flow; tests/conftest.py), seconds:", "",
               "| stage | " + " | ".join(f"{r['label']}" for r in runs) + " |",
               "|---|" + "---|" * len(runs)]
     lines += [f"| {s} | " + " | ".join(str(r["stages"].get(s, "-")) for r in runs) + " |" for s in stages]
     lines += [f"| OpenROAD-flow-scripts (block) | " + " | ".join(str(r["block_s"] or "-") for r in runs) + " |"]
     files = sorted({f for r in runs for f in r["files"]}, key=lambda f: -runs[0]["files"].get(f, 0))
-    lines += ["", "Test files, seconds (a file that first needs a session fixture carries its work):", "",
+    lines += ["", "Test files, seconds (a file whose test first waits for a long run carries the wait; the "
+                  "files that need neither run meanwhile):", "",
               "| file | " + " | ".join(r["label"] for r in runs) + " |", "|---|" + "---|" * len(runs)]
     lines += [f"| {f} | " + " | ".join(f"{r['files'].get(f, 0):.0f}" for r in runs) + " |" for f in files]
     lines.append("")

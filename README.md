@@ -15,7 +15,10 @@ On a fresh machine of this kind (the EDA tools and the kit preinstalled, `$PDK_R
 `make lib` writes layouts, extraction and simulation output into the git-ignored `build/`
 (`build/gds/<cell>.gds`, ...) and the small committed views into `lib/` and `reports/`.
 `make test` rebuilds everything from the lab sources (nothing is reused from earlier runs) and asserts
-the outcomes: kit DRC counts, LVS matches read from the lvsdb, simulated Q values.
+the outcomes: kit DRC counts, LVS matches read from the lvsdb, simulated Q values. Its two long runs,
+the library flow and the demonstration block's flow, start side by side in the background once the
+tests are collected, on one set of layouts (`tests/conftest.py`); the measured wall times on 2 cores
+and on all cores are in `reports/ci.md`.
 
 Other targets: `make signoff` (regenerates `reports/signoff.md`), `make cells` (layouts only),
 `make gallery` (the primitive gallery GDS), `make block` (the demonstration block, see below),

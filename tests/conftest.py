@@ -29,8 +29,9 @@ def _block_reused() -> bool:
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "alone: run last, after the long runs, with the machine to itself "
-                                       "(a test that times itself)")
+    config.addinivalue_line("markers", "alone: run last, after the long runs, with the machine and the process "
+                                       "to itself (a test that times itself, or changes what every thread "
+                                       "of the process sees: the environment, a module's settings)")
 
 
 def _turn(item) -> int:

@@ -241,12 +241,14 @@ def test_non_converging_cell_raises_and_writes_nothing(tmp_path):
     assert not stale.exists()
 
 
+@pytest.mark.alone          # PATH is changed for the whole process: not while the flows run
 def test_missing_ngspice_is_named(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(kit.KitError, match="ngspice"):
         characterize(det_spec(), "typ", workdir=tmp_path, jobs=1)
 
 
+@pytest.mark.alone          # ngspice.MODEL_LIB is changed for the whole process: not while the flow runs
 def test_missing_model_library_is_named(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "MODEL_LIB", tmp_path / "cornerMOSlv.lib")
     with pytest.raises(kit.KitError, match="cornerMOSlv.lib"):

@@ -108,6 +108,7 @@ def test_lvs_many_runs_in_parallel(cells):
     assert all(r.match for r in results.values()), results
 
 
+@pytest.mark.alone          # kit.KLAYOUT_PYTHON is changed for the whole process: not while the flow runs
 def test_missing_tool_and_bad_inputs_are_named(cells, monkeypatch, tmp_path):
     schematic = tmp_path / "inv.cdl"
     schematic.write_text(kit_subckt("sg13g2_inv_1"))

@@ -97,5 +97,6 @@ ratio to the reference cell meets:
 | area / reference area at most | 1.00 | 1.10 | 1.25 | 1.50 | 2.00 | more |
 | CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
 
-Grading one submission took 30-50 s on the 8-core development machine (measured with the test
-cases in `tests/cases/grade_lab1_*` and the lab's own reference cell, which `make test` grades: the reference (100), a legal but larger cell, an open net, a width off the site grid, a copied kit cell, and a good and a halved Liberty).
+Grading one submission took 12 s on the 8-core development machine, graded alone (the kit DRC
+beside LVS, the function check beside the NLDM run; measured with the reference and the legal but
+larger cell). `make test` grades the test cases in `tests/cases/grade_lab1_*` and the lab's own reference cell: the reference (100), a legal but larger cell, an open net, a width off the site grid, a copied kit cell, and a good and a halved Liberty.

@@ -156,5 +156,6 @@ ratio to the reference cell meets:
 | area / reference area at most | 1.00 | 1.10 | 1.25 | 1.50 | 2.00 | more |
 | CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
 
-Grading one submission took about 30 s on the 8-core development machine (measured with the test
-cases in `tests/cases/grade_lab2_*` and the lab's own reference cell, which `make test` grades: the reference (100), a legal but larger cell, and D and CLK swapped).
+Grading one submission took 12 s on the 8-core development machine, graded alone (the kit DRC
+beside LVS, the function check beside the NLDM run; measured with the reference and the legal but
+larger cell). `make test` grades the test cases in `tests/cases/grade_lab2_*` and the lab's own reference cell: the reference (100), a legal but larger cell, and D and CLK swapped.

@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import functools
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,7 +23,6 @@ from conftest import build_library
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 WORKDIR = ROOT / "build" / "char-test"
-JOBS = len(os.sched_getaffinity(0))
 DET = "al_detff_tglm_1"        # the library's dual-edge flop these tests look at
 pytestmark = pytest.mark.usefixtures("library_build")   # results of the library flow
 

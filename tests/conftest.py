@@ -17,6 +17,9 @@ import pytest
 from avantlatch import flow
 
 ROOT = flow.ROOT
+sys.path.insert(0, str(ROOT / "block"))
+import block_flow  # noqa: E402  (block/, not a package)
+
 LONG_RUNS = ("library_build", "routed_block")    # fixtures that stand for the two long runs
 _needed: set[str] = set()
 _started: dict[str, Future] = {}
@@ -25,7 +28,7 @@ _pool = ThreadPoolExecutor(max_workers=len(LONG_RUNS), thread_name_prefix="long-
 
 
 def _block_reused() -> bool:
-    return bool(os.environ.get("AVANT_BLOCK_REUSE")) and (ROOT / "build" / "block" / "sim.json").exists()
+    return bool(os.environ.get("AVANT_BLOCK_REUSE")) and (block_flow.BUILD / "sim.json").exists()
 
 
 def pytest_configure(config):
@@ -72,8 +75,8 @@ def _library_flow() -> dict:
 
 def _block_flow() -> subprocess.CompletedProcess:
     """block/block_flow.py all (OpenROAD-flow-scripts and the block's sign-off), on the layouts."""
-    report = ROOT / "build" / "block" / "block.md"
-    return subprocess.run([sys.executable, str(ROOT / "block" / "block_flow.py"), "all", "--report", str(report)],
+    report = block_flow.BUILD / "block.md"
+    return subprocess.run([sys.executable, block_flow.__file__, "all", "--report", str(report)],
                           capture_output=True, text=True)
 
 
@@ -107,9 +110,6 @@ def library_build():
 def routed_block():
     """The demonstration block placed, routed and signed off (build/block/); its flow record.
     AVANT_BLOCK_REUSE=1 takes build/block/ of an earlier `make -C block` instead (development)."""
-    sys.path.insert(0, str(ROOT / "block"))
-    import block_flow
-
     if not _block_reused():
         proc = long_run("routed_block").result()
         assert proc.returncode == 0, f"make -C block failed:\n{proc.stderr[-4000:]}"

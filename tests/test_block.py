@@ -4,7 +4,6 @@ gate-level simulation shifts on both clock edges and counts, OpenSTA times both 
 corners. The flow runs once per session (conftest.routed_block, beside the library flow);
 AVANT_BLOCK_REUSE=1 reuses build/block/ from an earlier `make -C block` instead (development only)."""
 import re
-import sys
 import tomllib
 from pathlib import Path
 
@@ -13,8 +12,7 @@ import pytest
 from avantlatch import library, signoff
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "block"))
-import block_flow  # noqa: E402
+import block_flow  # noqa: E402  (block/ is on sys.path: conftest.py)
 import netlist  # noqa: E402
 import pin_access  # noqa: E402
 

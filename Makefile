@@ -6,19 +6,24 @@ PYTHON3 ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
+PIP_VERSION := 26.3.1
 export PDK_ROOT ?= /opt/pdk
 # the kit's .spiceinit and kpex read PDK; the machine presets another kit
 export PDK := ihp-sg13g2
+# runs repeat: one hash order, one thread a simulator process
+export PYTHONHASHSEED := 0
+export OMP_NUM_THREADS := 1
 
-.PHONY: all venv lib cells signoff test gallery block ci-report clean
+.PHONY: all venv lib cells signoff test unmet gallery block ci-report clean
 
 all: lib
 
 venv: $(STAMP)
-$(STAMP): pyproject.toml
+$(STAMP): pyproject.toml requirements.lock
 	$(PYTHON3) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet pip==$(PIP_VERSION)
+	$(VENV)/bin/pip install --quiet --no-deps -r requirements.lock
+	$(VENV)/bin/pip install --quiet --no-deps --no-build-isolation -e .
 	touch $@
 
 lib: $(STAMP)
@@ -38,6 +43,10 @@ gallery: $(STAMP)
 
 test: $(STAMP)
 	$(PY) -m pytest -v tests
+
+# UNMET.toml rewritten from targets.toml and the committed reports (tests/test_unmet.py keeps it true)
+unmet: $(STAMP)
+	$(PY) -m avantlatch.unmet --write
 
 ci-report: $(STAMP)
 	$(PY) -m avantlatch.ci_report

@@ -256,18 +256,31 @@ def port_nets(lvsdb: Path) -> dict[str, str | None]:
     return json.loads(proc.stdout)
 
 
+def sta_dir(corner: str) -> Path:
+    """Each corner's OpenSTA run writes in a folder of its own."""
+    return BUILD / "sta" / corner
+
+
+def sdf(corner: str = "typ") -> Path:
+    return sta_dir(corner) / f"{DESIGN}_{corner}.sdf"
+
+
+def endpoints(corner: str) -> Path:
+    return sta_dir(corner) / f"{corner}_endpoints.txt"
+
+
 def sta_corner(corner: str) -> dict:
     """OpenSTA on the routed netlist with its SPEF at one corner; the typ corner also writes the SDF."""
-    out = BUILD / "sta"
+    out = sta_dir(corner)
     out.mkdir(parents=True, exist_ok=True)
     libs = [kit.require_file(kit.STDCELL_LIB[corner], f"kit Liberty {corner}"),
             kit.require_file(OUR_LIBS[corner], f"our Liberty {corner}")]
     env = {"STA_CORNER": corner, "STA_LIBS": " ".join(map(str, libs)), "STA_NETLIST": str(result("6_final.v")),
            "STA_SPEF": str(result("6_final.spef")), "STA_SDC": str(result("6_final.sdc")),
-           "STA_OUT": str(out), "STA_SDF": str(out / f"{DESIGN}_{corner}.sdf") if corner == "typ" else ""}
-    ends = out / f"{corner}_endpoints.txt"
+           "STA_OUT": str(out), "STA_SDF": str(sdf(corner)) if corner == "typ" else ""}
+    ends = endpoints(corner)
     ends.unlink(missing_ok=True)
-    run(["sta", "-no_splash", "-exit", str(BLOCK / "sta.tcl")], out / f"{corner}_checks.rpt", env=env,
+    run(["sta", "-no_init", "-no_splash", "-exit", str(BLOCK / "sta.tcl")], out / f"{corner}_checks.rpt", cwd=out, env=env,
         what=f"OpenSTA ({corner})")
     return read_endpoints(ends)
 
@@ -299,25 +312,24 @@ def sim() -> dict:
     """Icarus Verilog on the routed netlist with our models, the kit's, and the typ SDF."""
     out = BUILD / "sim"
     out.mkdir(parents=True, exist_ok=True)
-    sdf = BUILD / "sta" / f"{DESIGN}_typ.sdf"
-    kit.require_file(sdf, "SDF of the routed block (OpenSTA step)")
+    typ_sdf = kit.require_file(sdf("typ"), "SDF of the routed block (OpenSTA step)")
     binary = out / "tb_avant_block.vvp"
-    run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(binary), f'-DSDF_FILE="{sdf}"',
+    run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(binary), f'-DSDF_FILE="{typ_sdf}"',
          str(BLOCK / "tb_avant_block.v"), str(result("6_final.v")), str(OUR_VERILOG),
          str(kit.STDCELL_VERILOG), str(KIT_UDP)], out / "iverilog.log", what="iverilog")
     log = out / "sim.log"
     run(["vvp", "-n", str(binary)], log, cwd=out, what="vvp")
-    data = parse_sim(log, sdf)
+    data = parse_sim(log, typ_sdf)
     write_json("sim", data)
     return data
 
 
-def parse_sim(log: Path, sdf: Path) -> dict:
+def parse_sim(log: Path, sdf_path: Path) -> dict:
     text = log.read_text(errors="replace")
     # OpenSTA's SDF header gives VOLTAGE and TEMPERATURE as (min::max), which Icarus, choosing
     # typical values, reports as errors; they carry no delay. Any other SDF error fails the run.
-    header = sdf.read_text().split("(CELL", 1)[0].count("\n") + 1
-    header_error = re.compile(rf"^SDF ERROR: {re.escape(str(sdf))}:(\d+): Chosen value not defined")
+    header = sdf_path.read_text().split("(CELL", 1)[0].count("\n") + 1
+    header_error = re.compile(rf"^SDF ERROR: {re.escape(str(sdf_path))}:(\d+): Chosen value not defined")
     text = "\n".join(line for line in text.splitlines()
                      if not ((m := header_error.match(line)) and int(m.group(1)) <= header))
     m = re.search(r"RESULT errors=(\d+) shifts_rise=(\d+) shifts_fall=(\d+) counts=(\d+) wraps=(\d+) "
@@ -392,8 +404,6 @@ def report(path: Path = REPORT) -> Path:
           if stand_ins or missing else []),
         *([f"- **Development run** with flow variables {', '.join(f.get('overrides'))}", ""]
           if f.get("overrides") else []),
-        f"- Flow wall time: {f['wall_s']:.0f} s on {f['cores']} cores (OpenROAD-flow-scripts, "
-        "netlist to 6_final.gds)",
         f"- Cells: {f['cells']} (fill excluded), {f['cells_ours']} of ours ({', '.join(used) or 'none'})",
         f"- Standard-cell area {f['stdcell_area_um2']:.1f} um^2 in a core of {f['core_area_um2']:.0f} um^2: "
         f"utilisation {100 * f['utilisation']:.1f} %",

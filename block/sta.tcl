@@ -1,4 +1,4 @@
-# OpenSTA on the routed avant_block at one corner: sta -no_splash -exit block/sta.tcl
+# OpenSTA on the routed avant_block at one corner: sta -no_init -no_splash -exit block/sta.tcl
 # Environment (set by block_flow.py): STA_CORNER, STA_LIBS (the kit's and our Liberty of the corner),
 # STA_NETLIST, STA_SPEF, STA_SDC, STA_OUT (folder), STA_SDF (optional: write an SDF there).
 # Prints the worst paths captured at each clock edge (block_flow.py keeps it as <corner>_checks.rpt)

@@ -6,7 +6,6 @@ that the session's tests need): both take the same layouts, drawn once, first; o
 each fills the cores the other leaves idle (the block's flow is mostly one thread at a time), and
 the tests that need neither run meanwhile. A test that needs one waits only for that one."""
 import functools
-import os
 import subprocess
 import sys
 import threading
@@ -14,7 +13,7 @@ from concurrent.futures import Future, ThreadPoolExecutor
 
 import pytest
 
-from avantlatch import flow
+from avantlatch import ci_report, flow
 
 ROOT = flow.ROOT
 sys.path.insert(0, str(ROOT / "block"))
@@ -27,14 +26,23 @@ _lock = threading.Lock()
 _pool = ThreadPoolExecutor(max_workers=len(LONG_RUNS), thread_name_prefix="long-run")
 
 
-def _block_reused() -> bool:
-    return bool(os.environ.get("AVANT_BLOCK_REUSE")) and (block_flow.BUILD / "sim.json").exists()
-
-
 def pytest_configure(config):
     config.addinivalue_line("markers", "alone: run last, after the long runs, with the machine and the process "
-                                       "to itself (a test that times itself, or changes what every thread "
+                                       "to itself (a test that uses every core, or changes what every thread "
                                        "of the process sees: the environment, a module's settings)")
+    ci_report.TIMES.unlink(missing_ok=True)     # the times this session's tests measure (reports/ci.md)
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """Nothing is skipped: a test that skips (or is marked to) fails, naming why it tried. What is
+    not met yet is a row of UNMET.toml, not a skipped test."""
+    outcome = yield
+    report = outcome.get_result()
+    if report.skipped:
+        report.outcome = "failed"
+        report.longrepr = f"{item.nodeid}: skipped ({call.excinfo.value if call.excinfo else report.longrepr}); " \
+                          "nothing may be skipped: a missing part is a row of UNMET.toml"
 
 
 def _turn(item) -> int:
@@ -46,13 +54,12 @@ def _turn(item) -> int:
 
 
 def pytest_collection_modifyitems(items):
-    _needed.update(name for item in items for name in item.fixturenames if name in LONG_RUNS)
-    if _block_reused():
-        _needed.discard("routed_block")
     items.sort(key=_turn)     # stable: each group keeps the files' order
 
 
 def pytest_collection_finish(session):
+    # the long runs that the selected tests need (after -k / -m deselection)
+    _needed.update(name for item in session.items for name in item.fixturenames if name in LONG_RUNS)
     if _needed and not session.config.option.collectonly:
         long_run(sorted(_needed)[0])
 
@@ -108,9 +115,7 @@ def library_build():
 
 @pytest.fixture(scope="session")
 def routed_block():
-    """The demonstration block placed, routed and signed off (build/block/); its flow record.
-    AVANT_BLOCK_REUSE=1 takes build/block/ of an earlier `make -C block` instead (development)."""
-    if not _block_reused():
-        proc = long_run("routed_block").result()
-        assert proc.returncode == 0, f"make -C block failed:\n{proc.stderr[-4000:]}"
+    """The demonstration block placed, routed and signed off (build/block/); its flow record."""
+    proc = long_run("routed_block").result()
+    assert proc.returncode == 0, f"make -C block failed:\n{proc.stderr[-4000:]}"
     return block_flow.read_json("flow")

@@ -40,11 +40,9 @@ def test_array_places_every_abutment_on_the_site_grid(array):
             assert left == pytest.approx(x) and round(left / kit.SITE_WIDTH, 6).is_integer()
             # gdstk: x-mirror = reflect y then rotate 180; row 1 adds a y-flip about y = 3.78.
             assert bool(ref.rotation) == flip
-            if row == 0:
-                assert ref.x_reflection == flip
-            else:  # flipped in y, on top of row 0: shares the VDD rail at y = 3.78
-                assert ref.origin[1] == pytest.approx(2 * kit.ROW_HEIGHT)
-                assert ref.x_reflection != flip
+            # row 1 is flipped in y, on top of row 0: it shares the VDD rail at y = 3.78
+            assert ref.origin[1] == pytest.approx(row * 2 * kit.ROW_HEIGHT)
+            assert ref.x_reflection == (flip != bool(row))
             x += WIDTH[name]
     # Each of ours has itself and its mirror on its right, and each kit neighbour on both sides.
     for cell in OURS:

@@ -1,15 +1,14 @@
 """The demonstration block (block/): every cell of lib/ in the structural netlist, then one run of
 OpenROAD-flow-scripts and the sign-off on the routed block: kit DRC clean, kit LVS match, the
 gate-level simulation shifts on both clock edges and counts, OpenSTA times both clock edges at both
-corners. The flow runs once per session (conftest.routed_block, beside the library flow);
-AVANT_BLOCK_REUSE=1 reuses build/block/ from an earlier `make -C block` instead (development only)."""
+corners. The flow runs once per session (conftest.routed_block, beside the library flow)."""
 import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from avantlatch import library, signoff
+from avantlatch import signoff
 
 ROOT = Path(__file__).resolve().parents[1]
 import block_flow  # noqa: E402  (block/ is on sys.path: conftest.py)
@@ -53,20 +52,14 @@ def test_netlist_is_generated_from_the_description():
         "block/avant_block.v is stale: run make -C block netlist"
 
 
-def test_stand_ins_only_where_lib_has_no_cell():
-    """A kit stand-in may only hold a place whose kind of cell lib/ does not have yet."""
-    functions = {library.cell(c).function for c in lib_cells() if c.startswith("al_")}
-    masters = dict((inst, master) for master, inst in instances())
-    for inst in SHIFT_STAGES:
-        if "detff" in functions:
-            assert masters[inst].startswith("al_"), f"{inst} is kit stand-in {masters[inst]}"
-    for bit in range(netlist.COUNT_BITS):
-        if f"count_{bit}" in masters and "dff" in functions:
-            assert masters[f"count_{bit}"].startswith("al_"), f"count_{bit} is kit stand-in"
-        for half in ("master", "slave"):
-            inst = f"count_{bit}_{half}"
-            if inst in masters and "latch" in functions:
-                assert masters[inst].startswith("al_"), f"{inst} is kit stand-in {masters[inst]}"
+def test_every_register_is_one_of_ours():
+    """The shift register's stages and the counter's flip-flops or latch pairs are all lib/ cells:
+    no kit stand-in holds a register's place."""
+    masters = {inst: master for master, inst in instances()}
+    registers = sorted(i for i in masters if re.fullmatch(r"shift_\d+|count_\d+(_master|_slave)?", i))
+    assert len(registers) >= netlist.SHIFT_BITS + netlist.COUNT_BITS, registers
+    stand_ins = [f"{i} ({masters[i]})" for i in registers if not masters[i].startswith("al_")]
+    assert not stand_ins, f"kit stand-ins in register places: {stand_ins}"
 
 
 def test_netlist_rejects_an_unknown_cell():
@@ -132,8 +125,7 @@ def test_lvs_match(routed_block):
 
 
 def test_gate_level_sim_shifts_on_both_edges_and_counts(routed_block):
-    sdf = block_flow.BUILD / "sta" / f"{block_flow.DESIGN}_typ.sdf"
-    sim = block_flow.parse_sim(block_flow.BUILD / "sim" / "sim.log", sdf)
+    sim = block_flow.parse_sim(block_flow.BUILD / "sim" / "sim.log", block_flow.sdf("typ"))
     assert sim["errors"] == 0, sim["mismatches"]
     assert not sim["sdf_errors"], sim["sdf_errors"]
     assert sim["shifts_rise"] >= 5 and sim["shifts_fall"] >= 5
@@ -143,13 +135,21 @@ def test_gate_level_sim_shifts_on_both_edges_and_counts(routed_block):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_sta_times_both_clock_edges(routed_block, corner):
-    ends = block_flow.read_endpoints(block_flow.BUILD / "sta" / f"{corner}_endpoints.txt")
+    ends = block_flow.read_endpoints(block_flow.endpoints(corner))
     for check in ("setup", "hold"):
         for edge in ("rise", "fall"):
             timed = ends.get(f"{check}_{edge}", {"endpoints": {}})["endpoints"]
             missing = [s for s in SHIFT_STAGES if f"{s}/D" not in timed]
             assert not missing, f"{corner} {check}: DET D pins not timed at the {edge} edge: {missing}"
             assert ends[f"{check}_{edge}"]["worst_ns"] >= 0, f"{corner} {check} {edge} violated"
+
+
+def test_committed_report_equals_regenerated(routed_block):
+    """reports/block.md (make -C block) equals the page of this session's run: counts, slacks at
+    1 ps, no time."""
+    built = block_flow.BUILD / "block.md"
+    assert built.read_text() == block_flow.REPORT.read_text(), \
+        f"reports/block.md differs from {built}: run make -C block"
 
 
 def test_png_written(routed_block):

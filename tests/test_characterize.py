@@ -111,7 +111,7 @@ def test_kit_setup_hold_match_kit_liberty(cell, pin, edge):
     test prints every point; figures.md reports the largest differences."""
     r = result(cell, "typ")
     fast = min(r.constraint(f"setup_{edge}").index_1)
-    compared = 0
+    compared = []
     for check in ("setup", "hold"):
         c = r.constraint(f"{check}_{edge}")
         for table in ("rise_constraint", "fall_constraint"):
@@ -122,10 +122,11 @@ def test_kit_setup_hold_match_kit_liberty(cell, pin, edge):
                     ours = getattr(c, table)[a][b]
                     print(f"{cell} {check} {table} data slew {ds} clock slew {cs}: ours {ours * 1e3:.1f} ps, "
                           f"kit {theirs * 1e3:.1f} ps, difference {(ours - theirs) * 1e3:+.1f} ps")
-                    if ds == cs == fast:
-                        assert abs(ours - theirs) < 0.020, (check, table, ds, cs, ours, theirs)
-                        compared += 1
-    assert compared == 4
+            a, b = c.index_1.index(fast), c.index_2.index(fast)
+            ours, theirs = getattr(c, table)[a][b], kit_values[i1.index(fast)][i2.index(fast)]
+            compared.append((check, table, ours, theirs))
+    assert len(compared) == 4
+    assert all(abs(ours - theirs) < 0.020 for _, _, ours, theirs in compared), compared
 
 
 def test_slow_corner_dfrbp():

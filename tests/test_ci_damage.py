@@ -1,15 +1,12 @@
 """The sign-off catches what it is there to catch. Damaged copies of a library cell (in
 build/damage/, never the sources) each fail the check named for them; one Liberty arc per cell,
-chosen afresh each run, re-simulates within 10 % of the committed table; and no cell is equal to
-a kit cell under a KLayout XOR.
-
-The arc choice is printed with its seed; AVANT_ARC_SEED=<seed> repeats a run's choice.
+chosen by the committed seed ARC_SEED, re-simulates within 10 % of the committed table (and the
+same check fails an entry set 11 % off the simulation, passes one 9 % off); and no cell is equal
+to a kit cell under a KLayout XOR.
 """
 from __future__ import annotations
 
-import os
 import random
-import secrets
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,13 +15,13 @@ import pytest
 
 from avantlatch import damage, flow, kit, library, pex, signoff
 from avantlatch.characterize import check_function
-from avantlatch.characterize.core import ARC_RECHECK_TOLERANCE, liberty_delay, recheck_arc
+from avantlatch.characterize.core import recheck_arc
 from avantlatch.views import lef
 
 WORK = flow.BUILD / "damage"
 VICTIM = "al_dff_tspc_1"          # asymmetric: D and CLK are not interchangeable
 CELLS = library.cells()
-SEED = int(os.environ.get("AVANT_ARC_SEED") or secrets.randbelow(2**31))
+ARC_SEED = 20261216     # committed: every run re-simulates the same arcs (change it to sample others)
 
 
 @pytest.fixture(scope="module")
@@ -97,20 +94,25 @@ def test_lef_pin_moved_off_its_shape_is_caught(library_build, tmp_path):
     assert lef.check_lef_against_gds(committed, gds, VICTIM) == []
 
 
+def arc_choices() -> dict:
+    """cell -> (corner, seed of the generator that picks its arc and point), drawn from ARC_SEED."""
+    rng = random.Random(ARC_SEED)
+    return {info.name: (rng.choice(["typ", "slow"]), rng.random()) for info in CELLS}
+
+
 @pytest.fixture(scope="module")
 def rechecks(library_build):
-    """One clock-to-Q arc per cell, corner and point chosen at random, simulated again."""
-    rng = random.Random(SEED)
+    """One clock-to-Q arc per cell, corner and point chosen by ARC_SEED, simulated again."""
     picks = []
     for info in CELLS:
-        corner = rng.choice(["typ", "slow"])
+        corner, seed = arc_choices()[info.name]
         spec = flow.cell_spec(info, library_build["pex"][info.name], library_build["layouts"][info.name]["width"])
         text = (flow.LIB / flow.VIEW_FILES[corner]).read_text()
-        picks.append((spec, corner, text, random.Random(rng.random())))
+        picks.append((spec, corner, text, random.Random(seed)))
     with ThreadPoolExecutor(max_workers=flow.default_jobs()) as pool:
         futures = [pool.submit(recheck_arc, spec, corner, text, r, WORK / "recheck") for spec, corner, text, r in picks]
         results = [f.result() for f in futures]
-    print(f"arc seed {SEED} (AVANT_ARC_SEED={SEED} repeats it)")
+    print(f"arc seed {ARC_SEED}")
     for r in results:
         print(f"  {r['cell']} {r['corner']} {r['arc']} slew {r['slew_ns']} ns load {r['load_pf']} pF: "
               f"Liberty {r['liberty_ns']:.4f} ns, simulated {r['simulated_ns']:.4f} ns ({r['off']:.1%})")
@@ -120,18 +122,25 @@ def rechecks(library_build):
 @pytest.mark.parametrize("cell", [c.name for c in CELLS])
 def test_one_arc_resimulates_within_tolerance(rechecks, cell):
     r = rechecks[cell]
-    assert r["ok"], f"arc seed {SEED}: {r}"
+    assert r["ok"], f"arc seed {ARC_SEED}: {r}"
 
 
-def test_halved_liberty_delay_is_caught_by_the_arc_check(rechecks):
+@pytest.mark.parametrize("factor, ok", [(1.11, False), (0.89, False), (1.09, True), (0.91, True)])
+def test_arc_gate_fails_just_past_ten_percent_and_passes_just_inside(library_build, rechecks, factor, ok):
+    """recheck_arc itself on a Liberty copy whose chosen entry is set to ``factor`` x the fresh
+    simulation of that point: 11 % off either way fails, 9 % off passes."""
     r = rechecks[VICTIM]
     corner_file = flow.LIB / flow.VIEW_FILES[r["corner"]]
     timing_type, table = r["arc"].split()[1], r["arc"].split()[-1]
-    halved = damage.halve_liberty_delay(corner_file.read_text(), VICTIM, timing_type, table)
-    info = library.cell(VICTIM)
-    listed = liberty_delay(halved, VICTIM, info.clock, info.output, timing_type, table, r["slew_ns"], r["load_pf"])
-    assert listed == pytest.approx(r["liberty_ns"] / 2, rel=1e-3)
-    assert abs(listed - r["simulated_ns"]) / r["simulated_ns"] > ARC_RECHECK_TOLERANCE
+    moved = damage.scale_liberty_entry(corner_file.read_text(), VICTIM, timing_type, table, r["slew_ns"],
+                                       r["load_pf"], factor * r["simulated_ns"] / r["liberty_ns"])
+    spec = flow.cell_spec(library.cell(VICTIM), library_build["pex"][VICTIM],
+                          library_build["layouts"][VICTIM]["width"])
+    again = recheck_arc(spec, r["corner"], moved, random.Random(arc_choices()[VICTIM][1]), WORK / f"recheck_{factor}")
+    print(again)
+    assert (again["arc"], again["slew_ns"], again["load_pf"]) == (r["arc"], r["slew_ns"], r["load_pf"])
+    assert again["liberty_ns"] == pytest.approx(factor * r["simulated_ns"], rel=1e-4)
+    assert again["ok"] is ok and abs(again["off"] - abs(factor - 1)) < 2e-4, again
 
 
 @pytest.mark.parametrize("cell", [c.name for c in CELLS])

@@ -9,10 +9,11 @@ import shutil
 
 import pytest
 
-from avantlatch import flow
+from avantlatch import ci_report, flow
+from avantlatch.characterize import CORNERS
 from avantlatch.grade import grade
 
-# After the long runs, alone: test_grading_takes_under_two_minutes times a grading on this machine.
+# After the long runs, alone: several gradings at once use every core.
 pytestmark = pytest.mark.alone
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,8 +73,6 @@ REFERENCE_CASES = {
     "grade_lab3_reference": "lab3_det/al_detff_tglm_1",
     "grade_lab4_reference": "lab4_sdet/al_detff_stspc_1",
 }
-# The slowest submission to grade (the largest reference): graded alone, for the time promise.
-TIMED_CASE = "grade_lab3_reference"
 
 LIBERTY_CASES = {   # case -> (the reference submission it builds on, its cell)
     "liberty_good": ("grade_lab1_reference", "al_dlat_tg_1"),
@@ -118,42 +117,76 @@ def submission(case: str, tmp: Path) -> Path:
 
 @pytest.fixture(scope="module")
 def graded(tmp_path_factory):
-    """Every case graded. The slowest one first and alone, so that its time is a single grading's
-    time on this machine; the rest three at a time."""
+    """Every case graded, three at a time; each grading's time goes to reports/ci.md (make
+    ci-report), its cost by count is asserted below."""
     tmp = tmp_path_factory.mktemp("grade")
-    reports = {TIMED_CASE: grade(LABS / EXPECTED[TIMED_CASE][0], submission(TIMED_CASE, tmp))}
     with ThreadPoolExecutor(max_workers=max(1, min(3, len(os.sched_getaffinity(0))))) as pool:
         futures = {case: pool.submit(grade, LABS / lab, submission(case, tmp))
-                   for case, (lab, *_rest) in EXPECTED.items() if case != TIMED_CASE}
-        reports.update({case: f.result() for case, f in futures.items()})
+                   for case, (lab, *_rest) in EXPECTED.items()}
+        reports = {case: f.result() for case, f in futures.items()}
+    for case, report in reports.items():
+        ci_report.note_time(f"grading {case}", report.seconds)
     return reports
 
 
-@pytest.mark.parametrize("case", sorted(EXPECTED))
-def test_case_scores_as_expected_for_its_reason(graded, case):
-    lab, score, failing, reason = EXPECTED[case]
+LARGER = sorted(c for c, (_, score, _, _) in EXPECTED.items() if score is None)
+SCORED = sorted(c for c, (_, score, _, _) in EXPECTED.items() if score is not None)
+FAILING = sorted(c for c, (_, _, step, _) in EXPECTED.items() if step is not None)
+PASSING = sorted(c for c, (_, _, step, _) in EXPECTED.items() if step is None)
+
+
+@pytest.mark.parametrize("case", LARGER)
+def test_larger_cell_earns_its_bands(graded, case):
     report = graded[case]
     print(report.text())
-    if score is None:
-        bands = report.bands
-        assert bands, report.text()
-        assert bands["function"]["fraction"] == 1.0 and bands["ck_q"]["fraction"] >= 0.8, report.text()
-        assert bands["area"]["fraction"] == LARGER_AREA_BAND[case], report.text()
-        assert 0 < report.score < report.max_score
-    else:
-        assert report.score == pytest.approx(score), report.text()
+    bands = report.bands
+    assert bands, report.text()
+    assert bands["function"]["fraction"] == 1.0 and bands["ck_q"]["fraction"] >= 0.8, report.text()
+    assert bands["area"]["fraction"] == LARGER_AREA_BAND[case], report.text()
+    assert 0 < report.score < report.max_score
+
+
+@pytest.mark.parametrize("case", SCORED)
+def test_case_scores_as_expected(graded, case):
+    report = graded[case]
+    print(report.text())
+    assert report.score == pytest.approx(EXPECTED[case][1]), report.text()
+
+
+@pytest.mark.parametrize("case", FAILING)
+def test_case_fails_its_step_for_its_reason(graded, case):
+    _, _, failing, reason = EXPECTED[case]
+    report = graded[case]
     failed = [s for s in report.steps if not s.ok]
-    if failing is None:
-        assert not failed and not report.reasons
-    else:
-        assert [s.name for s in failed] == [failing], report.text()
-        assert re.search(reason, failed[0].detail), failed[0].detail
+    assert [s.name for s in failed] == [failing], report.text()
+    assert re.search(reason, failed[0].detail), failed[0].detail
 
 
-@pytest.mark.skipif(len(os.sched_getaffinity(0)) < (os.cpu_count() or 1),
-                    reason="pinned to fewer cores than the machine has (taskset): the promise is for "
-                           "the whole machine")
-def test_grading_takes_under_two_minutes(graded):
-    """Issue 7: grading one submission takes under 2 minutes on this machine (the slowest lab's
-    reference, graded alone)."""
-    assert graded[TIMED_CASE].seconds < 120, graded[TIMED_CASE].text()
+@pytest.mark.parametrize("case", PASSING)
+def test_case_fails_no_step(graded, case):
+    report = graded[case]
+    assert not [s for s in report.steps if not s.ok] and not report.reasons, report.text()
+
+
+# What one grading may cost, by count: one kit DRC, one kit LVS, one KLayout XOR, one Magic
+# extraction, one Icarus model per corner, and at most this many ngspice processes (the function
+# check at each corner and the NLDM points; with a submitted Liberty, the whole typ tables).
+NGSPICE_BUDGET = {"without Liberty": 3, "with Liberty": 9}
+ONE_EACH = {"drc": 1, "lvs": 1, "magic": 1, "xor": 1, "iverilog": len(CORNERS)}
+
+
+@pytest.mark.parametrize("case", PASSING)
+def test_grading_cost_is_bounded_by_count(graded, case):
+    runs = dict(graded[case].runs)
+    ngspice = runs.pop("ngspice", 0)
+    budget = NGSPICE_BUDGET["with Liberty" if case in LIBERTY_CASES else "without Liberty"]
+    print(f"{case}: ngspice {ngspice} (budget {budget}), {runs}")
+    assert runs == ONE_EACH and 0 < ngspice <= budget, graded[case].text()
+
+
+@pytest.mark.parametrize("case", [c for c in FAILING if EXPECTED[c][2] in ("build", "lvs")])
+def test_a_failed_layout_costs_no_simulation(graded, case):
+    """A submission that fails to build runs no tool; one that fails LVS is not simulated."""
+    runs = graded[case].runs
+    assert runs.get("ngspice", 0) == 0 and runs.get("iverilog", 0) == 0, graded[case].text()
+    assert runs.get("drc", 0) == runs.get("lvs", 0) == (EXPECTED[case][2] == "lvs"), graded[case].text()

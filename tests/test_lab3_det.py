@@ -69,8 +69,8 @@ puts "fall registers [llength [all_registers -fall_clock clk]]"
 report_checks -from [get_pins u1/CLK] -to [get_pins u2/D] -group_path_count 8 -endpoint_path_count 8
 report_checks -from [get_pins u1/CLK] -to [get_pins u2/D] -path_delay min -group_path_count 8 -endpoint_path_count 8
 """)
-    proc = subprocess.run([kit.require_tool("sta"), "-no_splash", "-exit", str(script)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300)
+    proc = subprocess.run([kit.require_tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
+                          capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     assert proc.returncode == 0, out
     assert not re.search(r"warning|error", out, re.I), out

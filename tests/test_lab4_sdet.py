@@ -72,11 +72,9 @@ def merged(path: Path) -> dict:
         rename = lambda n: re.sub(r"^(p4|nb4|p3|nb3)[a-f]$", r"\1", n)
         key = (d.model, rename(d.gate), frozenset((rename(d.drain), rename(d.source))))
         name = base(d.name)
-        if name in out:
-            assert out[name][:3] == key, (path, d.name, out[name], key)
-            out[name] = (*key, out[name][3] + d.w)
-        else:
-            out[name] = (*key, d.w)
+        before = out.get(name, (*key, 0.0))   # the fingers of one paper device share its terminals
+        assert before[:3] == key, (path, d.name, before, key)
+        out[name] = (*key, before[3] + d.w)
     return out
 
 

@@ -55,7 +55,7 @@ def test_openroad_reads_our_lef(written):
     script.write_text(f"read_lef {kit.TECH_LEF}\nread_lef {kit.STDCELL_LEF}\nputs \"=== ours ===\"\n"
                       f"read_lef {path}\n")
     proc = subprocess.run([kit.require_tool("openroad"), "-no_init", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     assert proc.returncode == 0, out
     ours = out.split("=== ours ===", 1)[1]

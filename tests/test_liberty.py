@@ -27,7 +27,7 @@ def sta(script: str, name: str) -> str:
     exe = kit.require_tool("sta")
     tcl = LIBDIR / f"{name}.tcl"
     tcl.write_text(script)
-    proc = subprocess.run([exe, "-no_splash", "-exit", str(tcl)], cwd=LIBDIR, capture_output=True, text=True)
+    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=LIBDIR, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     assert proc.returncode == 0, out
     return out

@@ -28,6 +28,19 @@ def test_committed_view_equals_regenerated(library_build, view):
     assert built.read_text() == committed.read_text(), f"lib/{name} differs from the regenerated view: run make lib"
 
 
+# Committed reports and the files a fresh run writes, compared as text: each report is written at a
+# fixed rounding (0.1 ps, 0.01 fJ, 1 Mb/s ... as its tables state) and holds no time (times go to
+# reports/ci.md), so the same lab sources must give the same page.
+REPORTS = {"figures.json": "reports/figures.json", "figures.md": "reports/figures.md", "signoff.md": "signoff.md"}
+
+
+@pytest.mark.parametrize("name", sorted(REPORTS))
+def test_committed_report_equals_regenerated(library_build, name):
+    built = flow.BUILD / REPORTS[name]
+    committed = flow.REPORTS / name
+    assert built.read_text() == committed.read_text(), f"reports/{name} differs from {built}: run make lib"
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_pins_are_the_gds_pin_shapes(library_build, cell):
     assert lef.check_lef_against_gds(flow.LIB / flow.VIEW_FILES["lef"], library_build["layouts"][cell]["gds"], cell) == []
@@ -35,7 +48,7 @@ def test_lef_pins_are_the_gds_pin_shapes(library_build, cell):
 
 def run_tool(args, script: Path, text: str) -> str:
     script.write_text(text)
-    proc = subprocess.run(args + [str(script)], capture_output=True, text=True, timeout=300)
+    proc = subprocess.run(args + [str(script)], capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     assert proc.returncode == 0, out
     return out
@@ -44,7 +57,7 @@ def run_tool(args, script: Path, text: str) -> str:
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_opensta_reads_liberty_without_warning(tmp_path, corner):
     lib = flow.LIB / flow.VIEW_FILES[corner]
-    out = run_tool([kit.require_tool("sta"), "-no_splash", "-exit"], tmp_path / "read.tcl",
+    out = run_tool([kit.require_tool("sta"), "-no_init", "-no_splash", "-exit"], tmp_path / "read.tcl",
                    f"read_liberty {lib}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
     assert "Warning" not in out and "Error" not in out, out
     assert f"cells {len(CELLS)}" in out, out

@@ -8,7 +8,7 @@ faults a generator or a hand edit can make:
 * ``remove_poly_contact``: the only Cont of a gate node removed (kit LVS must mismatch)
 * ``cut_via``: one Via1 of a net removed, cutting that node in two (kit LVS must mismatch)
 * ``swap_labels``: two input pins' labels exchanged (the function check must fail)
-* ``move_lef_pin`` / ``halve_liberty_delay``: the text views damaged (LEF-vs-GDS and arc checks)
+* ``move_lef_pin`` / ``scale_liberty_entry``: the text views damaged (LEF-vs-GDS and arc checks)
 """
 from __future__ import annotations
 
@@ -138,12 +138,27 @@ def move_lef_pin(lef_text: str, cell: str, pin: str, dx: float) -> str:
     return lef_text[:start] + moved + lef_text[start + len(rect.group(0)):]
 
 
-def halve_liberty_delay(lib_text: str, cell: str, timing_type: str, table: str) -> str:
-    """The Liberty text with every value of one delay table of ``cell`` halved."""
+def scale_liberty_entry(lib_text: str, cell: str, timing_type: str, table: str, slew: float, load: float,
+                        factor: float) -> str:
+    """The Liberty text with one entry of one delay table of ``cell`` (the first ``table`` of a
+    ``timing_type`` group; the entry at index point ``slew``, ``load``) multiplied by ``factor``."""
     start = lib_text.index(f"cell ({cell})")
     pos = lib_text.index(f"timing_type : {timing_type};", start)
     tpos = lib_text.index(f"{table} (", pos)
+    index = [[float(v) for v in lib_text[a:lib_text.index('"', a)].split(",")]
+             for a in (lib_text.index(f'{key} ("', tpos) + len(f'{key} ("') for key in ("index_1", "index_2"))]
+    i, j = (min(range(len(ix)), key=lambda k: abs(ix[k] - x)) for ix, x in zip(index, (slew, load)))
+    if abs(index[0][i] - slew) > 1e-6 or abs(index[1][j] - load) > 1e-6:
+        raise DamageError(f"{cell} {timing_type} {table}: no index point slew {slew}, load {load}")
     vpos = lib_text.index("values (", tpos)
     end = lib_text.index(");", vpos)
-    halved = re.sub(r"-?\d+\.\d+(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.6g}", lib_text[vpos:end])
-    return lib_text[:vpos] + halved + lib_text[end:]
+    rows = iter(range(len(index[0])))
+
+    def row(m):
+        if next(rows) != i:
+            return m.group(0)
+        items = m.group(1).split(",")
+        items[j] = re.sub(r"-?\d+(\.\d*)?(e-?\d+)?", lambda n: f"{float(n.group(0)) * factor:.6g}", items[j])
+        return '"' + ",".join(items) + '"'
+
+    return lib_text[:vpos] + re.sub(r'"([^"]*)"', row, lib_text[vpos:end]) + lib_text[end:]

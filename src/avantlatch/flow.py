@@ -231,7 +231,7 @@ def stage_views(cells, layouts: dict, char: dict, build: Path, hold: dict) -> di
     return {k: str(v) for k, v in paths.items()}
 
 
-def stage_reports(cells, layouts: dict, char: dict, hold: dict, build: Path, seconds: dict) -> dict:
+def stage_reports(cells, layouts: dict, char: dict, hold: dict, build: Path) -> dict:
     """Datasheets (build/datasheets/<cell>/) and the figures report (build/reports/)."""
     from .views import datasheet, figures
 
@@ -243,8 +243,7 @@ def stage_reports(cells, layouts: dict, char: dict, hold: dict, build: Path, sec
                                                        extras))
     out = build / "reports"
     out.mkdir(parents=True, exist_ok=True)
-    meta = {"characterization_wall_s": seconds.get("characterization"), "nproc": default_jobs()}
-    js, md = figures.write_figures(char["cells"], char["kit"], out / "figures.json", out / "figures.md", meta)
+    js, md = figures.write_figures(char["cells"], char["kit"], out / "figures.json", out / "figures.md")
     return {"datasheets": sheets, "figures": [str(js), str(md)]}
 
 
@@ -266,7 +265,7 @@ def kit_cell_size(name: str) -> tuple[float, float]:
     return float(m.group(1)), float(m.group(2))
 
 
-def signoff_report(cells, layouts: dict, signoff: dict, seconds: dict) -> str:
+def signoff_report(cells, layouts: dict, signoff: dict) -> str:
     w_ref, h_ref = kit_cell_size(KIT_DLHQ)
     lines = [
         "# Sign-off", "",
@@ -288,9 +287,7 @@ def signoff_report(cells, layouts: dict, signoff: dict, seconds: dict) -> str:
               f"{signoff['drc'][top]['total']} DRC errors.", "",
               f"Primitive gallery (MOS fingers from the minimum contacted width to the row's widest, "
               f"four fingers sharing diffusion, contacts, poly contacts and straps, Metal1, Via1, Metal2): "
-              f"{signoff['drc'][signoff['gallery']['top']]['total']} DRC errors.", "",
-              "Wall time: " + ", ".join(f"{k} {v} s" for k, v in seconds.items())
-              + f" on {default_jobs()} cores.", ""]
+              f"{signoff['drc'][signoff['gallery']['top']]['total']} DRC errors.", ""]
     return "\n".join(lines)
 
 
@@ -321,14 +318,13 @@ def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=N
         out["hold"] = timer.run("clock-stop benches", stage_hold, cells, out["layouts"], out["pex"], build, jobs)
         char = timer.run("characterization", stage_char, cells, out["layouts"], out["pex"], build, jobs)
         out["views"] = timer.run("views", stage_views, cells, out["layouts"], char, build, out["hold"])
-        out["reports"] = timer.run("reports", stage_reports, cells, out["layouts"], char, out["hold"], build,
-                                   timer.stages)
+        out["reports"] = timer.run("reports", stage_reports, cells, out["layouts"], char, out["hold"], build)
         out["char"] = {k: {n: {c: str(build / "char" / n / f"{c}.json") for c in v} for n, v in char[k].items()}
                        for k in char}
     out["seconds"] = timer.stages
     (build / "flow.json").write_text(json.dumps(out, indent=1, default=str))
     if "signoff" in stages:
-        (build / "signoff.md").write_text(signoff_report(cells, out["layouts"], out["signoff"], timer.stages))
+        (build / "signoff.md").write_text(signoff_report(cells, out["layouts"], out["signoff"]))
     return out
 
 

@@ -29,7 +29,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import kit, library
+from . import kit, library, tally
 
 
 class Fail(Exception):
@@ -59,6 +59,7 @@ class Report:
     reasons: list = field(default_factory=list)
     bands: dict = field(default_factory=dict)
     seconds: float = 0.0
+    runs: dict = field(default_factory=dict)     # external tool runs by tool: the grading's cost by count
 
     def text(self) -> str:
         lines = [f"lab {self.lab}, cell {self.cell or '?'}, submission {self.submission}"]
@@ -68,6 +69,7 @@ class Report:
             lines.append(f"  band  {name:9s} {b['value']} -> {b['fraction']:.2f} x {b['weight']:g}")
         if self.reasons:
             lines.append("  reason: " + "; ".join(self.reasons))
+        lines.append("  runs: " + ", ".join(f"{tool} {n}" for tool, n in self.runs.items()))
         lines.append(f"score {self.score:g} / {self.max_score:g}   ({self.seconds:.0f} s)")
         return "\n".join(lines)
 
@@ -344,6 +346,7 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
         report.score = 0.0
     finally:
         report.seconds = round(time.monotonic() - started, 1)
+        report.runs = tally.count_under(scratch)
         if keep is None:
             shutil.rmtree(scratch, ignore_errors=True)
     return report

@@ -23,7 +23,7 @@ from pathlib import Path
 import gdstk
 import networkx as nx
 
-from avantlatch import kit
+from avantlatch import kit, tally
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Text layers whose labels name the cell's pins (Metal1.text, Metal2.text).
@@ -261,6 +261,7 @@ def extract(gds: Path, cell: str, out_dir: Path) -> Path:
         run = Path(run_dir)
         shutil.copyfile(gds, run / "layout.gds")
         (run / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds="layout.gds", cell=cell, spice="out.spice"))
+        tally.record("magic", work)
         with open(log, "w") as out:
             proc = subprocess.run([setarch, platform.machine(), "-R", magic, "-dnull", "-noconsole",
                                    "-rcfile", str(kit.MAGICRC), "extract.tcl"],

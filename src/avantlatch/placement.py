@@ -181,6 +181,8 @@ def load_placement(script: Path) -> Placement:
 
 
 # ---- running an untrusted placement script in its own process ---------------------------------
+GUARD_CPU_S = 60      # a placement script computes a few dozen devices: well under a second
+GUARD_WALL_S = 600
 def to_json(placement: Placement) -> str:
     import json
     from dataclasses import asdict
@@ -198,18 +200,26 @@ def from_json(text: str) -> Placement:
     return p
 
 
-def load_placement_isolated(script: Path, timeout: float = 60.0) -> Placement:
+def load_placement_isolated(script: Path, guard: bool = True) -> Placement:
     """Run a placement script in a separate Python process and take back only its devices, so
-    that nothing the script does to the generator in its own process can reach the layout."""
+    that nothing the script does to the generator in its own process can reach the layout.
+
+    ``guard`` (a student's script): the process may spend at most GUARD_CPU_S of CPU, a limit a
+    loaded machine does not change, and is stopped after GUARD_WALL_S (a script that sleeps). The
+    library's own cells are built without the guard."""
+    import signal
     import subprocess
     import sys
 
     script = Path(script)
+    limit = ["--cpu-limit", str(GUARD_CPU_S)] if guard else []
     try:
-        proc = subprocess.run([sys.executable, "-m", "avantlatch.placement", str(script)],
-                              capture_output=True, text=True, timeout=timeout)
+        proc = subprocess.run([sys.executable, "-m", "avantlatch.placement", *limit, str(script)],
+                              capture_output=True, text=True, timeout=GUARD_WALL_S if guard else None)
     except subprocess.TimeoutExpired as exc:
-        raise PlacementError(f"{script}: placement script ran longer than {timeout:g} s") from exc
+        raise PlacementError(f"{script}: placement script still running after {GUARD_WALL_S} s") from exc
+    if guard and proc.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise PlacementError(f"{script}: placement script used more than {GUARD_CPU_S} s of CPU")
     if proc.returncode != 0:
         lines = [ln for ln in proc.stderr.strip().splitlines() if ln.strip()]
         raise PlacementError(lines[-1].removeprefix("error: ") if lines else f"{script}: placement script failed")
@@ -220,18 +230,22 @@ def load_placement_isolated(script: Path, timeout: float = 60.0) -> Placement:
 
 
 def main(argv=None) -> int:
-    """python -m avantlatch.placement place.py: print the placement's devices as JSON."""
+    """python -m avantlatch.placement [--cpu-limit S] place.py: print the placement's devices as JSON."""
+    import argparse
+    import resource
     import sys
 
     # run as __main__: use the package's own classes, which the script imports
     from avantlatch.placement import PlacementError, load_placement, to_json
 
-    args = argv if argv is not None else sys.argv[1:]
-    if len(args) != 1:
-        print("usage: python -m avantlatch.placement <place.py>", file=sys.stderr)
-        return 2
+    ap = argparse.ArgumentParser(description="run a placement script, print its devices as JSON")
+    ap.add_argument("--cpu-limit", type=int, help="CPU seconds the script may use (the kernel stops it)")
+    ap.add_argument("script", type=Path)
+    args = ap.parse_args(argv)
+    if args.cpu_limit:
+        resource.setrlimit(resource.RLIMIT_CPU, (args.cpu_limit, args.cpu_limit + 1))   # SIGXCPU, then SIGKILL
     try:
-        placement = load_placement(Path(args[0]))
+        placement = load_placement(args.script)
     except PlacementError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import gdstk
 
-from avantlatch import kit
+from avantlatch import kit, tally
 
 LVSDB_READER = Path(__file__).with_name("lvsdb_reader.py")
 BATCH_GAP = 10.0  # um between cells batched into one DRC run: far beyond any rule's reach
@@ -47,7 +47,8 @@ def _require_topcell(gds: Path, topcell: str) -> None:
         raise kit.KitError(f"cell {topcell!r} is not in {gds}")
 
 
-def _run(cmd: list[str], log: Path, cwd: Path) -> int:
+def _run(tool: str, cmd: list[str], log: Path, cwd: Path) -> int:
+    tally.record(tool, cwd)
     with open(log, "w") as out:
         return subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, cwd=cwd).returncode
 
@@ -185,7 +186,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     for stale in run_dir.glob("*.lyrdb"):
         stale.unlink()
     log = run_dir / "drc.log"
-    rc = _run([python, str(kit.RUN_DRC), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
+    rc = _run("drc", [python, str(kit.RUN_DRC), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
                "--no_density", f"--run_dir={run_dir}"], log, run_dir)
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if rc not in (0, 1) or len(reports) != 1:
@@ -339,7 +340,7 @@ def run_lvs(gds: Path, topcell: str, schematic: Path, run_dir: Path) -> LvsResul
     lvsdb = run_dir / f"{Path(gds).stem}.lvsdb"   # the deck names it after the layout file
     lvsdb.unlink(missing_ok=True)
     log = run_dir / "lvs.log"
-    rc = _run([python, str(kit.RUN_LVS), f"--layout={Path(gds).resolve()}",
+    rc = _run("lvs", [python, str(kit.RUN_LVS), f"--layout={Path(gds).resolve()}",
                f"--netlist={schematic.resolve()}", f"--topcell={topcell}", "--run_mode=deep",
                f"--run_dir={run_dir}"], log, run_dir)
     if not lvsdb.exists():
@@ -369,8 +370,9 @@ def kit_copies(gds: Path, cell: str) -> list[str]:
     """Names of sg13g2_stdcell cells that a KLayout XOR of Activ, GatPoly and Metal1 finds equal
     to ``cell`` (same boundary size, no difference on all three layers): a copied kit cell."""
     _require_topcell(gds, cell)
+    tally.record("xor", Path(gds).resolve().parent)
     proc = subprocess.run([_klayout_python(), str(KIT_XOR), str(Path(gds).resolve()), cell, str(kit.STDCELL_GDS)],
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     if proc.returncode != 0:
         raise SignoffError(f"kit XOR of {cell} failed: {proc.stderr.strip()[-500:]}")
     return json.loads(proc.stdout.strip().splitlines()[-1])["copies"]

@@ -235,18 +235,22 @@ def kit_cell_area(name: str) -> float:
     return float(m.group(1))
 
 
-def kit_cell_spec(name: str, workdir: Path = Path("build/char")) -> CellSpec:
-    """CellSpec of a kit flop whose schematic .subckt is copied from kit.STDCELL_SPICE into build/."""
+def kit_cell_spec(name: str, workdir: Path = Path("build/char"), corner: str | None = None) -> CellSpec:
+    """CellSpec of a kit flop whose schematic .subckt is copied from kit.STDCELL_SPICE into
+    <workdir>/kit/ (into a folder of the corner's own when given: runs at two corners at once
+    never write one file)."""
     if name not in KIT_CELLS:
         raise ValueError(f"{name}: not a known kit reference cell ({sorted(KIT_CELLS)})")
+    folder = Path(workdir) / "kit" / (corner or "")
     netlist = extract_subckt(kit.require_file(kit.STDCELL_SPICE, "kit stdcell spice"), name,
-                             Path(workdir) / "kit" / f"{name}.spice")
+                             folder / f"{name}.spice")
     return CellSpec(name=name, netlist=netlist, subckt=name, area=kit_cell_area(name), **KIT_CELLS[name])
 
 
 def characterize_kit_cell(name: str, corner="typ", workdir: Path = Path("build/char"),
                           jobs: int | None = None) -> CellResult:
-    return characterize(kit_cell_spec(name, workdir), corner, workdir=workdir, jobs=jobs)
+    corner = _corner(corner)
+    return characterize(kit_cell_spec(name, workdir, corner.name), corner, workdir=workdir, jobs=jobs)
 
 
 def kit_liberty_table(cell: str, corner: str, related_pin: str, timing_type: str, table: str):

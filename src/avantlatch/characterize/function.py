@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import kit
+from .. import kit, tally
 from ..views.verilog import write_verilog
 from . import benches as B
 from .core import _corner
@@ -72,6 +72,7 @@ def _run_verilog(spec: CellSpec, corner: str, p: B.Periodic, folder: Path) -> li
     tb = folder / "tb.v"
     tb.write_text(_testbench(spec, corner, p))
     out = folder / "tb.vvp"
+    tally.record("iverilog", folder)
     comp = subprocess.run([iverilog, "-g2012", "-o", str(out), str(tb), str(model)], capture_output=True, text=True)
     if comp.returncode != 0:
         raise CharacterizationError(f"{spec.name}: iverilog failed on {tb}: {comp.stderr.strip()}")

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass, field, replace
@@ -11,7 +12,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from .. import kit
+from .. import kit, tally
 from .spec import CharacterizationError, Corner
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -55,10 +56,16 @@ def extract_subckt(source: Path, subckt: str, dest: Path) -> Path:
     match = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
     if not match:
         raise CharacterizationError(f"{source} has no .subckt {subckt}")
+    return write_atomic(dest, f"* {subckt} copied from {source} at run time\n" + match.group(0) + "\n")
+
+
+def write_atomic(dest: Path, text: str) -> Path:
+    """Write ``dest`` through a temporary file of its own (never another writer's), then rename."""
     dest.parent.mkdir(parents=True, exist_ok=True)
-    tmp = dest.with_suffix(".tmp")
-    tmp.write_text(f"* {subckt} copied from {source} at run time\n" + match.group(0) + "\n")
-    tmp.replace(dest)
+    fd, tmp = tempfile.mkstemp(prefix=f".{dest.name}.", dir=dest.parent)
+    with os.fdopen(fd, "w") as out:
+        out.write(text)
+    Path(tmp).replace(dest)
     return dest
 
 
@@ -118,12 +125,9 @@ def prepare_rundir(rundir: Path) -> Path:
     """A run folder holding a copy of the kit .spiceinit. One line is appended: ngspice's OpenMP
     device loop would otherwise spin a second thread per process, which only slows the parallel
     runs (measured: same result, 2x the CPU time)."""
-    rundir.mkdir(parents=True, exist_ok=True)
     text = kit.require_file(kit.SPICEINIT, "kit .spiceinit").read_text()
-    tmp = rundir / ".spiceinit.tmp"
-    tmp.write_text(text + "\n* added by avantlatch.characterize: one thread per ngspice process\n"
-                   "set num_threads=1\n")
-    tmp.replace(rundir / ".spiceinit")
+    write_atomic(rundir / ".spiceinit", text + "\n* added by avantlatch.characterize: one thread per ngspice "
+                 "process\nset num_threads=1\n")
     return rundir
 
 
@@ -163,14 +167,16 @@ def run_deck(deck: Deck, corner: Corner, netlist: Path, subckt: str, rundir: Pat
 
 def _run_deck(deck: Deck, corner: Corner, netlist: Path, subckt: str, rundir: Path, what: str) -> SimData:
     exe = check_kit()
-    fd, deck_path = tempfile.mkstemp(prefix="deck_", suffix=".sp", dir=rundir)
-    os.close(fd)
-    deck_path = Path(deck_path)
-    raw, log_path = deck_path.with_suffix(".raw"), deck_path.with_suffix(".log")
+    # One folder a run (beside the others of rundir, with rundir's .spiceinit): parallel runs
+    # share nothing they write.
+    folder = Path(tempfile.mkdtemp(prefix="deck_", dir=rundir))
+    shutil.copyfile(rundir / ".spiceinit", folder / ".spiceinit")
+    deck_path, raw, log_path = folder / "deck.sp", folder / "deck.raw", folder / "deck.log"
     deck_path.write_text(render_deck(deck, corner, netlist, subckt, raw.name))
     ok = False
     try:
-        status, cpu = _run_ngspice(exe, deck_path.name, rundir, log_path)
+        tally.record("ngspice", folder)
+        status, cpu = _run_ngspice(exe, deck_path.name, folder, log_path)
         log = log_path.read_text(errors="replace")
         for line in log.splitlines():
             lin = line.lower()
@@ -196,8 +202,7 @@ def _run_deck(deck: Deck, corner: Corner, netlist: Path, subckt: str, rundir: Pa
     finally:
         raw.unlink(missing_ok=True)              # waveforms are never kept
         if ok:
-            deck_path.unlink(missing_ok=True)
-            log_path.unlink(missing_ok=True)
+            shutil.rmtree(folder, ignore_errors=True)
 
 
 def read_raw(path: Path) -> dict:

@@ -3,8 +3,9 @@ of the kit reference cells (measured with the same benches on the kit's schemati
 
     write_figures(cells_results, kit_results, out_json, out_md, meta)
 
-cells_results / kit_results: {cell: {corner: CellResult}}. meta: wall times and nproc of the run
-(copied as given), and optionally per cell {"cells": {name: {"lab", "schematic", "transistors",
+cells_results / kit_results: {cell: {corner: CellResult}}. meta: notes on the run (copied as
+given; the flow gives none: times belong in reports/ci.md, and these files are compared exactly
+with a fresh run's), and optionally per cell {"cells": {name: {"lab", "schematic", "transistors",
 "clock_load"}}} overriding what is read from the library. Output is rounded and ordered, so the same
 results give the same files.
 """
@@ -366,11 +367,8 @@ def markdown(data: dict) -> str:
                   f"{w['difference_ps']:+.1f} ps") if w else "-"
             lines.append(f"| {cell} | {corner} | {_f(v['fast_slews_max_abs_ps'])} | "
                          f"{_f(v['large_slews_max_abs_ps'])} | {at} |")
-    lines += ["", "## Run", ""]
-    for k, v in data["meta"].items():
-        if k == "cells":
-            continue
-        lines.append(f"- {k}: {json.dumps(v, sort_keys=True)}")
+    run = {k: v for k, v in data["meta"].items() if k != "cells"}
+    lines += ["", "## Run", "", *(f"- {k}: {json.dumps(v, sort_keys=True)}" for k, v in run.items())] if run else []
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,101 @@
+"""The check keeps its own rules (DEVELOPERS' guide, "Rules of the check"): nothing in tests/ skips,
+waits on the clock or draws an unseeded random number; no assert hides behind an if; nothing in the
+repository names a kit or process that is not on this machine."""
+import ast
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from avantlatch.library import ROOT
+
+TESTS = sorted(Path(__file__).parent.glob("*.py"))
+# spelled in pieces, so that a plain grep of tests/ for these rules finds none in this file either
+SKIPS = {"skip", "skip" "if", "x" "fail", "importor" "skip"}
+CLOCK = {"time", "monotonic", "perf_counter", "process_time", "seconds", "elapsed", "wall", "wall_s", "timeout"}
+FOREIGN = re.compile(r"\b(sky130\w*|gf180\w*|asap7|freepdk\d*|nangate\w*|tsmc\w*|globalfoundries|smic|umc\d*)\b", re.I)
+
+
+def tree(path: Path) -> ast.Module:
+    return ast.parse(path.read_text(), str(path))
+
+
+def names(node: ast.AST) -> set[str]:
+    return {n.id for n in ast.walk(node) if isinstance(n, ast.Name)} | \
+           {n.attr for n in ast.walk(node) if isinstance(n, ast.Attribute)}
+
+
+def asserts_under_if(node: ast.AST, inside: bool = False):
+    for child in ast.iter_child_nodes(node):
+        if isinstance(child, ast.Assert) and inside:
+            yield child.lineno
+        yield from asserts_under_if(child, inside or isinstance(child, (ast.If, ast.IfExp, ast.Try)))
+
+
+def unseeded(node: ast.AST):
+    """Calls that draw from an unseeded generator: the random module's own functions, a Random
+    or numpy generator made without a seed, the secrets module, the system's entropy source."""
+    for call in (n for n in ast.walk(node) if isinstance(n, ast.Call)):
+        f = call.func
+        if isinstance(f, ast.Attribute) and isinstance(f.value, ast.Name):
+            if f.value.id == "random" and f.attr != "Random":
+                yield call.lineno, f"random.{f.attr}"
+            if f.value.id in ("secrets",) or (f.value.id, f.attr) == ("os", "urandom"):
+                yield call.lineno, f"{f.value.id}.{f.attr}"
+        called = f.attr if isinstance(f, ast.Attribute) else getattr(f, "id", "")
+        if called in ("Random", "default_rng", "seed") and not call.args and not call.keywords:
+            yield call.lineno, f"{called}() without a seed"
+
+
+@pytest.mark.parametrize("path", TESTS, ids=lambda p: p.name)
+def test_nothing_is_skipped(path):
+    used = sorted(names(tree(path)) & SKIPS)
+    assert not used, f"{path.name} uses {used}: what is not met is a row of UNMET.toml, not a skip"
+
+
+@pytest.mark.parametrize("path", TESTS, ids=lambda p: p.name)
+def test_no_assert_behind_an_if(path):
+    lines = list(asserts_under_if(tree(path)))
+    assert not lines, f"{path.name}: asserts under an if (or try) at lines {lines}"
+
+
+@pytest.mark.parametrize("path", TESTS, ids=lambda p: p.name)
+def test_no_assert_on_the_clock(path):
+    bad = [a.lineno for a in ast.walk(tree(path)) if isinstance(a, ast.Assert) and names(a) & CLOCK]
+    assert not bad, f"{path.name}: asserts on the clock at lines {bad} (bound cost by count)"
+
+
+@pytest.mark.parametrize("path", TESTS, ids=lambda p: p.name)
+def test_no_unseeded_randomness_or_seed_from_the_environment(path):
+    text = path.read_text()
+    bad = list(unseeded(tree(path))) + [(m.start(), m.group(0)) for m in re.finditer(r"\bAVANT_\w+", text)]
+    assert not bad, f"{path.name}: {bad}"
+
+
+def test_the_rule_checks_can_fail(tmp_path):
+    """Each scan finds what it looks for in a file written to break it."""
+    bad = tmp_path / "test_bad.py"
+    bad.write_text("\n".join([
+        "import random, time, pytest",
+        "@pytest.mark." "skip" "if(True, reason='x')",
+        "def test_a():",
+        "    t = time.monotonic()",
+        "    if random.random() > 0.5:",
+        "        assert True",
+        "    " "assert time.mono" "tonic() - t < 1",
+        "    random.Random()", ""]))
+    t = tree(bad)
+    assert names(t) & SKIPS == {"skip" "if"}
+    assert list(asserts_under_if(t)) == [6]
+    assert [a.lineno for a in ast.walk(t) if isinstance(a, ast.Assert) and names(a) & CLOCK] == [7]
+    assert sorted(line for line, _ in unseeded(t)) == [5, 8]
+
+
+def test_no_foreign_kit_is_named():
+    """A wrong kit in a test is the made-up `nokit`; the kit's own Liberty files are left out."""
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    hits = [f"{f}:{n}: {m.group(0)}" for f in files if not f.endswith(".lib") and (ROOT / f).is_file()
+            for n, line in enumerate((ROOT / f).read_text(errors="replace").splitlines(), 1)
+            for m in [FOREIGN.search(line)] if m]
+    assert not hits, hits

@@ -1,0 +1,82 @@
+"""UNMET.toml, the one list of what is not met, is true both ways: every target of targets.toml
+missed by the committed reports has its row (with the measured value), no met target keeps one,
+and no release is cut while a row remains."""
+import re
+import subprocess
+import tomllib
+
+import pytest
+
+from avantlatch import unmet
+from avantlatch.library import ROOT
+
+# The targets issue 13 set (the brief's figures of merit and parts): they leave targets.toml never;
+# their rows leave UNMET.toml only when the figure or the part that meets them is committed.
+BRIEF_TARGETS = {"stspc1-data-rate", "stspc1-energy-per-bit", "tspc1-data-rate", "tspc1-energy-per-bit",
+                 "dlat-tg1-data-rate", "dlat-c2mos1-data-rate", "det-energy-per-bit", "char-cpu", "lab5", "lab6",
+                 "det-enable", "det-scan", "corner-fast-1p32V-m40C", "corner-typ-1p50V-25C",
+                 "corner-slow-1p35V-125C", "corner-fast-1p65V-m40C"}
+
+
+def test_unmet_list_is_true():
+    problems = unmet.disagreements(unmet.judge(), unmet.read_unmet())
+    assert not problems, "UNMET.toml is not true (make unmet rewrites it):\n" + "\n".join(problems)
+
+
+def test_brief_targets_stay_in_targets_toml():
+    ids = {t["id"] for t in unmet.read_targets()}
+    assert BRIEF_TARGETS <= ids, sorted(BRIEF_TARGETS - ids)
+    assert all(t["source"] and t["issue"] for t in unmet.read_targets())
+
+
+def test_rows_have_every_field_and_a_known_kind():
+    rows = unmet.read_unmet()
+    assert all(set(r) == set(unmet.ROW_FIELDS) and r["kind"] in unmet.KINDS for r in rows), rows
+    assert len({r["id"] for r in rows}) == len(rows)
+
+
+def _ratio_target(factor: float, limit: str) -> dict:
+    return {"id": "probe", "kind": "figure", "what": "probe", "figure": "data_rate_mbps", "cell": "al_dff_tspc_1",
+            "corner": "typ", limit: factor, "reference": "sg13g2_dfrbp_1", "source": "test", "issue": 13}
+
+
+def _ratio() -> float:
+    figures = unmet._figures()
+    return (figures["cells"]["al_dff_tspc_1"]["typ"]["toggle"]["data_mbps"]
+            / figures["kit"]["sg13g2_dfrbp_1"]["typ"]["toggle"]["data_mbps"])
+
+
+@pytest.mark.parametrize("limit, step, met", [("at_least", -1e-6, True), ("at_least", +1e-6, False),
+                                              ("at_most", +1e-6, True), ("at_most", -1e-6, False)])
+def test_figure_gate_just_inside_and_just_past(limit, step, met):
+    """A target at the measured ratio, one part in a million inside or past it."""
+    (verdict,) = unmet.judge([_ratio_target(_ratio() * (1 + step), limit)])
+    assert verdict.met is met
+
+
+def test_a_met_row_and_a_missing_row_are_named():
+    met, missed = unmet.judge([_ratio_target(0.5, "at_least"), {**_ratio_target(2.0, "at_least"), "id": "far"}])
+    row = {**met.row, "measured": "old"}
+    problems = unmet.disagreements([met, missed], [row])
+    assert problems == [f"met: remove row probe ({met.row['measured']} against {met.row['target']})",
+                        f"missed with no row: far ({missed.row['measured']} against {missed.row['target']})"]
+    stale = unmet.disagreements([missed], [{**missed.row, "measured": "old"}])
+    assert stale and stale[0].startswith("row far: measured is 'old'")
+
+
+def test_a_part_is_built_when_its_files_and_cells_are():
+    part = {"id": "p", "kind": "cell", "what": "p", "source": "test", "issue": 13}
+    (built,) = unmet.judge([{**part, "files": ["targets.toml"], "cells": ["al_dff_tspc_1"]}])
+    (missing,) = unmet.judge([{**part, "files": ["targets.toml"], "cells": ["al_no_such_cell_1"]}])
+    assert built.met and not missing.met and missing.row["measured"] == "missing: al_no_such_cell_1"
+    (none,) = unmet.judge([{**part, "files": ["no/such/file"]}])
+    assert none.row["measured"] == "none of 1 built"
+
+
+def test_no_release_while_a_row_remains():
+    """A release is a git tag or a version that is not a .dev one: neither while UNMET.toml holds a row."""
+    rows = unmet.read_unmet()
+    version = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["version"]
+    tags = subprocess.run(["git", "tag", "--list"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    assert not rows or (not tags and re.fullmatch(r"\d+\.\d+\.\d+\.dev\d+", version)), \
+        f"release {version} / tags {tags} cut with {len(rows)} unmet rows"

@@ -9,30 +9,56 @@ lab set.
 
 On a fresh machine of this kind (the EDA tools and the kit preinstalled, `$PDK_ROOT=/opt/pdk`):
 
-    make lib     # creates .venv, installs what the package imports, builds every cell and view
+    make lib     # creates .venv with the pinned packages (requirements.lock), builds every cell and view
     make test    # the whole check; .ci/run calls exactly this
 
 `make lib` writes layouts, extraction and simulation output into the git-ignored `build/`
 (`build/gds/<cell>.gds`, ...) and the small committed views into `lib/` and `reports/`.
 `make test` rebuilds everything from the lab sources (nothing is reused from earlier runs) and asserts
-the outcomes: kit DRC counts, LVS matches read from the lvsdb, simulated Q values. Its two long runs,
+the outcomes: kit DRC counts, LVS matches read from the lvsdb, simulated Q values, and that the
+committed `lib/` views, datasheets and `reports/` equal what the run regenerates. Its two long runs,
 the library flow and the demonstration block's flow, start side by side in the background once the
 tests are collected, on one set of layouts (`tests/conftest.py`); the measured wall times on 2 cores
 and on all cores are in `reports/ci.md`.
 
-Other targets: `make signoff` (regenerates `reports/signoff.md`), `make cells` (layouts only),
-`make gallery` (the primitive gallery GDS), `make block` (the demonstration block, see below),
-`make ci-report` (runs the whole check on 2 cores and on all cores and regenerates `reports/ci.md`).
+`.ci/run` (what CI runs on a clean clone) installs the Debian packages the check calls where they
+are missing, checks the preinstalled tools (ngspice, Magic, Netgen, KLayout and `$PYTHON_EXE`'s
+klayout module, Icarus, OpenSTA, OpenROAD, Yosys, OpenROAD-flow-scripts, the kit) by name and
+version, runs `make test` with an empty `HOME`, and prints `UNMET.toml` at its end, pass or fail.
+
+Other targets: `make unmet` (rewrites `UNMET.toml`), `make signoff` (regenerates
+`reports/signoff.md`), `make cells` (layouts only), `make gallery` (the primitive gallery GDS),
+`make block` (the demonstration block, see below), `make ci-report` (runs the whole check on 2 cores
+and on all cores and regenerates `reports/ci.md` and `reports/ci.json`).
+
+## What is not met yet: `UNMET.toml`
+
+`UNMET.toml` is the one list of what the library has not reached: every figure below its target and
+every part of the brief not yet built, each row with its target, the measured value and the issue
+that is to meet it. The targets live in `targets.toml`, each with its source; `make unmet`
+(`python -m avantlatch.unmet --write`) writes the list from them and the committed reports, and
+`tests/test_unmet.py` fails the check when a missed target has no row, or a row's target is met
+("met: remove row X"). No release (a git tag, a version without `.dev`) is cut while it holds a row.
+
+## The rules the check keeps
+
+Nothing is skipped (a skipped test fails; `tests/test_check_rules.py` finds `skip`, `xfail` and
+asserts behind an `if`); no test passes or fails on elapsed time (cost is bounded by count: a
+grading runs one DRC, one LVS and at most 9 ngspice processes; times are reported in
+`reports/ci.md`); runs repeat (fixed seeds, `PYTHONHASHSEED=0`, one folder a parallel run, one
+thread a ngspice run); the kit files the tests read are pinned by their SHA-256 in
+`tests/fixtures/kit_files.sha256`.
 
 What `make test` proves, besides each cell's DRC, LVS and function after extraction: damaged copies
 of a cell in `build/damage/` are each caught by the check meant for them
 (`tests/test_ci_damage.py`: Metal1 spacing below M1.b by DRC, a gate's only contact removed and an
 inner Via1 cut by LVS, D and CLK labels swapped by the function check, a LEF pin moved by the
-LEF-vs-GDS check, a halved Liberty table by the arc re-simulation); one clock-to-Q arc per cell,
-chosen afresh each run (its seed is printed; `AVANT_ARC_SEED` repeats it), re-simulates within 10 %
-of the committed Liberty; and a KLayout XOR finds no cell equal to a kit cell.
+LEF-vs-GDS check); one clock-to-Q arc per cell, chosen by the committed seed `ARC_SEED`,
+re-simulates within 10 % of the committed Liberty, and the same check fails an entry set 11 % off
+the simulation either way and passes one 9 % off; and a KLayout XOR finds no cell equal to a kit cell.
 
-Python: 3.11 with gdstk, numpy, networkx, jinja2 and pytest, all from PyPI into `.venv` (all are served).
+Python: 3.11 with gdstk, numpy, networkx, jinja2 and pytest, from PyPI into `.venv` at the versions
+of `requirements.lock`.
 
 ## Layout of the repository
 
@@ -52,7 +78,9 @@ Python: 3.11 with gdstk, numpy, networkx, jinja2 and pytest, all from PyPI into 
 | `src/avantlatch/views/` | LEF, Liberty, Verilog and datasheet writers |
 | `src/avantlatch/flow.py` | the stages, in order, into `build/` |
 | `src/avantlatch/damage.py` | damaged copies of a cell for the CI's proof that sign-off catches them |
-| `src/avantlatch/ci_report.py` | `reports/ci.md`: the whole check timed on 2 cores and on all cores |
+| `src/avantlatch/ci_report.py` | `reports/ci.md` and `ci.json`: the whole check timed on 2 cores and on all cores, the characterization's CPU per cell and corner |
+| `src/avantlatch/unmet.py`, `targets.toml`, `UNMET.toml` | the targets and the one list of what is not met |
+| `src/avantlatch/tally.py` | external tool runs counted by folder (a grading's cost by count) |
 | `labs/<lab>/<cell>/` | one cell: `<cell>.spice` (schematic), `place.py`, `nets.txt` (router net list), `cell.toml` |
 | `labs/<lab>/README.md` | the lab handout |
 | `lib/` | committed views: `avant_latch.lef`, Liberty at typ and slow, `avant_latch.v` |

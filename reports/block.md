@@ -2,7 +2,6 @@
 
 Eight-bit dual-edge shift register and four-bit counter, placed and routed by OpenROAD-flow-scripts (ihp-sg13g2) with every cell of `lib/`. Regenerate: `make -C block` (flow and sign-off) or `.venv/bin/python block/block_flow.py report` (this page only).
 
-- Flow wall time: 50 s on 8 cores (OpenROAD-flow-scripts, netlist to 6_final.gds)
 - Cells: 31 (fill excluded), 14 of ours (al_detff_c2mlm_1, al_detff_c2mlm_2, al_detff_stspc_1, al_detff_stspc_2, al_detff_stspc_4, al_detff_tglm_1, al_detff_tglm_2, al_dff_tspc_1, al_dff_tspcs_1, al_dlat_c2mos_1, al_dlat_tg_1)
 - Standard-cell area 827.4 um^2 in a core of 4472 um^2: utilisation 18.5 %
 - Kit DRC (run_drc.py --no_density, 6_final.gds): 0 error(s)

@@ -111,8 +111,3 @@ Both tables at the same (data slew, clock slew) points. Where data and clock bot
 | sg13g2_dfrbp_1 | slow | 17.5 | 45.6 | hold_rising, D fall, 1.263 ns, 0.0186 ns, +45.6 ps |
 | sg13g2_dlhq_1 | typ | 4.0 | 23.2 | setup_falling, D rise, 0.0186 ns, 1.263 ns, +23.2 ps |
 | sg13g2_dlhq_1 | slow | 4.6 | 23.5 | setup_falling, D rise, 0.0186 ns, 1.263 ns, +23.5 ps |
-
-## Run
-
-- characterization_wall_s: 357.9
-- nproc: 8

@@ -97,6 +97,8 @@ ratio to the reference cell meets:
 | area / reference area at most | 1.00 | 1.10 | 1.25 | 1.50 | 2.00 | more |
 | CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
 
-Grading one submission took 12 s on the 8-core development machine, graded alone (the kit DRC
-beside LVS, the function check beside the NLDM run; measured with the reference and the legal but
-larger cell). `make test` grades the test cases in `tests/cases/grade_lab1_*` and the lab's own reference cell: the reference (100), a legal but larger cell, an open net, a width off the site grid, a copied kit cell, and a good and a halved Liberty.
+A grading's cost is bounded by count, which `make test` asserts: one kit DRC beside one kit
+LVS, one KLayout XOR, one Magic extraction, one Icarus run per corner, and 3 ngspice runs (the
+function check at typ and slow beside the CK-to-Q run), or 9 with a submitted Liberty (its typ
+tables). The time each test case took is in `reports/ci.md`.
+`make test` grades the test cases in `tests/cases/grade_lab1_*` and the lab's own reference cell: the reference (100), a legal but larger cell, an open net, a width off the site grid, a copied kit cell, and a good and a halved Liberty.

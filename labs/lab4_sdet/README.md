@@ -81,7 +81,7 @@ library's checks of every cell):
 
 ## Sizing for 1.2 V
 
-The paper's cell was sized for 0.5 V in 40 nm; every device is sized again here. L is 0.13 um
+The paper's cell was sized for 0.5 V in the paper's process; every device is sized again here. L is 0.13 um
 everywhere (the row's column grid). 0.30 um is the narrowest contacted device of the row
 (`python -m avantlatch.template`). Widths in um; "2 x 0.92" is two finger stacks of 0.92.
 
@@ -238,6 +238,8 @@ ratio to the reference cell meets:
 | area / reference area at most | 1.00 | 1.10 | 1.25 | 1.50 | 2.00 | more |
 | CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
 
-Grading one submission took 11-12 s on the 8-core development machine, graded alone (the kit DRC
-beside LVS, the function check beside the NLDM run; measured with the reference and the legal but
-larger cell). `make test` grades the test cases in `tests/cases/grade_lab4_*` and the lab's own reference cell: the reference (100), a legal but larger cell, the SNP-to-M4 feedback cut, and a Liberty with a rising-edge arc only.
+A grading's cost is bounded by count, which `make test` asserts: one kit DRC beside one kit
+LVS, one KLayout XOR, one Magic extraction, one Icarus run per corner, and 3 ngspice runs (the
+function check at typ and slow beside the CK-to-Q run), or 9 with a submitted Liberty (its typ
+tables). The time each test case took is in `reports/ci.md`.
+`make test` grades the test cases in `tests/cases/grade_lab4_*` and the lab's own reference cell: the reference (100), a legal but larger cell, the SNP-to-M4 feedback cut, and a Liberty with a rising-edge arc only.

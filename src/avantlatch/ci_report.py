@@ -17,6 +17,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import shlex
 import shutil
 import subprocess
 import sys
@@ -68,7 +69,7 @@ def run_suite(cores: list[int], label: str) -> dict:
     junit = keep / "junit.xml"
     cmd = ["taskset", "-c", ",".join(map(str, cores)), "make", "test"]
     with tempfile.TemporaryDirectory(prefix="avant-ci-home-") as home:
-        env = {**os.environ, "HOME": home, "PYTEST_ADDOPTS": f"--junitxml={junit}"}
+        env = {**os.environ, "HOME": home, "PYTEST_ADDOPTS": f"--junitxml={shlex.quote(str(junit))}"}
         start = time.monotonic()
         with open(keep / "pytest.log", "w") as log:
             proc = subprocess.run(cmd, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)

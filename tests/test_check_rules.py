@@ -14,7 +14,9 @@ TESTS = sorted(Path(__file__).parent.glob("*.py"))
 # spelled in pieces, so that a plain grep of tests/ for these rules finds none in this file either
 SKIPS = {"skip", "skip" "if", "x" "fail", "importor" "skip"}
 CLOCK = {"time", "monotonic", "perf_counter", "process_time", "seconds", "elapsed", "wall", "wall_s", "timeout"}
-FOREIGN = re.compile(r"\b(sky130\w*|gf180\w*|asap7|freepdk\d*|nangate\w*|tsmc\w*|globalfoundries|smic|umc\d*)\b", re.I)
+# kits and foundries that are not this project's, spelled in pieces so that this file does not name them
+FOREIGN = re.compile(r"\b(" + "|".join(["sky" "130", "gf" "180", "asap" "7", "free" "pdk", "nan" "gate", "ts" "mc",
+                                         "global" "foundries", "sm" "ic", "um" "c"]) + r")\w*\b", re.I)
 
 
 def tree(path: Path) -> ast.Module:
@@ -66,10 +68,20 @@ def test_no_assert_on_the_clock(path):
     assert not bad, f"{path.name}: asserts on the clock at lines {bad} (bound cost by count)"
 
 
+def switches(node: ast.AST):
+    """Our own environment variables read by a test (os.environ[...], os.environ.get, os.getenv):
+    a run that depends on one does not repeat. The tools' locations (FLOW_HOME, PDK_ROOT) are not ours."""
+    for n in ast.walk(node):
+        key = n.slice if isinstance(n, ast.Subscript) else n.args[0] if isinstance(n, ast.Call) and n.args else None
+        target = n.value if isinstance(n, ast.Subscript) else n.func if isinstance(n, ast.Call) else None
+        if isinstance(key, ast.Constant) and str(key.value).startswith("AVANT") and \
+                ast.unparse(target) in ("os.environ", "os.environ.get", "os.getenv"):
+            yield n.lineno, key.value
+
+
 @pytest.mark.parametrize("path", TESTS, ids=lambda p: p.name)
-def test_no_unseeded_randomness_or_seed_from_the_environment(path):
-    text = path.read_text()
-    bad = list(unseeded(tree(path))) + [(m.start(), m.group(0)) for m in re.finditer(r"\bAVANT_\w+", text)]
+def test_no_unseeded_randomness_or_switch_from_the_environment(path):
+    bad = list(unseeded(tree(path))) + list(switches(tree(path)))
     assert not bad, f"{path.name}: {bad}"
 
 
@@ -84,12 +96,15 @@ def test_the_rule_checks_can_fail(tmp_path):
         "    if random.random() > 0.5:",
         "        assert True",
         "    " "assert time.mono" "tonic() - t < 1",
-        "    random.Random()", ""]))
+        "    random.Random()",
+        "    os.environ.get('AVANT_" "SEED')", ""]))
     t = tree(bad)
     assert names(t) & SKIPS == {"skip" "if"}
     assert list(asserts_under_if(t)) == [6]
     assert [a.lineno for a in ast.walk(t) if isinstance(a, ast.Assert) and names(a) & CLOCK] == [7]
     assert sorted(line for line, _ in unseeded(t)) == [5, 8]
+    assert [line for line, _ in switches(t)] == [9]
+    assert FOREIGN.search("the " "sky" "130A kit") and not FOREIGN.search("the IHP SG13G2 kit; a test's nokit")
 
 
 def test_no_foreign_kit_is_named():

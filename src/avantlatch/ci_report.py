@@ -172,10 +172,14 @@ def write_report(runs: list[dict]) -> Path:
             lines.append(f"| {cell} | " + " | ".join(f"{v.get(c, '-')}" for c in corners) + " |")
     lines.append("")
     REPORT.write_text("\n".join(lines))
-    summary = {"runs": [{k: r[k] for k in ("label", "commit", "cores", "tests", "failures", "wall_s", "exit")}
-                        for r in runs],
-               "characterization_cpu_s": cpu}
-    REPORT_JSON.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    if all(r["exit"] == 0 and r["tests"] and not r["failures"] for r in runs):
+        # the figures UNMET.toml reads: only from runs that passed whole
+        summary = {"runs": [{k: r[k] for k in ("label", "commit", "cores", "tests", "failures", "wall_s", "exit")}
+                            for r in runs],
+                   "characterization_cpu_s": cpu}
+        REPORT_JSON.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    else:
+        print(f"a run failed: {REPORT_JSON.name} kept as it was", file=sys.stderr)
     return REPORT
 
 

@@ -64,10 +64,9 @@ def _figure(name: str, cell: str | None, corner: str) -> float:
     """One figure from the committed reports."""
     if name == "char_cpu_s":
         try:
-            cost = json.loads(CI.read_text())["characterization_cpu_s"]
+            return float(json.loads(CI.read_text())["characterization_cpu_s"]["largest"])
         except (OSError, ValueError, KeyError) as exc:
-            raise TargetError(f"{CI}: no characterization_cpu_s ({exc}; make ci-report writes it)") from exc
-        return float(cost["largest"])
+            raise TargetError(f"{CI}: no characterization_cpu_s.largest ({exc!r}; make ci-report writes it)") from exc
     data = _figures()
     if name == "data_rate_mbps":
         for group in ("cells", "kit"):

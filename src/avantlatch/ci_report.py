@@ -27,6 +27,7 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from . import library
 from .kit import default_jobs
 from .library import ROOT
 
@@ -109,7 +110,8 @@ def read_run(folder: Path) -> dict:
 
 def cpu_summary(run: dict) -> dict:
     """The characterization's CPU per cell and corner in one run: the largest, where, the mean."""
-    ours = {c: v for c, v in run["char_cpu"].items() if c.startswith("al_")}
+    names = {c.name for c in library.cells()}
+    ours = {c: v for c, v in run["char_cpu"].items() if c in names}
     pairs = [(s, f"{c} {corner}") for c, v in ours.items() for corner, s in v.items()]
     if not pairs:
         return {}

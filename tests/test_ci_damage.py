@@ -103,9 +103,9 @@ def arc_choices() -> dict:
 @pytest.fixture(scope="module")
 def rechecks(library_build):
     """One clock-to-Q arc per cell, corner and point chosen by ARC_SEED, simulated again."""
-    picks = []
+    picks, choices = [], arc_choices()
     for info in CELLS:
-        corner, seed = arc_choices()[info.name]
+        corner, seed = choices[info.name]
         spec = flow.cell_spec(info, library_build["pex"][info.name], library_build["layouts"][info.name]["width"])
         text = (flow.LIB / flow.VIEW_FILES[corner]).read_text()
         picks.append((spec, corner, text, random.Random(seed)))

@@ -45,7 +45,7 @@ def sha256(path: Path) -> str:
 
 def listed() -> dict[str, str]:
     out = {}
-    for n, line in enumerate(KIT_FILES.read_text().splitlines(), 1):
+    for line in KIT_FILES.read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             digest, name = line.split(maxsplit=1)
             out[name] = digest

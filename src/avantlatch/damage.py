@@ -19,6 +19,7 @@ import gdstk
 
 from . import kit
 from .kit import rule
+from .views.liberty import index_point
 
 
 class DamageError(RuntimeError):
@@ -147,9 +148,10 @@ def scale_liberty_entry(lib_text: str, cell: str, timing_type: str, table: str, 
     tpos = lib_text.index(f"{table} (", pos)
     index = [[float(v) for v in lib_text[a:lib_text.index('"', a)].split(",")]
              for a in (lib_text.index(f'{key} ("', tpos) + len(f'{key} ("') for key in ("index_1", "index_2"))]
-    i, j = (min(range(len(ix)), key=lambda k: abs(ix[k] - x)) for ix, x in zip(index, (slew, load)))
-    if abs(index[0][i] - slew) > 1e-6 or abs(index[1][j] - load) > 1e-6:
+    point = index_point(*index, slew, load)
+    if point is None:
         raise DamageError(f"{cell} {timing_type} {table}: no index point slew {slew}, load {load}")
+    i, j = point
     vpos = lib_text.index("values (", tpos)
     end = lib_text.index(");", vpos)
     rows = iter(range(len(index[0])))

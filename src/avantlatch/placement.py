@@ -183,6 +183,8 @@ def load_placement(script: Path) -> Placement:
 # ---- running an untrusted placement script in its own process ---------------------------------
 GUARD_CPU_S = 60      # a placement script computes a few dozen devices: well under a second
 GUARD_WALL_S = 600
+
+
 def to_json(placement: Placement) -> str:
     import json
     from dataclasses import asdict

@@ -43,7 +43,7 @@ class TargetError(ValueError):
 
 @dataclass(frozen=True)
 class Verdict:
-    """One target judged: ``row`` is its UNMET.toml row (None when met)."""
+    """One target judged: ``row`` is the UNMET.toml row it has while it is not met."""
     id: str
     met: bool
     row: dict

@@ -317,17 +317,16 @@ ARC_RECHECK_TOLERANCE = 0.10       # a committed table entry must be within 10 %
 def liberty_delay(lib_text: str, cell: str, clock: str, output: str, timing_type: str, table: str,
                   slew: float, load: float) -> float:
     """The delay (ns) a Liberty text gives for one arc of ``cell`` at a point of its index."""
-    from ..views.liberty import parse_liberty, table_values
+    from ..views.liberty import index_point, parse_liberty, table_values
 
     for pin in (parse_liberty(lib_text).find("cell", cell) or [None])[0].find("pin", output):
         for t in pin.find("timing"):
             if t.attrs.get("related_pin") == clock and t.attrs.get("timing_type") == timing_type:
                 idx1, idx2, values = table_values(t.find(table)[0])
-                i = min(range(len(idx1)), key=lambda k: abs(idx1[k] - slew))
-                j = min(range(len(idx2)), key=lambda k: abs(idx2[k] - load))
-                if abs(idx1[i] - slew) > 1e-6 * max(1.0, slew) or abs(idx2[j] - load) > 1e-6 * max(1.0, load):
+                point = index_point(idx1, idx2, slew, load)
+                if point is None:
                     break
-                return values[i][j]
+                return values[point[0]][point[1]]
     raise CharacterizationError(f"no {timing_type} {table} arc {clock} -> {output} of {cell} in the Liberty")
 
 

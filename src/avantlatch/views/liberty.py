@@ -194,3 +194,12 @@ def table_values(table: Group) -> tuple[list[float], list[float], list[list[floa
     idx2 = floats(table.attrs.get("index_2", [""])[0])
     rows = [floats(r) for r in table.attrs.get("values", [])]
     return idx1, idx2, rows
+
+
+def index_point(index_1: list[float], index_2: list[float], x: float, y: float) -> tuple[int, int] | None:
+    """(i, j) of the table point at index values (x, y), or None where x or y is not one of them."""
+    i = min(range(len(index_1)), key=lambda k: abs(index_1[k] - x))
+    j = min(range(len(index_2)), key=lambda k: abs(index_2[k] - y))
+    if abs(index_1[i] - x) > 1e-6 * max(1.0, x) or abs(index_2[j] - y) > 1e-6 * max(1.0, y):
+        return None
+    return i, j

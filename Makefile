@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 export PYTHONHASHSEED := 0
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv lib cells signoff test unmet gallery block ci-report clean
+.PHONY: all venv lib cells signoff test unmet gallery block ci-report sizing clean
 
 all: lib
 
@@ -43,6 +43,12 @@ gallery: $(STAMP)
 
 test: $(STAMP)
 	$(PY) -m pytest -v tests
+
+# a lab's sizing study (labs/$(LAB)/sizing.py): its sizing.json and the handout's "Sizing" section; it takes
+# the wiring of the lab cell's last extraction (build/pex/, written by make lib)
+LAB ?= lab4_sdet
+sizing: $(STAMP)
+	$(PY) labs/$(LAB)/sizing.py
 
 # UNMET.toml rewritten from targets.toml and the committed reports (tests/test_unmet.py keeps it true)
 unmet: $(STAMP)

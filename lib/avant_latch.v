@@ -346,17 +346,17 @@ module al_detff_stspc_1 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.2767;
-    specparam tcq_rising_f = 0.1562;
-    specparam tcq_falling_r = 0.1996;
-    specparam tcq_falling_f = 0.3115;
-    specparam tsu_rising_rise = 0.2325;
+    specparam tcq_rising_r = 0.2300;
+    specparam tcq_rising_f = 0.1567;
+    specparam tcq_falling_r = 0.1992;
+    specparam tcq_falling_f = 0.2515;
+    specparam tsu_rising_rise = 0.1960;
     specparam th_rising_rise = 0.0000;
-    specparam tsu_rising_fall = 0.1736;
+    specparam tsu_rising_fall = 0.1262;
     specparam th_rising_fall = 0.0000;
-    specparam tsu_falling_rise = 0.1234;
+    specparam tsu_falling_rise = 0.0955;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.2201;
+    specparam tsu_falling_fall = 0.1501;
     specparam th_falling_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
@@ -391,17 +391,17 @@ module al_detff_stspc_2 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.2262;
-    specparam tcq_rising_f = 0.1154;
-    specparam tcq_falling_r = 0.1462;
-    specparam tcq_falling_f = 0.2650;
-    specparam tsu_rising_rise = 0.2764;
+    specparam tcq_rising_r = 0.1534;
+    specparam tcq_rising_f = 0.1256;
+    specparam tcq_falling_r = 0.1543;
+    specparam tcq_falling_f = 0.1697;
+    specparam tsu_rising_rise = 0.2171;
     specparam th_rising_rise = 0.0000;
-    specparam tsu_rising_fall = 0.1984;
+    specparam tsu_rising_fall = 0.1556;
     specparam th_rising_fall = 0.0000;
-    specparam tsu_falling_rise = 0.1447;
+    specparam tsu_falling_rise = 0.1249;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.2411;
+    specparam tsu_falling_fall = 0.1713;
     specparam th_falling_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);
@@ -436,17 +436,17 @@ module al_detff_stspc_4 (Q, D, CLK);
 
 `ifndef AVANT_LATCH_FUNCTIONAL
   specify
-    specparam tcq_rising_r = 0.2043;
-    specparam tcq_rising_f = 0.0955;
-    specparam tcq_falling_r = 0.1162;
-    specparam tcq_falling_f = 0.2459;
-    specparam tsu_rising_rise = 0.2781;
+    specparam tcq_rising_r = 0.1823;
+    specparam tcq_rising_f = 0.1007;
+    specparam tcq_falling_r = 0.1222;
+    specparam tcq_falling_f = 0.2018;
+    specparam tsu_rising_rise = 0.2083;
     specparam th_rising_rise = 0.0000;
-    specparam tsu_rising_fall = 0.1838;
+    specparam tsu_rising_fall = 0.1386;
     specparam th_rising_fall = 0.0000;
-    specparam tsu_falling_rise = 0.1558;
+    specparam tsu_falling_rise = 0.1237;
     specparam th_falling_rise = 0.0000;
-    specparam tsu_falling_fall = 0.2635;
+    specparam tsu_falling_fall = 0.1751;
     specparam th_falling_fall = 0.0000;
     (posedge CLK => (Q +: D)) = (tcq_rising_r, tcq_rising_f);
     (negedge CLK => (Q +: D)) = (tcq_falling_r, tcq_falling_f);

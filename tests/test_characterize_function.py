@@ -6,6 +6,7 @@ import time
 import pytest
 
 from avantlatch.characterize import CellSpec, check_function, kit_cell_spec
+from avantlatch.characterize.core import KIT_DET
 from avantlatch.characterize.__main__ import main
 from test_characterize import CASES, WORKDIR, det_spec
 
@@ -24,8 +25,10 @@ def test_det_flop_passes(corner):
     assert res.checks >= 200 and not res.mismatches
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1"])
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dfrbp_1", KIT_DET])
 def test_kit_cells_pass(cell):
+    """The kit's reference cells, and the DET built of kit cells (KIT_DET: two latches and a MUX,
+    the figures' second DET reference) against the dual-edge model: it captures on both edges."""
     res = timed(kit_cell_spec(cell, WORKDIR))
     assert res.ok, res.mismatches[:5]
     assert res.checks >= 200

@@ -8,6 +8,7 @@ import json
 import pytest
 
 from avantlatch.netlist import read_schematic
+from avantlatch.characterize.core import KIT_DET, kit_cell_area
 from avantlatch.views.figures import clock_load_of, headline, write_figures
 from test_characterize import CASES, DET, WORKDIR, result
 
@@ -21,7 +22,8 @@ META = {"wall_s": {"characterization": 123.4}, "nproc": 2,
 def written():
     cells = {DET: {c: result(DET, c) for c in ("typ", "slow")}}
     kits = {"sg13g2_dfrbp_1": {c: result("sg13g2_dfrbp_1", c) for c in ("typ", "slow")},
-            "sg13g2_dlhq_1": {"typ": result("sg13g2_dlhq_1", "typ")}}
+            "sg13g2_dlhq_1": {"typ": result("sg13g2_dlhq_1", "typ")},
+            KIT_DET: {c: result(KIT_DET, c) for c in ("typ", "slow")}}
     paths = write_figures(cells, kits, OUT / "figures.json", OUT / "figures.md", META)
     return cells, kits, paths
 
@@ -93,3 +95,26 @@ def test_kit_setup_hold_difference_is_reported(written):
     assert f"| sg13g2_dfrbp_1 | typ | {typ['fast_slews_max_abs_ps']:.1f} | {typ['large_slews_max_abs_ps']:.1f} |" in text
     assert "the kit's criterion is not published" in text
     print(text[text.index("## Setup and hold"):])
+
+
+def test_dets_beside_both_references(written):
+    """Each DET (ours and the kit-built one) beside sg13g2_dfrbp_1 and KIT_DET at both corners: its
+    area, data rate and energy per bit are those of the tables above, the ratios theirs; the kit-built
+    DET's area is its three kit cells' areas summed."""
+    cells, kits, (js, md) = written
+    data = json.loads(js.read_text())
+    rows = {(r["cell"], r["corner"]): r for r in data["det_references"]}
+    assert set(rows) == {(c, k) for c in (DET, KIT_DET) for k in ("typ", "slow")}
+    same_rate = {(r["cell"], r["corner"]): r["fj_per_bit"] for r in data["det_same_data_rate"]}
+    assert same_rate[(KIT_DET, "typ")] > 0 and (KIT_DET, "slow") in same_rate      # the kit DET is listed too
+    kit_det_area = sum(kit_cell_area(c) for c in ("sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_mux2_1"))
+    assert data["kit"][KIT_DET]["typ"]["area_um2"] == pytest.approx(kit_det_area, abs=1e-3)
+    for corner in ("typ", "slow"):
+        ours, dff, kdet = rows[(DET, corner)], data["kit"]["sg13g2_dfrbp_1"][corner], rows[(KIT_DET, corner)]
+        assert ours["data_mbps"] == data["cells"][DET][corner]["toggle"]["data_mbps"]
+        assert ours["fj_per_bit"] == same_rate[(DET, corner)]
+        assert ours["vs_sg13g2_dfrbp_1"]["data_mbps"] == round(ours["data_mbps"] / dff["toggle"]["data_mbps"], 2)
+        assert ours[f"vs_{KIT_DET}"]["fj_per_bit"] == round(ours["fj_per_bit"] / kdet["fj_per_bit"], 2)
+        assert ours[f"vs_{KIT_DET}"]["area_um2"] == round(ours["area_um2"] / kdet["area_um2"], 2)
+        assert kdet[f"vs_{KIT_DET}"] == {"area_um2": 1.0, "data_mbps": 1.0, "fj_per_bit": 1.0}
+    assert f"| {DET} | typ | {rows[(DET, 'typ')]['area_um2']:.2f} |" in md.read_text()

@@ -46,7 +46,7 @@ LARGER_AREA_BAND = {
     "grade_lab1_larger": 0.4,    # 14 sites vs 11: 1.27 x
     "grade_lab2_larger": 0.6,    # 11 sites vs 9: 1.22 x
     "grade_lab3_larger": 0.6,    # 35 sites vs 31: 1.13 x
-    "grade_lab4_larger": 0.6,    # 34 sites vs 30: 1.13 x
+    "grade_lab4_larger": 0.6,    # 33 sites vs 29: 1.14 x
 }
 
 

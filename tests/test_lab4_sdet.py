@@ -16,7 +16,7 @@ and, each decided by simulation of the schematic with the kit's models:
   writing branch's output devices carry only leakage while it writes;
 * the SNP-to-DBP feedback (M4, and its dual M22) is needed: tests/cases/lab4_sdet_nofb_1.spice
   (drive 1 with M4's gate tied to VDD and M22's to VSS) fails two stated stimuli that drive 1
-  passes: a 4 fC charge drawn from DBP (pushed into DBN) while the branch holds, and the clock
+  passes: a 6 fC charge drawn from DBP (pushed into DBN) while the branch holds, and the clock
   stopped 100 us high at slow 1.08 V 125 C (DBN leaks up until SNN flips).
 
 Every bench uses the characterization's stimulus and ngspice machinery (avantlatch.characterize).
@@ -25,13 +25,15 @@ from __future__ import annotations
 
 import random
 import re
+import runpy
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from avantlatch import flow, library
+from avantlatch import flow, library, sizing
+from avantlatch.library import ROOT
 from avantlatch.characterize import CellSpec
 from avantlatch.characterize import benches as B
 from avantlatch.characterize.core import _corner
@@ -44,14 +46,20 @@ CASES = Path(__file__).parent / "cases"
 CELLS = ["al_detff_stspc_1", "al_detff_stspc_2", "al_detff_stspc_4"]
 NOFB = CASES / "lab4_sdet_nofb_1.spice"      # drive 1 with M4's and M22's feedback cut
 WORK = flow.BUILD / "lab4_sdet"
-STACKS = {"al_detff_stspc_1": 2, "al_detff_stspc_2": 3, "al_detff_stspc_4": 6}   # output finger stacks
-DRIVER_STACKS = {"al_detff_stspc_1": 1, "al_detff_stspc_2": 2, "al_detff_stspc_4": 2}   # Y / YN drivers
-CLOCK_LOAD = {"al_detff_stspc_1": 16, "al_detff_stspc_2": 22, "al_detff_stspc_4": 28}
-CLOCK_GATE_UM = {"al_detff_stspc_1": 9.39, "al_detff_stspc_2": 15.19, "al_detff_stspc_4": 23.65}   # README
-OUTPUT = {"M16", "M17", "M18", "M34", "M35", "M36"}
+LAB = ROOT / "labs" / "lab4_sdet"
+# finger stacks per drive (labs/lab4_sdet/README.md, "Drives"): the tri-state stacks (M16/M17,
+# M34/M35), the fingers of M18 and M36, the stacks of the Y / YN drivers
+STACKS = {"al_detff_stspc_1": 2, "al_detff_stspc_2": 2, "al_detff_stspc_4": 5}
+SINGLE = {"al_detff_stspc_1": 1, "al_detff_stspc_2": 2, "al_detff_stspc_4": 3}
+DRIVER_STACKS = {"al_detff_stspc_1": 1, "al_detff_stspc_2": 2, "al_detff_stspc_4": 2}
+CLOCK_LOAD = {"al_detff_stspc_1": 16, "al_detff_stspc_2": 20, "al_detff_stspc_4": 26}
+TRI = {"M16", "M17", "M34", "M35"}
+TRI1 = {"M18", "M36"}
+OUTPUT = TRI | TRI1
 DRIVERS = {"M12", "M14", "M15", "M30", "M32", "M33"}
 CLOCKED = ["M2", "M5", "M7", "M10", "M12", "M15", "M17", "M20", "M23", "M25", "M28", "M30", "M33", "M35"]
-DISTURB_CHARGE = 4e-15         # C, drawn from DBP / pushed into DBN in the feedback bench
+DISTURB_CHARGE = 6e-15         # C, drawn from DBP / pushed into DBN in the feedback bench (the cut cell
+# fails from 5 fC at typ; the whole cell holds up to 6 fC at slow and loses the top branch at 8 fC)
 DISTURB_WIDTH = 100e-12
 
 
@@ -122,28 +130,81 @@ def test_schematic_is_the_reconstructed_topology(cell):
 
 @pytest.mark.parametrize("cell", CELLS[1:])
 def test_drives_scale_only_the_output_stage_and_its_drivers(cell):
+    """Drives 2 and 4 are drive 1's devices, but for more (or other) finger stacks in the output
+    stage and the Y / YN drivers; the core (M1-M11, M13, their duals) keeps drive 1's widths."""
     small, big = merged(library.cell(CELLS[0]).schematic), merged(library.cell(cell).schematic)
     assert {n: v[:3] for n, v in small.items()} == {n: v[:3] for n, v in big.items()}
     wider = {n for n in small if abs(big[n][3] - small[n][3]) > 1e-9}
-    assert wider <= OUTPUT | DRIVERS
+    assert wider <= OUTPUT | DRIVERS and wider & OUTPUT
     count = {}
     for n in devices_of(library.cell(cell).schematic):
         count[base(n)] = count.get(base(n), 0) + 1
-    assert {n for n, k in count.items() if k > 1} == OUTPUT | DRIVERS
-    assert {count[n] for n in OUTPUT} == {STACKS[cell]} and {count[n] for n in DRIVERS} == {DRIVER_STACKS[cell]}
+    assert {n: count[n] for n in TRI} == dict.fromkeys(TRI, STACKS[cell])
+    assert {n: count[n] for n in TRI1} == dict.fromkeys(TRI1, SINGLE[cell])
+    assert {n: count[n] for n in DRIVERS} == dict.fromkeys(DRIVERS, DRIVER_STACKS[cell])
+    assert {n for n, k in count.items() if k > 1} <= OUTPUT | DRIVERS
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_clock_load_of_table_i(cell):
-    """Transistors whose gate is CLK: 7 per branch, plus one per extra finger stack of M17, M35
-    and, in drives 2 and 4, of M12, M15, M30, M33."""
+    """Transistors whose gate is CLK: 7 per branch, plus one per extra finger stack of M17, M35 and
+    of the clocked Y / YN drivers (M12, M15, M30, M33); no inverted clock."""
     sch = read_schematic(library.cell(cell).schematic)
     transistors, load, nets = clock_load_of(sch, "CLK")
-    extra = DRIVER_STACKS[cell] - 1
-    assert clock_gate_width(sch, nets) == pytest.approx(CLOCK_GATE_UM[cell], abs=5e-3)
-    assert nets == ["CLK"]                     # no inverted clock
-    assert load == CLOCK_LOAD[cell] == 14 + 2 * (STACKS[cell] - 1) + 4 * extra
-    assert transistors == 36 + 6 * (STACKS[cell] - 1) + 6 * extra
+    extra_y = DRIVER_STACKS[cell] - 1
+    assert nets == ["CLK"]
+    assert load == CLOCK_LOAD[cell] == 14 + 2 * (STACKS[cell] - 1) + 4 * extra_y
+    assert transistors == 36 + 4 * (STACKS[cell] - 1) + 2 * (SINGLE[cell] - 1) + 6 * extra_y
+    # the handout's table gives the same gate width on CLK
+    row = next(line for line in (LAB / "README.md").read_text().splitlines() if line.startswith(f"| {cell} |"))
+    assert f"| {clock_gate_width(sch, nets):.2f} um |" in row, row
+
+
+# ---- the sizing study (labs/lab4_sdet/sizing.py) ---------------------------------------------------
+def lab_sizing():
+    return runpy.run_path(str(LAB / "sizing.py"))
+
+
+def test_sizing_section_is_the_study_s():
+    """The handout's "Sizing" section is what the committed study (sizing.json) renders, and it
+    names the point the study chooses."""
+    lab = lab_sizing()
+    result = sizing.read_json(LAB / "sizing.json")
+    label, why = lab["choose"](result)
+    readme = (LAB / "README.md").read_text()
+    assert sizing.replace_section(readme, "sizing", sizing.markdown(result, label, why)) == readme
+    assert f"The point built: **{label}**" in readme
+    front = sizing.pareto(sizing.points_of(result))
+    assert {p.label for p in front} == set(result["front"]) and label in result["front"]
+
+
+def test_drive_1_is_the_point_the_study_chose():
+    """al_detff_stspc_1's schematic is the chosen point's device list: same devices, nets, widths."""
+    lab = lab_sizing()
+    result = sizing.read_json(LAB / "sizing.json")
+    label, _ = lab["choose"](result)
+    point = next(p for p in sizing.points_of(result) if p.label == label)
+    chosen = {(d.name, d.kind, d.drain, d.gate, d.source, d.w) for d in lab["build"](point.topology, point.params)}
+    built = {(d.name, d.model[-4], d.drain, d.gate, d.source, d.w)
+             for d in read_schematic(library.cell(CELLS[0]).schematic).devices}
+    assert built == chosen
+
+
+def test_a_study_point_repeats(tmp_path):
+    """The chosen point simulated again from sizing.json (its devices, the wiring it records) gives
+    the committed data rate and energy per bit: the study is reproducible from what is committed."""
+    lab = lab_sizing()
+    result = sizing.read_json(LAB / "sizing.json")
+    label, _ = lab["choose"](result)
+    point = next(p for p in sizing.points_of(result) if p.label == label)
+    devices = lab["build"](point.topology, point.params)
+    wiring = sizing.Wiring.from_result(result)
+    spec = sizing._spec(lab["STUDY"], tmp_path, devices, wiring.caps(devices, lab["STUDY"].like))
+    again = sizing.evaluate(spec, result["corner"], tmp_path / "run", 2)
+    print(label, again)
+    assert again["settles"]
+    assert again["data_mbps"] == pytest.approx(point.data_mbps, rel=0.02)
+    assert again["fj_per_bit"] == pytest.approx(point.fj_per_bit, rel=0.02)
 
 
 def test_failing_variant_differs_only_in_the_feedback():
@@ -206,8 +267,8 @@ def at_rail(values, bit, vdd, tol=0.1) -> bool:
 
 # The writing branch's devices that the paper says are cut off (M5, M10, M11), and its output stage
 # (tri-stated: its series clocked device and the device on the far rail).
-QUIET_WHILE_WRITING = {"top": {"M5": "pmos", "M10": "pmos", "M11": "nmos", "M17a": "pmos", "M18a": "nmos"},
-                       "bottom": {"M23": "nmos", "M28": "nmos", "M29": "pmos", "M35a": "nmos", "M36a": "pmos"}}
+QUIET_WHILE_WRITING = {"top": {"M5": "pmos", "M10": "pmos", "M11": "nmos", "M17a": "pmos", "M18": "nmos"},
+                       "bottom": {"M23": "nmos", "M28": "nmos", "M29": "pmos", "M35a": "nmos", "M36": "pmos"}}
 WRITERS = {"top": {"M6": "pmos", "M8": "nmos"}, "bottom": {"M24": "nmos", "M26": "pmos"}}
 HALF = 2e-9
 
@@ -250,8 +311,8 @@ def test_writing_branch_meets_no_contention_and_leaves_q_alone(tmp_path, corner)
 
 def feedback_schedule(vdd: float):
     """A: CLK=1 writes D=0 into SNP; CLK falls; D rises (DBP left without a driver: M1 and M2 off);
-    the clock stays low 200 ns and at 100 ns 4 fC is drawn from DBP. B, the dual: CLK=0 writes D=1
-    into SNN; CLK rises; D falls; the clock stays high 200 ns and 4 fC is pushed into DBN.
+    the clock stays low 200 ns and at 100 ns 6 fC is drawn from DBP. B, the dual: CLK=0 writes D=1
+    into SNN; CLK rises; D falls; the clock stays high 200 ns and 6 fC is pushed into DBN.
     Returns the schedule, the disturbances and the two hold windows (start, end, bit, node)."""
     fs, settle, stop = B.FAST_SLEW, 2e-9, 200e-9
     s = B.Schedule(vdd, 0, 0)

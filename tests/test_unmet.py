@@ -16,6 +16,14 @@ BRIEF_TARGETS = {"stspc1-data-rate", "stspc1-energy-per-bit", "tspc1-data-rate",
                  "dlat-tg1-data-rate", "dlat-c2mos1-data-rate", "det-energy-per-bit", "char-cpu", "lab5", "lab6",
                  "det-enable", "det-scan", "corner-fast-1p32V-m40C", "corner-typ-1p50V-25C",
                  "corner-slow-1p35V-125C", "corner-fast-1p65V-m40C"}
+# ... and those issue 14 set (lab 4 against the kit's flop, the kit-built DET and its own drive 1)
+BRIEF_TARGETS |= {"stspc1-area", "stspc1-vs-kitdet-data-rate", "stspc1-vs-kitdet-energy-per-bit",
+                  "stspc1-vs-kitdet-area", "stspc2-drive-ck-q", "stspc4-drive-ck-q", "stspc2-clock-pin",
+                  "stspc4-clock-pin", "stspc2-energy-per-bit", "stspc4-energy-per-bit",
+                  "stspc1-data-rate-slow", "stspc1-energy-per-bit-slow", "stspc1-vs-kitdet-data-rate-slow",
+                  "stspc1-vs-kitdet-energy-per-bit-slow", "stspc2-drive-ck-q-slow", "stspc4-drive-ck-q-slow",
+                  "stspc2-clock-pin-slow", "stspc4-clock-pin-slow", "stspc2-energy-per-bit-slow",
+                  "stspc4-energy-per-bit-slow"}
 
 
 def test_unmet_list_is_true():
@@ -51,6 +59,25 @@ def _ratio() -> float:
 def test_figure_gate_just_inside_and_just_past(limit, step, met):
     """A target at the measured ratio, one part in a million inside or past it."""
     (verdict,) = unmet.judge([_ratio_target(_ratio() * (1 + step), limit)])
+    assert verdict.met is met
+
+
+# the figures issue 14 added, each read from its own place of reports/figures.json
+FIGURE_PLACES = {"area_um2": lambda h: h["area_um2"], "clock_pin_ff": lambda h: h["pin_cap_ff"]["CLK"],
+                 "ck_q_drive_load_ps": lambda h: h["ck_q_drive_load_ps"]}
+
+
+@pytest.mark.parametrize("figure", sorted(FIGURE_PLACES))
+@pytest.mark.parametrize("limit, step, met", [("at_least", -1e-6, True), ("at_least", +1e-6, False),
+                                              ("at_most", +1e-6, True), ("at_most", -1e-6, False)])
+def test_drive_figures_just_inside_and_just_past(figure, limit, step, met):
+    """Drive 2 against drive 1 on each new figure: a target at the measured ratio, one part in a
+    million inside or past it; the ratio is the one reports/figures.json gives."""
+    cells = unmet._figures()["cells"]
+    ratio = FIGURE_PLACES[figure](cells["al_detff_stspc_2"]["typ"]) / FIGURE_PLACES[figure](cells["al_detff_stspc_1"]["typ"])
+    target = {**_ratio_target(ratio * (1 + step), limit), "figure": figure, "cell": "al_detff_stspc_2",
+              "reference": "al_detff_stspc_1"}
+    (verdict,) = unmet.judge([target])
     assert verdict.met is met
 
 

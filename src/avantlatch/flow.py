@@ -120,14 +120,17 @@ def _pairs(items, corners):
 
 
 def stage_char(cells, layouts: dict, pex: dict, build: Path, jobs: int) -> dict:
-    """Characterize every cell (extracted netlist) and the kit reference cells at both corners.
+    """Characterize every cell (extracted netlist) and the kit reference cells at both corners
+    (the cells' ``compare`` cells and, with any DET cell, core.KIT_DET).
     Several (cell, corner) runs go at once, each with a share of the cores."""
     from .characterize import CORNERS, characterize, characterize_kit_cell
+    from .characterize.core import KIT_DET
 
     workdir = build / "char"
     per_run = 2 if jobs >= 2 else 1
     specs = {c.name: cell_spec(c, pex[c.name], layouts[c.name]["width"]) for c in cells}
-    kit_cells = sorted({c.compare for c in cells})
+    # the datasheets' references, and beside the DET cells the DET a user would build of kit cells
+    kit_cells = sorted({c.compare for c in cells} | ({KIT_DET} if any(c.function == "detff" for c in cells) else set()))
     # Twice as many runs as the cores hold: a run waits on its own searches now and then, and
     # the other runs fill the cores meanwhile (the grouping of simulations, hence every number,
     # does not depend on it).

@@ -50,7 +50,8 @@ class Verdict:
 
 
 # ---- figures ----------------------------------------------------------------------------------
-UNITS = {"data_rate_mbps": "Mb/s", "energy_per_bit_fj": "fJ/bit", "char_cpu_s": "s"}
+UNITS = {"data_rate_mbps": "Mb/s", "energy_per_bit_fj": "fJ/bit", "char_cpu_s": "s", "area_um2": "um2",
+         "clock_pin_ff": "fF", "ck_q_drive_load_ps": "ps"}
 
 
 def _figures() -> dict:
@@ -68,15 +69,21 @@ def _figure(name: str, cell: str | None, corner: str) -> float:
         except (OSError, ValueError, KeyError) as exc:
             raise TargetError(f"{CI}: no characterization_cpu_s.largest ({exc!r}; make ci-report writes it)") from exc
     data = _figures()
-    if name == "data_rate_mbps":
-        for group in ("cells", "kit"):
-            if cell in data[group]:
-                return float(data[group][cell][corner]["toggle"]["data_mbps"])
+    headline = next((data[g][cell][corner] for g in ("cells", "kit") if cell in data[g] and corner in data[g][cell]),
+                    None)
+    if name == "data_rate_mbps" and headline:
+        return float(headline["toggle"]["data_mbps"])
+    elif name == "area_um2" and headline:
+        return float(headline["area_um2"])
+    elif name == "clock_pin_ff" and headline:
+        return float(headline["pin_cap_ff"]["CLK"])
+    elif name == "ck_q_drive_load_ps" and headline:
+        return float(headline["ck_q_drive_load_ps"])
     elif name == "energy_per_bit_fj":
         for row in data["det_same_data_rate"]:
             if row["cell"] == cell and row["corner"] == corner:
                 return float(row["fj_per_bit"])
-    else:
+    elif name not in UNITS:
         raise TargetError(f"{TARGETS}: unknown figure {name!r} (known: {', '.join(UNITS)})")
     raise TargetError(f"{FIGURES}: no {name} of {cell} at {corner}")
 

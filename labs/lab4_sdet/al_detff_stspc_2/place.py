@@ -1,79 +1,14 @@
-"""Placement of al_detff_stspc_2, column plan (labs/lab4_sdet/README.md, "Layout"):
+"""Placement of al_detff_stspc_2: drive 1's placement (../al_detff_stspc_1/place.py, placement())
+with its tri-state stacks widened to the widest finger that keeps a poly contact (1.14 um PMOS,
+0.75 um NMOS), two fingers of M18 and M36 and two-stack Y / YN drivers (labs/lab4_sdet/README.md,
+"Drives"). The column plan: python -m avantlatch.build --plan labs/lab4_sdet/al_detff_stspc_2"""
+import runpy
+from pathlib import Path
 
-    column     0    1    2    3    4    5    6    7    8    9   10   11   12   13   14   15   16   17   18   19
-    pmos     VDD M17a  p4a M16a    Q M16b  p4b M17b  VDD M17c  p4c M16c    Q    .    Y M15a  p3a M14a  VDD M14b
-    nmos       -    .  VSS M18a    Q M18b  VSS    .    -    .  VSS M18c    Q    .    Y M12a  VSS  M13    Y    .
-
-    column    20   21   22   23   24   25   26   27   28   29   30   31   32   33   34   35   36   37   38   39
-    pmos     p3b M15b    Y    .  VDD  M10   p2   M9  SNP   M6  VDD   M5   p1   M4  DBP   M1  VDD    .  DBN  M21
-    nmos     VSS M12b    Y    .    -    .  VSS  M11  SNP   M8   n2   M7  VSS   M2   n1   M3  DBP    .  VSS  M19
-
-    column    40   41   42   43   44   45   46   47   48   49   50   51   52   53   54   55   56   57   58   59
-    pmos     pb1  M20  VDD  M25  pb2  M26  SNN  M29  VDD    .    -    .   YN M30b  VDD    .   YN  M31  VDD M30a
-    nmos     DBN  M22  nb1  M23  VSS  M24  SNN  M27  nb2  M28  VSS    .   YN M33b nb3b M32b  VSS M32a nb3a M33a
-
-    column    60   61   62   63   64   65   66   67   68   69   70   71   72   73   74
-    pmos      YN    .    Q M36c  VDD    .    -    .  VDD M36b    Q M36a  VDD    .    -
-    nmos      YN    .    Q M34c nb4c M35c  VSS M35b nb4b M34b    Q M34a nb4a M35a  VSS
-
-"""
-from avantlatch.placement import Placement
+DRIVE1 = runpy.run_path(str(Path(__file__).resolve().parent.parent / "al_detff_stspc_1" / "place.py"))
+W = {**DRIVE1["W"], "M16": 1.14, "M17": 1.14, "M34": 0.75, "M35": 0.75}
+STACKS = dict(tri=2, tri1=2, y=2)
 
 
 def place():
-    p = Placement("al_detff_stspc_2")
-    p.pmos("M17a", gate=1, w=1.24)                  # VDD | CLK | p4a
-    p.nmos("M18a", gate=3, w=0.43)                  # VSS | Y | Q
-    p.pmos("M16a", gate=3, w=1.24)                  # p4a | Y | Q
-    p.nmos("M18b", gate=5, w=0.43, flip=True)       # Q | Y | VSS
-    p.pmos("M16b", gate=5, w=1.24, flip=True)       # Q | Y | p4b
-    p.pmos("M17b", gate=7, w=1.24, flip=True)       # p4b | CLK | VDD
-    p.pmos("M17c", gate=9, w=1.24)                  # VDD | CLK | p4c
-    p.nmos("M18c", gate=11, w=0.43)                 # VSS | Y | Q
-    p.pmos("M16c", gate=11, w=1.24)                 # p4c | Y | Q
-    p.nmos("M12a", gate=15, w=0.42, flip=True)      # Y | CLK | VSS
-    p.pmos("M15a", gate=15, w=0.92, flip=True)      # Y | CLK | p3a
-    p.nmos("M13", gate=17, w=0.3)                   # VSS | SNP | Y
-    p.pmos("M14a", gate=17, w=0.92, flip=True)      # p3a | SNP | VDD
-    p.pmos("M14b", gate=19, w=0.92)                 # VDD | SNP | p3b
-    p.nmos("M12b", gate=21, w=0.42)                 # VSS | CLK | Y
-    p.pmos("M15b", gate=21, w=0.92)                 # p3b | CLK | Y
-    p.pmos("M10", gate=25, w=0.3)                   # VDD | CLK | p2
-    p.nmos("M11", gate=27, w=0.3)                   # VSS | Y | SNP
-    p.pmos("M9", gate=27, w=0.3)                    # p2 | Y | SNP
-    p.nmos("M8", gate=29, w=0.55, flip=True)        # SNP | DBP | n2
-    p.pmos("M6", gate=29, w=0.64, flip=True)        # SNP | DBP | VDD
-    p.nmos("M7", gate=31, w=0.55, flip=True)        # n2 | CLK | VSS
-    p.pmos("M5", gate=31, w=0.3)                    # VDD | CLK | p1
-    p.nmos("M2", gate=33, w=0.42)                   # VSS | CLK | n1
-    p.pmos("M4", gate=33, w=0.3)                    # p1 | SNP | DBP
-    p.nmos("M3", gate=35, w=0.42)                   # n1 | D | DBP
-    p.pmos("M1", gate=35, w=0.42, flip=True)        # DBP | D | VDD
-    p.nmos("M19", gate=39, w=0.3)                   # VSS | D | DBN
-    p.pmos("M21", gate=39, w=0.64, flip=True)       # DBN | D | pb1
-    p.nmos("M22", gate=41, w=0.3, flip=True)        # DBN | SNN | nb1
-    p.pmos("M20", gate=41, w=0.64, flip=True)       # pb1 | CLK | VDD
-    p.nmos("M23", gate=43, w=0.3, flip=True)        # nb1 | CLK | VSS
-    p.pmos("M25", gate=43, w=0.84)                  # VDD | CLK | pb2
-    p.nmos("M24", gate=45, w=0.42)                  # VSS | DBN | SNN
-    p.pmos("M26", gate=45, w=0.84)                  # pb2 | DBN | SNN
-    p.nmos("M27", gate=47, w=0.3, flip=True)        # SNN | YN | nb2
-    p.pmos("M29", gate=47, w=0.3, flip=True)        # SNN | YN | VDD
-    p.nmos("M28", gate=49, w=0.3, flip=True)        # nb2 | CLK | VSS
-    p.nmos("M33b", gate=53, w=0.64, flip=True)      # YN | CLK | nb3b
-    p.pmos("M30b", gate=53, w=0.64, flip=True)      # YN | CLK | VDD
-    p.nmos("M32b", gate=55, w=0.64, flip=True)      # nb3b | SNN | VSS
-    p.nmos("M32a", gate=57, w=0.64)                 # VSS | SNN | nb3a
-    p.pmos("M31", gate=57, w=0.3, flip=True)        # YN | SNN | VDD
-    p.nmos("M33a", gate=59, w=0.64)                 # nb3a | CLK | YN
-    p.pmos("M30a", gate=59, w=0.64)                 # VDD | CLK | YN
-    p.nmos("M34c", gate=63, w=0.86, flip=True)      # Q | YN | nb4c
-    p.pmos("M36c", gate=63, w=0.62, flip=True)      # Q | YN | VDD
-    p.nmos("M35c", gate=65, w=0.86, flip=True)      # nb4c | CLK | VSS
-    p.nmos("M35b", gate=67, w=0.86)                 # VSS | CLK | nb4b
-    p.nmos("M34b", gate=69, w=0.86)                 # nb4b | YN | Q
-    p.pmos("M36b", gate=69, w=0.62)                 # VDD | YN | Q
-    p.nmos("M34a", gate=71, w=0.86, flip=True)      # Q | YN | nb4a
-    p.pmos("M36a", gate=71, w=0.62, flip=True)      # Q | YN | VDD
-    p.nmos("M35a", gate=73, w=0.86, flip=True)      # nb4a | CLK | VSS
-    return p
+    return DRIVE1["placement"]("al_detff_stspc_2", W, STACKS)

@@ -13,17 +13,27 @@ import numpy as np
 from .. import kit
 from ..kit import default_jobs
 from . import benches as B
-from .ngspice import check_kit, extract_subckt, prepare_rundir
+from .ngspice import check_kit, extract_subckt, prepare_rundir, write_atomic
 from .spec import (CORNERS, CellResult, CellSpec, CharacterizationError, ConstraintArc, Corner,
                    TimingArc, constraint_slews, delay_loads, delay_slews)
 
 NS, PF = B.NS, B.PF
+KIT_DET = "kitdet_dlhq_dllrq_mux2"
 
 KIT_CELLS = {
     # the comparison references of the datasheets, simulated from the kit's schematic netlists
     "sg13g2_dlhq_1": dict(kind="latch", clock="GATE", data="D", output="Q", ties={}),
     "sg13g2_dfrbp_1": dict(kind="dff", clock="CLK", data="D", output="Q", ties={"RESET_B": "VDD"}),
+    # a dual-edge flop as a user builds one from kit cells: a latch open while CLK = 1 (captures at
+    # the falling edge), one open while CLK = 0 (captures at the rising edge, RESET_B tied high),
+    # and a MUX that passes the closed one (S = CLK: A1 while CLK = 1)
+    KIT_DET: dict(kind="detff", clock="CLK", data="D", output="Q", ties={}),
 }
+KIT_DET_PARTS = (   # instance, kit cell, its pins in the order of the kit's .subckt line
+    ("xh", "sg13g2_dlhq_1", "qh D CLK VDD VSS"),               # Q D GATE VDD VSS
+    ("xl", "sg13g2_dllrq_1", "ql D CLK VDD VDD VSS"),          # Q D GATE_N RESET_B VDD VSS
+    ("xm", "sg13g2_mux2_1", "Q qh ql CLK VDD VSS"),             # X A0 A1 S VDD VSS
+)
 
 EDGE_NAME = {"rise": "rising", "fall": "falling"}
 
@@ -238,13 +248,24 @@ def kit_cell_area(name: str) -> float:
 def kit_cell_spec(name: str, workdir: Path = Path("build/char"), corner: str | None = None) -> CellSpec:
     """CellSpec of a kit flop whose schematic .subckt is copied from kit.STDCELL_SPICE into
     <workdir>/kit/ (into a folder of the corner's own when given: runs at two corners at once
-    never write one file)."""
+    never write one file). KIT_DET is its parts' schematics and a .subckt that wires them; its
+    area is theirs summed."""
     if name not in KIT_CELLS:
         raise ValueError(f"{name}: not a known kit reference cell ({sorted(KIT_CELLS)})")
     folder = Path(workdir) / "kit" / (corner or "")
-    netlist = extract_subckt(kit.require_file(kit.STDCELL_SPICE, "kit stdcell spice"), name,
-                             folder / f"{name}.spice")
-    return CellSpec(name=name, netlist=netlist, subckt=name, area=kit_cell_area(name), **KIT_CELLS[name])
+    source = kit.require_file(kit.STDCELL_SPICE, "kit stdcell spice")
+    if name == KIT_DET:
+        parts = sorted({cell for _, cell, _ in KIT_DET_PARTS})
+        texts = [extract_subckt(source, cell, folder / f"{cell}.spice").read_text() for cell in parts]
+        wrapper = [f"* {name}: a dual-edge flop of kit cells (avantlatch.characterize.core.KIT_DET_PARTS)",
+                   f".subckt {name} D CLK Q VDD VSS",
+                   *(f"{inst} {pins} {cell}" for inst, cell, pins in KIT_DET_PARTS), ".ends"]
+        netlist = write_atomic(folder / f"{name}.spice", "".join(texts) + "\n".join(wrapper) + "\n")
+        area = round(sum(kit_cell_area(cell) for _, cell, _ in KIT_DET_PARTS), 4)
+    else:
+        netlist = extract_subckt(source, name, folder / f"{name}.spice")
+        area = kit_cell_area(name)
+    return CellSpec(name=name, netlist=netlist, subckt=name, area=area, **KIT_CELLS[name])
 
 
 def characterize_kit_cell(name: str, corner="typ", workdir: Path = Path("build/char"),

@@ -12,12 +12,13 @@ results give the same files.
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 from .. import kit
 from ..template import TEMPLATE
 from ..characterize.benches import ENERGY_ACTIVITY, ENERGY_FREQ, ENERGY_LOAD
-from ..characterize.core import REF_LOAD, REF_SLEW, kit_liberty_table, table_at
+from ..characterize.core import KIT_DET, REF_LOAD, REF_SLEW, kit_liberty_table, table_at
 
 ARC_NAMES = {"rising_edge": "CK rise -> Q", "falling_edge": "CK fall -> Q", "combinational": "D -> Q"}
 CORNER_ORDER = ("typ", "slow")
@@ -49,13 +50,26 @@ def _worse(c) -> float:
     return max(c.rise_constraint[0][0], c.fall_constraint[0][0])
 
 
+def drive(cell: str) -> int:
+    """A cell's drive strength from its name (al_detff_stspc_4: 4); 1 where the name gives none."""
+    m = re.search(r"_(\d+)$", cell)
+    return int(m.group(1)) if m else 1
+
+
 def headline(r) -> dict:
-    """The headline figures of one cell at one corner, rounded (ps, MHz, fJ, uW, pW, fF, um2)."""
+    """The headline figures of one cell at one corner, rounded (ps, MHz, fJ, uW, pW, fF, um2).
+    ck_q_drive_load_ps: the worst clock-to-Q at REF_LOAD times the cell's drive (a drive n
+    into n times the load of a drive 1)."""
     out = {"area_um2": _r(r.area, 3), "ck_q_ps": {}, "setup_ps": {}, "hold_ps": {}}
+    drive_load = []
     for a in r.arcs:
         out["ck_q_ps"][a.timing_type] = {
             "rise": _r(table_at(a.cell_rise, r.index_1, r.index_2, REF_SLEW, REF_LOAD) * 1e3),
             "fall": _r(table_at(a.cell_fall, r.index_1, r.index_2, REF_SLEW, REF_LOAD) * 1e3)}
+        if a.timing_type != "combinational":
+            drive_load += [table_at(t, r.index_1, r.index_2, REF_SLEW, REF_LOAD * drive(r.cell))
+                           for t in (a.cell_rise, a.cell_fall)]
+    out["ck_q_drive_load_ps"] = _r(max(drive_load) * 1e3)
     for c in r.constraints:
         check, edge = c.timing_type.split("_")
         out[f"{check}_ps"][edge] = {"rise": _r(c.rise_constraint[0][0] * 1e3),
@@ -245,8 +259,8 @@ def figures(cells_results: dict, kit_results: dict, meta: dict) -> dict:
         data["kit"][name] = {c: headline(kit_results[name][c]) for c in CORNER_ORDER if c in kit_results[name]}
 
     kinds = {name: next(iter(v.values())).kind for name, v in cells_results.items()}
-    single = sorted(n for n in kit_results if next(iter(kit_results[n].values())).kind == "dff")
-    rows = [(n, "kit", kit_results[n]) for n in single]
+    flops = sorted(n for n in kit_results if next(iter(kit_results[n].values())).kind in ("dff", "detff"))
+    rows = [(n, "kit", kit_results[n]) for n in flops]
     rows += [(n, info[n]["lab"], cells_results[n]) for n in sorted(cells_results) if kinds[n] in ("dff", "detff")]
     for corner in CORNER_ORDER:
         for name, lab, res in rows:
@@ -269,8 +283,38 @@ def figures(cells_results: dict, kit_results: dict, meta: dict) -> dict:
                 "internal_power_uw": _r(e["vdd_uw"], 3), "clock_source_uw": _r(e["clock_source_uw"], 3),
                 "total_power_uw": _r(e["total_uw"], 3), "leakage_pw": h["leakage_pw"],
                 "pdp_fj": _r(t_cq * e["total_uw"] * 1e-3, 3)})
+    data["det_references"] = det_references(data)
     data["meta"] = meta
     return data
+
+
+DET_REFERENCES = ("sg13g2_dfrbp_1", KIT_DET)   # what a user would use instead of our DET cells
+
+
+def det_references(data: dict) -> list[dict]:
+    """Every dual-edge cell beside the references (the kit's single-edge flop and the DET built of
+    kit cells), at each corner: area, data rate, energy per bit, clock pin and the ratios."""
+    def figures_of(group, name, corner):
+        h = data[group][name][corner]
+        per_bit = next(r["fj_per_bit"] for r in data["det_same_data_rate"] if r["cell"] == name and r["corner"] == corner)
+        return {"area_um2": h["area_um2"], "data_mbps": h["toggle"]["data_mbps"], "fj_per_bit": per_bit,
+                "clock_pin_ff": h["pin_cap_ff"].get("CLK")}
+
+    refs = [r for r in DET_REFERENCES if r in data["kit"]]
+    out = []
+    for corner in CORNER_ORDER:
+        ref = {r: figures_of("kit", r, corner) for r in refs if corner in data["kit"][r]}
+        dets = [("kit", KIT_DET)] if KIT_DET in data["kit"] else []
+        dets += [("cells", n) for n, v in data["cells"].items() if any(t["cell"] == n and t["kind"] == "detff"
+                                                                          for t in data["det_same_data_rate"])]
+        for group, name in dets:
+            if corner not in data[group][name]:
+                continue
+            row = {"cell": name, "corner": corner, **figures_of(group, name, corner)}
+            for r, f in ref.items():
+                row[f"vs_{r}"] = {k: _r(row[k] / f[k], 2) for k in ("area_um2", "data_mbps", "fj_per_bit")}
+            out.append(row)
+    return out
 
 
 def _f(x, nd=1) -> str:
@@ -332,6 +376,20 @@ def markdown(data: dict) -> str:
         lines.append(f"| {row['cell']} | {row['lab']} | {row['corner']} | {row['kind']} | {_f(row['clock_mhz'], 0)} | "
                      f"{_f(row['data_mbps'], 0)} | {_f(row['vdd_uw'], 3)} | {_f(row['clock_source_uw'], 3)} | "
                      f"{_f(row['total_uw'], 3)} | {_f(row['fj_per_bit'], 2)} |")
+    refs = [r for r in DET_REFERENCES if r in data["kit"]]
+    lines += ["", "## Dual-edge flip-flops against what a user has", "",
+              f"Each DET beside the kit's single-edge flop and {KIT_DET} (a DET of kit cells: sg13g2_dlhq_1, "
+              "sg13g2_dllrq_1 with RESET_B high, sg13g2_mux2_1; schematic netlists, area summed), same benches: "
+              "area, highest data rate, energy per bit at 25 % activity (the table above), clock pin "
+              "capacitance; then each ratio to each reference.", "",
+              "| cell | corner | area um2 | data Mb/s | fJ/bit | CLK fF | "
+              + " | ".join(f"x {r}: area / rate / energy" for r in refs) + " |",
+              "|---|---|---|---|---|---|" + "---|" * len(refs)]
+    for row in data["det_references"]:
+        ratios = [" / ".join(_f(row[f"vs_{r}"][k], 2) for k in ("area_um2", "data_mbps", "fj_per_bit"))
+                  if f"vs_{r}" in row else "-" for r in refs]
+        lines.append(f"| {row['cell']} | {row['corner']} | {_f(row['area_um2'], 2)} | {_f(row['data_mbps'], 0)} | "
+                     f"{_f(row['fj_per_bit'], 2)} | {_f(row['clock_pin_ff'], 2)} | " + " | ".join(ratios) + " |")
     lines += ["", "## Table I for SG13G2 (dual-edge flip-flops)", "",
               "Columns and their conditions:", "",
               "- transistors: devices of the schematic times their multiplier m",

@@ -6,7 +6,7 @@ Function: dual-edge-triggered D flip-flop: Q takes D at every rising and every f
 
 Pins: D (data input), CLK (clock input), Q (output), VDD, VSS.
 
-Area: 54.43 um2 (1.03 x sg13g2_dfrbp_1, 52.62 um2).
+Area: 52.62 um2 (1.00 x sg13g2_dfrbp_1, 52.62 um2).
 
 Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic netlist with the very same benches ("kit"), and the kit's own Liberty values where it has them ("kit Liberty"; the kit's setup/hold criterion is not published, its values can differ at the same point).
 
@@ -16,18 +16,18 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_stspc_1 typ | kit typ | kit Liberty typ | al_detff_stspc_1 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 199.1 / 92.3 | 207.2 / 183.5 | 213.5 / 193.0 | 316.4 / 148.3 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 126.3 / 242.7 | - | - | 194.8 / 387.6 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 232.5 / 173.6 | 114.3 / 114.9 | 112.5 / 114.9 | 370.9 / 265.1 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 123.4 / 220.1 | - | - | 201.6 / 354.9 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -149.1 / -95.3 | -49.0 / -26.2 | -56.2 / -31.8 | -240.3 / -145.7 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -73.6 / -152.7 | - | - | -117.1 / -242.0 | - | - |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1077 / 2154 | 2726 / 2726 | - | 697 / 1394 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 41.85 | 26.89 | - | 34.05 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 39.67 | 5.29 | - | 31.34 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 27.96 | 3.73 | 2.80 | 27.13 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 5.02 | 1.70 | 1.55 | 4.81 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 391.7 | 545.9 | 567.0 | 2048.0 | 2784.3 | 2633.7 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 156.6 / 80.2 | 207.2 / 183.5 | 213.5 / 193.0 | 249.0 / 128.3 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 111.4 / 183.2 | - | - | 172.2 / 285.7 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 196.0 / 126.2 | 114.3 / 114.9 | 112.5 / 114.9 | 308.7 / 196.3 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 95.5 / 150.1 | - | - | 151.1 / 236.7 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -118.3 / -71.1 | -49.0 / -26.2 | -56.2 / -31.8 | -186.1 / -108.0 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -56.6 / -100.6 | - | - | -86.5 / -156.7 | - | - |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1405 / 2809 | 2726 / 2726 | - | 940 / 1880 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 41.86 | 26.89 | - | 33.99 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 40.10 | 5.29 | - | 31.87 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 28.31 | 3.73 | 2.80 | 27.45 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 17.14 | 1.70 | 1.55 | 16.79 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 449.5 | 545.9 | 567.0 | 2449.8 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

@@ -6,7 +6,7 @@ Function: dual-edge-triggered D flip-flop: Q takes D at every rising and every f
 
 Pins: D (data input), CLK (clock input), Q (output), VDD, VSS.
 
-Area: 74.39 um2 (1.41 x sg13g2_dfrbp_1, 52.62 um2).
+Area: 56.25 um2 (1.07 x sg13g2_dfrbp_1, 52.62 um2).
 
 Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic netlist with the very same benches ("kit"), and the kit's own Liberty values where it has them ("kit Liberty"; the kit's setup/hold criterion is not published, its values can differ at the same point).
 
@@ -16,18 +16,18 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_stspc_2 typ | kit typ | kit Liberty typ | al_detff_stspc_2 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 170.8 / 67.0 | 207.2 / 183.5 | 213.5 / 193.0 | 270.6 / 105.7 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 94.8 / 213.8 | - | - | 144.4 / 338.1 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 276.4 / 198.4 | 114.3 / 114.9 | 112.5 / 114.9 | 443.8 / 306.7 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 144.7 / 241.1 | - | - | 232.7 / 385.4 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -170.7 / -109.8 | -49.0 / -26.2 | -56.2 / -31.8 | -280.5 / -168.1 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -75.3 / -159.1 | - | - | -119.7 / -254.0 | - | - |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1108 / 2217 | 2726 / 2726 | - | 711 / 1421 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 66.44 | 26.89 | - | 54.39 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 58.60 | 5.29 | - | 46.08 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 41.66 | 3.73 | 2.80 | 40.26 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 4.88 | 1.70 | 1.55 | 4.79 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 624.0 | 545.9 | 567.0 | 3315.9 | 2784.3 | 2633.7 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 100.3 / 64.5 | 207.2 / 183.5 | 213.5 / 193.0 | 155.9 / 101.9 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 87.1 / 120.8 | - | - | 133.2 / 187.8 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 217.1 / 155.6 | 114.3 / 114.9 | 112.5 / 114.9 | 343.0 / 235.0 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 124.9 / 171.3 | - | - | 192.6 / 272.2 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -120.2 / -80.4 | -49.0 / -26.2 | -56.2 / -31.8 | -191.3 / -121.2 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -62.8 / -103.1 | - | - | -95.9 / -163.7 | - | - |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1574 / 3147 | 2726 / 2726 | - | 1056 / 2113 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 49.57 | 26.89 | - | 40.76 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 52.45 | 5.29 | - | 40.87 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 37.41 | 3.73 | 2.80 | 36.09 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 15.62 | 1.70 | 1.55 | 15.33 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 639.6 | 545.9 | 567.0 | 3544.6 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

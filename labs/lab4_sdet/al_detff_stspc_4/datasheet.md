@@ -6,7 +6,7 @@ Function: dual-edge-triggered D flip-flop: Q takes D at every rising and every f
 
 Pins: D (data input), CLK (clock input), Q (output), VDD, VSS.
 
-Area: 99.79 um2 (1.90 x sg13g2_dfrbp_1, 52.62 um2).
+Area: 83.46 um2 (1.59 x sg13g2_dfrbp_1, 52.62 um2).
 
 Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic netlist with the very same benches ("kit"), and the kit's own Liberty values where it has them ("kit Liberty"; the kit's setup/hold criterion is not published, its values can differ at the same point).
 
@@ -16,18 +16,18 @@ Compared with the kit cell sg13g2_dfrbp_1, simulated from the kit's schematic ne
 
 | figure | conditions | al_detff_stspc_4 typ | kit typ | kit Liberty typ | al_detff_stspc_4 slow | kit slow | kit Liberty slow |
 |---|---|---|---|---|---|---|---|
-| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 159.0 / 55.1 | 207.2 / 183.5 | 213.5 / 193.0 | 250.1 / 86.4 | 323.5 / 290.3 | 330.4 / 303.8 |
-| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 77.4 / 205.3 | - | - | 117.4 / 321.7 | - | - |
-| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 278.1 / 183.8 | 114.3 / 114.9 | 112.5 / 114.9 | 442.8 / 280.5 | 194.2 / 186.8 | 188.3 / 183.4 |
-| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 155.8 / 263.5 | - | - | 247.2 / 418.5 | - | - |
-| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -162.1 / -100.1 | -49.0 / -26.2 | -56.2 / -31.8 | -266.3 / -153.7 | -75.4 / -35.5 | -92.9 / -46.5 |
-| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -78.5 / -173.2 | - | - | -124.4 / -274.3 | - | - |
-| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1057 / 2114 | 2726 / 2726 | - | 681 / 1362 | 1849 / 1849 | - |
-| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 96.32 | 26.89 | - | 78.64 | 21.25 | - |
-| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 88.43 | 5.29 | - | 69.42 | 4.09 | - |
-| CLK capacitance, fF | mean of rise and fall | 62.68 | 3.73 | 2.80 | 60.57 | 3.54 | 2.61 |
-| D capacitance, fF | mean of rise and fall | 4.87 | 1.70 | 1.55 | 4.58 | 1.61 | 1.46 |
-| leakage, pW | mean over the static states | 992.6 | 545.9 | 567.0 | 5292.8 | 2784.3 | 2633.7 |
+| CK rise -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 134.5 / 55.6 | 207.2 / 183.5 | 213.5 / 193.0 | 211.3 / 86.7 | 323.5 / 290.3 | 330.4 / 303.8 |
+| CK fall -> Q rise / fall, ps | slew 0.0186 ns, load 0.01 pF | 76.4 / 159.0 | - | - | 116.1 / 247.0 | - | - |
+| setup (rising clock edge), D rise / fall, ps | slews 0.0186 ns | 208.3 / 138.6 | 114.3 / 114.9 | 112.5 / 114.9 | 323.3 / 214.7 | 194.2 / 186.8 | 188.3 / 183.4 |
+| setup (falling clock edge), D rise / fall, ps | slews 0.0186 ns | 123.7 / 175.1 | - | - | 191.9 / 278.8 | - | - |
+| hold (rising clock edge), D rise / fall, ps | slews 0.0186 ns | -117.3 / -72.6 | -49.0 / -26.2 | -56.2 / -31.8 | -183.0 / -110.4 | -75.4 / -35.5 | -92.9 / -46.5 |
+| hold (falling clock edge), D rise / fall, ps | slews 0.0186 ns | -59.2 / -107.3 | - | - | -90.8 / -168.7 | - | - |
+| max clock / data rate, MHz / Mb/s | PRBS7, load 0.0234 pF | 1487 / 2973 | 2726 / 2726 | - | 989 / 1978 | 1849 / 1849 | - |
+| clock energy from VDD, fJ/cycle | 100 MHz, 25 % data activity | 72.38 | 26.89 | - | 59.20 | 21.25 | - |
+| clock energy from the clock source, fJ/cycle | 100 MHz, 25 % data activity | 70.51 | 5.29 | - | 55.19 | 4.09 | - |
+| CLK capacitance, fF | mean of rise and fall | 50.10 | 3.73 | 2.80 | 48.46 | 3.54 | 2.61 |
+| D capacitance, fF | mean of rise and fall | 22.17 | 1.70 | 1.55 | 21.96 | 1.61 | 1.46 |
+| leakage, pW | mean over the static states | 843.8 | 545.9 | 567.0 | 4605.6 | 2784.3 | 2633.7 |
 
 Corners: typ (1.20 V, 25 C); slow (1.08 V, 125 C).
 

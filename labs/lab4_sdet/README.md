@@ -395,7 +395,9 @@ plan. Left to right:
 - the two tri-state stages sit side by side in the middle, so Q is short (0.5 fF of wire per
   terminal in the extraction; with the output stages at the two ends of the cell it was 2.4 fF:
   Q's wire is paid at every data toggle and slows every edge), and each Y / YN driver sits beside
-  its tri-state stage; D crosses the cell instead: its wire is the driver's, not the cell's;
+  its tri-state stage; D crosses the cell instead: its wire is paid by whatever drives D, not by
+  the cell (D's pin is about 17 fF at drive 1, against 5 fF when the input stages sat side by
+  side in the middle: a load the previous stage sees, which the figures' energy per bit leaves out);
 - each tri-state stage is built of mirrored finger stacks, e.g.
   `VDD M17a p4a M16a Q M16b p4b M17b VDD` with M18 under M16a: every stack has its own internal
   node (p4a, p4b), written so in the schematic, and the stacks share the VDD and Q diffusions;

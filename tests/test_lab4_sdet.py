@@ -199,7 +199,7 @@ def test_a_study_point_repeats(tmp_path):
     point = next(p for p in sizing.points_of(result) if p.label == label)
     devices = lab["build"](point.topology, point.params)
     wiring = sizing.Wiring.from_result(result)
-    spec = sizing._spec(lab["STUDY"], tmp_path, devices, wiring.caps(devices, lab["STUDY"].like))
+    spec = sizing.candidate_spec(lab["STUDY"], tmp_path, devices, wiring.caps(devices, lab["STUDY"].like))
     again = sizing.evaluate(spec, result["corner"], tmp_path / "run", 2)
     print(label, again)
     assert again["settles"]

@@ -32,8 +32,9 @@ import json
 import re
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from . import kit, pex
 from .characterize import benches as B
@@ -283,12 +284,12 @@ class Study:
     lab: str
     cell: str
     ports: list
-    build: object
+    build: Callable
     start: list
     groups: dict
     steps: int
+    walk: Callable
     like: dict = field(default_factory=dict)
-    walk: object = None
     kind: str = "detff"
     clock: str = "CLK"
     data: str = "D"
@@ -297,7 +298,8 @@ class Study:
     corner: str = "typ"
 
 
-def _spec(study: Study, folder: Path, devices: list[Mos], caps: dict) -> CellSpec:
+def candidate_spec(study: Study, folder: Path, devices: list[Mos], caps: dict) -> CellSpec:
+    """A candidate's simulation netlist (written into ``folder``) as a CellSpec for the benches."""
     folder.mkdir(parents=True, exist_ok=True)
     path = write_atomic(folder / f"{study.cell}.spice", simulation_netlist(study.cell, study.ports, devices, caps))
     return CellSpec(study.cell, study.kind, study.clock, study.data, study.output, path, study.cell)
@@ -336,7 +338,7 @@ def run_study(study: Study, wiring: Wiring, workdir: Path, jobs: int) -> dict:
             for k, p in enumerate(fresh):
                 devices = study.build(p.topology, p.params)
                 folder = workdir / "points" / f"{len(done) + k:03d}"
-                spec = _spec(study, folder, devices, wiring.caps(devices, study.like))
+                spec = candidate_spec(study, folder, devices, wiring.caps(devices, study.like))
                 futures.append((p, pool.submit(evaluate, spec, study.corner, folder, per_point)))
             for p, fut in futures:
                 for key, value in fut.result().items():

@@ -5,8 +5,8 @@ al_detff_stspc_1 (avantlatch.sizing says how).
     .venv/bin/python labs/lab4_sdet/sizing.py [--jobs N]
 
 Writes labs/lab4_sdet/sizing.json (every point, the hill climbs, the front) and the handout's
-"Sizing" section (README.md, between its sizing markers). Two topologies, both the paper's
-section III (README.md, "Reconstruction"):
+"Sizing" section (README.md, between its sizing markers). Three topologies, each the paper's
+section III (README.md, "Reconstruction") with or without an output stage after it:
 
 - ``paper36``: the tri-state stages M16-M18 / M34-M36 drive Q (36 devices, the text's count);
 - ``inv40``: they drive an inner node X and an inverter M37/M38 drives Q, so that only the
@@ -19,8 +19,9 @@ Each group's value is the width (um) of a single NMOS of that group; the others 
 RATIO (PMOS and series stacks wider) and keep to one finger, but for the devices that drive Q,
 which take as many fingers as their width needs. The tri-state stage is two groups: its series
 stack with the clocked device (``tri``: M16/M17, M34/M35) and its single device (``tri1``: M18,
-M36), which pulls the output on the edge whose path goes through Y (YN) first. The keepers and the feedback (M4, M5, M9-M11,
-M13 and their duals) stay at the row's narrowest contacted width: they only replace leakage.
+M36), which pulls the output on the edge whose path goes through Y (YN) first. The keepers and
+the feedback (M4, M5, M9-M11, M13 and their duals) stay at the row's narrowest contacted width:
+they only replace leakage.
 """
 from __future__ import annotations
 
@@ -41,7 +42,7 @@ RATIO = {"n": 1.0, "p": 1.5, "nn": 1.4, "pp": 2.0}
 
 # The top branch (writes while CLK = 1, drives the output while CLK = 0), one row a device:
 # name, kind, drain, gate, source, group (None: a keeper at minimum width), ratio key.
-# "OUT" is Q (paper36) or X (inv40); "DIN" is D (paper36) or DN (inv40). The bottom branch is the
+# "OUT" is Q (paper36), X (inv40) or XQ (buf40); "DIN" is DN in inv40, else D. The bottom branch is the
 # dual: M(i+18), NMOS <-> PMOS, VDD <-> VSS, SNP/DBP/Y -> SNN/DBN/YN.
 TOP = [
     ("M1", "p", "DBP", "DIN", "VDD", "dbp", "p"),

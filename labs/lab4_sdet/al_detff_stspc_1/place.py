@@ -30,7 +30,6 @@ def placement(name, w, stacks):
     ``stacks``: tri (M16/M17, M34/M35 stacks), tri1 (M18, M36 fingers), y (M12/M14/M15 and
     M30/M32/M33 stacks); a finger k > 0 is named with a letter (M16b ...)."""
     p = Placement(name)
-    tag = lambda k, n: "abcdefgh"[k] if n > 1 else ""
     # top branch: input stage at the left end, then the Y driver (Y at column 16)
     p.nmos("M3", gate=1, w=w["M3"], flip=True)          # DBP | D | n1
     p.pmos("M1", gate=1, w=w["M1"])                     # VDD | D | DBP
@@ -45,9 +44,9 @@ def placement(name, w, stacks):
     p.pmos("M10", gate=11, w=w["M10"], flip=True)       # p2 | CLK | VDD
     p.nmos("M13", gate=13, w=w["M13"], flip=True)       # Y | SNP | VSS
     ny = stacks["y"]
-    p.pmos("M14" + tag(0, ny), gate=13, w=w["M14"])     # VDD | SNP | p3
-    p.nmos("M12" + tag(0, ny), gate=15, w=w["M12"])     # VSS | CLK | Y
-    p.pmos("M15" + tag(0, ny), gate=15, w=w["M15"])     # p3 | CLK | Y
+    p.pmos("M14" + _tag(0, ny), gate=13, w=w["M14"])     # VDD | SNP | p3
+    p.nmos("M12" + _tag(0, ny), gate=15, w=w["M12"])     # VSS | CLK | Y
+    p.pmos("M15" + _tag(0, ny), gate=15, w=w["M15"])     # p3 | CLK | Y
     col = 16                                            # Y
     if ny == 2:                                         # second stack, mirrored: Y | CLK | p3b | SNP | VDD
         p.nmos("M12b", gate=17, w=w["M12"], flip=True)  # Y | CLK | VSS
@@ -56,42 +55,10 @@ def placement(name, w, stacks):
         col = 20                                        # VDD / VSS: the tri-state stage starts here
     else:
         col = 18                                        # a free gate column after Y
-    # top tri-state stage: VDD M17 p4 M16 Q M16 p4 M17 VDD ..., M18 fingers under M16
-    nt, n18 = stacks["tri"], stacks["tri1"]
-    m18 = 0
-    for k in range(nt):
-        base = col + 8 * (k // 2)
-        t = tag(k, nt)
-        if k % 2 == 0:
-            p.pmos(f"M17{t}", gate=base + 1, w=w["M17"])                # VDD | CLK | p4
-            p.pmos(f"M16{t}", gate=base + 3, w=w["M16"])                # p4 | Y | Q
-            g, flip = base + 3, False
-        else:
-            p.pmos(f"M16{t}", gate=base + 5, w=w["M16"], flip=True)     # Q | Y | p4
-            p.pmos(f"M17{t}", gate=base + 7, w=w["M17"], flip=True)     # p4 | CLK | VDD
-            g, flip = base + 5, True
-        if m18 < n18:
-            p.nmos(f"M18{tag(m18, n18)}", gate=g, w=w["M18"], flip=flip)   # VSS | Y | Q
-            m18 += 1
-    end = col + 4 * nt
-    col = end if nt % 2 == 0 else end + 2               # VSS of the bottom stage (beside VDD, or after a gap)
-    # bottom tri-state stage: VSS M35 nb4 M34 Q M34 nb4 M35 VSS ..., M36 fingers over M34
-    m36 = 0
-    for k in range(nt):
-        base = col + 8 * (k // 2)
-        t = tag(k, nt)
-        if k % 2 == 0:
-            p.nmos(f"M35{t}", gate=base + 1, w=w["M35"])                # VSS | CLK | nb4
-            p.nmos(f"M34{t}", gate=base + 3, w=w["M34"])                # nb4 | YN | Q
-            g, flip = base + 3, False
-        else:
-            p.nmos(f"M34{t}", gate=base + 5, w=w["M34"], flip=True)     # Q | YN | nb4
-            p.nmos(f"M35{t}", gate=base + 7, w=w["M35"], flip=True)     # nb4 | CLK | VSS
-            g, flip = base + 5, True
-        if m36 < n18:
-            p.pmos(f"M36{tag(m36, n18)}", gate=g, w=w["M36"], flip=flip)   # VDD | YN | Q
-            m36 += 1
-    col = col + 4 * nt if nt % 2 == 0 else col + 4 * nt + 2    # VSS, or a free column after Q
+    # the two tri-state stages side by side: top (PMOS stacks VDD M17 p4 M16 Q M16 p4 M17 VDD ...,
+    # M18 fingers under M16), then bottom (NMOS stacks VSS M35 nb4 M34 Q ..., M36 fingers over M34)
+    col = tri_stage(p, col, stacks, "pmos", ("M17", "M16", "M18"), w)
+    col = tri_stage(p, col, stacks, "nmos", ("M35", "M34", "M36"), w)
     # YN driver (YN first), its second stack before it
     if ny == 2:
         p.nmos("M32b", gate=col + 1, w=w["M32"])        # VSS | SNN | nb3b
@@ -101,9 +68,9 @@ def placement(name, w, stacks):
     else:
         col += 2                                        # YN, after a free gate column
     o = col - 36                                        # the rest as drawn for drive 1 from column 36
-    p.nmos("M33" + tag(0, ny), gate=o + 37, w=w["M33"], flip=True)   # YN | CLK | nb3
-    p.pmos("M30" + tag(0, ny), gate=o + 37, w=w["M30"], flip=True)   # YN | CLK | VDD
-    p.nmos("M32" + tag(0, ny), gate=o + 39, w=w["M32"], flip=True)   # nb3 | SNN | VSS
+    p.nmos("M33" + _tag(0, ny), gate=o + 37, w=w["M33"], flip=True)   # YN | CLK | nb3
+    p.pmos("M30" + _tag(0, ny), gate=o + 37, w=w["M30"], flip=True)   # YN | CLK | VDD
+    p.nmos("M32" + _tag(0, ny), gate=o + 39, w=w["M32"], flip=True)   # nb3 | SNN | VSS
     p.pmos("M31", gate=o + 39, w=w["M31"])                           # VDD | SNN | YN
     p.nmos("M28", gate=o + 41, w=w["M28"])              # VSS | CLK | nb2
     p.nmos("M27", gate=o + 43, w=w["M27"])              # nb2 | YN | SNN
@@ -117,6 +84,35 @@ def placement(name, w, stacks):
     p.nmos("M19", gate=o + 51, w=w["M19"], flip=True)   # DBN | D | VSS
     p.pmos("M21", gate=o + 51, w=w["M21"])              # pb1 | D | DBN
     return p
+
+
+def tri_stage(p, col, stacks, kind, names, w):
+    """One tri-state stage from column ``col`` (its rail): mirrored pairs of finger stacks
+    rail | clocked | inner | data | Q | data | inner | clocked | rail ..., of ``kind``, and the
+    single device's fingers (the other kind) on the first data gates. ``names``: clocked, data,
+    single device. Returns the column where the next stage starts (a free gate column after Q
+    when the count is odd)."""
+    clocked, data, single = names
+    stack, other = getattr(p, kind), getattr(p, "nmos" if kind == "pmos" else "pmos")
+    nt, n1 = stacks["tri"], stacks["tri1"]
+    for k in range(nt):
+        base, t = col + 8 * (k // 2), _tag(k, nt)
+        if k % 2 == 0:
+            stack(f"{clocked}{t}", gate=base + 1, w=w[clocked])                 # rail | CLK | inner
+            stack(f"{data}{t}", gate=base + 3, w=w[data])                       # inner | Y | Q
+            g, flip = base + 3, False
+        else:
+            stack(f"{data}{t}", gate=base + 5, w=w[data], flip=True)            # Q | Y | inner
+            stack(f"{clocked}{t}", gate=base + 7, w=w[clocked], flip=True)      # inner | CLK | rail
+            g, flip = base + 5, True
+        if k < n1:
+            other(f"{single}{_tag(k, n1)}", gate=g, w=w[single], flip=flip)    # rail | Y | Q
+    return col + 4 * nt if nt % 2 == 0 else col + 4 * nt + 2
+
+
+def _tag(k, n):
+    """The letter of finger stack k of n (none for a single one)."""
+    return "abcdefgh"[k] if n > 1 else ""
 
 
 def place():

@@ -52,6 +52,9 @@ class Verdict:
 # ---- figures ----------------------------------------------------------------------------------
 UNITS = {"data_rate_mbps": "Mb/s", "energy_per_bit_fj": "fJ/bit", "char_cpu_s": "s", "area_um2": "um2",
          "clock_pin_ff": "fF", "ck_q_drive_load_ps": "ps"}
+# the figures read from a cell's headline in reports/figures.json ("cells" or "kit", at a corner)
+HEADLINE = {"data_rate_mbps": lambda h: h["toggle"]["data_mbps"], "area_um2": lambda h: h["area_um2"],
+            "clock_pin_ff": lambda h: h["pin_cap_ff"]["CLK"], "ck_q_drive_load_ps": lambda h: h["ck_q_drive_load_ps"]}
 
 
 def _figures() -> dict:
@@ -71,14 +74,8 @@ def _figure(name: str, cell: str | None, corner: str) -> float:
     data = _figures()
     headline = next((data[g][cell][corner] for g in ("cells", "kit") if cell in data[g] and corner in data[g][cell]),
                     None)
-    if name == "data_rate_mbps" and headline:
-        return float(headline["toggle"]["data_mbps"])
-    elif name == "area_um2" and headline:
-        return float(headline["area_um2"])
-    elif name == "clock_pin_ff" and headline:
-        return float(headline["pin_cap_ff"]["CLK"])
-    elif name == "ck_q_drive_load_ps" and headline:
-        return float(headline["ck_q_drive_load_ps"])
+    if name in HEADLINE and headline:
+        return float(HEADLINE[name](headline))
     elif name == "energy_per_bit_fj":
         for row in data["det_same_data_rate"]:
             if row["cell"] == cell and row["corner"] == corner:

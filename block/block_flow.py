@@ -163,7 +163,7 @@ def flow_metrics() -> dict:
 
 # ---------------------------------------------------------------------------------------- signoff
 def write_cdl() -> Path:
-    """The routed netlist as CDL: kit cells from the kit's CDL, ours from their hand-written schematics."""
+    """The routed netlist as CDL: kit cells from the kit's CDL, ours from their written schematics."""
     out = BUILD / "lvs" / f"{DESIGN}.cdl"
     shutil.rmtree(out.parent, ignore_errors=True)  # the deck's logs and lvsdb of earlier runs
     out.parent.mkdir(parents=True)

@@ -9,7 +9,7 @@
 // al_dlat_c2mos_1: latch, transparent while GATE is high
 `timescale 1ns/1ps
 `celldefine
-module al_dlat_c2mos_1 (Q, D, GATE);
+module al_dlat_c2mos_1 (D, GATE, Q);
   output Q;
   input D, GATE;
   reg IQ;
@@ -46,7 +46,7 @@ endmodule
 // al_dlat_tg_1: latch, transparent while GATE is high
 `timescale 1ns/1ps
 `celldefine
-module al_dlat_tg_1 (Q, D, GATE);
+module al_dlat_tg_1 (D, GATE, Q);
   output Q;
   input D, GATE;
   reg IQ;
@@ -83,7 +83,7 @@ endmodule
 // al_dff_tspc_1: flip-flop, captures D at the rising edge of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_dff_tspc_1 (Q, D, CLK);
+module al_dff_tspc_1 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;
@@ -117,7 +117,7 @@ endmodule
 // al_dff_tspcs_1: flip-flop, captures D at the rising edge of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_dff_tspcs_1 (Q, D, CLK);
+module al_dff_tspcs_1 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;
@@ -151,7 +151,7 @@ endmodule
 // al_detff_c2mlm_1: dual-edge flip-flop, captures D at both edges of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_detff_c2mlm_1 (Q, D, CLK);
+module al_detff_c2mlm_1 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;
@@ -196,7 +196,7 @@ endmodule
 // al_detff_c2mlm_2: dual-edge flip-flop, captures D at both edges of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_detff_c2mlm_2 (Q, D, CLK);
+module al_detff_c2mlm_2 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;
@@ -241,7 +241,7 @@ endmodule
 // al_detff_tglm_1: dual-edge flip-flop, captures D at both edges of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_detff_tglm_1 (Q, D, CLK);
+module al_detff_tglm_1 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;
@@ -286,7 +286,7 @@ endmodule
 // al_detff_tglm_2: dual-edge flip-flop, captures D at both edges of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_detff_tglm_2 (Q, D, CLK);
+module al_detff_tglm_2 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;
@@ -331,7 +331,7 @@ endmodule
 // al_detff_stspc_1: dual-edge flip-flop, captures D at both edges of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_detff_stspc_1 (Q, D, CLK);
+module al_detff_stspc_1 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;
@@ -376,7 +376,7 @@ endmodule
 // al_detff_stspc_2: dual-edge flip-flop, captures D at both edges of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_detff_stspc_2 (Q, D, CLK);
+module al_detff_stspc_2 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;
@@ -421,7 +421,7 @@ endmodule
 // al_detff_stspc_4: dual-edge flip-flop, captures D at both edges of CLK
 `timescale 1ns/1ps
 `celldefine
-module al_detff_stspc_4 (Q, D, CLK);
+module al_detff_stspc_4 (D, CLK, Q);
   output Q;
   input D, CLK;
   reg IQ;

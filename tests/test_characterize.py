@@ -1,6 +1,6 @@
 """Characterization stage on the kit's own flops (compared with the kit Liberty) and on a dual-edge
 flop of the library (al_detff_tglm_1: two TG latches and a TG mux), and its bad input on the
-hand-written cases of tests/cases/. Every characterization is the library flow's (one per cell and
+written cases of tests/cases/. Every characterization is the library flow's (one per cell and
 corner per test session, shared with test_liberty, test_verilog and test_datasheet)."""
 from __future__ import annotations
 
@@ -28,7 +28,7 @@ pytestmark = pytest.mark.usefixtures("library_build")   # results of the library
 
 
 def det_spec(name="det_latchmux_1") -> CellSpec:
-    """A hand-written dual-edge flop of tests/cases/ (for the bad-input tests)."""
+    """A written dual-edge flop of tests/cases/ (for the bad-input tests)."""
     return CellSpec(name=name, kind="detff", clock="CLK", data="D", output="Q",
                     netlist=CASES / f"{name}.spice", subckt=name, area=20.0)
 

@@ -1,4 +1,4 @@
-"""Clock-stop benches (static_hold, longest_hold) on hand-written latches and a flop of tests/cases/:
+"""Clock-stop benches (static_hold, longest_hold) on written latches and a flop of tests/cases/:
 a dynamic latch and a dynamic flop that lose their state when the clock stops long enough, and a
 static latch that keeps it. At the slow corner (125 C), where leakage is worst."""
 from __future__ import annotations

@@ -2,7 +2,7 @@
 Burg, section III), cells al_detff_stspc_{1,2,4}: what is specific to this lab.
 
 The flow checks every library cell the same way (test_library_*.py): kit DRC alone and in the
-abutment array, kit LVS against the hand-written schematic, function of the extracted netlist
+abutment array, kit LVS against the written schematic, function of the extracted netlist
 against the Verilog model at typ and slow (>= 200 edges, both edges); the clock-stop bench that
 cell.toml asks for is asserted here from the same flow run. This file adds:
 

@@ -1,5 +1,7 @@
 """The library's views: every cell works after extraction at both corners (against its Verilog
 model), the committed lib/ files equal the regenerated ones, and the tools read them."""
+import dataclasses
+import re
 import subprocess
 from pathlib import Path
 
@@ -31,7 +33,8 @@ def test_committed_view_equals_regenerated(library_build, view):
 # Committed reports and the files a fresh run writes, compared as text: each report is written at a
 # fixed rounding (0.1 ps, 0.01 fJ, 1 Mb/s ... as its tables state) and holds no time (times go to
 # reports/ci.md), so the same lab sources must give the same page.
-REPORTS = {"figures.json": "reports/figures.json", "figures.md": "reports/figures.md", "signoff.md": "signoff.md"}
+REPORTS = {"figures.json": "reports/figures.json", "figures.md": "reports/figures.md", "signoff.md": "signoff.md",
+           "faults.json": "reports/faults.json", "faults.md": "reports/faults.md"}
 
 
 @pytest.mark.parametrize("name", sorted(REPORTS))
@@ -80,3 +83,28 @@ def test_committed_datasheet_equals_regenerated(library_build, cell):
         committed = info.folder / f.name
         assert committed.exists(), f"{committed} is not committed: run make lib"
         assert f.read_text() == committed.read_text(), f"{committed} differs from the regenerated one: run make lib"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_views_list_the_pins_in_the_declared_order(cell):
+    """The committed Verilog module and LEF macro, and the schematic's .subckt line, give the pins
+    in the cell's one declared order (library.port_order): a netlist wired by position is right."""
+    info = library.cell(cell)
+    verilog = (flow.LIB / flow.VIEW_FILES["verilog"]).read_text()
+    assert re.search(rf"^module {cell} \(([^)]*)\);", verilog, re.M).group(1).split(", ") == list(info.signal_pins)
+    macro = re.search(rf"^MACRO {cell}\n(.*?)^END {cell}$", (flow.LIB / flow.VIEW_FILES["lef"]).read_text(), re.M | re.S)
+    assert re.findall(r"^  PIN (\S+)$", macro.group(1), re.M) == list(info.ports)
+    subckt = re.search(rf"^\.subckt {cell} (.*)$", info.schematic.read_text(), re.M | re.I)
+    assert subckt.group(1).split() == list(info.ports)
+
+
+def test_router_pins_other_than_the_declared_ones_are_named(tmp_path):
+    info = library.cell(CELLS[0])
+    folder = tmp_path / info.name
+    folder.mkdir()
+    (folder / "nets.txt").write_text(info.nets.read_text().replace(f"pin {info.clock} ", "pin CK ")
+                                     .replace(f"net {info.clock} ", "net CK "))
+    moved = dataclasses.replace(info, folder=folder)
+    with pytest.raises(library.LibraryError, match=f"nets.txt: pins .*CK.*declares {info.data}, {info.clock}"):
+        flow.pin_directions(moved)
+    assert list(flow.pin_directions(info)) == list(info.signal_pins)

@@ -1,23 +1,24 @@
 """UNMET.toml, the one list of what is not met, is true both ways: every target of targets.toml
 missed by the committed reports has its row (with the measured value), no met target keeps one,
 and no release is cut while a row remains."""
+import json
 import re
 import subprocess
 import tomllib
 
 import pytest
 
-from avantlatch import unmet
+from avantlatch import library, unmet
 from avantlatch.library import ROOT
 
-# The targets issue 13 set (the brief's figures of merit and parts): they leave targets.toml never;
+# The targets issue 13 set (the specification's figures of merit and parts): they leave targets.toml never;
 # their rows leave UNMET.toml only when the figure or the part that meets them is committed.
-BRIEF_TARGETS = {"stspc1-data-rate", "stspc1-energy-per-bit", "tspc1-data-rate", "tspc1-energy-per-bit",
+SPEC_TARGETS = {"stspc1-data-rate", "stspc1-energy-per-bit", "tspc1-data-rate", "tspc1-energy-per-bit",
                  "dlat-tg1-data-rate", "dlat-c2mos1-data-rate", "det-energy-per-bit", "char-cpu", "lab5", "lab6",
                  "det-enable", "det-scan", "corner-fast-1p32V-m40C", "corner-typ-1p50V-25C",
                  "corner-slow-1p35V-125C", "corner-fast-1p65V-m40C"}
 # ... and those issue 14 set (lab 4 against the kit's flop, the kit-built DET and its own drive 1)
-BRIEF_TARGETS |= {"stspc1-area", "stspc1-vs-kitdet-data-rate", "stspc1-vs-kitdet-energy-per-bit",
+SPEC_TARGETS |= {"stspc1-area", "stspc1-vs-kitdet-data-rate", "stspc1-vs-kitdet-energy-per-bit",
                   "stspc1-vs-kitdet-area", "stspc2-drive-ck-q", "stspc4-drive-ck-q", "stspc2-clock-pin",
                   "stspc4-clock-pin", "stspc2-energy-per-bit", "stspc4-energy-per-bit",
                   "stspc1-data-rate-slow", "stspc1-energy-per-bit-slow", "stspc1-vs-kitdet-data-rate-slow",
@@ -31,9 +32,9 @@ def test_unmet_list_is_true():
     assert not problems, "UNMET.toml is not true (make unmet rewrites it):\n" + "\n".join(problems)
 
 
-def test_brief_targets_stay_in_targets_toml():
+def test_spec_targets_stay_in_targets_toml():
     ids = {t["id"] for t in unmet.read_targets()}
-    assert BRIEF_TARGETS <= ids, sorted(BRIEF_TARGETS - ids)
+    assert SPEC_TARGETS <= ids, sorted(SPEC_TARGETS - ids)
     assert all(t["source"] and t["issue"] for t in unmet.read_targets())
 
 
@@ -107,3 +108,52 @@ def test_no_release_while_a_row_remains():
     tags = subprocess.run(["git", "tag", "--list"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
     assert not rows or (not tags and re.fullmatch(r"\d+\.\d+\.\d+\.dev\d+", version)), \
         f"release {version} / tags {tags} cut with {len(rows)} unmet rows"
+
+
+FAULT_TARGET = {"id": "fault", "kind": "fault", "what": "faults", "source": "test", "issue": 29}
+
+
+def _fault_report(tmp_path, monkeypatch, cells: dict) -> None:
+    """A faults.json of two faults (one with two checks) over ``cells``, put where unmet reads it."""
+    data = {"faults": [{"name": "a", "what": "fault a", "checks": ["drc", "magic_drc"]},
+                       {"name": "b", "what": "fault b", "checks": ["lvs"]}],
+            "checks": {"drc": "DRC", "magic_drc": "Magic DRC", "lvs": "LVS"}, "cells": cells}
+    path = tmp_path / "faults.json"
+    path.write_text(json.dumps(data))
+    monkeypatch.setattr(unmet, "FAULTS", path)
+
+
+def _caught(cells) -> dict:
+    return {c: {"a": {"drc": {"caught": True, "detail": "M1.b 1"}, "magic_drc": {"caught": True, "detail": "M1.b 2"}},
+                "b": {"lvs": {"caught": True, "detail": "mismatch"}}} for c in cells}
+
+
+def test_fault_rows_name_the_one_check_that_missed(tmp_path, monkeypatch):
+    """Every fault caught on every cell: no row. One check of one fault on one cell that did not
+    catch (either check of fault a, or fault b), or a cell with no place for it: exactly that row."""
+    names = [c.name for c in library.cells()]
+    _fault_report(tmp_path, monkeypatch, _caught(names))
+    assert all(v.met for v in unmet.judge([FAULT_TARGET]))
+    for fault, check in (("a", "drc"), ("a", "magic_drc"), ("b", "lvs")):
+        for cell in (names[0], names[-1]):
+            cells = _caught(names)
+            cells[cell][fault][check] = {"caught": False, "detail": "no place: nothing to cut"}
+            _fault_report(tmp_path, monkeypatch, cells)
+            missed = [v.row for v in unmet.judge([FAULT_TARGET]) if not v.met]
+            assert missed == [{"id": f"fault-{fault}-{check}-{cell}", "kind": "fault", "what": f"{cell}: fault {fault}",
+                               "target": f"caught by {dict(drc='DRC', magic_drc='Magic DRC', lvs='LVS')[check]}",
+                               "measured": "no place: nothing to cut", "issue": 29}], missed
+
+
+def test_a_cell_missing_from_the_fault_report_is_a_row_and_a_garbled_report_fails(tmp_path, monkeypatch):
+    names = [c.name for c in library.cells()]
+    _fault_report(tmp_path, monkeypatch, _caught(names[1:]))
+    missed = [v for v in unmet.judge([FAULT_TARGET]) if not v.met]
+    assert [v.id for v in missed] == [f"fault-a-drc-{names[0]}", f"fault-a-magic_drc-{names[0]}", f"fault-b-lvs-{names[0]}"]
+    assert missed[0].row["measured"].startswith("not run: faults.json has no drc of a on")
+    (tmp_path / "faults.json").write_text('{"faults": [')
+    with pytest.raises(unmet.TargetError, match="faults.json"):
+        unmet.judge([FAULT_TARGET])
+    (tmp_path / "faults.json").unlink()
+    with pytest.raises(unmet.TargetError, match="faults.json"):
+        unmet.judge([FAULT_TARGET])

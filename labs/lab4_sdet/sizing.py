@@ -172,7 +172,8 @@ def choose(result: dict) -> tuple[str, str]:
     return best.label, (f"It has the highest merit of all points, {sizing.merit(best, ref):.2f} "
                         f"(data rate / {ref['cell']}'s over energy per bit / {ref['cell']}'s: "
                         f"{best.data_mbps / ref['data_mbps']:.2f} x the rate at {best.fj_per_bit / ref['fj_per_bit']:.2f} x "
-                        "the energy; the issue's pair of targets is a merit of 3).")
+                        "the energy; the pair of limits in targets.toml, 1.5 x the rate at 0.5 x the energy, "
+                        "is a merit of 3).")
 
 
 def write_section(result: dict) -> None:

@@ -117,8 +117,9 @@ def abutment_sequence(ours: list[str], neighbours: list[str]) -> list[tuple[str,
 
 
 def abutment_array(our_cells: dict[str, Path], kit_neighbours=("sg13g2_inv_1", "sg13g2_dlhq_1"),
-                   out: Path = Path("build/abutment/abutment.gds")) -> tuple[Path, str]:
-    """Two rows (the second flipped in y, sharing VDD) of every abutment of ours; returns (gds, top)."""
+                   out: Path = Path("build/abutment/abutment.gds"), top: str = "abutment_array") -> tuple[Path, str]:
+    """Two rows (the second flipped in y, sharing VDD) of every abutment of ours; returns (gds, top).
+    Given one cell of ours, it is that cell's stretch of the whole library's array, placed alike."""
     clash = sorted(set(our_cells) & set(kit_neighbours))
     if clash:
         raise ValueError(f"{clash} given both as ours and as kit neighbours")
@@ -131,4 +132,4 @@ def abutment_array(our_cells: dict[str, Path], kit_neighbours=("sg13g2_inv_1", "
         for name, flip in abutment_sequence(list(our_cells), list(kit_neighbours)):
             placements.append(Placement(name, round(x, 3), row, flip))
             x += widths[name]
-    return place(placements, sources, out, "abutment_array")
+    return place(placements, sources, out, top)

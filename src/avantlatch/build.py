@@ -3,7 +3,7 @@
     python -m avantlatch.build labs/lab1_latch/al_dlat_tg_1 [-o build/gds]
 
 A cell folder holds ``place.py`` (the placement script), ``nets.txt`` (the router net list) and
-the hand-written schematic ``<cell>.spice``. Any error (a script that raises, a terminal nobody
+the written schematic ``<cell>.spice``. Any error (a script that raises, a terminal nobody
 placed, a net the router cannot connect) names the file and the net or device, exits non-zero
 and leaves no GDS behind.
 """

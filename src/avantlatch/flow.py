@@ -1,9 +1,10 @@
 """The library flow, stage by stage, everything generated under ``build/``.
 
     python -m avantlatch.flow cells     # layouts:  build/gds/<cell>.gds
-    python -m avantlatch.flow signoff   # kit DRC (cells, abutment array) and LVS; reports/signoff.md
+    python -m avantlatch.flow signoff   # kit DRC and Magic DRC (cells, abutment array), LVS; reports/signoff.md
     python -m avantlatch.flow pex       # Magic RC extraction: build/pex/<cell>_pex.spice
-    python -m avantlatch.flow build     # every stage and view into build/ (what the tests check)
+    python -m avantlatch.flow build     # every stage and view into build/ (what the tests check), and
+                                        # the fixed list of faults on every cell (faults.py)
     python -m avantlatch.flow lib       # build, then copy the views into lib/ and reports/
 
 Nothing is cached between runs: each run rebuilds from the lab sources.
@@ -27,7 +28,7 @@ BUILD = ROOT / "build"
 REPORTS = ROOT / "reports"
 LIB = ROOT / "lib"
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_dlhq_1")
-EVERYTHING = ["signoff", "pex", "function", "char"]
+EVERYTHING = ["signoff", "pex", "function", "char", "faults"]
 
 
 @dataclass
@@ -69,28 +70,46 @@ def stage_cells(cells, build: Path, jobs: int) -> dict:
 
 
 def stage_signoff(cells, layouts: dict, build: Path, jobs: int) -> dict:
-    """Kit DRC of every cell and of the abutment array in one batched run, and kit LVS of every
-    cell against its hand-written schematic (decided from the lvsdb)."""
+    """Kit DRC of every cell and of the abutment array in one batched run, the kit's Magic DRC deck
+    on every cell and on each cell's stretch of the abutment array in one Magic run, and kit LVS of
+    every cell against its written schematic, in the cell's declared port order (decided from the
+    lvsdb)."""
     from . import abutment, gallery, signoff
     from .build import write_gds
 
     gds = {c.name: Path(layouts[c.name]["gds"]) for c in cells}
     array_gds, array_top = abutment.abutment_array(gds, KIT_NEIGHBOURS, build / "abutment" / "abutment.gds")
+    # Magic's time on one long row grows faster than the row: it checks the array a cell's stretch
+    # at a time (every abutment of the array is inside some stretch).
+    stretches = {}
+    for c in cells:
+        top = magic_stretch(c.name)
+        stretches[top] = abutment.abutment_array({c.name: gds[c.name]}, KIT_NEIGHBOURS,
+                                                 build / "abutment" / f"{top}.gds", top)[0]
     gallery_gds = write_gds(gallery.build(), build / "gallery" / f"{gallery.NAME}.gds")
-    # One batched DRC run (the deck's start-up is most of a cell's time) beside the LVS runs.
-    with ThreadPoolExecutor(1) as pool:
+    # One batched DRC run (the deck's start-up is most of a cell's time) and one Magic run beside
+    # the LVS runs.
+    with ThreadPoolExecutor(2) as pool:
         drc_job = pool.submit(signoff.drc_many, {**gds, array_top: array_gds, gallery.NAME: gallery_gds},
                               build / "drc", 1)
-        lvs = signoff.lvs_many({c.name: (gds[c.name], c.schematic) for c in cells}, build / "lvs",
-                               jobs=max(1, jobs - 1))
-        drc = drc_job.result()
-    result = {"drc": {}, "lvs": {}, "abutment": {"top": array_top, "gds": str(array_gds)},
+        magic_job = pool.submit(signoff.magic_drc_many, {**gds, **stretches}, build / "magic_drc")
+        lvs = signoff.lvs_many({c.name: (gds[c.name], c.name, c.schematic, c.ports) for c in cells}, build / "lvs",
+                               jobs=max(1, jobs - 2))
+        drc, magic = drc_job.result(), magic_job.result()
+    result = {"drc": {}, "magic_drc": {}, "lvs": {}, "abutment": {"top": array_top, "gds": str(array_gds)},
               "gallery": {"top": gallery.NAME, "gds": str(gallery_gds)}}
     for name, r in drc.items():
         result["drc"][name] = {"total": r.total, "by_rule": r.by_rule, "where": r.where}
+    for name, r in magic.items():
+        result["magic_drc"][name] = {"total": r.total, "by_rule": r.by_rule, "where": r.where}
     for name, r in lvs.items():
         result["lvs"][name] = {"match": r.match, "summary": r.summary, "lvsdb": str(r.lvsdb)}
     return result
+
+
+def magic_stretch(cell: str) -> str:
+    """The top cell of ``cell``'s stretch of the abutment array (for Magic DRC)."""
+    return f"abutment_{cell}"
 
 
 def _extract_one(gds: str, name: str, out: str) -> str:
@@ -208,9 +227,14 @@ def hold_notes(hold: dict) -> list[str]:
 
 
 def pin_directions(info) -> dict:
+    """Signal pin -> direction from the router net list, in the cell's declared pin order."""
     from .netlist import read_router_netlist
 
-    return read_router_netlist(info.nets).pins
+    pins = read_router_netlist(info.nets).pins
+    if set(pins) != set(info.signal_pins):
+        raise library.LibraryError(f"{info.nets}: pins {', '.join(pins)}; {info.folder / 'cell.toml'} "
+                                   f"declares {', '.join(info.signal_pins)}")
+    return {p: pins[p] for p in info.signal_pins}
 
 
 def stage_views(cells, layouts: dict, char: dict, build: Path, hold: dict) -> dict:
@@ -250,6 +274,15 @@ def stage_reports(cells, layouts: dict, char: dict, hold: dict, build: Path) -> 
     return {"datasheets": sheets, "figures": [str(js), str(md)]}
 
 
+def stage_faults(cells, layouts: dict, pex: dict, views: dict, build: Path, jobs: int) -> dict:
+    """The fixed list of faults on every cell (faults.py), and its report into build/reports/."""
+    from . import faults
+
+    results = faults.run(cells, layouts, pex, views, build, jobs)
+    paths = faults.write_report(results, build / "reports" / "faults.json", build / "reports" / "faults.md")
+    return {"cells": results, "report": [str(p) for p in paths]}
+
+
 VIEW_FILES = {"lef": "avant_latch.lef", "typ": "avant_latch_typ_1p20V_25C.lib",
               "slow": "avant_latch_slow_1p08V_125C.lib", "verilog": "avant_latch.v"}
 
@@ -270,24 +303,32 @@ def kit_cell_size(name: str) -> tuple[float, float]:
 
 def signoff_report(cells, layouts: dict, signoff: dict) -> str:
     w_ref, h_ref = kit_cell_size(KIT_DLHQ)
+    from .signoff import MAGIC_DRC_STYLE
+
     lines = [
         "# Sign-off", "",
         "Generated by `make signoff` (`python -m avantlatch.flow signoff`): the kit's own decks, "
-        "`run_drc.py --no_density` in full mode and `run_lvs.py --run_mode=deep`, LVS read from the lvsdb.", "",
-        "| cell | width (sites) | width (um) | area (um2) | area vs sg13g2_dlhq_1 | DRC errors | LVS |",
-        "|---|---|---|---|---|---|---|",
-        f"| {KIT_DLHQ} (kit) | {round(w_ref / kit.SITE_WIDTH)} | {w_ref:.2f} | {w_ref * h_ref:.2f} | 1.00 | - | - |",
+        "`run_drc.py --no_density` in full mode, the kit's Magic deck (`ihp-sg13g2.magicrc`, style "
+        f"`{MAGIC_DRC_STYLE}`, each layout flattened) and `run_lvs.py --run_mode=deep`, LVS read from the lvsdb "
+        "with the schematic's `.subckt` port order checked against the cell's declared pin order.", "",
+        "| cell | width (sites) | width (um) | area (um2) | area vs sg13g2_dlhq_1 | DRC errors | Magic DRC errors "
+        "| LVS |",
+        "|---|---|---|---|---|---|---|---|",
+        f"| {KIT_DLHQ} (kit) | {round(w_ref / kit.SITE_WIDTH)} | {w_ref:.2f} | {w_ref * h_ref:.2f} | 1.00 | - | - | - |",
     ]
     for c in cells:
         w = layouts[c.name]["width"]
         area = w * kit.ROW_HEIGHT
         lines.append(f"| {c.name} | {round(w / kit.SITE_WIDTH)} | {w:.2f} | {area:.2f} | "
                      f"{area / (w_ref * h_ref):.2f} | {signoff['drc'][c.name]['total']} | "
+                     f"{signoff['magic_drc'][c.name]['total']} | "
                      f"{'match' if signoff['lvs'][c.name]['match'] else 'MISMATCH'} |")
     top = signoff["abutment"]["top"]
+    stretches = sum(signoff["magic_drc"][magic_stretch(c.name)]["total"] for c in cells)
     lines += ["", f"Abutment array (every cell beside itself, mirrored, and beside "
               f"{' and '.join(KIT_NEIGHBOURS)} left and right; two rows sharing VDD, the second flipped): "
-              f"{signoff['drc'][top]['total']} DRC errors.", "",
+              f"{signoff['drc'][top]['total']} DRC errors; Magic DRC, a cell's stretch of the array at a time: "
+              f"{stretches} errors.", "",
               f"Primitive gallery (MOS fingers from the minimum contacted width to the row's widest, "
               f"four fingers sharing diffusion, contacts, poly contacts and straps, Metal1, Via1, Metal2): "
               f"{signoff['drc'][signoff['gallery']['top']]['total']} DRC errors.", ""]
@@ -324,6 +365,8 @@ def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=N
         out["reports"] = timer.run("reports", stage_reports, cells, out["layouts"], char, out["hold"], build)
         out["char"] = {k: {n: {c: str(build / "char" / n / f"{c}.json") for c in v} for n, v in char[k].items()}
                        for k in char}
+    if "faults" in stages:
+        out["faults"] = timer.run("faults", stage_faults, cells, out["layouts"], out["pex"], out["views"], build, jobs)
     out["seconds"] = timer.stages
     (build / "flow.json").write_text(json.dumps(out, indent=1, default=str))
     if "signoff" in stages:
@@ -356,9 +399,10 @@ def main(argv=None) -> int:
             if info.name in result["reports"]["datasheets"]:
                 for f in (BUILD / "datasheets" / info.name).iterdir():
                     shutil.copy(f, info.folder / f.name)
-        for f in result["reports"]["figures"]:
+        for f in [*result["reports"]["figures"], *result["faults"]["report"]]:
             shutil.copy(f, REPORTS / Path(f).name)
         bad = [n for n, r in result["signoff"]["drc"].items() if r["total"]] + \
+              [f"{n} (Magic)" for n, r in result["signoff"]["magic_drc"].items() if r["total"]] + \
               [n for n, r in result["signoff"]["lvs"].items() if not r["match"]]
         print((BUILD / "signoff.md").read_text())
         if bad:

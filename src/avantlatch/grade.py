@@ -143,7 +143,7 @@ def step_drc(gds: Path, cell: str, scratch: Path):
 def step_lvs(gds: Path, info, scratch: Path):
     from . import signoff
 
-    r = signoff.run_lvs(gds, info.name, info.schematic, scratch / "lvs")
+    r = signoff.run_lvs(gds, info.name, info.schematic, scratch / "lvs", info.ports)
     if not r.match:
         raise Fail("kit LVS against the reference schematic: mismatch: " + r.summary.splitlines()[0][:200])
     copies = signoff.kit_copies(gds, info.name)

@@ -129,6 +129,13 @@ def require_tool(name: str) -> str:
     return path
 
 
+def magic_env(magic: str) -> dict[str, str]:
+    """The fixed environment every Magic run gets: the kit's magicrc reads PDK_ROOT and PDK, and
+    nothing of the user's (HOME=/tmp: Magic reads no user file, as -rcfile is given)."""
+    return {"PATH": f"{Path(magic).parent}:/usr/bin:/bin", "HOME": "/tmp", "LANG": "C",
+            "PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
+
+
 def require_file(path: Path, what: str) -> Path:
     if not Path(path).exists():
         raise KitError(f"{what} not found: {path}")

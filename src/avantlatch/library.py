@@ -6,9 +6,14 @@ cell.toml may ask for extra benches::
     static_hold = ["SNP", "SNN"]   # stop the clock 1 us at each level; probe these internal nodes
     lowest_frequency = true        # a dynamic cell: its leakage-limited lowest clock at slow 125 C
 
-A cell folder holds the hand-written schematic ``<cell>.spice``, the placement script
-``place.py``, the router net list ``nets.txt`` and ``cell.toml`` (function and pins for the views,
-benches and grader).
+A cell folder holds the written schematic ``<cell>.spice``, the placement script ``place.py``, the
+router net list ``nets.txt`` and ``cell.toml`` (function and pins for the views, benches and grader).
+
+A cell's pins come in one order, ``port_order``: data, clock, further inputs, output, then the
+supplies. The schematic's ``.subckt`` line must follow it (the kit's LVS pairs pins by the nets they
+touch, not by their place in that line, so ``signoff.run_lvs`` compares the order itself), and the
+Verilog module and the LEF list their pins in it: a netlist that instantiates a cell by position (the
+block's CDL, a user's SPICE deck) is wired as the views say. The benches find pins by name.
 """
 from __future__ import annotations
 
@@ -16,9 +21,16 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .netlist import SUPPLIES
+
 ROOT = Path(__file__).resolve().parents[2]
 LABS = ROOT / "labs"
 FUNCTIONS = ("latch", "dff", "detff")
+
+
+def port_order(data: str, clock: str, output: str, inputs=()) -> tuple[str, ...]:
+    """The one order of a cell's pins: data, clock, any further inputs, output, then the supplies."""
+    return (data, clock, *inputs, output, *SUPPLIES)
 
 
 class LibraryError(ValueError):
@@ -38,6 +50,15 @@ class CellInfo:
     summary: str
     static_hold: tuple | None = None   # None: no clock-stop bench; else the internal nodes it probes
     lowest_frequency: bool = False # a dynamic cell: measure its leakage-limited lowest clock
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        """The declared pin order (``port_order``) that the schematic's .subckt line follows."""
+        return port_order(self.data, self.clock, self.output)
+
+    @property
+    def signal_pins(self) -> tuple[str, ...]:
+        return tuple(p for p in self.ports if p not in SUPPLIES)
 
     @property
     def schematic(self) -> Path:

@@ -2,9 +2,11 @@
 
 Run as a script by kit.KLAYOUT_PYTHON (the only interpreter with the klayout module):
     $PYTHON_EXE lvsdb_reader.py X.lvsdb
-Output: {"circuits": [{"layout", "schematic", "status", "pins", "nets", "devices", "subcircuits"}]}
-where "pins" holds every pin pair (KLayout pairs pins by topology, not by name: the caller checks
-the names) and the other lists only the pairs that are not a plain Match (so they stay short).
+Output: {"circuits": [{"layout", "schematic", "status", "schematic_ports", "pins", "nets", "devices",
+"subcircuits"}]} where "schematic_ports" are the schematic circuit's pins in the order of its
+.subckt line as the deck read it, "pins" holds every pin pair (KLayout pairs pins by topology, not
+by name or place: the caller checks names and order) and the other lists only the pairs that are
+not a plain Match (so they stay short).
 Standard library and klayout only: this file is not imported by the avantlatch package.
 """
 import json
@@ -41,7 +43,9 @@ def read(path: str) -> dict:
     circuits = []
     for cp in xref.each_circuit_pair():
         entry = {"layout": _name(cp.first()), "schematic": _name(cp.second()),
-                 "status": str(cp.status()), "pins": [], "nets": [], "devices": [], "subcircuits": []}
+                 "status": str(cp.status()),
+                 "schematic_ports": None if cp.second() is None else [p.name() for p in cp.second().each_pin()],
+                 "pins": [], "nets": [], "devices": [], "subcircuits": []}
         for kind, each in (("pins", xref.each_pin_pair), ("nets", xref.each_net_pair),
                            ("devices", xref.each_device_pair),
                            ("subcircuits", xref.each_subcircuit_pair)):

@@ -8,7 +8,7 @@ The router net list (``nets.txt``), one statement per line::
     net  D    MN1.g MP1.g    # a net and its terminals: <device>.<g|s|d>
     net  VSS  MN1.s          # VSS and VDD reach the rails; they are pins without a 'pin' line
 
-The hand-written SPICE schematic (``<cell>.spice``): one ``.subckt`` of M-cards of the kit's
+The written SPICE schematic (``<cell>.spice``): one ``.subckt`` of M-cards of the kit's
 devices, like the kit's CDL (``MN1 d g s b sg13_lv_nmos w=0.42u l=0.13u``).
 """
 from __future__ import annotations

@@ -255,8 +255,7 @@ def extract(gds: Path, cell: str, out_dir: Path) -> Path:
     raw = work / f"{cell}_pex.spice"
     raw.unlink(missing_ok=True)
     log = work / "magic.log"
-    env = {"PATH": f"{Path(magic).parent}:/usr/bin:/bin", "HOME": "/tmp", "LANG": "C",
-           "PDK_ROOT": str(kit.PDK_ROOT), "PDK": "ihp-sg13g2"}
+    env = kit.magic_env(magic)
     with tempfile.TemporaryDirectory(prefix="avant-pex-", dir="/tmp") as run_dir:
         run = Path(run_dir)
         shutil.copyfile(gds, run / "layout.gds")

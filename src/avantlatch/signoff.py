@@ -1,4 +1,5 @@
-"""Sign-off with the kit's own decks: DRC (run_drc.py, full mode) and LVS (run_lvs.py, deep mode).
+"""Sign-off with the kit's own decks: DRC (run_drc.py, full mode), the kit's Magic DRC deck (style
+drc(full)) beside it, and LVS (run_lvs.py, deep mode).
 
 Both decks run under kit.KLAYOUT_PYTHON. DRC is decided from the ``*_full.lyrdb`` (and cross-checked
 against the exit code); LVS only from the ``.lvsdb`` (run_lvs.py exits 0 on a mismatch), read by
@@ -272,6 +273,122 @@ def drc_many(cells: dict[str, Path], run_dir: Path, jobs: int = 1) -> dict[str, 
     return {n: merged[n] for n in names}
 
 
+# -------------------------------------------------------------------------------------- Magic DRC
+MAGIC_DRC_STYLE = "drc(full)"   # the kit Magic deck's whole rule set, as flows built on Magic run it
+MAGIC_DRC_SCRIPT = """\
+drc style {style}
+gds read {gds}
+puts "AVANT_STYLE [drc list style]"
+puts "AVANT_CELLS [cellname list allcells]"
+foreach cell {{{cells}}} {{
+  load $cell
+  select top cell
+  puts "AVANT_BOX $cell [box values]"
+  drc check
+  drc catchup
+  puts "AVANT_DRC $cell [drc listall why]"
+}}
+quit -noprompt
+"""
+_MAGIC_RULE = re.compile(r"\(([^()]+)\)\s*$")     # "Metal1 spacing < 0.18 (M1.b)" -> M1.b
+
+
+def _tcl_list(text: str) -> list[str]:
+    """The elements of a Tcl list (braced elements unbraced, one level)."""
+    items, i, n = [], 0, len(text)
+    while i < n:
+        if text[i].isspace():
+            i += 1
+        elif text[i] == "{":
+            depth, j = 1, i + 1
+            while j < n and depth:
+                depth += {"{": 1, "}": -1}.get(text[j], 0)
+                j += 1
+            if depth:
+                raise SignoffError(f"unbalanced braces in Magic's answer: {text[:120]}")
+            items.append(text[i + 1:j - 1])
+            i = j
+        else:
+            j = i
+            while j < n and not text[j].isspace():
+                j += 1
+            items.append(text[i:j])
+            i = j
+    return items
+
+
+def parse_magic_drc(answer: str, where: Path) -> DrcResult:
+    """``drc listall why``'s answer ({reason} {{box} ...} ...) as a DrcResult: one item a box, the
+    rule named by the manual name Magic gives in parentheses at the end of the reason."""
+    words = _tcl_list(answer)
+    if len(words) % 2:
+        raise SignoffError(f"{where}: Magic's DRC answer is not reason/boxes pairs: {answer[:200]}")
+    items, by_rule = [], {}
+    for reason, boxes in zip(words[::2], words[1::2]):
+        found = _MAGIC_RULE.search(reason)
+        rule = found.group(1) if found else reason
+        for box in _tcl_list(boxes):
+            try:
+                x0, y0, x1, y1 = (float(v) for v in box.split())
+            except ValueError as exc:
+                raise SignoffError(f"{where}: Magic DRC box {box!r} of {reason!r} is not four numbers") from exc
+            items.append(DrcItem(rule, (x0, y0, x1, y1)))
+            by_rule[rule] = by_rule.get(rule, 0) + 1
+    return DrcResult(len(items), by_rule, Path(where), items)
+
+
+def magic_drc_many(cells: dict[str, Path], run_dir: Path) -> dict[str, DrcResult]:
+    """The kit's Magic DRC deck (``MAGIC_DRC_STYLE``) on many cells (name -> GDS holding it) in one
+    Magic run. Each cell is flattened first: Magic checks a flat row of the abutment array in a
+    fraction of the time it spends on the same row as instances, with the same rules."""
+    magic = kit.require_tool("magic")
+    kit.require_file(kit.MAGICRC, "kit magicrc")
+    if not cells:
+        return {}
+    bad = [n for n in cells if not re.fullmatch(r"[A-Za-z_][\w]*", n)]
+    if bad:
+        raise kit.KitError(f"cell names {bad} cannot be passed to Magic")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    flat = gdstk.Library()
+    for name, path in cells.items():
+        lib = gdstk.read_gds(str(kit.require_file(Path(path), f"layout of {name}")))
+        found = [c for c in lib.cells if c.name == name]
+        if not found:
+            raise kit.KitError(f"cell {name!r} is not in {path}")
+        flat.unit, flat.precision = lib.unit, lib.precision
+        flat.add(found[0].copy(name, deep_copy=True).flatten())
+    gds = run_dir / "magic_drc.gds"
+    flat.write_gds(str(gds))
+    (run_dir / "drc.tcl").write_text(MAGIC_DRC_SCRIPT.format(style=MAGIC_DRC_STYLE, gds=gds.name,
+                                                             cells=" ".join(cells)))
+    log = run_dir / "magic_drc.log"
+    tally.record("magic_drc", run_dir)
+    with open(log, "w") as out:
+        rc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.MAGICRC), "drc.tcl"], cwd=run_dir,
+                            env=kit.magic_env(magic), stdout=out, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL).returncode
+    lines = {}
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("AVANT_"):
+            tag, _, rest = line.partition(" ")
+            key, _, value = rest.partition(" ") if tag in ("AVANT_BOX", "AVANT_DRC") else ("", "", rest)
+            lines[(tag, key)] = value
+    if rc != 0 or lines.get(("AVANT_STYLE", "")) != MAGIC_DRC_STYLE:
+        raise SignoffError(f"Magic DRC failed (exit {rc}, style {lines.get(('AVANT_STYLE', ''))!r}, "
+                           f"not {MAGIC_DRC_STYLE}); log {log}:\n{_tail(log)}")
+    loaded = set(_tcl_list(lines.get(("AVANT_CELLS", ""), "")))
+    results = {}
+    for name in cells:
+        box = lines.get(("AVANT_BOX", name), "").split()
+        if name not in loaded or len(box) != 4 or float(box[2]) - float(box[0]) <= 0.01:
+            raise SignoffError(f"Magic DRC: cell {name} was not read from {gds} (box {box}); log {log}")
+        if ("AVANT_DRC", name) not in lines:
+            raise SignoffError(f"Magic DRC: no answer for {name}; log {log}:\n{_tail(log)}")
+        results[name] = parse_magic_drc(lines[("AVANT_DRC", name)], log)
+    return results
+
+
 # -------------------------------------------------------------------------------------------- LVS
 @dataclass
 class LvsResult:
@@ -298,17 +415,40 @@ def read_lvsdb(lvsdb: Path) -> dict:
 
 
 def _pin_name_errors(report: dict, topcell: str) -> list[str]:
-    """Top-level pins paired by KLayout whose names differ (e.g. the schematic swaps A and Y)."""
+    """Top-level pins KLayout paired with a differently named one (e.g. the schematic swaps A and
+    Y), and schematic pins with no layout pin at all: KLayout calls the circuits a match when a
+    label lost its last device (the gate contact under an input's label removed: the net and its
+    pin are gone from the layout, the schematic's pin pairs with nothing). A layout pin with no
+    schematic pin is an internal net's label, and no error."""
     errors = []
     for c in report["circuits"]:
         if (c["layout"] or "").lower() != topcell.lower():
             continue
         for p in c["pins"]:
-            if p["layout"] is None or p["schematic"] is None:
-                continue  # already a NoMatch of the circuit
-            if p["layout"].lower() != p["schematic"].lower():
+            if p["schematic"] is None:
+                continue
+            if p["layout"] is None:
+                errors.append(f"  pin {p['schematic']}: the schematic's pin has no pin in the layout")
+            elif p["layout"].lower() != p["schematic"].lower():
                 errors.append(f"  pin {p['layout']} <-> {p['schematic']}: paired with another name")
     return errors
+
+
+def port_order_errors(report: dict, topcell: str, ports) -> list[str]:
+    """The schematic's .subckt port order (as the deck read it) against the declared ``ports``:
+    the kit's LVS pairs pins by the nets they touch, so two ports exchanged in the .subckt line
+    still "match" there, and an instance wired by position is wired wrong."""
+    found = [c["schematic_ports"] for c in report["circuits"] if (c["schematic"] or "").lower() == topcell.lower()]
+    if not found:
+        return [f"  port order: no schematic circuit {topcell} in the lvsdb to read it from"]
+    have, want = [p.upper() for p in found[0]], [p.upper() for p in ports]
+    if sorted(have) != sorted(want):
+        return [f"  port order: the .subckt line has {' '.join(have)}; the cell declares {' '.join(want)}"]
+    moved = [f"{h} at {i + 1} where {w} is declared" for i, (h, w) in enumerate(zip(have, want)) if h != w]
+    if not moved:
+        return []
+    return [f"  port order: .subckt {topcell} {' '.join(have)} is not the declared {' '.join(want)} "
+            f"({'; '.join(moved)})"]
 
 
 def _summary(report: dict) -> str:
@@ -326,8 +466,11 @@ def _summary(report: dict) -> str:
     return "\n".join(lines)
 
 
-def run_lvs(gds: Path, topcell: str, schematic: Path, run_dir: Path) -> LvsResult:
-    """The kit's LVS deck (deep mode) of ``topcell`` against the subckt of the same name."""
+def run_lvs(gds: Path, topcell: str, schematic: Path, run_dir: Path, ports) -> LvsResult:
+    """The kit's LVS deck (deep mode) of ``topcell`` against the subckt of the same name.
+
+    ``ports``: the cell's declared pin order (library.port_order), which the .subckt line must
+    follow, or None where no order is declared (a kit cell against the kit's own CDL)."""
     python = _klayout_python()
     kit.require_file(kit.RUN_LVS, "kit LVS runner run_lvs.py")
     _require_topcell(gds, topcell)
@@ -347,19 +490,22 @@ def run_lvs(gds: Path, topcell: str, schematic: Path, run_dir: Path) -> LvsResul
         raise SignoffError(f"LVS of {topcell} wrote no {lvsdb.name} (exit {rc}); log {log}:\n{_tail(log)}")
     report = read_lvsdb(lvsdb)
     ok = {"Match", "MatchWithWarning"}
-    # KLayout pairs top pins by topology: a pin paired with a differently named one is a mismatch too.
-    renamed = _pin_name_errors(report, topcell)
-    match = bool(report["circuits"]) and all(c["status"] in ok for c in report["circuits"]) and not renamed
-    summary = "netlists match" if match else "\n".join([_summary(report), *renamed])
+    # KLayout pairs top pins by topology: a pin paired with a differently named one is a mismatch
+    # too, and so is a .subckt line whose ports are out of the declared order.
+    pin_errors = _pin_name_errors(report, topcell)
+    pin_errors += [] if ports is None else port_order_errors(report, topcell, ports)
+    match = bool(report["circuits"]) and all(c["status"] in ok for c in report["circuits"]) and not pin_errors
+    summary = "netlists match" if match else "\n".join([_summary(report), *pin_errors])
     return LvsResult(match, summary, lvsdb, log, report)
 
 
-def lvs_many(cells: dict[str, tuple[Path, Path]], run_dir: Path, jobs: int = 4) -> dict[str, LvsResult]:
-    """LVS of many cells (name -> (gds, schematic)) in parallel processes, one run folder each."""
+def lvs_many(runs: dict[str, tuple], run_dir: Path, jobs: int = 4) -> dict[str, LvsResult]:
+    """LVS of many runs (key -> (gds, topcell, schematic, ports)) in parallel processes, one run
+    folder each (``run_dir/<key>``)."""
     run_dir = Path(run_dir)
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        futures = {n: pool.submit(run_lvs, g, n, s, run_dir / n) for n, (g, s) in cells.items()}
-        return {n: f.result() for n, f in futures.items()}
+        futures = {k: pool.submit(run_lvs, g, top, s, run_dir / k, ports) for k, (g, top, s, ports) in runs.items()}
+        return {k: f.result() for k, f in futures.items()}
 
 
 # ------------------------------------------------------------------------------------ kit copies

@@ -19,8 +19,10 @@ it connects, and that is what :class:`Wiring` takes from the extraction:
   the gate-to-gate space, any other the end of a finger to its contact's far edge.
 
 Checked against the extraction it is built from: the schematic of ``al_detff_stspc_1`` before its
-re-design, with this model, toggled at 1087 MHz against 1077 MHz extracted, and drew 40.3 / 39.2
-fJ a cycle (VDD / clock source) against 41.9 / 39.7 (``labs/lab4_sdet/README.md``, "Sizing").
+re-design (as committed at 7955cdf), with this model, toggled at 1087 MHz against 1077 MHz
+extracted, and drew 40.3 / 39.2 fJ a cycle (VDD / clock source) against 41.9 / 39.7: typ 1.20 V
+25 C, the model run for commit 23eeb93, the extraction's figures those of ``reports/figures.md`` at
+7955cdf (``make lib``); ``labs/lab4_sdet/README.md``, "Sizing").
 
 Counts, not seconds: a study is a fixed list of points and hill climbs of a fixed number of
 steps at most, each step two candidates per scalable group; every point runs one toggle-rate
@@ -104,7 +106,7 @@ def fingers(name: str, kind: str, drain: str, gate: str, source: str, w: float, 
 
 
 def schematic_text(name: str, ports: list[str], devices: list[Mos], comment: str = "") -> str:
-    """The device list as a schematic of M-cards (the form of the labs' hand-written ones)."""
+    """The device list as a schematic of M-cards (the form of the labs' written ones)."""
     lines = [f"* {line}".rstrip() for line in comment.splitlines()] if comment else []
     lines.append(f".subckt {name} {' '.join(ports)}")
     for d in devices:
@@ -315,8 +317,8 @@ def _describe(study: Study, point: Point) -> Point:
 
 def merit(p: Point, ref: dict) -> float:
     """Data rate per energy, each against the reference: (rate / ref rate) / (energy / ref energy);
-    0 for a point that does not settle. The issue's pair of targets (1.5 x the rate at 0.5 x the
-    energy) is a merit of 3."""
+    0 for a point that does not settle. targets.toml's pair for drive 1 of lab 4 (1.5 x the rate at
+    0.5 x the energy) is a merit of 3."""
     if not p.settles:
         return 0.0
     return (p.data_mbps / ref["data_mbps"]) / (p.fj_per_bit / ref["fj_per_bit"])

@@ -6,10 +6,13 @@ reports.
     python -m avantlatch.unmet --check    # exit 1, naming each row, where UNMET.toml is not true
 
 ``targets.toml`` holds every target with its source (its header documents the fields). A figure
-is read from the committed reports, the very numbers the check proves equal to a fresh run:
-``reports/figures.json`` (our cells and the kit's, by the same benches in the same run) and
-``reports/ci.json`` (the characterization's CPU, from ``make ci-report``). A part of the brief is
-built when its files exist and its cells are in the committed Liberty.
+is read from the committed reports: ``reports/figures.json`` (our cells and the kit's, by the same
+benches in the same run; ``make test`` proves it equal to a fresh run) and ``reports/ci.json`` (the
+characterization's CPU, written by ``make ci-report`` on the commit that file names; no test
+regenerates it). A fault target is judged from ``reports/faults.json`` (the fixed fault list on every
+cell, also proven equal to a fresh run): a row for every fault a check did not catch or a cell
+offered no place for. A part of the specification (a lab, a cell, a corner, a view) is built when
+its files exist and its cells are in the committed Liberty.
 
 Standard library only (and avantlatch.library, which is too), so that ``.ci/run`` prints the list
 even when the check could not make its venv.
@@ -31,6 +34,7 @@ from .library import ROOT
 TARGETS = ROOT / "targets.toml"
 UNMET = ROOT / "UNMET.toml"
 FIGURES = ROOT / "reports" / "figures.json"
+FAULTS = ROOT / "reports" / "faults.json"
 CI = ROOT / "reports" / "ci.json"
 TYP_LIBERTY = ROOT / "lib" / "avant_latch_typ_1p20V_25C.lib"
 KINDS = ("figure", "cell", "lab", "fault", "view", "corner")
@@ -111,7 +115,29 @@ def _judge_figure(t: dict, cell: str | None) -> tuple[bool, str, str]:
     return met, target, measured
 
 
-# ---- parts of the brief -----------------------------------------------------------------------------
+# ---- faults ------------------------------------------------------------------------------------
+def _judge_faults(t: dict) -> list[Verdict]:
+    """A verdict per cell of the library, fault of the report's list and check of that fault."""
+    try:
+        data = json.loads(FAULTS.read_text())
+        faults, checks, found = data["faults"], data["checks"], data["cells"]
+    except (OSError, ValueError, KeyError) as exc:
+        raise TargetError(f"{FAULTS}: {exc!r} (make lib writes it)") from exc
+    out = []
+    for cell in (c.name for c in library.cells()):
+        for f in faults:
+            for check in f["checks"]:
+                outcome = found.get(cell, {}).get(f["name"], {}).get(check)
+                if outcome is None:
+                    met, measured = False, f"not run: {FAULTS.name} has no {check} of {f['name']} on {cell}"
+                else:
+                    met, measured = bool(outcome["caught"]), "caught" if outcome["caught"] else outcome["detail"]
+                out.append(_verdict(t, f"{t['id']}-{f['name']}-{check}-{cell}", f"{cell}: {f['what']}", met,
+                                    f"caught by {checks[check]}", measured, t["issue"]))
+    return out
+
+
+# ---- parts of the specification ------------------------------------------------------------------
 def _liberty_cells() -> set[str]:
     if not TYP_LIBERTY.exists():
         return set()
@@ -166,6 +192,9 @@ def judge(targets: list[dict] | None = None) -> list[Verdict]:
     out = []
     names = [c.name for c in library.cells()]
     for t in read_targets() if targets is None else targets:
+        if t["kind"] == "fault":
+            out += _judge_faults(t)
+            continue
         if t["kind"] != "figure":
             met, target, measured = _judge_built(t)
             out.append(_verdict(t, t["id"], t["what"], met, target, measured, t["issue"]))
@@ -194,7 +223,8 @@ def _toml_value(v) -> str:
 
 
 HEADER = """\
-# What is not met yet: every figure below its target and every part of the brief not yet built.
+# What is not met yet: every figure below its target, every part of the specification not yet built
+# and every fault of the fixed list not caught on a cell.
 # The one list; .ci/run prints it at its end. Written by `python -m avantlatch.unmet --write`
 # (make unmet) from targets.toml, judged against the committed reports; tests/test_unmet.py fails
 # the check when a missed target has no row here, or a row's target is met. No release (git tag,

@@ -1,5 +1,5 @@
 * det_broken_latch_inverted_clock: DELIBERATELY BROKEN latch, transparent while GATE is LOW (clock inverted); as kind 'latch' check_function must reject it
-* hand-written test case for avantlatch.characterize (sg13_lv X-cards, no parasitics)
+* written test case for avantlatch.characterize (sg13_lv X-cards, no parasitics)
 * port order differs from D GATE Q on purpose: it must be read from the .subckt line
 .subckt det_broken_latch_inverted_clock Q VSS GATE D VDD
 XPg0 gb GATE VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u m=1

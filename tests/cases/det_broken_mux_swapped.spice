@@ -1,5 +1,5 @@
 * det_broken_mux_swapped: DELIBERATELY BROKEN det_latchmux_1, the mux selects the transparent latch (Q follows D); check_function must reject it
-* hand-written test case for avantlatch.characterize (sg13_lv X-cards, no parasitics)
+* written test case for avantlatch.characterize (sg13_lv X-cards, no parasitics)
 .subckt det_broken_mux_swapped D CLK Q VDD VSS
 XPck0 ckb CLK VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u m=1
 XNck0 ckb CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u m=1

@@ -1,5 +1,5 @@
 * det_latchmux_1: dual-edge flip-flop, two TG latches (one per clock phase) and a 2:1 TG mux selecting the holding latch; Q takes D at both CLK edges
-* hand-written test case for avantlatch.characterize (sg13_lv X-cards, no parasitics)
+* written test case for avantlatch.characterize (sg13_lv X-cards, no parasitics)
 .subckt det_latchmux_1 D CLK Q VDD VSS
 XPck0 ckb CLK VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u m=1
 XNck0 ckb CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u m=1

@@ -1,7 +1,7 @@
 * hold_dynamic_dff: dynamic positive-edge D flip-flop, two transmission-gate latches without
 * feedback: the master node M holds while CLK is high, the slave node S while CLK is low, each only
 * by its charge. S holds not D, Q = not S.
-* hand-written test case for avantlatch.characterize.hold (sg13_lv X-cards, no parasitics)
+* written test case for avantlatch.characterize.hold (sg13_lv X-cards, no parasitics)
 .subckt hold_dynamic_dff D CLK Q VDD VSS
 XPc ckb CLK VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 XNc ckb CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u

@@ -1,7 +1,7 @@
 * hold_dynamic_latch: dynamic D latch, transparent while GATE is high. A transmission gate charges
 * the storage node SN; nothing restores SN while GATE is low, so leakage through the off gate
 * (towards D) loses the state when the gate stays low long enough. Q = SN through two inverters.
-* hand-written test case for avantlatch.characterize.hold (sg13_lv X-cards, no parasitics)
+* written test case for avantlatch.characterize.hold (sg13_lv X-cards, no parasitics)
 .subckt hold_dynamic_latch D GATE Q VDD VSS
 XPg gb GATE VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 XNg gb GATE VSS VSS sg13_lv_nmos w=0.42u l=0.13u

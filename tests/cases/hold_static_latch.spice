@@ -1,7 +1,7 @@
 * hold_static_latch: the same D latch made static: while GATE is low a feedback inverter and
 * transmission gate drive the storage node SN from snb, so the state holds however long the gate
 * stays low. Transparent while GATE is high.
-* hand-written test case for avantlatch.characterize.hold (sg13_lv X-cards, no parasitics)
+* written test case for avantlatch.characterize.hold (sg13_lv X-cards, no parasitics)
 .subckt hold_static_latch D GATE Q VDD VSS
 XPg gb GATE VDD VDD sg13_lv_pmos w=0.64u l=0.13u
 XNg gb GATE VSS VSS sg13_lv_nmos w=0.42u l=0.13u

@@ -351,15 +351,27 @@ def liberty_delay(lib_text: str, cell: str, clock: str, output: str, timing_type
     raise CharacterizationError(f"no {timing_type} {table} arc {clock} -> {output} of {cell} in the Liberty")
 
 
-def recheck_arc(spec: CellSpec, corner: str, lib_text: str, rng, workdir: Path) -> dict:
-    """Pick one clock-to-Q table entry of ``spec`` in a Liberty text at random (``rng``: a
-    random.Random, so a run can be repeated from its seed), simulate that point again on the
-    cell's netlist and compare. Returns the point, both values and whether they agree within
-    ARC_RECHECK_TOLERANCE."""
-    timing_type = rng.choice([f"{EDGE_NAME[e]}_edge" for e in spec.launch_edges()])
-    table = rng.choice(["cell_rise", "cell_fall"])
-    slew = rng.choice(delay_slews())
-    load = rng.choice(delay_loads())
+@dataclass(frozen=True)
+class ArcPoint:
+    """One clock-to-Q table entry: the arc, the table and its index point."""
+    timing_type: str     # rising_edge / falling_edge
+    table: str           # cell_rise / cell_fall
+    slew: float          # ns
+    load: float          # pF
+
+
+def choose_arc(spec: CellSpec, rng) -> ArcPoint:
+    """One clock-to-Q table entry of ``spec`` drawn at random (``rng``: a random.Random, so that a
+    run repeats from its seed)."""
+    return ArcPoint(rng.choice([f"{EDGE_NAME[e]}_edge" for e in spec.launch_edges()]),
+                    rng.choice(["cell_rise", "cell_fall"]), rng.choice(delay_slews()), rng.choice(delay_loads()))
+
+
+def recheck_arc(spec: CellSpec, corner: str, lib_text: str, point: ArcPoint, workdir: Path) -> dict:
+    """Simulate one clock-to-Q table entry of ``spec`` again on the cell's netlist and compare it
+    with what a Liberty text gives there. Returns the point, both values and whether they agree
+    within ARC_RECHECK_TOLERANCE."""
+    timing_type, table, slew, load = point.timing_type, point.table, point.slew, point.load
     listed = liberty_delay(lib_text, spec.name, spec.clock, spec.output, timing_type, table, slew, load)
     corner = _corner(corner)
     rundir = prepare_rundir(Path(workdir) / spec.name / corner.name / "recheck")

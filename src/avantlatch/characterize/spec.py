@@ -7,6 +7,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .. import kit
+from ..library import port_order
 
 KINDS = ("latch", "dff", "detff")
 
@@ -55,6 +56,11 @@ class CellSpec:
                 raise ValueError(f"{self.name}: tie {pin}={level!r} must be 'VDD' or 'VSS'")
         object.__setattr__(self, "netlist", Path(self.netlist))
         object.__setattr__(self, "ties", dict(self.ties))
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        """The cell's pins in the library's one order (library.port_order), ties among the inputs."""
+        return port_order(self.data, self.clock, self.output, tuple(self.ties))
 
     def capture_edges(self) -> tuple[str, ...]:
         """Clock edges at which the cell captures (for a latch: the closing edge)."""

@@ -138,7 +138,8 @@ def gds_pins(gds: Path, cell: str) -> dict[str, dict[str, list[Rect]]]:
 # ------------------------------------------------------------------------------------- building
 def lef_cell_from_gds(gds: Path, cell: str, pin_directions: dict[str, str]) -> LefCell:
     """The LEF view of ``cell``; ``pin_directions`` gives INPUT/OUTPUT/INOUT per signal pin
-    (VDD and VSS default to INOUT)."""
+    (VDD and VSS default to INOUT). The pins are listed in the order of ``pin_directions``, then
+    the supplies (library.port_order)."""
     top = _cell(gds, cell)
     polygons = top.get_polygons()
     boundary = _on(polygons, kit.LAYERS["prBoundary"])
@@ -153,7 +154,7 @@ def lef_cell_from_gds(gds: Path, cell: str, pin_directions: dict[str, str]) -> L
     if unknown:
         raise ValueError(f"{cell}: directions given for {unknown}, which have no pin label")
     pins = []
-    for name in sorted(geometry):
+    for name in [*directions, *sorted(set(geometry) - set(directions))]:
         direction = directions.get(name, "INOUT" if name in POWER else None)
         if direction not in DIRECTIONS:
             raise ValueError(f"{cell}: pin {name} needs a direction (one of {DIRECTIONS}), got {direction}")
@@ -184,7 +185,7 @@ def _rect_lines(rects: dict[str, list[Rect]], indent: str) -> list[str]:
 def macro_text(cell: LefCell) -> str:
     lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {_um(cell.width)} BY {_um(cell.height)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
-    for pin in sorted(cell.pins, key=lambda p: p.name):
+    for pin in cell.pins:
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")

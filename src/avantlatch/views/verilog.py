@@ -5,6 +5,8 @@ from pathlib import Path
 
 import jinja2
 
+from ..netlist import SUPPLIES
+
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 DEFAULT_DELAY = 0.1          # ns, path delay when no characterization result is given
 DESCRIPTION = {
@@ -63,7 +65,7 @@ def _module(spec, result=None) -> dict:
     inputs = [d, ck, *spec.ties]
     return {
         "name": spec.name, "kind": spec.kind, "clock": ck, "data": d, "output": q,
-        "ports": [q, *inputs], "inputs": inputs, "ties": sorted(spec.ties.items()),
+        "ports": [p for p in spec.ports if p not in SUPPLIES], "inputs": inputs, "ties": sorted(spec.ties.items()),
         "description": DESCRIPTION[spec.kind].format(clock=ck, data=d),
         "specparams": params, "paths": paths, "checks": checks,
     }

@@ -1,4 +1,4 @@
-* A hand-written stand-in for a Magic extraction (the form pex.py writes): an inverter A -> Y whose
+* A written stand-in for a Magic extraction (the form pex.py writes): an inverter A -> Y whose
 * nets carry sub-nodes (A.t0, A.n0) and C-cards to ground and between nets. tests/test_sizing.py.
 .subckt inv_x A Y VDD VSS
 C0 A Y 1f

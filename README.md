@@ -1,9 +1,9 @@
 # avant-latch
 
 Clocking-element standard cells (latches, flip-flops, dual-edge flip-flops) for the open IHP SG13G2
-130 nm kit, generated from hand-written schematics and placement scripts, signed off with the kit's
-own DRC and LVS decks, extracted, characterized with our own ngspice runs, and packaged as a graded
-lab set.
+130 nm kit, generated from written schematics (not derived from the layout) and placement scripts,
+signed off with the kit's own DRC and LVS decks, extracted, characterized with our own ngspice runs,
+and packaged as a graded lab set.
 
 ## Two commands
 
@@ -19,7 +19,8 @@ the outcomes: kit DRC counts, LVS matches read from the lvsdb, simulated Q value
 committed `lib/` views, datasheets and `reports/` equal what the run regenerates. Its two long runs,
 the library flow and the demonstration block's flow, start side by side in the background once the
 tests are collected, on one set of layouts (`tests/conftest.py`); the measured wall times on 2 cores
-and on all cores are in `reports/ci.md`.
+and on all cores are in `reports/ci.md` (`make ci-report`, on the commit that file names; no test
+regenerates it).
 
 `.ci/run` (what CI runs on a clean clone) installs the Debian packages the check calls where they
 are missing, checks the preinstalled tools (ngspice, Magic, Netgen, KLayout and `$PYTHON_EXE`'s
@@ -35,12 +36,14 @@ and on all cores and regenerates `reports/ci.md` and `reports/ci.json`).
 
 ## What is not met yet: `UNMET.toml`
 
-`UNMET.toml` is the one list of what the library has not reached: every figure below its target and
-every part of the brief not yet built, each row with its target, the measured value and the issue
-that is to meet it. The targets live in `targets.toml`, each with its source; `make unmet`
-(`python -m avantlatch.unmet --write`) writes the list from them and the committed reports, and
-`tests/test_unmet.py` fails the check when a missed target has no row, or a row's target is met
-("met: remove row X"). No release (a git tag, a version without `.dev`) is cut while it holds a row.
+`UNMET.toml` is the one list of what the library has not reached: every figure below its target,
+every part of the specification (`targets.toml`) not yet built and every fault of the fixed list not
+caught on a cell, each row with its target, the
+measured value and the issue that is to meet it. The targets live in `targets.toml`, each with its
+source; `make unmet` (`python -m avantlatch.unmet --write`) writes the list from them and the
+committed reports, and `tests/test_unmet.py` fails the check when a missed target has no row, or a
+row's target is met ("met: remove row X"). No release (a git tag, a version without `.dev`) is
+cut while it holds a row.
 
 ## The rules the check keeps
 
@@ -51,13 +54,19 @@ grading runs one DRC, one LVS and at most 9 ngspice processes; times are reporte
 thread a ngspice run); the kit files the tests read are pinned by their SHA-256 in
 `tests/fixtures/kit_files.sha256`.
 
-What `make test` proves, besides each cell's DRC, LVS and function after extraction: damaged copies
-of a cell in `build/damage/` are each caught by the check meant for them
-(`tests/test_ci_damage.py`: Metal1 spacing below M1.b by DRC, a gate's only contact removed and an
-inner Via1 cut by LVS, D and CLK labels swapped by the function check, a LEF pin moved by the
-LEF-vs-GDS check); one clock-to-Q arc per cell, chosen by the committed seed `ARC_SEED`,
-re-simulates within 10 % of the committed Liberty, and the same check fails an entry set 11 % off
-the simulation either way and passes one 9 % off; and a KLayout XOR finds no cell equal to a kit cell.
+What `make test` proves, besides each cell's DRC (the kit's KLayout deck and its Magic deck), LVS
+(with the `.subckt` port order checked against the cell's declared pin order) and function after
+extraction: a fixed list of faults (`src/avantlatch/faults.py`) runs on damaged copies of every cell
+of the library in `build/faults/`, and each is caught by the check meant for it
+(`tests/test_ci_damage.py`, one test per cell, fault and check; the list is in `tests/README.md`):
+Metal1 spacing below M1.b by both DRC decks; a gate's only contact removed, an inner Via1 without a
+twin cut, data and clock exchanged in the `.subckt` line, and one device's W or L 1 nm off either
+way by LVS; D and CLK labels swapped by the function check; a LEF pin moved by the LEF-vs-GDS check;
+a clock-to-Q entry of the Liberty halved by the arc recheck. A fault not caught, or one a cell
+offers no place for, is a row of `UNMET.toml`; the table is `reports/faults.md`. One clock-to-Q arc
+per cell, chosen by the committed seed `ARC_SEED`, re-simulates within 10 % of the committed
+Liberty, and the same check fails an entry set 11 % off the simulation either way and passes one
+9 % off; and a KLayout XOR finds no cell equal to a kit cell.
 
 Python: 3.11 with gdstk, numpy, networkx, jinja2 and pytest, from PyPI into `.venv` at the versions
 of `requirements.lock`.
@@ -74,13 +83,13 @@ of `requirements.lock`.
 | `src/avantlatch/netlist.py` | readers of the router net list and the SPICE schematic |
 | `src/avantlatch/router.py` | the channel router (networkx grid over the declared Metal1/Metal2 tracks) |
 | `src/avantlatch/build.py` | placement + net list -> routed GDS (`python -m avantlatch.build <cell folder>`) |
-| `src/avantlatch/signoff.py`, `abutment.py`, `gallery.py` | kit DRC (batched) and LVS, the abutment array, the primitive gallery |
+| `src/avantlatch/signoff.py`, `abutment.py`, `gallery.py` | kit DRC (batched), the kit's Magic DRC deck, kit LVS with the port order, the abutment array, the primitive gallery |
 | `src/avantlatch/pex.py` | Magic RC extraction, run so that it repeats exactly (no address randomization, fixed environment; its parasitics then sorted) |
 | `src/avantlatch/characterize/` | ngspice benches: NLDM tables, setup/hold, power, toggle rate, function check; the kit reference cells, among them a DET built of kit cells (`core.KIT_DET`) |
 | `src/avantlatch/sizing.py` | a lab's sizing study: candidate schematics with the wiring of the last extraction, simulated with the library's benches; the front of data rate against energy per bit |
 | `src/avantlatch/views/` | LEF, Liberty, Verilog and datasheet writers |
 | `src/avantlatch/flow.py` | the stages, in order, into `build/` |
-| `src/avantlatch/damage.py` | damaged copies of a cell for the CI's proof that sign-off catches them |
+| `src/avantlatch/damage.py`, `faults.py` | damaged copies of a cell, its schematic and views; the fixed fault list run on every cell (`reports/faults.md`) |
 | `src/avantlatch/ci_report.py` | `reports/ci.md` and `ci.json`: the whole check timed on 2 cores and on all cores, the characterization's CPU per cell and corner |
 | `src/avantlatch/unmet.py`, `targets.toml`, `UNMET.toml` | the targets and the one list of what is not met |
 | `src/avantlatch/tally.py` | external tool runs counted by folder (a grading's cost by count) |

@@ -16,10 +16,17 @@ inverted output (Q_N) that yours do not have.
 `cell.toml` says `function = "dff"`, `clock = "CLK"`, `data = "D"`, `output = "Q"`,
 `compare = "sg13g2_dfrbp_1"`.
 
-Reading: `../shared/references/001_b1ff62af45ba839c.txt` (flip-flop and latch definitions,
-CK-to-Q, setup and hold, and where TSPC comes from), `002_0b63ecf8780f0383.txt` (a TSPC flip-flop
-against a master-slave one) and `004_72724682edf4c9da.txt` (dynamic against static storage). Copy
-a reference into your working folder with `cp` if you need it at hand; do not retype it.
+Reading: *Clocking and Latches* (Oklobdzija), section 1.2 "Bi-stable Elements" (flip-flop and
+latch definitions), 1.2.2 "Parameters of Bi-Stable Elements" (CK-to-Q, setup and hold) and 1.3
+"Design of High-Performance Latch" (where TSPC comes from, Fig. 1.14); the document whose title
+line reads "The objective of the project is to compare the power consumption, speed, and area
+utilization of a True Single" (a TSPC flip-flop against a master-slave one; it has no numbered
+sections: read its comparison table, "Parameter | 11T D Flip Flop | Master-Slave D Flip Flop");
+and *EEC 116 Lecture #6: Sequential Logic* (Amirtharajah, Parkhurst), the slides "Positive Dynamic
+Transmission Gate Latch", "Dynamic Positive Edge-Triggered FF" and "Staticized Dynamic Positive
+Edge-Triggered FF" (dynamic against static storage). The lab set's reference documents are listed
+by title in their index; copy one into your working folder with `cp` if you need it at hand; do
+not retype it.
 
 ## What is in the lab folder
 
@@ -72,9 +79,11 @@ hold); a PMOS on Y gated by X and a PMOS on X gated by Y (X and Y then form a la
 once Y has fallen; and a pull-down on X gated by Y through two minimum NMOS in series to the foot
 of stage 2 (grounded only while CLK is 1). That last keeper does fight: at a rising edge that
 samples D = 0 over Q = 1, Y is still precharged, so it pulls X down while stage 2 discharges Y.
-One 0.30 um device there passes with little margin, 0.42 um fails at typ and 0.55 um fails at both
-corners (`tests/cases/lab2_tspc_strong_keeper.spice`); the two in series have a margin of more than
-three in strength.
+The reference cell puts two minimum devices in series there. `tests/test_lab2_tspc.py`
+(`test_too_strong_keeper_breaks_writing`) replaces them with one 0.55 um device
+(`tests/cases/lab2_tspc_strong_keeper.spice`) and shows that this cell, simulated from its
+schematic at typ, cannot write a 0 over a 1: the function check over 40 rising edges sees a wrong
+Q. No other keeper width is tested, and the slow corner is not run for it.
 
 ## The benches
 
@@ -96,9 +105,14 @@ typ (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V, 125 C) on the Magic extracti
 ## How a cell is signed off
 
 1. the kit's DRC deck (`run_drc.py --no_density`, full mode): zero errors, alone and in an abutment
-   array beside itself, mirrored, and beside `sg13g2_inv_1` and `sg13g2_dfrbp_1`, in two rows
+   array beside itself, mirrored, and beside `sg13g2_inv_1` and `sg13g2_dlhq_1`, in two rows
    sharing a rail;
-2. the kit's LVS (`run_lvs.py`): the layout matches your hand-written schematic;
+   and the kit's Magic DRC deck (`ihp-sg13g2.magicrc`, style `drc(full)`): zero errors alone and
+   in the cell's stretch of that array (`reports/signoff.md`);
+2. the kit's LVS (`run_lvs.py`): the layout matches the cell's written schematic (`<cell>.spice`
+   in the cell folder: the lab's schematic, not derived from the layout), with the `.subckt`
+   line's ports in the cell's declared order (data, clock, Q, VDD, VSS: the order of the Verilog
+   module and the LEF) and every schematic pin paired with the layout pin of its name;
 3. Magic RC extraction, then ngspice at typ and slow: the function check over at least 200 clock
    edges passes at both corners (the library's `check_function` compares Q with the Verilog
    model's Q; this lab's `function` bench does the same against D);
@@ -119,14 +133,22 @@ loses and the static one survives, and the too-strong keeper that must fail).
 
 | cell | transistors | width | area | lowest clock, slow 125 C |
 |---|---|---|---|---|
-| al_dff_tspc_1 | 11 | 9 sites, 4.32 um | 16.33 um2 | about 140 kHz (extracted) |
+| al_dff_tspc_1 | 11 | 9 sites, 4.32 um | 16.33 um2 | 77 kHz (extracted) |
 | al_dff_tspcs_1 | 18 | 13 sites, 6.24 um | 23.59 um2 | none: static |
 | sg13g2_dfrbp_1 (kit) | 34 | 29 sites, 13.92 um | 52.62 um2 | none: static |
 
-The dynamic cell's extraction at slow 125 C survives a clock stopped low for about 13 us with
-Q = 1 (with Q = 0, QB settles high on leakage and stayed for 10 ms), and a clock stopped high for
-about 3.6 us with Q = 1 (20 us with Q = 0): Y, left floating high, leaks away through stage 2.
-Reports of the whole library are in `reports/`.
+Transistors are counted in the schematics (the kit cell's in the kit's CDL netlist, its width in
+the kit's LEF); the widths and areas are those of `reports/signoff.md` and `reports/figures.md`,
+the lowest clock that of `al_dff_tspc_1`'s datasheet (note 1): all written by `make lib` (the
+lowest clock at slow 1.08 V 125 C), the commit that carries this file.
+
+The dynamic cell's extraction at slow 1.08 V 125 C survives a clock stopped low for 15.26 us and a
+clock stopped high for 6.49 us (the `longest_hold` bench, which asks both Q = 0 and Q = 1 to hold;
+the datasheet's note 1, `make lib`, the commit that carries this file). Stopped high, Y, left
+floating high, leaks away through stage 2. Measured per stored value for commit d88a78a, on the
+cell as drawn then: stopped high, 3.6 us with Q = 1 and 20 us with Q = 0; stopped low, 13 us with
+Q = 1, while with Q = 0 QB settled high on leakage and held for 10 ms. Reports of the whole
+library are in `reports/`.
 
 ## Grading
 
@@ -141,8 +163,15 @@ step scores 0, with the reason:
    connect, a width off the 0.48 um site grid: 0);
 2. your Liberty file, if any: read, with a CK-to-Q arc for every clock edge the cell captures on;
 3. the kit's DRC (`run_drc.py --no_density`): any error gives 0;
-4. the kit's LVS against this lab's reference schematic (never yours), and a KLayout XOR against
-   every kit cell (a copied kit cell gives 0);
+4. the kit's LVS against this lab's reference schematic (the `<cell>.spice` of the lab's own cell
+   folder; a submission holds no schematic, so your placement and net list must build the reference
+   cell's devices and nets), then a KLayout XOR of Activ, GatPoly and Metal1 against every kit
+   cell: a layout equal to a kit cell gives 0. `tests/test_ci_damage.py` shows the XOR finding a
+   kit inverter saved under another name. The committed copy case,
+   `tests/cases/grade_lab1_kit_copy`, never reaches this step: its placement script swaps the
+   generator's drawing for the kit's `sg13g2_dlhq_1`, but the script runs in a process of its own
+   that hands back only devices, so the swap never reaches the layout, and the case scores 0 at
+   the build step ("the placement has no devices");
 5. Magic RC extraction and the function check against the Verilog model at typ and slow;
 6. our NLDM simulation of your cell at typ; your Liberty's delay tables must lie within the
    tolerance of `grading.toml` (10 %) of it.
@@ -159,5 +188,6 @@ ratio to the reference cell meets:
 A grading's cost is bounded by count, which `make test` asserts: one kit DRC beside one kit
 LVS, one KLayout XOR, one Magic extraction, one Icarus run per corner, and 3 ngspice runs (the
 function check at typ and slow beside the CK-to-Q run), or 9 with a submitted Liberty (its typ
-tables). The time each test case took is in `reports/ci.md`.
+tables). The time each test case took is in `reports/ci.md` (`make ci-report`, on the commit that
+file names; no test regenerates it).
 `make test` grades the test cases in `tests/cases/grade_lab2_*` and the lab's own reference cell: the reference (100), a legal but larger cell, and D and CLK swapped.

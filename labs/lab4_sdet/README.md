@@ -21,9 +21,12 @@ build of kit cells (`kitdet_dlhq_dllrq_mux2`: `sg13g2_dlhq_1`, `sg13g2_dllrq_1` 
 `compare = "sg13g2_dfrbp_1"` and asks for the clock-stop bench on the four storage nodes:
 `[benches] static_hold = ["SNP", "SNN", "DBP", "DBN"]`.
 
-Reading: `../shared/references/000_26393e68c5e7533a.txt`, sections II (why an inverted clock is a
-hazard), III (the cell) and IV with Table I (what you will reproduce). Copy it into your working
-folder with `cp` if you need it at hand; do not retype it.
+Reading: *An Overlap-Contention Free True-Single-Phase Clock Dual-Edge-Triggered Flip-Flop*
+(Bonetti, Teman, Burg), sections II "CLOCK-OVERLAP FAILURE RISK IN DET-TGLM CELLS" (why an
+inverted clock is a hazard), III "THE PROPOSED SDET-TSPCFE" (the cell, its Fig. 4) and IV
+"SIMULATIONS AND RESULTS" with Table I (what you will reproduce). The lab set's reference documents
+are listed by title in their index; copy this one into your working folder with `cp` if you need
+it at hand; do not retype it.
 
 ## What is in the lab folder
 
@@ -49,8 +52,8 @@ cell folder. `place.py`, `nets.txt` and the generator work as in labs 1 and 2:
 
 The paper shows the schematic only as a figure; its text names the devices and what they do. The
 schematic is rebuilt from those sentences. Keep the paper's names: M1-M18 are the top branch with
-storage node SNP and its buffer node DBP, M19-M36 the bottom branch with SNN and DBN. We call the
-gate node of the top output stage Y and that of the bottom one YN.
+storage node SNP and its buffer node DBP, M19-M36 the bottom branch with SNN and DBN. This lab
+calls the gate node of the top output stage Y and that of the bottom one YN.
 
 | the paper says (top branch; "the opposite branch operating in a completely symmetric fashion") | what follows |
 |---|---|
@@ -79,13 +82,23 @@ library's checks of every cell):
 - Q equals the Verilog model's Q at 200 edges of random data, both edges, on the extracted netlist
   at typ and slow (the flow's function check);
 - while a branch writes, M5, M10, M11 (M23, M28, M29) and its output devices M17, M18 (M35, M36)
-  carry only leakage (< 4 nA measured; the test allows 0.1 uA) while M6/M8 (M24/M26) move
-  their node with 40-100 uA: the "no contention" and "high impedance to Q" of the text;
+  carry only leakage (the test allows 0.1 uA) while M6/M8 (M24/M26) move their node (the test
+  asks for more than 10 uA): the "no contention" and "high impedance to Q" of the text. The test
+  (`test_writing_branch_meets_no_contention_and_leaves_q_alone`, the schematic with the kit's
+  models at typ and slow) prints the currents: below 4 nA for the quiet devices as printed for
+  commit 23eeb93, 40-100 uA for the writers as printed for commit 1c62e69, before the sizing study
+  re-sized the cell;
 - clock stopped 1 us at each level with D flipped meanwhile: Q, SNP, SNN, DBP and DBN stay at the
   rails (the flow's clock-stop bench, extracted, typ and slow);
 - the SNP-to-DBP feedback is needed (below).
 
 ## Sizing for 1.2 V: a study, not a table of guesses
+
+The figures of this section were measured at typ (1.20 V, 25 C) for commit 23eeb93 by
+`make sizing LAB=lab4_sdet`, unless a sentence names another run; the study's points are in
+`labs/lab4_sdet/sizing.json` and its table below, and `tests/test_lab4_sdet.py` simulates the
+chosen point again from that file and gets its committed data rate and energy per bit. "The cell
+before this study" is drive 1 as committed at 7955cdf.
 
 The paper's cell was sized for 0.5 V in the paper's process; here every device is sized by
 `labs/lab4_sdet/sizing.py` (run by `make sizing LAB=lab4_sdet`, after `make lib`, which extracts
@@ -95,7 +108,8 @@ a single-edge flop at 100 MHz (the DET at 50 MHz). The study simulates each cand
 with the wiring of the last extraction (`avantlatch.sizing` says how: a capacitance per device
 terminal of each net, junctions as our row template draws them); on the cell before this study
 that model toggled at 1087 MHz where the extraction toggled at 1077 MHz, and drew 40.3 / 39.2 fJ a
-cycle (VDD / clock source) where the extraction drew 41.9 / 39.7. A candidate counts only if Q
+cycle (VDD / clock source) where the extraction drew 41.9 / 39.7 (the extraction's figures:
+`reports/figures.md` at 7955cdf, `make lib`, typ). A candidate counts only if Q
 settles into the Liberty's largest load (0.3 pF) within the NLDM bench's window.
 
 What it varies (the study's docstring has the details):
@@ -116,8 +130,11 @@ What it varies (the study's docstring has the details):
 How: a fixed list of starting points (each topology in each order of the clocked devices), then
 from each topology's best starting point a hill climb on the merit, (data rate / sg13g2_dfrbp_1's)
 over (energy per bit / sg13g2_dfrbp_1's): each step simulates every group one rung down and one up
-and moves to the best, until none is better (12 steps at most). The issue's pair of targets, 1.5 x
-the rate at 0.5 x the energy, is a merit of 3; the cell before this study had 0.67.
+and moves to the best, until none is better (12 steps at most). The pair of limits `targets.toml`
+sets for drive 1 (`stspc1-data-rate`: at least 1.5 x the kit flop's rate; `stspc1-energy-per-bit`:
+at most 0.5 x its energy per bit) is a merit of 3; the cell before this study had 0.62 by its
+extraction (`reports/figures.md` at 7955cdf, `make lib`, typ: 2154 Mb/s at 40.75 fJ/bit against
+the kit flop's 2726 Mb/s at 32.18 fJ/bit).
 
 What it found: `inv40`'s third stage after the clock (CK -> Y -> X -> Q) and its input inverter
 cost more rate than its small clocked devices save (its best starting point had half the others'
@@ -344,19 +361,20 @@ Every point is drive 1 simulated at typ with the library's own benches (toggle r
 | buf40 step 12: y 0.5 -> 0.42 | 40 | 21.92 | 7.56 | 2369 | 0.87 | 33.6 | 1.05 | 0.831 | 36.3 / 31.0 |  |
 | buf40 step 12: y 0.5 -> 0.6 | 40 | 23.29 | 8.47 | 2437 | 0.89 | 35.0 | 1.09 | 0.822 | 36.8 / 33.2 |  |
 
-The point built: **paper36 step 7: dbp 0.6 -> 0.72**. It has the highest merit of all points, 0.86 (data rate / sg13g2_dfrbp_1's over energy per bit / sg13g2_dfrbp_1's: 1.06 x the rate at 1.23 x the energy; the issue's pair of targets is a merit of 3).
+The point built: **paper36 step 7: dbp 0.6 -> 0.72**. It has the highest merit of all points, 0.86 (data rate / sg13g2_dfrbp_1's over energy per bit / sg13g2_dfrbp_1's: 1.06 x the rate at 1.23 x the energy; the pair of limits in targets.toml, 1.5 x the rate at 0.5 x the energy, is a merit of 3).
 <!-- sizing:end -->
 
 ## Drives (Table I's clock load)
 
-Drive n must drive n times the load as fast as drive 1 drives 1x (CK -> Q within 10 %), with its
-clock pin within 1.5 x drive 1's and its energy per bit within 1.5 x (drive 2) and 2.5 x (drive 4).
+The specification (`targets.toml`, the `stspc2-*` and `stspc4-*` targets): drive n must drive n
+times the load as fast as drive 1 drives 1x (CK -> Q within 10 %), with its clock pin within
+1.5 x drive 1's and its energy per bit within 1.5 x (drive 2) and 2.5 x (drive 4).
 In this topology what drives Q is the clocked tri-state stage, so a stronger output is a larger
 clock load. The buffered output (`buf40`) would keep drive 1's clock load, but it has to sit
 between the two tri-state stages (its input node short), where D, CLK, Y and YN already cross:
-of 16 arrangements of it drawn for drive 1, 3 routed and the best lost a fifth of the study's rate
-to its wiring; with the buffer at the end of the row (its input wire across the cell) drive 4 did
-not route. Drives 2
+of 16 arrangements of it drawn for drive 1 (for commit 23eeb93), 3 routed and the best lost a
+fifth of the study's rate to its wiring; with the buffer at the end of the row (its input wire
+across the cell) drive 4 did not route. Drives 2
 and 4 therefore reuse drive 1's placement (`placement()` in its `place.py`) with wider tri-state
 stacks, more fingers of M18 / M36 and two-stack Y / YN drivers; the core keeps drive 1's widths:
 
@@ -367,10 +385,13 @@ stacks, more fingers of M18 / M36 and two-stack Y / YN drivers; the core keeps d
 | al_detff_stspc_2 | 48 | 20 | 15.35 um | 51 | 2 x 1.14 / 0.75 um | 2 | 2 |
 | al_detff_stspc_4 | 62 | 26 | 19.72 um | 66 | 5 x 0.96 / 0.67 um | 3 | 2 |
 
-(stacks: PMOS M16/M17 / NMOS M34/M35 widths.) Whether each drive meets the three rules is in
-`reports/figures.md` ("Dual-edge flip-flops against what a user has" and the Liberty tables) and,
+(stacks: PMOS M16/M17 / NMOS M34/M35 widths.) The transistors, the CLK-gated transistors and the
+CLK gate width are those of `reports/figures.md`, section "Table I for SG13G2" (counted in the
+schematics; `make lib`, the commit that carries this file); the paper's row is its Table I.
+Whether each drive meets the three limits is in `reports/figures.md` ("Dual-edge flip-flops against what a user has" and the Liberty tables) and,
 while it does not, in `UNMET.toml`. A TSPC cell has no local clock buffer: every clocked gate hangs
-on the CLK pin (about 28 fF at drive 1 against the kit flop's 3.7 fF), and the clock driver pays.
+on the CLK pin (28.31 fF at drive 1 against the kit flop's 3.73 fF: drive 1's datasheet,
+`make lib`, typ 1.20 V 25 C, the commit that carries this file), and the clock driver pays.
 
 ## The feedback is needed
 
@@ -384,34 +405,47 @@ off); dually for DBN.
 | write 0 (CK = 1), CK falls, D rises; 100 ns later 6 fC drawn out of DBP in 100 ps; CK stays low 200 ns. Then the dual: write 1 (CK = 0), CK rises, D falls, 6 fC pushed into DBN | typ, slow | Q and the storage node hold | DBP stays low, M6 beats M11, SNP and Q flip (and the dual) |
 | the clock-stop bench with a 100 us stop: clock stopped high with Q = 1, D = 0 | slow 1.08 V 125 C | holds (DBN 0.00 V) | DBN leaks up to 1.02 V, M24 turns on, SNN and Q fall to 0 |
 
+Both rows are tests of `tests/test_lab4_sdet.py` on the schematics with the kit's models
+(`test_feedback_restores_a_disturbed_dbp`, `test_feedback_stops_leakage_drift`); they assert which
+cell holds and which fails. The DBN voltages are the second test's printout as this handout
+recorded it at commit 23eeb93 (1.02 V) and 1c62e69 (0.00 V); no test asserts them.
+
 ## Layout
 
-One row, 3.78 um high; columns alternate gate (odd) and diffusion (even). Drive 1 is 29 sites
-(13.92 um); `python -m avantlatch.build --plan labs/lab4_sdet/al_detff_stspc_1` prints its column
-plan. Left to right:
+One row, 3.78 um high (`python -m avantlatch.template`); columns alternate gate (odd) and
+diffusion (even). Drive 1 is 29 sites (13.92 um; `reports/signoff.md`, `make lib`, the commit that
+carries this file); `python -m avantlatch.build --plan labs/lab4_sdet/al_detff_stspc_1` prints
+its column plan. Left to right:
 
     | D: M1/M3 ... top core ... Y driver | top tri-state  Q  bottom tri-state | YN driver ... bottom core ... M19/M21: D |
 
 - the two tri-state stages sit side by side in the middle, so Q is short (0.5 fF of wire per
-  terminal in the extraction; with the output stages at the two ends of the cell it was 2.4 fF:
-  Q's wire is paid at every data toggle and slows every edge), and each Y / YN driver sits beside
-  its tri-state stage; D crosses the cell instead: its wire is paid by whatever drives D, not by
-  the cell (D's pin is about 17 fF at drive 1, against 5 fF when the input stages sat side by
-  side in the middle: a load the previous stage sees, which the figures' energy per bit leaves out);
+  terminal in the extraction; with the output stages at the two ends of the cell it was 2.4 fF;
+  both measured for commit 23eeb93: Q's wire is paid at every data toggle and slows every edge),
+  and each Y / YN driver sits beside its tri-state stage; D crosses the cell instead: its wire is
+  paid by whatever drives D, not by the cell (D's pin is 17.14 fF at drive 1, against 5.02 fF when
+  the input stages sat side by side in the middle; drive 1's datasheet, `make lib`, typ 1.20 V
+  25 C, at the commit that carries this file and at 7955cdf: a load the previous stage sees,
+  which the figures' energy per bit leaves out);
 - each tri-state stage is built of mirrored finger stacks, e.g.
   `VDD M17a p4a M16a Q M16b p4b M17b VDD` with M18 under M16a: every stack has its own internal
   node (p4a, p4b), written so in the schematic, and the stacks share the VDD and Q diffusions;
 - gate columns are aligned N over P wherever both carry the same net (M16 over M18, M15 over M12,
   M14 over M13, M9 over M11, M6 over M8, M1 over M3, and their duals), so one poly line serves both;
 - `placement(name, widths, stacks)` in drive 1's `place.py` draws every drive: drives 2 and 4
-  give their widths and stack counts (33 and 46 sites).
+  give their widths and stack counts (31 and 46 sites in `reports/signoff.md`).
 
 ## How a cell is signed off
 
 1. the kit's DRC deck (`run_drc.py --no_density`, full mode): zero errors alone and in the
    abutment array (beside itself, mirrored, beside `sg13g2_inv_1` and `sg13g2_dlhq_1`, two rows
    sharing a rail);
-2. the kit's LVS (`run_lvs.py`): the layout matches your hand-written schematic;
+   and the kit's Magic DRC deck (`ihp-sg13g2.magicrc`, style `drc(full)`): zero errors alone and
+   in the cell's stretch of that array (`reports/signoff.md`);
+2. the kit's LVS (`run_lvs.py`): the layout matches the cell's written schematic (`<cell>.spice`
+   in the cell folder: the lab's schematic, not derived from the layout), with the `.subckt`
+   line's ports in the cell's declared order (data, clock, Q, VDD, VSS: the order of the Verilog
+   module and the LEF) and every schematic pin paired with the layout pin of its name;
 3. Magic RC extraction, then ngspice at typ (1.2 V, 25 C) and slow (1.08 V, 125 C): Q equals the
    Verilog model's Q (`lib/avant_latch.v`, `always @(posedge CLK or negedge CLK)`) at 200 edges of
    random data;
@@ -429,8 +463,9 @@ results).
 
 Besides `sg13g2_dfrbp_1`, the figures measure `kitdet_dlhq_dllrq_mux2`, the DET a user builds of
 kit cells (two kit latches open on opposite clock levels and a kit MUX selecting the closed one,
-`avantlatch.characterize.core.KIT_DET_PARTS`; schematic netlists, area summed: 78.0 um2), with the
-same benches; `reports/figures.md` puts every DET beside both.
+`avantlatch.characterize.core.KIT_DET_PARTS`; schematic netlists, area summed: 78.02 um2 in
+`reports/figures.md`, `make lib`, the commit that carries this file), with the same benches;
+`reports/figures.md` puts every DET beside both.
 
 The measured figures are regenerated by `make lib` into `reports/figures.md`, sections "Cells"
 and "Table I for SG13G2" (sites, area, CK -> Q, maximum clock and data rate, clock energy, total
@@ -457,8 +492,15 @@ step scores 0, with the reason:
    connect, a width off the 0.48 um site grid: 0);
 2. your Liberty file, if any: read, with a CK-to-Q arc for every clock edge the cell captures on (a DET cell: rising_edge and falling_edge; a rising-edge-only Liberty gives 0);
 3. the kit's DRC (`run_drc.py --no_density`): any error gives 0;
-4. the kit's LVS against this lab's reference schematic (never yours), and a KLayout XOR against
-   every kit cell (a copied kit cell gives 0);
+4. the kit's LVS against this lab's reference schematic (the `<cell>.spice` of the lab's own cell
+   folder; a submission holds no schematic, so your placement and net list must build the reference
+   cell's devices and nets), then a KLayout XOR of Activ, GatPoly and Metal1 against every kit
+   cell: a layout equal to a kit cell gives 0. `tests/test_ci_damage.py` shows the XOR finding a
+   kit inverter saved under another name. The committed copy case,
+   `tests/cases/grade_lab1_kit_copy`, never reaches this step: its placement script swaps the
+   generator's drawing for the kit's `sg13g2_dlhq_1`, but the script runs in a process of its own
+   that hands back only devices, so the swap never reaches the layout, and the case scores 0 at
+   the build step ("the placement has no devices");
 5. Magic RC extraction and the function check against the Verilog model at typ and slow;
 6. our NLDM simulation of your cell at typ; your Liberty's delay tables must lie within the
    tolerance of `grading.toml` (10 %) of it.
@@ -475,5 +517,6 @@ ratio to the reference cell meets:
 A grading's cost is bounded by count, which `make test` asserts: one kit DRC beside one kit
 LVS, one KLayout XOR, one Magic extraction, one Icarus run per corner, and 3 ngspice runs (the
 function check at typ and slow beside the CK-to-Q run), or 9 with a submitted Liberty (its typ
-tables). The time each test case took is in `reports/ci.md`.
+tables). The time each test case took is in `reports/ci.md` (`make ci-report`, on the commit that
+file names; no test regenerates it).
 `make test` grades the test cases in `tests/cases/grade_lab4_*` and the lab's own reference cell: the reference (100), a legal but larger cell, the SNP-to-M4 feedback cut, and a Liberty with a rising-edge arc only.

@@ -1,0 +1,63 @@
+# The check (`make test`)
+
+`make test` runs `pytest -v tests` in the project's venv; `.ci/run` calls exactly that. The library
+flow (`flow.run(flow.EVERYTHING)`) and the demonstration block's flow run once per session, in the
+background (`conftest.py`); the tests that need neither run meanwhile. Our own test cases are in
+`tests/cases/`, the kit files the tests read are pinned in `tests/fixtures/kit_files.sha256`.
+
+## The fault list, on every cell
+
+`src/avantlatch/faults.py` holds one fixed list of faults (`FAULTS`); the library flow's `faults`
+stage runs every one of them on a damaged copy of every cell of the library (`build/faults/`, never
+the sources), and `tests/test_ci_damage.py` has one test per cell, fault and check
+(`test_fault_is_caught_by_its_check[<cell>-<fault>-<check>]`). A new cell joins the list by being
+in the library.
+
+| fault | damage (`src/avantlatch/damage.py`) | must be caught by |
+|---|---|---|
+| `m1_spacing` | two Metal1 shapes 10 nm closer than M1.b | the kit DRC (KLayout) and the kit's Magic deck, both reporting M1.b |
+| `gate_contact` | the only contact of a gate's poly removed (never a poly with a twin contact) | kit LVS |
+| `via1_cut` | an inner Via1 with no twin and no parallel path removed | kit LVS |
+| `ports_exchanged` | data and clock exchanged in the schematic's `.subckt` line | kit LVS with the declared port order |
+| `w_plus_1nm`, `w_minus_1nm`, `l_plus_1nm`, `l_minus_1nm` | the schematic's first device 1 nm wider, narrower, longer, shorter | kit LVS |
+| `inputs_swapped` | data and clock pin labels exchanged in the layout | the function check after extraction (typ) |
+| `lef_pin_moved` | the data pin's first LEF rectangle moved 0.1 um | the LEF-against-GDS check |
+| `liberty_delay_halved` | one clock-to-Q entry of the typ Liberty halved | the arc recheck (10 %) |
+
+A fault a cell offers no place for, or one its check did not catch, is a row of `UNMET.toml`
+(target `fault` of `targets.toml`, read from the committed `reports/faults.json`), never a silent
+pass. The untouched cells pass every one of these checks
+(`test_the_untouched_cell_passes_every_check_of_the_fault_list`).
+
+## Device sizes in LVS: what tolerance the setup applies
+
+None for MOS devices: W and L are compared exactly. The kit's deck
+(`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/`) sets tolerances in one place only,
+`rule_decks/custom_devices.lvs`: 5 % on w, s and d of its inductor class and 1 % on A and P of its
+diode class, each through an `RBA::EqualDeviceParameters` given to that class. `sg13g2.lvs` calls no
+`tolerance`, and the MOS devices (`mos4('sg13_lv_nmos')`, `mos4('sg13_lv_pmos')` in
+`rule_decks/mos_extraction.lvs`) keep KLayout's own comparison of W and L, which has no tolerance.
+`signoff.run_lvs` adds none and passes no option that would (no `--combine_devices`, no
+`--ignore_top_ports_mismatch`). So the smallest step past the tolerance is one database unit, 1 nm:
+
+- `tests/test_signoff.py::test_lvs_kit_cells_match_and_broken_schematics_do_not`: the kit inverter's
+  schematic with W 740 nm -> 741 nm and 739 nm, L 130 nm -> 131 nm and 129 nm fails; W written
+  `0.74u` instead of `740.00n` (the same size, just inside) passes;
+- the fault list: W and L 1 nm either way on the first device of every cell's schematic fails.
+
+## Port order in LVS
+
+The kit's LVS pairs pins by the nets they touch: a `.subckt` line with two ports exchanged still
+gives "netlists match" in its log. `signoff.run_lvs(..., ports)` reads the schematic's port order
+from the lvsdb (as the deck read the netlist) and fails any order but the cell's declared one
+(`library.port_order`: data, clock, output, VDD, VSS; the Verilog module and the LEF list their pins
+in it), naming both ports. It also fails a schematic pin that pairs with no layout pin, which the
+deck passes: with the only gate contact under an input's label removed, the input's net and pin are
+gone from the layout and KLayout still reports a match (found by the `gate_contact` fault on
+`al_detff_tglm_1`).
+
+## Rules the check keeps
+
+Nothing is skipped, no assert hides behind an `if`, no test asserts a time, randomness is seeded
+(`tests/test_check_rules.py`); no tracked file cites a reference document by file name or says a
+person did what the project did (`tests/test_words.py`).

@@ -30,6 +30,7 @@ class Fault:
     name: str
     what: str
     checks: tuple[str, ...]    # every one of them must catch it
+    damages: str               # what the damaged copy is of: layout, schematic, lef or liberty
 
 
 # What each check is (its name in the report and in the tests' ids).
@@ -43,17 +44,18 @@ CHECKS = {
 }
 
 FAULTS = (
-    Fault("m1_spacing", f"two Metal1 shapes 10 nm closer than {SPACING_RULE}", ("drc", "magic_drc")),
-    Fault("gate_contact", "the only contact of a gate's poly removed", ("lvs",)),
-    Fault("via1_cut", "an inner Via1 with no twin removed, cutting its net in two", ("lvs",)),
-    Fault("ports_exchanged", "data and clock exchanged in the schematic's .subckt line", ("lvs",)),
-    Fault("w_plus_1nm", "the schematic's first device 1 nm wider", ("lvs",)),
-    Fault("w_minus_1nm", "the schematic's first device 1 nm narrower", ("lvs",)),
-    Fault("l_plus_1nm", "the schematic's first device 1 nm longer", ("lvs",)),
-    Fault("l_minus_1nm", "the schematic's first device 1 nm shorter", ("lvs",)),
-    Fault("inputs_swapped", "the data and clock pin labels exchanged in the layout", ("function",)),
-    Fault("lef_pin_moved", f"the data pin's first LEF rectangle moved {LEF_PIN_SHIFT} um along x", ("lef",)),
-    Fault("liberty_delay_halved", f"one clock-to-Q entry of the typ Liberty times {LIBERTY_FACTOR}", ("arc",)),
+    Fault("m1_spacing", f"two Metal1 shapes 10 nm closer than {SPACING_RULE}", ("drc", "magic_drc"), "layout"),
+    Fault("gate_contact", "the only contact of a gate's poly removed", ("lvs",), "layout"),
+    Fault("via1_cut", "an inner Via1 with no twin removed, cutting its net in two", ("lvs",), "layout"),
+    Fault("ports_exchanged", "data and clock exchanged in the schematic's .subckt line", ("lvs",), "schematic"),
+    Fault("w_plus_1nm", "the schematic's first device 1 nm wider", ("lvs",), "schematic"),
+    Fault("w_minus_1nm", "the schematic's first device 1 nm narrower", ("lvs",), "schematic"),
+    Fault("l_plus_1nm", "the schematic's first device 1 nm longer", ("lvs",), "schematic"),
+    Fault("l_minus_1nm", "the schematic's first device 1 nm shorter", ("lvs",), "schematic"),
+    Fault("inputs_swapped", "the data and clock pin labels exchanged in the layout", ("function",), "layout"),
+    Fault("lef_pin_moved", f"the data pin's first LEF rectangle moved {LEF_PIN_SHIFT} um along x", ("lef",), "lef"),
+    Fault("liberty_delay_halved", f"one clock-to-Q entry of the typ Liberty times {LIBERTY_FACTOR}", ("arc",),
+          "liberty"),
 )
 DEVICE_STEPS = {"w_plus_1nm": ("w", 0.001), "w_minus_1nm": ("w", -0.001),
                 "l_plus_1nm": ("l", 0.001), "l_minus_1nm": ("l", -0.001)}
@@ -137,14 +139,12 @@ def run(cells, layouts: dict, pex: dict, views: dict, build: Path, jobs: int) ->
         drc = pool.submit(signoff.drc_many, spacing, work / "drc", 1)
         magic = pool.submit(signoff.magic_drc_many, spacing, work / "magic_drc")
         lvs = {}
-        for fault in ("gate_contact", "via1_cut"):
-            for cell, path in copies[fault].items():
-                lvs[(cell, fault)] = pool.submit(signoff.run_lvs, path, cell, info[cell].schematic,
-                                                 work / "lvs" / f"{cell}.{fault}", info[cell].ports)
-        for fault in ("ports_exchanged", *DEVICE_STEPS):
-            for cell, path in copies[fault].items():
-                lvs[(cell, fault)] = pool.submit(signoff.run_lvs, Path(layouts[cell]["gds"]), cell, path,
-                                                 work / "lvs" / f"{cell}.{fault}", info[cell].ports)
+        for f in (f for f in FAULTS if "lvs" in f.checks):
+            for cell, path in copies[f.name].items():    # the damaged copy against the untouched other side
+                layout, schematic = ((path, info[cell].schematic) if f.damages == "layout"
+                                     else (Path(layouts[cell]["gds"]), path))
+                lvs[(cell, f.name)] = pool.submit(signoff.run_lvs, layout, cell, schematic,
+                                                  work / "lvs" / f"{cell}.{f.name}", info[cell].ports)
 
         def extracted_function(cell, path):
             netlist = magic_pex.extract(path, cell, work / "pex")
@@ -183,7 +183,8 @@ def _write(path: Path, text: str) -> Path:
 
 
 def report(results: dict) -> dict:
-    return {"faults": [{"name": f.name, "what": f.what, "checks": list(f.checks)} for f in FAULTS],
+    return {"faults": [{"name": f.name, "what": f.what, "checks": list(f.checks), "damages": f.damages}
+                       for f in FAULTS],
             "checks": CHECKS, "cells": results}
 
 
@@ -194,8 +195,9 @@ def markdown(data: dict) -> str:
              "`make test`: every fault of the fixed list on a damaged copy of every cell, each judged by the "
              "check named for it. \"caught\" is the check failing the copy as it must; anything else is a "
              "row of UNMET.toml. What each check said is in faults.json.", "",
-             "| fault | damage | caught by |", "|---|---|---|"]
-    lines += [f"| {f['name']} | {f['what']} | {', '.join(data['checks'][k] for k in f['checks'])} |" for f in faults]
+             "| fault | damaged copy of | damage | caught by |", "|---|---|---|---|"]
+    lines += [f"| {f['name']} | {f['damages']} | {f['what']} | {', '.join(data['checks'][k] for k in f['checks'])} |"
+              for f in faults]
     lines += ["", "| cell | " + " | ".join(f["name"] for f in faults) + " |",
               "|---|" + "---|" * len(faults)]
     for cell, found in data["cells"].items():

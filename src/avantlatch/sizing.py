@@ -43,9 +43,8 @@ from .characterize import benches as B
 from .characterize.core import _corner, kit_cell_spec
 from .characterize.ngspice import prepare_rundir, write_atomic
 from .characterize.spec import CellSpec, CharacterizationError, delay_loads, delay_slews
+from .netlist import SUPPLIES
 from .template import TEMPLATE
-
-SUPPLIES = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)

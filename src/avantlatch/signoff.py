@@ -339,8 +339,9 @@ def parse_magic_drc(answer: str, where: Path) -> DrcResult:
 
 def magic_drc_many(cells: dict[str, Path], run_dir: Path) -> dict[str, DrcResult]:
     """The kit's Magic DRC deck (``MAGIC_DRC_STYLE``) on many cells (name -> GDS holding it) in one
-    Magic run. Each cell is flattened first: Magic checks a flat row of the abutment array in a
-    fraction of the time it spends on the same row as instances, with the same rules."""
+    Magic run. Each cell is flattened first, so that every error lies in the cell checked itself
+    (there is no subcell for Magic to report one in) and its ``drc listall why`` answer holds them
+    all."""
     magic = kit.require_tool("magic")
     kit.require_file(kit.MAGICRC, "kit magicrc")
     if not cells:

@@ -62,10 +62,10 @@ def _module(spec, result=None) -> dict:
             params.append((f"th_{tag}_{which}", _num(check_value(f"hold_{tag}", which))))
             checks.append(f"$setup({dedge} {d}, {edge} {ck}, tsu_{tag}_{which}, notifier)")
             checks.append(f"$hold({edge} {ck}, {dedge} {d}, th_{tag}_{which}, notifier)")
-    inputs = [d, ck, *spec.ties]
+    ports = [p for p in spec.ports if p not in SUPPLIES]
     return {
         "name": spec.name, "kind": spec.kind, "clock": ck, "data": d, "output": q,
-        "ports": [p for p in spec.ports if p not in SUPPLIES], "inputs": inputs, "ties": sorted(spec.ties.items()),
+        "ports": ports, "inputs": [p for p in ports if p != q], "ties": sorted(spec.ties.items()),
         "description": DESCRIPTION[spec.kind].format(clock=ck, data=d),
         "specparams": params, "paths": paths, "checks": checks,
     }

@@ -1,5 +1,5 @@
-"""Bad input to the cell generator: a clear error naming the file and the net or device, a
-non-zero exit, and no layout left behind that looks finished."""
+"""Bad input to the cell generator: a clear error naming the file and line (of place.py, nets.txt
+or both) and the net or device, a non-zero exit, and no layout left behind that looks finished."""
 import re
 import subprocess
 import sys
@@ -31,9 +31,10 @@ def test_good_inverter_builds(tmp_path):
 @pytest.mark.parametrize("case, expected", [
     ("build_raises", r"place.py:8: placement script raised NameError"),
     ("build_unknown_terminal", r"nets.txt:4: net Y names MX"),
-    ("build_outside", r"width 0.48 um is less than the 1.44 um the devices need"),
-    ("build_two_nets_one_diffusion", r"diffusion column 2 \(nmos\) is shared by MN1.d \(Y\), MN2.s \(n1\)"),
-    ("build_unroutable", r"cannot route nets n\d"),
+    ("build_outside", r"build_outside/place.py:6: build_outside: width 0.48 um is less than the 1.44 um the devices need"),
+    ("build_two_nets_one_diffusion", r"one_diffusion/place.py:7, \S+/place.py:8: diffusion column 2 \(nmos\) is "
+                                     r"shared by MN1.d \(Y, \S+/nets.txt:6\), MN2.s \(n1, \S+/nets.txt:7\)"),
+    ("build_unroutable", r"build_unroutable/nets.txt:\d+(, \S+/nets.txt:\d+)*: cannot route nets n\d"),
 ])
 def test_bad_input_is_named_and_leaves_no_layout(tmp_path, case, expected):
     proc, stale = run_build(case, tmp_path)

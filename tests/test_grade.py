@@ -1,8 +1,17 @@
 """The graders, proven by submissions that must score zero for the reason each was built for, and
-by good ones that must score in the expected band. Cases live in tests/cases/grade_*; the
-reference submissions are copied from the lab folders."""
+by good ones that must score in the expected band, graded a class at a time by the grading command
+exactly as an instructor runs it (``python -m avantlatch.grade labs/<lab> <class folder> --csv --json``).
+
+Each lab's class folder is assembled here from tests/cases/class_lab<n>/: a case folder is a
+submission as it stands, or holds ``reference.patch``, a change applied (git apply) to a copy of the
+lab's reference place.py and nets.txt, so that it follows the reference. The reference and Liberty
+submissions are written from the lab folders and lib/."""
+import csv
+import json
 import os
 import re
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 import shutil
@@ -11,7 +20,7 @@ import pytest
 
 from avantlatch import ci_report, flow
 from avantlatch.characterize import CORNERS
-from avantlatch.grade import grade
+from avantlatch.grade import CSV_COLUMNS, STEPS, Report, Step
 
 # After the long runs, alone: several gradings at once use every core.
 pytestmark = pytest.mark.alone
@@ -19,34 +28,46 @@ pytestmark = pytest.mark.alone
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LABS = ROOT / "labs"
+CLASSES = {"lab1_latch": "class_lab1", "lab2_tspc": "class_lab2", "lab3_det": "class_lab3", "lab4_sdet": "class_lab4"}
 
-# case -> (lab, expected score, the step that fails (None: none), reason pattern)
+# (lab, case) -> (expected score, the step that fails (None: none), reason pattern)
 EXPECTED = {
-    "grade_lab1_reference": ("lab1_latch", 100, None, None),
-    "grade_lab1_larger": ("lab1_latch", None, None, None),
-    "grade_lab1_open_net": ("lab1_latch", 0, "lvs", r"kit LVS against the reference schematic: mismatch"),
-    "grade_lab1_offgrid_width": ("lab1_latch", 0, "build", r"not a whole number of 0.48 um sites"),
-    "grade_lab1_kit_copy": ("lab1_latch", 0, "build", r"the placement has no devices"),
-    "grade_lab2_reference": ("lab2_tspc", 100, None, None),
-    "grade_lab2_larger": ("lab2_tspc", None, None, None),
-    "grade_lab2_d_clk_swapped": ("lab2_tspc", 0, "lvs", r"mismatch"),
-    "grade_lab3_reference": ("lab3_det", 100, None, None),
-    "grade_lab3_larger": ("lab3_det", None, None, None),
-    "grade_lab4_reference": ("lab4_sdet", 100, None, None),
-    "grade_lab4_larger": ("lab4_sdet", None, None, None),
-    "grade_lab4_feedback_cut": ("lab4_sdet", 0, "lvs", r"kit LVS against the reference schematic: mismatch"),
-    "liberty_good": ("lab1_latch", 100, None, None),
-    "liberty_halved": ("lab1_latch", 0, "tables", r"cell_(rise|fall) at slew .*\(50% off"),
-    "liberty_det_rising_only": ("lab4_sdet", 0, "liberty", r"no falling_edge arc from CLK to Q"),
+    ("lab1_latch", "reference"): (100, None, None),
+    ("lab1_latch", "larger"): (None, None, None),
+    ("lab1_latch", "open_net"): (0, "lvs", r"^kit LVS against the reference schematic: mismatch:\nnet X: split in the "
+                                           r"layout into 2 nets \(X holds MN_T1.S, MN_T2.D, MP_T1.S, MP_T2.D; "
+                                           r"X2 holds MN_I1.G, MN_Q.G, MP_I1.G, MP_Q.G\)$"),
+    ("lab1_latch", "pin_renamed"): (0, "lvs", r"^kit LVS against the reference schematic: mismatch:\npin D: the layout "
+                                              r"names it DATA \(the same net, another name\)$"),
+    ("lab1_latch", "resized"): (0, "lvs", r"^kit LVS against the reference schematic: mismatch:\ndevice MN_I1 "
+                                          r"\(sg13_lv_nmos\): W 0.42 um in the schematic, 0.54 um in the layout$"),
+    ("lab1_latch", "syntax_error"): (0, "build", r"class/syntax_error/place.py:20: placement script raised "
+                                                 r"SyntaxError: '\(' was never closed"),
+    ("lab1_latch", "offgrid_width"): (0, "build", r"offgrid_width/place.py:\d+: al_dlat_tg_1: width \S+ um is not a "
+                                                  r"whole number of 0.48 um sites"),
+    ("lab1_latch", "kit_copy"): (0, "build", r"kit_copy/place.py:\d+: al_dlat_tg_1: the placement has no devices"),
+    ("lab1_latch", "liberty_good"): (100, None, None),
+    ("lab1_latch", "liberty_halved"): (0, "tables", r"cell_(rise|fall) at slew .*\(50% off"),
+    ("lab2_tspc", "reference"): (100, None, None),
+    ("lab2_tspc", "larger"): (None, None, None),
+    ("lab2_tspc", "d_clk_swapped"): (0, "lvs", r"mismatch:\npin CLK: the layout names it D .*\npin D: the layout "
+                                               r"names it CLK "),
+    ("lab3_det", "reference"): (100, None, None),
+    ("lab3_det", "larger"): (None, None, None),
+    ("lab4_sdet", "reference"): (100, None, None),
+    ("lab4_sdet", "larger"): (None, None, None),
+    ("lab4_sdet", "feedback_cut"): (0, "lvs", r"mismatch:\nnet DBP and SNP: wired otherwise in the layout: M4.G is on "
+                                              r"DBP where the schematic has it on SNP$"),
+    ("lab4_sdet", "liberty_det_rising_only"): (0, "liberty", r"no falling_edge arc from CLK to Q"),
 }
 # Legal but larger cells (score None above): the area band their width earns (the lab's bands in
 # grading.toml), full function marks, and a CK-to-Q band of at least 0.8 (the same devices and
 # routing: within 5 % of the reference).
 LARGER_AREA_BAND = {
-    "grade_lab1_larger": 0.4,    # 14 sites vs 11: 1.27 x
-    "grade_lab2_larger": 0.6,    # 11 sites vs 9: 1.22 x
-    "grade_lab3_larger": 0.6,    # 35 sites vs 31: 1.13 x
-    "grade_lab4_larger": 0.6,    # 33 sites vs 29: 1.14 x
+    ("lab1_latch", "larger"): 0.4,    # 14 sites vs 11: 1.27 x
+    ("lab2_tspc", "larger"): 0.6,     # 11 sites vs 9: 1.22 x
+    ("lab3_det", "larger"): 0.6,      # 35 sites vs 31: 1.13 x
+    ("lab4_sdet", "larger"): 0.6,     # 33 sites vs 29: 1.14 x
 }
 
 
@@ -67,18 +88,9 @@ def halve_delays(lib: str) -> str:
 
 # The reference submissions are the lab's own reference cell (its place.py and nets.txt), copied
 # from the lab folder at test time, so that they always follow it.
-REFERENCE_CASES = {
-    "grade_lab1_reference": "lab1_latch/al_dlat_tg_1",
-    "grade_lab2_reference": "lab2_tspc/al_dff_tspc_1",
-    "grade_lab3_reference": "lab3_det/al_detff_tglm_1",
-    "grade_lab4_reference": "lab4_sdet/al_detff_stspc_1",
-}
-
-LIBERTY_CASES = {   # case -> (the reference submission it builds on, its cell)
-    "liberty_good": ("grade_lab1_reference", "al_dlat_tg_1"),
-    "liberty_halved": ("grade_lab1_reference", "al_dlat_tg_1"),
-    "liberty_det_rising_only": ("grade_lab4_reference", "al_detff_stspc_1"),
-}
+REFERENCE_CELLS = {"lab1_latch": "al_dlat_tg_1", "lab2_tspc": "al_dff_tspc_1", "lab3_det": "al_detff_tglm_1",
+                   "lab4_sdet": "al_detff_stspc_1"}
+LIBERTY_CASES = {"liberty_good", "liberty_halved", "liberty_det_rising_only"}   # a reference with a Liberty
 
 
 def rising_edge_only(lib: str) -> str:
@@ -94,48 +106,136 @@ def rising_edge_only(lib: str) -> str:
     return lib[:open_brace] + lib[pos + 1:]
 
 
-def submission(case: str, tmp: Path) -> Path:
-    """A case's submission folder. Reference cases: the lab cell's place.py and nets.txt. Liberty
-    cases: a reference layout with a Liberty of its cell (the committed one, with every delay
-    halved, or without its falling-edge arc), written here from lib/ so that they follow the
-    library. Others: the folder under tests/cases."""
-    folder = tmp / case
-    if case in REFERENCE_CASES:
-        folder.mkdir(parents=True, exist_ok=True)      # the Liberty cases copy a reference too
-        for name in ("place.py", "nets.txt"):
-            shutil.copy(LABS / REFERENCE_CASES[case] / name, folder / name)
-        return folder
-    if case not in LIBERTY_CASES:
-        return CASES / case
-    base, cell = LIBERTY_CASES[case]
-    shutil.copytree(submission(base, tmp / "base"), folder)
-    lib = liberty_cell((flow.LIB / flow.VIEW_FILES["typ"]).read_text(), cell)
-    lib = {"liberty_halved": halve_delays, "liberty_det_rising_only": rising_edge_only}.get(case, str)(lib)
-    (folder / f"{cell}.lib").write_text(lib)
+def written_submission(lab: str, case: str, folder: Path) -> Path:
+    """A case written at test time. Reference: the lab cell's place.py and nets.txt. Liberty cases: a
+    reference with a Liberty of its cell (the committed one, with every delay halved, or without its
+    falling-edge arc), written from lib/ so that they follow the library."""
+    folder.mkdir(parents=True)
+    cell = REFERENCE_CELLS[lab]
+    for name in ("place.py", "nets.txt"):
+        shutil.copy(LABS / lab / cell / name, folder / name)
+    if case in LIBERTY_CASES:
+        lib = liberty_cell((flow.LIB / flow.VIEW_FILES["typ"]).read_text(), cell)
+        lib = {"liberty_halved": halve_delays, "liberty_det_rising_only": rising_edge_only}.get(case, str)(lib)
+        (folder / f"{cell}.lib").write_text(lib)
     return folder
 
 
+# Gradings at once in each of the two lanes below: three in all, as the machine's cores allow.
+LANES = (("lab1_latch",), ("lab4_sdet", "lab2_tspc", "lab3_det"))
+LANE_JOBS = {"lab1_latch": 2}
+
+
+def case_submission(lab: str, case: Path, folder: Path) -> Path:
+    """A committed case as a submission folder: its files, and where it holds reference.patch, the
+    lab's reference place.py and nets.txt with the patch applied."""
+    shutil.copytree(case, folder, ignore=shutil.ignore_patterns("*.patch"))
+    patch = case / "reference.patch"
+    if patch.exists():
+        for name in ("place.py", "nets.txt"):
+            shutil.copy(LABS / lab / REFERENCE_CELLS[lab] / name, folder / name)
+        # git apply as a plain patch program: no repository above the folder is looked for
+        proc = subprocess.run(["git", "apply", str(patch)], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, GIT_CEILING_DIRECTORIES=str(folder.parent)))
+        if proc.returncode:
+            raise RuntimeError(f"{patch} does not apply to the lab's reference: {proc.stderr}")
+    return folder
+
+
+def grade_lab_class(lab: str, tmp: Path) -> dict:
+    """One lab's class, assembled in one folder (the committed cases and the written submissions),
+    graded by the grading command from the repository root as the README shows. Returns the
+    command's exit code, output, CSV rows and reports (from --json)."""
+    folder = tmp / lab / "class"
+    folder.mkdir(parents=True)
+    for case in sorted((CASES / CLASSES[lab]).iterdir()):
+        case_submission(lab, case, folder / case.name)
+    for (l, case) in EXPECTED:
+        if l == lab and not (CASES / CLASSES[lab] / case).is_dir():
+            written_submission(lab, case, folder / case)
+    csv_path, json_path = tmp / f"{lab}.csv", tmp / f"{lab}.json"
+    cmd = [sys.executable, "-m", "avantlatch.grade", f"labs/{lab}", str(folder),
+           "--jobs", str(LANE_JOBS.get(lab, 1)), "--csv", str(csv_path), "--json", str(json_path)]
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    reports = [Report(**dict(r, steps=[Step(**s) for s in r["steps"]])) for r in json.loads(json_path.read_text())] \
+        if json_path.exists() else []
+    rows = list(csv.DictReader(csv_path.read_text().splitlines())) if csv_path.exists() else []
+    return {"cmd": cmd, "returncode": proc.returncode, "stdout": proc.stdout, "stderr": proc.stderr,
+            "csv_header": csv_path.read_text().splitlines()[0] if csv_path.exists() else "",
+            "rows": rows, "reports": reports, "submissions": len(list(folder.iterdir()))}
+
+
 @pytest.fixture(scope="module")
-def graded(tmp_path_factory):
-    """Every case graded, three at a time; each grading's time goes to reports/ci.md (make
-    ci-report), its cost by count is asserted below."""
+def classes(tmp_path_factory):
+    """Every lab's class graded, two lanes side by side; each grading's time goes to reports/ci.md
+    (make ci-report), its cost by count is asserted below."""
     tmp = tmp_path_factory.mktemp("grade")
-    with ThreadPoolExecutor(max_workers=max(1, min(3, len(os.sched_getaffinity(0))))) as pool:
-        futures = {case: pool.submit(grade, LABS / lab, submission(case, tmp))
-                   for case, (lab, *_rest) in EXPECTED.items()}
-        reports = {case: f.result() for case, f in futures.items()}
-    for case, report in reports.items():
-        ci_report.note_time(f"grading {case}", report.seconds)
-    return reports
+
+    def lane(labs):
+        return {lab: grade_lab_class(lab, tmp) for lab in labs}
+
+    with ThreadPoolExecutor(len(LANES)) as pool:
+        done = [f.result() for f in [pool.submit(lane, labs) for labs in LANES]]
+    result = {lab: graded for part in done for lab, graded in part.items()}
+    for lab, graded in result.items():
+        for report in graded["reports"]:
+            ci_report.note_time(f"grading {lab} {Path(report.submission).name}", report.seconds)
+    return result
 
 
-LARGER = sorted(c for c, (_, score, _, _) in EXPECTED.items() if score is None)
-SCORED = sorted(c for c, (_, score, _, _) in EXPECTED.items() if score is not None)
-FAILING = sorted(c for c, (_, _, step, _) in EXPECTED.items() if step is not None)
-PASSING = sorted(c for c, (_, _, step, _) in EXPECTED.items() if step is None)
+@pytest.fixture(scope="module")
+def graded(classes):
+    """(lab, case) -> its Report."""
+    return {(lab, Path(r.submission).name): r for lab, c in classes.items() for r in c["reports"]}
 
 
-@pytest.mark.parametrize("case", LARGER)
+def cases(which) -> dict:
+    """Parametrize over (lab, case) keys, each shown as lab/case."""
+    keys = sorted(which)
+    return {"argvalues": keys, "ids": ["/".join(k) for k in keys]}
+
+
+LARGER = cases(c for c, (score, _, _) in EXPECTED.items() if score is None)
+SCORED = cases(c for c, (score, _, _) in EXPECTED.items() if score is not None)
+FAILING = cases(c for c, (_, step, _) in EXPECTED.items() if step is not None)
+PASSING = cases(c for c, (_, step, _) in EXPECTED.items() if step is None)
+
+
+@pytest.mark.parametrize("lab", sorted(CLASSES))
+def test_a_class_is_graded_into_a_csv(classes, lab):
+    """The command grades the class folder and the written submissions, one printed line each as it
+    finishes, exit 0 (every grading ran, whatever the scores), and a CSV row per submission whose
+    score and step results are the report's."""
+    c = classes[lab]
+    print(" ".join(c["cmd"]), c["stdout"], c["stderr"], sep="\n")
+    assert c["returncode"] == 0 and not c["stderr"], c["stderr"]
+    n = c["submissions"]
+    assert len(c["reports"]) == len(c["rows"]) == n and n == sum(1 for l, _ in EXPECTED if l == lab)
+    finished = re.findall(rf"^\[(\d+)/{n}\] ", c["stdout"], re.M)
+    assert sorted(map(int, finished)) == list(range(1, n + 1)), c["stdout"]
+    assert c["stdout"].rstrip().splitlines()[-1].startswith(f"graded {n} of {n} submissions; CSV "), c["stdout"]
+    assert c["csv_header"] == ",".join(CSV_COLUMNS)
+    for row, report in zip(c["rows"], c["reports"]):
+        assert row["submission"] == report.submission and row["cell"] == report.cell
+        assert float(row["score"]) == report.score and row["graded"] == "yes"
+        steps = {s.name: "pass" if s.ok else "FAIL" for s in report.steps}
+        assert {step: row[step] for step in STEPS} == {step: steps.get(step, "") for step in STEPS}, row
+        failed = [s for s in report.steps if not s.ok]
+        assert row["failed_step"] == (failed[0].name if failed else "")
+        assert row["reason"] == (" | ".join(failed[0].detail.splitlines()) if failed else ""), row
+
+
+@pytest.mark.parametrize("case, named", [(("lab1_latch", "pin_renamed"), ("pin D", "DATA")),
+                                         (("lab1_latch", "open_net"), ("net X", "X2 holds MN_I1.G")),
+                                         (("lab1_latch", "resized"), ("device MN_I1", "0.42 um", "0.54 um"))],
+                         ids=["pin", "net", "device"])
+def test_lvs_names_the_pin_the_net_and_the_device_in_the_csv(classes, case, named):
+    lab, name = case
+    row = next(r for r in classes[lab]["rows"] if Path(r["submission"]).name == name)
+    assert row["failed_step"] == "lvs" and all(word in row["reason"] for word in named), row["reason"]
+
+
+@pytest.mark.parametrize("case", **LARGER)
 def test_larger_cell_earns_its_bands(graded, case):
     report = graded[case]
     print(report.text())
@@ -146,26 +246,26 @@ def test_larger_cell_earns_its_bands(graded, case):
     assert 0 < report.score < report.max_score
 
 
-@pytest.mark.parametrize("case", SCORED)
+@pytest.mark.parametrize("case", **SCORED)
 def test_case_scores_as_expected(graded, case):
     report = graded[case]
     print(report.text())
-    assert report.score == pytest.approx(EXPECTED[case][1]), report.text()
+    assert report.score == pytest.approx(EXPECTED[case][0]), report.text()
 
 
-@pytest.mark.parametrize("case", FAILING)
+@pytest.mark.parametrize("case", **FAILING)
 def test_case_fails_its_step_for_its_reason(graded, case):
-    _, _, failing, reason = EXPECTED[case]
+    _, failing, reason = EXPECTED[case]
     report = graded[case]
     failed = [s for s in report.steps if not s.ok]
     assert [s.name for s in failed] == [failing], report.text()
     assert re.search(reason, failed[0].detail), failed[0].detail
 
 
-@pytest.mark.parametrize("case", PASSING)
+@pytest.mark.parametrize("case", **PASSING)
 def test_case_fails_no_step(graded, case):
     report = graded[case]
-    assert not [s for s in report.steps if not s.ok] and not report.reasons, report.text()
+    assert not [s for s in report.steps if not s.ok] and not report.reasons and not report.error, report.text()
 
 
 # What one grading may cost, by count: one kit DRC, one kit LVS, one KLayout XOR, one Magic
@@ -175,18 +275,18 @@ NGSPICE_BUDGET = {"without Liberty": 3, "with Liberty": 9}
 ONE_EACH = {"drc": 1, "lvs": 1, "magic": 1, "xor": 1, "iverilog": len(CORNERS)}
 
 
-@pytest.mark.parametrize("case", PASSING)
+@pytest.mark.parametrize("case", **PASSING)
 def test_grading_cost_is_bounded_by_count(graded, case):
     runs = dict(graded[case].runs)
     ngspice = runs.pop("ngspice", 0)
-    budget = NGSPICE_BUDGET["with Liberty" if case in LIBERTY_CASES else "without Liberty"]
+    budget = NGSPICE_BUDGET["with Liberty" if case[1] in LIBERTY_CASES else "without Liberty"]
     print(f"{case}: ngspice {ngspice} (budget {budget}), {runs}")
     assert runs == ONE_EACH and 0 < ngspice <= budget, graded[case].text()
 
 
-@pytest.mark.parametrize("case", [c for c in FAILING if EXPECTED[c][2] in ("build", "lvs")])
+@pytest.mark.parametrize("case", **cases(c for c, (_, step, _) in EXPECTED.items() if step in ("build", "lvs")))
 def test_a_failed_layout_costs_no_simulation(graded, case):
     """A submission that fails to build runs no tool; one that fails LVS is not simulated."""
     runs = graded[case].runs
     assert runs.get("ngspice", 0) == 0 and runs.get("iverilog", 0) == 0, graded[case].text()
-    assert runs.get("drc", 0) == runs.get("lvs", 0) == (EXPECTED[case][2] == "lvs"), graded[case].text()
+    assert runs.get("drc", 0) == runs.get("lvs", 0) == (EXPECTED[case][1] == "lvs"), graded[case].text()

@@ -108,11 +108,19 @@ def test_lvs_kit_cells_match_and_broken_schematics_do_not(cells):
     for name, r in results.items():
         print(name, r)
     assert {name: r.match for name, r in results.items()} == {name: case[3] for name, case in cases.items()}
-    assert "W=0.74" in results["inv_wrong_w"].summary and "W=0.64" in results["inv_wrong_w"].summary
-    assert "pin A <-> Y" in results["inv_swapped_pins"].summary
+    # what differs, named (lvs_explain): the device with both sizes, schematic first; the pins; the net
+    said = {name: [line.strip() for line in r.summary.splitlines()[1:]] for name, r in results.items() if not r.match}
+    device = "device MN0 (sg13_lv_nmos): {} {} um in the schematic, {} um in the layout"
+    assert said["inv_wrong_w"] == [device.format("W", 0.64, 0.74)]
+    assert said["inv_w_plus_1nm"] == [device.format("W", 0.741, 0.74)]
+    assert said["inv_w_minus_1nm"] == [device.format("W", 0.739, 0.74)]
+    assert said["inv_l_plus_1nm"] == [device.format("L", 0.131, 0.13)]
+    assert said["inv_l_minus_1nm"] == [device.format("L", 0.129, 0.13)]
+    assert sorted(said["inv_swapped_pins"]) == ["pin A: the layout names it Y (the same net, another name)",
+                                                "pin Y: the layout names it A (the same net, another name)"]
+    assert said["dlhq_swapped_net"] == ["net GATE: split in the layout into 2 nets (D holds MN2.G, MP2.G; "
+                                        "GATE holds MN0.G, MP0.G)"]
     assert "A at 1 where Y is declared; Y at 2 where A is declared" in results["inv_ports_exchanged"].summary
-    assert "W=0.741" in results["inv_w_plus_1nm"].summary and "W=0.739" in results["inv_w_minus_1nm"].summary
-    assert "L=0.131" in results["inv_l_plus_1nm"].summary and "L=0.129" in results["inv_l_minus_1nm"].summary
 
 
 def test_lvs_fails_a_schematic_pin_whose_label_lost_its_last_device(cells, tmp_path):

@@ -85,7 +85,7 @@ def bind(placement: Placement, nl: RouterNetlist) -> dict[tuple[str, str], str]:
     for dev in placement.devices:
         for t in ("g", "s", "d"):
             if (dev.name, t) not in term_net:
-                raise BuildError(f"{nl.path}: terminal {dev.name}.{t} ({dev.where}) is on no net")
+                raise BuildError(f"{dev.where}: terminal {dev.name}.{t} is on no net of {nl.path}")
     for supply in SUPPLIES:
         net = nl.nets.get(supply)
         if net and any(t == "g" for _, t in net.terminals):
@@ -126,15 +126,19 @@ def plan(placement: Placement, nl: RouterNetlist) -> Layout:
             x = T.column_x(f.column)
             activ.append((x - left, f.y0, x + right, f.y1))
 
+    def net_of(dev, terminal):
+        net = term_net[(dev.name, terminal)]
+        return f"{net}, {nl.nets[net].where}"
+
     # where each net appears: diffusion columns and gate groups
     diffusion = {}
     for side in ("n", "p"):
         for col, owners in placement.diffusion_owners(side).items():
             nets = {term_net[(d.name, d.terminal_at(col))] for d in owners}
             if len(nets) > 1:
-                who = ", ".join(f"{d.name}.{d.terminal_at(col)} ({term_net[(d.name, d.terminal_at(col))]})" for d in owners)
-                raise BuildError(f"{nl.path}: diffusion column {col} ({'n' if side == 'n' else 'p'}mos) is shared by {who}: "
-                                 f"one diffusion is one net")
+                who = ", ".join(f"{d.name}.{d.terminal_at(col)} ({net_of(d, d.terminal_at(col))})" for d in owners)
+                raise BuildError(f"{', '.join(d.where for d in owners)}: diffusion column {col} "
+                                 f"({'n' if side == 'n' else 'p'}mos) is shared by {who}: one diffusion is one net")
             diffusion[(side, col)] = [nets.pop(), owners]
     gates = []
     for col in sorted({f.column for f in fingers}):
@@ -166,17 +170,20 @@ def plan(placement: Placement, nl: RouterNetlist) -> Layout:
                     and T.tracks[j] + T.contact_activ_half <= y1 + 1e-9]
             if not rows:
                 who = ", ".join(d.name for d in owners)
-                raise BuildError(f"diffusion column {col} of {who} (net {net}) is too narrow for a contact: "
+                raise BuildError(f"{', '.join(d.where for d in owners)}: diffusion column {col} of {who} (net {net}) "
+                                 f"is too narrow for a contact: "
                                  f"W must be at least {T.min_contacted_width} um")
             if net == "VSS" and side != "n" or net == "VDD" and side != "p":
-                raise BuildError(f"{nl.path}: {net} on a {side}mos diffusion (column {col}) cannot reach its rail")
+                raise BuildError(f"{nl.nets[net].where}: {net} on a {side}mos diffusion (column {col}, "
+                                 f"{', '.join(f'{d.name} at {d.where}' for d in owners)}) cannot reach its rail")
         contacts[(side, col)] = (net, rows)
 
     layout = Layout(placement.name, width, placement, nl, fingers, activ, contacts, gates)
     for g in gates:
         g.candidates = poly_contact_tracks(layout, g)
         if not g.candidates and len(places[g.net]) + (g.net in nl.pins) > 1:
-            raise BuildError(f"no room for a poly contact on {g.name} (net {g.net}): "
+            raise BuildError(f"{', '.join(f.device.where for f in g.fingers)}: no room for a poly contact on "
+                             f"{g.name} (net {g.net}): "
                              f"narrow the device or move it beside a free column")
     return layout
 
@@ -257,8 +264,12 @@ def route(layout: Layout):
         if len(nets[net].terminals) == 1 and net not in layout.netlist.pins:
             # a lone contacted terminal that needs no wire (cannot happen: contacts need two places)
             del nets[net]
-    router = Router(layout.ncolumns, len(T.tracks), list(nets.values()), fixed, pins=layout.netlist.pins)
-    layout.routes = router.route()
+    try:
+        router = Router(layout.ncolumns, len(T.tracks), list(nets.values()), fixed, pins=layout.netlist.pins)
+        layout.routes = router.route()
+    except RoutingError as exc:   # name the nets' lines of nets.txt
+        lines = [layout.netlist.nets[n].where for n in exc.nets if n in layout.netlist.nets]
+        raise RoutingError(f"{', '.join(lines) or layout.netlist.path}: {exc}", exc.nets) from exc
     layout.attempts = router.attempts
     return layout.routes
 
@@ -343,7 +354,7 @@ def _draw_pins(cell, layout: Layout, shapes: dict):
     for net in layout.netlist.pins:
         rects = shapes.get(net, [])
         if not rects:
-            raise BuildError(f"pin {net} has no Metal1 shape")
+            raise BuildError(f"{layout.netlist.pin_where[net]}: pin {net} has no Metal1 shape")
         for r in rects:
             (x0, y0), (x1, y1) = r.bounding_box()
             prim.rect(cell, "Metal1.pin", x0, y0, x1, y1)

@@ -1,35 +1,48 @@
-"""Grade a student's submission against a lab's reference cell.
+"""Grade students' submissions against a lab's reference cell.
 
-    python -m avantlatch.grade labs/lab4_sdet <submission> [--json result.json]
+    python -m avantlatch.grade labs/lab4_sdet SUBMISSION... [--jobs N] [--csv grades.csv] [--json grades.json]
 
-A submission is a folder shaped like the lab's cell folder: ``place.py`` and ``nets.txt``, and
-optionally the student's own Liberty file (``*.lib``) for the cell. Nothing the submission says
-about itself is trusted: its placement script runs in a separate process that can only hand back
-devices; the layout is drawn and routed by our generator in a scratch folder outside the
-repository; LVS is against the lab's own reference schematic; the function check uses the lab's
-cell.toml. Any failed step scores 0 with the reason. Only a cell that passes every step earns the
-bands of the lab's ``grading.toml`` (documented in the lab handout).
+A SUBMISSION is a folder shaped like the lab's cell folder: ``place.py`` and ``nets.txt``, and
+optionally the student's own Liberty file (``*.lib``) for the cell; or a folder of such folders (a
+class: every folder under it that is not hidden). Each submission is graded in its own run folder,
+``--jobs`` at a time; one line is printed per submission as it finishes, and the CSV (one row a
+submission: its score, each step's result, the reason, the time) is rewritten whole after each.
+
+Nothing the submission says about itself is trusted: its placement script runs in a separate process
+that can only hand back devices; the layout is drawn and routed by our generator in a scratch folder
+outside the repository; LVS is against the lab's own reference schematic; the function check uses the
+lab's cell.toml. Any failed step scores 0 with the reason. Only a cell that passes every step earns
+the bands of the lab's ``grading.toml`` (documented in the lab handout).
 
 Steps: build (placement and router) -> the submitted Liberty, if any, read and holding an arc for
-every capturing edge -> kit DRC -> kit LVS against the reference schematic -> copy check (KLayout
-XOR against every kit cell) -> Magic RC extraction -> the function check at typ and slow -> our
-NLDM simulation of the submitted cell at typ -> the submitted Liberty's tables within the lab's
-tolerance of it -> bands (area and CK-to-Q at typ relative to the reference cell's, from lib/).
+every capturing edge -> kit DRC -> kit LVS against the reference schematic (the message names the
+pins, nets and devices that differ) -> copy check (KLayout XOR against every kit cell) -> Magic RC
+extraction -> the function check at typ and slow -> our NLDM simulation of the submitted cell at typ
+-> the submitted Liberty's tables within the lab's tolerance of it -> bands (area and CK-to-Q at typ
+relative to the reference cell's, from lib/).
+
+Exit status: 0 when every grading ran, whatever the scores; 1 when a grading could not run (a tool
+missing or broken: its row says so); 2 for a mistake in the command (a lab folder, a submission or
+an output folder that does not exist), said in one line before anything is graded.
 """
 from __future__ import annotations
 
 import argparse
+import csv
+import io
 import json
+import os
 import shutil
 import sys
 import tempfile
+import threading
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import kit, library, tally
+from . import library, tally
 
 
 class Fail(Exception):
@@ -38,6 +51,13 @@ class Fail(Exception):
 
 class GradingFileError(ValueError):
     """The lab's own grading.toml is missing or malformed (the instructor's error, not the student's)."""
+
+
+class CommandError(ValueError):
+    """A mistake in the grading command (a path that does not exist): said in one line, nothing graded."""
+
+
+STEPS = ("build", "liberty", "drc", "lvs", "extract", "function", "simulate", "tables")   # in grading order
 
 
 @dataclass
@@ -60,25 +80,59 @@ class Report:
     bands: dict = field(default_factory=dict)
     seconds: float = 0.0
     runs: dict = field(default_factory=dict)     # external tool runs by tool: the grading's cost by count
+    error: str = ""                              # set when the grading could not run (no score given)
 
     def text(self) -> str:
         lines = [f"lab {self.lab}, cell {self.cell or '?'}, submission {self.submission}"]
         for s in self.steps:
-            lines.append(f"  {'pass' if s.ok else 'FAIL'}  {s.name:9s} {s.detail}  ({s.seconds:.1f} s)")
+            first, *more = s.detail.splitlines() or [""]
+            lines.append(f"  {'pass' if s.ok else 'FAIL'}  {s.name:9s} {first}  ({s.seconds:.1f} s)")
+            lines += [f"{'':17s}{line}" for line in more]
         for name, b in self.bands.items():
             lines.append(f"  band  {name:9s} {b['value']} -> {b['fraction']:.2f} x {b['weight']:g}")
-        if self.reasons:
-            lines.append("  reason: " + "; ".join(self.reasons))
+        if self.error:
+            lines.append(f"  NOT GRADED: {self.error}")
         lines.append("  runs: " + ", ".join(f"{tool} {n}" for tool, n in self.runs.items()))
         lines.append(f"score {self.score:g} / {self.max_score:g}   ({self.seconds:.0f} s)")
         return "\n".join(lines)
 
+    def line(self) -> str:
+        """One line: what a class listing shows as the grading finishes."""
+        if self.error:
+            return f"{self.submission}: NOT GRADED: {self.error.splitlines()[0]}"
+        failed = [s for s in self.steps if not s.ok]
+        why = f"  {failed[0].name}: {' | '.join(failed[0].detail.splitlines())}" if failed else ""
+        return f"{self.submission}: {self.cell or '?'} {self.score:g}/{self.max_score:g} ({self.seconds:.0f} s){why}"
+
+    def row(self) -> dict:
+        """The CSV row: the submission, cell, score, each step's result (pass, FAIL or empty: not
+        reached), the step that failed and why (every line of the reason, joined by ' | '), the
+        bands' values and the time."""
+        done = {s.name: s for s in self.steps}
+        failed = [s for s in self.steps if not s.ok]
+        row = {"submission": self.submission, "cell": self.cell, "graded": "no" if self.error else "yes",
+               "score": f"{self.score:g}", "max_score": f"{self.max_score:g}"}
+        row.update({step: ("pass" if done[step].ok else "FAIL") if step in done else "" for step in STEPS})
+        row["failed_step"] = failed[0].name if failed else ""
+        reason = self.error or (failed[0].detail if failed else "")
+        row["reason"] = " | ".join(line.strip() for line in reason.splitlines())
+        for band_name in ("area", "ck_q"):
+            row[band_name] = self.bands[band_name]["value"] if band_name in self.bands else ""
+        row["seconds"] = f"{self.seconds:.1f}"
+        return row
+
+
+CSV_COLUMNS = ("submission", "cell", "graded", "score", "max_score", *STEPS, "failed_step", "reason", "area",
+               "ck_q", "seconds")
+
 
 def read_grading(lab: Path) -> dict:
     path = Path(lab) / "grading.toml"
+    if not path.is_file():
+        raise GradingFileError(f"{path}: not found (a lab folder holds the grader's weights and bands there)")
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as exc:
         raise GradingFileError(f"{path}: {exc}") from exc
     for key in ("weights", "area", "ck_q", "liberty"):
         if key not in data:
@@ -101,10 +155,11 @@ def band(value: float, bands: list) -> float:
 
 # ---- the steps ------------------------------------------------------------------------------------
 def _cell_of(lab: Path, placement, wanted: str | None):
-    cells = {c.name: c for c in library.cells(lab.parent) if c.lab == lab.name}
+    cells = {c.name: c for c in library.lab_cells(lab)}
     name = wanted or placement.name
     if name not in cells:
-        raise Fail(f"the placement builds {name!r}, which is not a cell of {lab.name} ({', '.join(sorted(cells))})")
+        raise Fail(f"{placement.where}: the placement builds {name!r}, which is not a cell of {lab.name} "
+                   f"({', '.join(sorted(cells))})")
     return cells[name]
 
 
@@ -126,7 +181,7 @@ def step_build(submission: Path, lab: Path, scratch: Path, wanted):
     except Fail:
         raise
     except Exception as exc:   # a broken script, an unknown terminal, an unroutable net ...
-        raise Fail(f"build: {exc}") from exc
+        raise Fail(str(exc)) from exc
     gds = write_gds(layout.cell, scratch / "gds" / f"{info.name}.gds")
     return (info, layout, gds), f"{info.name}, {layout.width:.2f} um wide"
 
@@ -145,7 +200,10 @@ def step_lvs(gds: Path, info, scratch: Path):
 
     r = signoff.run_lvs(gds, info.name, info.schematic, scratch / "lvs", info.ports)
     if not r.match:
-        raise Fail("kit LVS against the reference schematic: mismatch: " + r.summary.splitlines()[0][:200])
+        # the summary's circuit line says only "NoMatch"; the lines under it name what differs
+        said = [line.strip() for line in r.summary.splitlines() if line.startswith(" ")]
+        raise Fail("\n".join(["kit LVS against the reference schematic: mismatch:",
+                               *(said or [r.summary.splitlines()[0]])]))
     copies = signoff.kit_copies(gds, info.name)
     if copies:
         raise Fail(f"the layout equals the kit's {', '.join(copies)} (XOR of Activ, GatPoly, Metal1)")
@@ -192,17 +250,19 @@ def _capture_arcs(kind: str) -> set:
 def step_liberty(paths: list, info):
     """The submitted Liberty file read, with a CK-to-Q arc for every edge the cell captures on."""
     if len(paths) > 1:
-        raise Fail(f"the submission has {len(paths)} Liberty files; give one")
+        raise Fail(f"the submission has {len(paths)} Liberty files ({', '.join(p.name for p in paths)}); give one")
     path = paths[0]
     from .views.liberty import LibertyError, parse_liberty
 
     try:
         lib = parse_liberty(path.read_text(errors="replace"))
-    except (OSError, LibertyError) as exc:
-        raise Fail(f"Liberty {path.name}: {exc}")
+    except OSError as exc:
+        raise Fail(f"{path}: {exc.strerror}") from exc
+    except LibertyError as exc:
+        raise Fail(f"{path}:{exc.line}: {exc.message}") from exc
     cells = lib.find("cell", info.name)
     if not cells:
-        raise Fail(f"Liberty {path.name} has no cell {info.name}")
+        raise Fail(f"{path}:{lib.line}: the library has no cell {info.name}")
     arcs = {}
     for pin in cells[0].find("pin", info.output):
         for t in pin.find("timing"):
@@ -210,15 +270,15 @@ def step_liberty(paths: list, info):
                 arcs[t.attrs.get("timing_type")] = t
     missing = sorted(_capture_arcs(info.function) - set(arcs))
     if missing:
-        raise Fail(f"Liberty {path.name}: no {' / '.join(missing)} arc from {info.clock} to {info.output} "
-                   f"(a {info.function} captures on {' and '.join(sorted(_capture_arcs(info.function)))})")
+        raise Fail(f"{path}:{cells[0].line}: cell {info.name} has no {' / '.join(missing)} arc from {info.clock} "
+                   f"to {info.output} (a {info.function} captures on {' and '.join(sorted(_capture_arcs(info.function)))})")
     return (path, arcs, info.clock), f"arcs {', '.join(sorted(arcs))}"
 
 
 def step_tables(liberty, ours, tolerance: float):
     """The submitted Liberty's delay tables against our simulation of the submitted cell (typ)."""
     from .characterize.core import table_at
-    from .views.liberty import table_values
+    from .views.liberty import LibertyError, table_values
 
     path, arcs, clock = liberty
     ref = {a.timing_type: a for a in ours.arcs if a.related_pin == clock}
@@ -229,8 +289,11 @@ def step_tables(liberty, ours, tolerance: float):
         for table in ("cell_rise", "cell_fall"):
             groups = t.find(table)
             if not groups:
-                raise Fail(f"Liberty {path.name}: {timing_type} arc has no {table}")
-            idx1, idx2, values = table_values(groups[0])
+                raise Fail(f"{path}:{t.line}: the {timing_type} arc has no {table}")
+            try:
+                idx1, idx2, values = table_values(groups[0])
+            except LibertyError as exc:
+                raise Fail(f"{path}:{exc.line}: {exc.message}") from exc
             mine = getattr(ref[timing_type], table)
             for i, slew in enumerate(idx1):
                 for j, load in enumerate(idx2):
@@ -238,7 +301,7 @@ def step_tables(liberty, ours, tolerance: float):
                     off = abs(values[i][j] - want) / want
                     worst = max(worst, off)
                     if off > tolerance:
-                        raise Fail(f"Liberty {path.name}: {timing_type} {table} at slew {slew} ns, load {load} pF "
+                        raise Fail(f"{path}:{groups[0].line}: {timing_type} {table} at slew {slew} ns, load {load} pF "
                                    f"is {values[i][j]:g} ns; the cell simulates {want:.4g} ns "
                                    f"({off:.0%} off, tolerance {tolerance:.0%})")
     return None, f"{', '.join(sorted(arcs))} tables within {worst:.1%} of the simulation"
@@ -294,10 +357,16 @@ def _timed(fn, *args):
     return True, value, round(time.monotonic() - t, 1)
 
 
+class _NotGraded(Exception):
+    """A step's tool failed (not the submission): the grading stops without a score."""
+
+
 def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | None = None) -> Report:
-    lab, submission = Path(lab).resolve(), Path(submission).resolve()
+    """Grade one submission. ``keep``: the run folder to keep (default: a scratch folder, removed).
+    A step whose tool fails (not the submission) sets ``Report.error`` and leaves no score."""
+    label, lab, submission = str(submission), Path(lab).resolve(), Path(submission).resolve()
     rules = read_grading(lab)
-    report = Report(lab.name, str(submission), max_score=float(sum(rules["weights"].values())))
+    report = Report(lab.name, label, max_score=float(sum(rules["weights"].values())))
     scratch = Path(tempfile.mkdtemp(prefix="avantlatch-grade-")) if keep is None else Path(keep)
     started = time.monotonic()
 
@@ -306,7 +375,8 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
         ok, value, seconds = outcome
         if not ok:
             if not isinstance(value, Fail):
-                raise value
+                report.error = f"{name}: {type(value).__name__}: {value}"
+                raise _NotGraded() from value
             report.steps.append(Step(name, False, str(value), seconds))
             report.reasons.append(str(value))
             raise value
@@ -342,8 +412,10 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
         if liberty:
             run("tables", step_tables, liberty, ours, float(rules["liberty"]["tolerance"]))
         step_bands(info, layout.width, ours, rules, report)
-    except Fail:
+    except (Fail, _NotGraded):
         report.score = 0.0
+    except Exception as exc:   # our own code or files (lib/ unreadable, say): not the submission's fault
+        report.score, report.error = 0.0, f"{type(exc).__name__}: {exc}"
     finally:
         report.seconds = round(time.monotonic() - started, 1)
         report.runs = tally.count_under(scratch)
@@ -352,19 +424,142 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
     return report
 
 
+# ---- a class ----------------------------------------------------------------------------------------
+def default_jobs() -> int:
+    """Gradings at once: each runs up to three tools side by side (DRC beside LVS, the function
+    check at two corners beside the simulation), so one grading per two cores, at most four."""
+    return max(1, min(4, len(os.sched_getaffinity(0)) // 2))
+
+
+def check_lab(lab: Path) -> list:
+    """The lab folder's cells, after its grading.toml is read; a CommandError names what is wrong."""
+    lab = Path(lab)
+    if not lab.is_dir():
+        known = ", ".join(p.parent.name for p in sorted(library.LABS.glob("*/grading.toml")))
+        raise CommandError(f"{lab}: no such lab folder (the labs under {library.LABS}: {known or 'none'})")
+    try:
+        read_grading(lab)
+        cells = library.lab_cells(lab)
+    except (GradingFileError, library.LibraryError) as exc:
+        raise CommandError(str(exc)) from exc
+    if not cells:
+        raise CommandError(f"{lab}: no cell folder (a folder holding cell.toml) in this lab folder")
+    return cells
+
+
+def submissions(paths) -> list[Path]:
+    """The submission folders the command names: a folder holding place.py (or holding no folder:
+    a submission with nothing in it scores 0, with the reason) is one; any other folder is a class,
+    and every folder under it that is not hidden is one. A path that does not exist is a CommandError."""
+    found = []
+    for path in map(Path, paths):
+        if not path.exists():
+            raise CommandError(f"{path}: no such submission folder")
+        if not path.is_dir():
+            raise CommandError(f"{path}: not a folder (a submission is a folder holding place.py and nets.txt)")
+        inner = sorted(p for p in path.iterdir() if p.is_dir() and not p.name.startswith((".", "_")))
+        found += [path] if (path / "place.py").exists() or not inner else inner
+    seen: dict = {}
+    for path in found:
+        if path.resolve() in seen:
+            raise CommandError(f"{path}: given twice (also as {seen[path.resolve()]})")
+        seen[path.resolve()] = path
+    return found
+
+
+def output_path(path: Path, option: str) -> Path:
+    """A file the command is to write: its folder must exist (a CommandError says so before anything
+    is graded, instead of losing the result at the end)."""
+    path = Path(path)
+    if path.is_dir():
+        raise CommandError(f"{option} {path}: is a folder; give a file name")
+    if not path.parent.is_dir():
+        raise CommandError(f"{option} {path}: folder {path.parent} does not exist")
+    return path
+
+
+def _write_atomic(path: Path, text: str) -> None:
+    """The whole file or none of it: written beside the target and renamed over it."""
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    with os.fdopen(fd, "w", newline="") as out:
+        out.write(text)
+    os.replace(tmp, path)
+
+
+def csv_text(reports: list) -> str:
+    out = io.StringIO()
+    writer = csv.DictWriter(out, fieldnames=CSV_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for report in reports:
+        writer.writerow(report.row())
+    return out.getvalue()
+
+
+def grade_class(lab: Path, folders: list, jobs: int = 1, cell: str | None = None, keep: Path | None = None,
+                done=None) -> list:
+    """Grade every submission folder, ``jobs`` at a time, each in its own run folder (under
+    ``keep``, kept, when given); ``done(report, finished)`` is called as each finishes, in
+    the calling thread. Reports come back in the order of ``folders``."""
+    def one(i, folder):
+        run = None if keep is None else Path(keep) / f"{i:03d}_{Path(folder).name}"
+        return grade(lab, folder, cell, run)
+
+    reports: dict = {}
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        futures = {pool.submit(one, i, folder): i for i, folder in enumerate(folders)}
+        for future in as_completed(futures):
+            reports[futures[future]] = future.result()
+            if done:
+                done(reports[futures[future]], [reports[i] for i in sorted(reports)])
+    return [reports[i] for i in range(len(folders))]
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="grade a lab submission")
-    ap.add_argument("lab", type=Path)
-    ap.add_argument("submission", type=Path)
+    ap = argparse.ArgumentParser(prog="python -m avantlatch.grade",
+                                 description="grade lab submissions (folders holding place.py and nets.txt, "
+                                             "or folders of them) into a CSV")
+    ap.add_argument("lab", type=Path, help="the lab folder (labs/<lab>)")
+    ap.add_argument("submissions", type=Path, nargs="+", metavar="SUBMISSION",
+                    help="a submission folder, or a folder of submission folders")
     ap.add_argument("--cell", help="the lab cell to grade against (default: the one the placement names)")
-    ap.add_argument("--json", type=Path, help="write the result here as JSON")
-    ap.add_argument("--keep", type=Path, help="keep the scratch files in this folder")
+    ap.add_argument("--jobs", type=int, default=default_jobs(),
+                    help=f"gradings at once (default here: {default_jobs()}, one per two cores, at most 4)")
+    ap.add_argument("--csv", type=Path, help="the CSV to write (default: grades_<lab>.csv here)")
+    ap.add_argument("--json", type=Path, help="also write every report, in full, as a JSON list")
+    ap.add_argument("--keep", type=Path, help="keep each grading's run folder under this folder")
     args = ap.parse_args(argv)
-    report = grade(args.lab, args.submission, args.cell, args.keep)
-    print(report.text())
-    if args.json:
-        args.json.write_text(json.dumps(asdict(report), indent=1) + "\n")
-    return 0
+    try:
+        check_lab(args.lab)
+        folders = submissions(args.submissions)
+        csv_path = output_path(args.csv or Path(f"grades_{args.lab.resolve().name}.csv"), "--csv")
+        json_path = output_path(args.json, "--json") if args.json else None
+        if args.jobs < 1:
+            raise CommandError(f"--jobs {args.jobs}: give at least 1")
+        if args.keep and args.keep.exists() and not args.keep.is_dir():
+            raise CommandError(f"--keep {args.keep}: not a folder")
+    except CommandError as exc:
+        print(f"grade: {exc}", file=sys.stderr)
+        return 2
+    if args.keep:
+        args.keep.mkdir(parents=True, exist_ok=True)
+    lock = threading.Lock()
+
+    def done(report, finished):
+        with lock:
+            print(report.text() if len(folders) == 1 else f"[{len(finished)}/{len(folders)}] {report.line()}",
+                  flush=True)
+            _write_atomic(csv_path, csv_text(finished))
+
+    reports = grade_class(args.lab, folders, args.jobs, args.cell, args.keep, done)
+    _write_atomic(csv_path, csv_text(reports))
+    if json_path:
+        _write_atomic(json_path, json.dumps([asdict(r) for r in reports], indent=1) + "\n")
+    broken = [r for r in reports if r.error]
+    print(f"graded {len(reports) - len(broken)} of {len(reports)} submissions; CSV {csv_path}"
+          + (f"; JSON {json_path}" if json_path else ""), flush=True)
+    for r in broken:
+        print(f"grade: could not grade {r.submission}: {r.error.splitlines()[0]}", file=sys.stderr)
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

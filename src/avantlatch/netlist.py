@@ -39,6 +39,7 @@ class RouterNetlist:
     path: Path
     nets: dict[str, Net] = field(default_factory=dict)
     pins: dict[str, str] = field(default_factory=dict)      # name -> direction
+    pin_where: dict[str, str] = field(default_factory=dict)  # name -> "file:line" of its 'pin' line
 
     def net_of(self) -> dict[tuple[str, str], str]:
         return {term: net.name for net in self.nets.values() for term in net.terminals}
@@ -64,6 +65,7 @@ def read_router_netlist(path: Path) -> RouterNetlist:
             if line[1] in SUPPLIES:
                 raise NetlistError(f"{where}: {line[1]} is a supply, not a signal pin")
             result.pins[line[1]] = line[2]
+            result.pin_where[line[1]] = where
         elif keyword == "net":
             if len(line) < 3:
                 raise NetlistError(f"{where}: expected 'net <name> <device>.<g|s|d> ...'")
@@ -85,7 +87,7 @@ def read_router_netlist(path: Path) -> RouterNetlist:
             raise NetlistError(f"{where}: unknown statement {keyword!r} (expected 'pin' or 'net')")
     for pin in result.pins:
         if pin not in result.nets:
-            raise NetlistError(f"{path}: pin {pin} has no net")
+            raise NetlistError(f"{result.pin_where[pin]}: pin {pin} has no net")
     if not result.nets:
         raise NetlistError(f"{path}: no nets")
     return result

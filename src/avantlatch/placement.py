@@ -18,7 +18,7 @@ net list, never from here.
 """
 from __future__ import annotations
 
-import inspect
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -40,7 +40,7 @@ class Device:
     l: float             # gate length, um
     fingers: int
     flip: bool           # False: source on the left of the first finger
-    where: str           # "file:line" of the placement call
+    where: str           # "file:line" of the placement call (the script's path as it was run)
 
     @property
     def side(self) -> str:
@@ -64,11 +64,22 @@ class Device:
         return "sg13_lv_nmos" if self.kind == "nmos" else "sg13_lv_pmos"
 
 
+def _caller(depth: int) -> str:
+    """'file:line' of the placement script's call ``depth`` frames up."""
+    frame = sys._getframe(depth)
+    return f"{frame.f_code.co_filename}:{frame.f_lineno}"
+
+
 @dataclass
 class Placement:
     name: str
     devices: list[Device] = field(default_factory=list)
     width: float | None = None   # optional: ask for a wider cell than the devices need
+    where: str = ""              # "file:line" of the Placement(...) call: width and name errors point there
+
+    def __post_init__(self):
+        if not self.where:
+            self.where = _caller(3)   # _caller, __post_init__, __init__, the script
 
     def nmos(self, name, gate, w, l=None, fingers=1, flip=False):
         return self._add(name, "nmos", gate, w, l, fingers, flip)
@@ -77,8 +88,7 @@ class Placement:
         return self._add(name, "pmos", gate, w, l, fingers, flip)
 
     def _add(self, name, kind, gate, w, l, fingers, flip):
-        frame = inspect.stack()[2]
-        where = f"{Path(frame.filename).name}:{frame.lineno}"
+        where = _caller(3)   # _caller, _add, nmos or pmos, the script
         dev = Device(str(name), kind, int(gate), float(w), float(l or rule("Gat.a")), int(fingers), bool(flip), where)
         self.devices.append(dev)
         return dev
@@ -100,16 +110,16 @@ class Placement:
             return need
         sites = self.width / kit.SITE_WIDTH
         if abs(sites - round(sites)) > 1e-6:
-            raise PlacementError(f"{self.name}: width {self.width} um is not a whole number of "
+            raise PlacementError(f"{self.where}: {self.name}: width {self.width} um is not a whole number of "
                                  f"{kit.SITE_WIDTH} um sites")
         if self.width + 1e-9 < need:
-            raise PlacementError(f"{self.name}: width {self.width} um is less than the {need} um the devices need")
+            raise PlacementError(f"{self.where}: {self.name}: width {self.width} um is less than the {need} um the devices need")
         return self.width
 
     def check(self) -> None:
         """Every rule a placement must meet before nets are bound; raises PlacementError."""
         if not self.devices:
-            raise PlacementError(f"{self.name}: the placement has no devices")
+            raise PlacementError(f"{self.where}: {self.name}: the placement has no devices")
         names = set()
         gates: dict[tuple[str, int], Device] = {}
         for dev in self.devices:
@@ -173,6 +183,8 @@ def load_placement(script: Path) -> Placement:
     except Exception as exc:  # a broken student script: say where
         frames = [f for f in traceback.extract_tb(exc.__traceback__) if Path(f.filename).resolve() == script.resolve()]
         line = frames[-1].lineno if frames else "?"
+        if isinstance(exc, SyntaxError) and exc.filename and Path(exc.filename).resolve() == script.resolve():
+            line = exc.lineno        # never ran: the parser knows the line, the traceback does not
         raise PlacementError(f"{script}:{line}: placement script raised {type(exc).__name__}: {exc}") from exc
     if not isinstance(result, Placement):
         raise PlacementError(f"{script}: place() returned {type(result).__name__}, not a Placement")
@@ -189,7 +201,7 @@ def to_json(placement: Placement) -> str:
     import json
     from dataclasses import asdict
 
-    return json.dumps({"name": placement.name, "width": placement.width,
+    return json.dumps({"name": placement.name, "width": placement.width, "where": placement.where,
                        "devices": [asdict(d) for d in placement.devices]})
 
 
@@ -197,7 +209,7 @@ def from_json(text: str) -> Placement:
     import json
 
     data = json.loads(text)
-    p = Placement(str(data["name"]), [Device(**d) for d in data["devices"]], data.get("width"))
+    p = Placement(str(data["name"]), [Device(**d) for d in data["devices"]], data.get("width"), str(data["where"]))
     p.check()
     return p
 

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import gdstk
 
-from avantlatch import kit, tally
+from avantlatch import kit, lvs_explain, tally
 
 LVSDB_READER = Path(__file__).with_name("lvsdb_reader.py")
 BATCH_GAP = 10.0  # um between cells batched into one DRC run: far beyond any rule's reach
@@ -431,8 +431,9 @@ def _pin_name_errors(report: dict, topcell: str) -> list[str]:
             if p["layout"] is None:
                 errors.append(f"  pin {p['schematic']}: the schematic's pin has no pin in the layout")
             elif p["layout"].lower() != p["schematic"].lower():
-                errors.append(f"  pin {p['layout']} <-> {p['schematic']}: paired with another name")
-    return errors
+                errors.append(f"  pin {p['schematic']}: the layout names it {p['layout']} (the same net, "
+                              f"another name)")
+    return sorted(errors)
 
 
 def port_order_errors(report: dict, topcell: str, ports) -> list[str]:
@@ -453,15 +454,17 @@ def port_order_errors(report: dict, topcell: str, ports) -> list[str]:
 
 
 def _summary(report: dict) -> str:
+    """Each circuit pair's verdict, then what differs: in words (lvs_explain) where the reader wrote
+    the two netlists, and otherwise (or where the words find nothing) the deck's unmatched pairs."""
     lines = []
     for c in report["circuits"]:
         lines.append(f"circuit {c['layout']} <-> {c['schematic']}: {c['status']}")
-        for kind in ("pins", "nets", "devices", "subcircuits"):
-            for p in c[kind]:
-                if p["status"] == "Match":
-                    continue
-                lines.append(f"  {kind[:-1]} {p['layout']} <-> {p['schematic']}: {p['status']}"
-                             + (f" ({p['detail']})" if p.get("detail") else ""))
+        said = lvs_explain.explain(c["netlists"]) if c.get("netlists") else []
+        if not said:
+            said = [f"{kind[:-1]} {p['layout']} <-> {p['schematic']}: {p['status']}"
+                    + (f" ({p['detail']})" if p.get("detail") else "")
+                    for kind in ("pins", "nets", "devices", "subcircuits") for p in c[kind] if p["status"] != "Match"]
+        lines += [f"  {line}" for line in said]
     if not report["circuits"]:
         lines.append("no circuit pairs in the lvsdb (nothing was compared)")
     return "\n".join(lines)

@@ -110,42 +110,61 @@ class Group:
     args: list                 # e.g. ["al_dlat_tg_1"]
     attrs: dict = field(default_factory=dict)     # simple and complex attributes: name -> value(s)
     groups: list = field(default_factory=list)
+    line: int = 0              # the line of the text where the group starts (1 = the first)
 
     def find(self, kind: str, name: str | None = None) -> list["Group"]:
         return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
 
 
 class LibertyError(ValueError):
-    pass
+    """Text that is not Liberty, found on ``line``; the message starts with it."""
+
+    def __init__(self, line: int, message: str):
+        super().__init__(f"line {line}: {message}")
+        self.line, self.message = line, message
 
 
-_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
+_TOKEN = re.compile(r'(?:\s|\\\n)*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"\\]+))', re.S)
 
 
 def _tokens(text: str):
-    text = text.replace("\\\n", " ")
-    pos = 0
+    """(token, line) pairs. A backslash before a newline continues the line: it separates tokens,
+    and inside a quoted string it is dropped."""
+    pos, line = 0, 1
     while pos < len(text):
         m = _TOKEN.match(text, pos)
         if not m or m.end() == pos:
-            if text[pos:].strip():
-                raise LibertyError(f"cannot read Liberty near {text[pos:pos + 40]!r}")
+            rest = text[pos:]
+            if rest.strip():
+                skipped = len(rest) - len(rest.lstrip())
+                line += text.count("\n", pos, pos + skipped)
+                raise LibertyError(line, f"cannot read Liberty near {rest.lstrip()[:40]!r}")
             return
+        start = next(m.start(k) for k in range(1, 5) if m.group(k) is not None)
+        token_line = line + text.count("\n", pos, start)
+        line = token_line + text.count("\n", start, m.end())
         pos = m.end()
         if m.group(1):
             continue
-        yield m.group(2)[1:-1] if m.group(2) is not None else (m.group(3) or m.group(4))
+        if m.group(2) is not None:
+            yield m.group(2)[1:-1].replace("\\\n", ""), token_line
+        else:
+            yield m.group(3) or m.group(4), token_line
 
 
 def parse_liberty(text: str) -> Group:
-    """The group tree of a Liberty text (enough of the syntax for cells, pins and tables)."""
-    tokens = list(_tokens(text))
+    """The group tree of a Liberty text (enough of the syntax for cells, pins and tables); each
+    group knows its line, and an error names the line."""
+    pairs = list(_tokens(text))
+    tokens = [t for t, _ in pairs]
+    lines = [n for _, n in pairs]
     pos = 0
+    opened: list = []          # groups not yet closed, for the error at the end of the text
 
     def group_body(g: Group):
         nonlocal pos
         while pos < len(tokens) and tokens[pos] != "}":
-            name = tokens[pos]
+            name, at = tokens[pos], lines[pos]
             pos += 1
             if tokens[pos] == ":":
                 value = tokens[pos + 1]
@@ -163,8 +182,12 @@ def parse_liberty(text: str) -> Group:
                 pos += 1
                 if pos < len(tokens) and tokens[pos] == "{":
                     pos += 1
-                    child = Group(name, args)
+                    child = Group(name, args, line=at)
+                    opened.append(child)
                     group_body(child)
+                    if pos >= len(tokens):
+                        raise IndexError(pos)
+                    opened.pop()
                     pos += 1   # "}"
                     g.groups.append(child)
                 else:
@@ -173,26 +196,41 @@ def parse_liberty(text: str) -> Group:
                     g.attrs.setdefault(name, []).append(args) if name not in ("index_1", "index_2", "values") \
                         else g.attrs.__setitem__(name, args)
             else:
-                raise LibertyError(f"unexpected {tokens[pos]!r} after {name!r}")
+                raise LibertyError(lines[pos], f"unexpected {tokens[pos]!r} after {name!r}")
 
     root = Group("root", [])
     try:
         group_body(root)
     except IndexError as exc:
-        raise LibertyError("Liberty text ends inside a group") from exc
+        if opened:     # the innermost group left open is where the missing '}' belongs
+            raise LibertyError(opened[-1].line, f"the text ends inside this {opened[-1].kind} group "
+                                                f"(a '}}' is missing)") from exc
+        raise LibertyError(lines[-1] if lines else 1, "the text ends inside a statement") from exc
+    if pos < len(tokens):
+        raise LibertyError(lines[pos], "a '}' that closes no group")
     libs = root.find("library")
     if len(libs) != 1:
-        raise LibertyError("expected one library group")
+        raise LibertyError(1, f"expected one library group, found {len(libs)}")
     return libs[0]
 
 
 def table_values(table: Group) -> tuple[list[float], list[float], list[list[float]]]:
-    """(index_1, index_2, values) of a table group, as numbers."""
-    def floats(s):
-        return [float(v) for v in s.replace(" ", "").split(",") if v]
-    idx1 = floats(table.attrs.get("index_1", [""])[0])
-    idx2 = floats(table.attrs.get("index_2", [""])[0])
-    rows = [floats(r) for r in table.attrs.get("values", [])]
+    """(index_1, index_2, values) of a table group, as numbers; a LibertyError (at the table's line)
+    for a word that is not a number or a values block whose shape is not that of its indices."""
+    def floats(s, what):
+        try:
+            return [float(v) for v in s.replace(" ", "").split(",") if v]
+        except ValueError as exc:
+            raise LibertyError(table.line, f"{table.kind} {what}: {exc}") from exc
+    idx1 = floats(table.attrs.get("index_1", [""])[0], "index_1")
+    idx2 = floats(table.attrs.get("index_2", [""])[0], "index_2")
+    rows = [floats(r, "values") for r in table.attrs.get("values", [])]
+    shape = [len(r) for r in rows]
+    # two indices: a row per index_1 entry of one value per index_2 entry; index_1 alone: one row
+    want = [len(idx2)] * len(idx1) if idx2 else [len(idx1)] if idx1 else shape
+    if shape != want:
+        raise LibertyError(table.line, f"{table.kind}: values of {len(rows)} rows of {sorted(set(shape))} for "
+                                       f"{len(idx1)} index_1 by {len(idx2)} index_2 entries")
     return idx1, idx2, rows
 
 

@@ -84,6 +84,8 @@ of `requirements.lock`.
 | `src/avantlatch/router.py` | the channel router (networkx grid over the declared Metal1/Metal2 tracks) |
 | `src/avantlatch/build.py` | placement + net list -> routed GDS (`python -m avantlatch.build <cell folder>`) |
 | `src/avantlatch/signoff.py`, `abutment.py`, `gallery.py` | kit DRC (batched), the kit's Magic DRC deck, kit LVS with the port order, the abutment array, the primitive gallery |
+| `src/avantlatch/lvs_explain.py`, `lvsdb_reader.py` | the lvsdb read (under the klayout Python) and what an LVS mismatch is, in words |
+| `src/avantlatch/grade.py` | the grader: one submission or a class into a CSV (`python -m avantlatch.grade`) |
 | `src/avantlatch/pex.py` | Magic RC extraction, run so that it repeats exactly (no address randomization, fixed environment; its parasitics then sorted) |
 | `src/avantlatch/characterize/` | ngspice benches: NLDM tables, setup/hold, power, toggle rate, function check; the kit reference cells, among them a DET built of kit cells (`core.KIT_DET`) |
 | `src/avantlatch/sizing.py` | a lab's sizing study: candidate schematics with the wiring of the last extraction, simulated with the library's benches; the front of data rate against energy per bit |
@@ -115,6 +117,35 @@ our cells abut the kit's `sg13g2_stdcell` cells.
 A broken placement script, a net list naming an unknown terminal, a device outside the cell or a
 net the router cannot connect gives an error naming the file and line or the net, a non-zero exit,
 and no GDS.
+
+## Grading a class
+
+    .venv/bin/python -m avantlatch.grade labs/lab1_latch submissions/lab1 --csv lab1.csv --json lab1.json
+
+grades each submission folder (a student's `place.py` and `nets.txt` for one cell of the lab, and
+optionally a Liberty file) against the lab's reference schematic; `submissions/lab1` may be one
+submission or a folder of them (every folder under it that is not hidden), and several may be
+given. Each grading has its own run folder (`--keep DIR` keeps them), `--jobs` run at once (default:
+one per two cores, at most four), and one line is printed per submission as it finishes. The CSV
+(default `grades_<lab>.csv`) holds one row per submission: `submission, cell, graded, score,
+max_score`, one column per step (`build, liberty, drc, lvs, extract, function, simulate, tables`:
+`pass`, `FAIL` or empty when not reached), `failed_step`, `reason` (every line of the reason,
+joined by ` | `), the `area` and `ck_q` ratios that earned the bands, and `seconds`; `--json`
+writes the full reports. What each step checks and how it scores is in each lab's handout.
+
+A failed LVS names what differs, read from the lvsdb the kit's deck writes
+(`src/avantlatch/lvs_explain.py`): a pin the layout names otherwise, a net split into several (with
+the device terminals on each piece) or several joined, a device whose W or L differs (the
+schematic's value, then the layout's), a device on one side only. The library's own sign-off
+(`reports/signoff.md`) gives the same messages. A build error names the file and line of
+`place.py` or `nets.txt` it comes from (a syntax error included).
+
+Exit status: 0 when every grading ran, whatever the scores; 1 when one could not run (a tool
+missing or broken: its row has `graded` = `no` and the reason, and a line on stderr names it); 2 for
+a mistake in the command (a lab folder, a submission or an output folder that does not exist),
+said in one line before anything is graded or written. `tests/test_grade.py` grades the project's
+own cases (`tests/cases/class_lab<n>/`, described in `tests/README.md`) this way, one command per
+lab.
 
 ## The demonstration block
 

@@ -56,6 +56,39 @@ deck passes: with the only gate contact under an input's label removed, the inpu
 gone from the layout and KLayout still reports a match (found by the `gate_contact` fault on
 `al_detff_tglm_1`).
 
+## The graders' cases
+
+`tests/test_grade.py` grades one class per lab with the grading command, from the repository root,
+as an instructor runs it: `python -m avantlatch.grade labs/<lab> <class folder> --jobs N --csv ...
+--json ...`. The class folder is assembled at test time from `tests/cases/class_lab<n>/`: a case
+folder is a submission as it stands, or holds `reference.patch`, a change that the test applies
+(`git apply`) to a copy of the lab's reference `place.py` and `nets.txt`, so that the case follows
+the reference; each patch says in its first lines what it changes and whether it is a deliberate
+test bug. Beside them the test writes, from the lab folders and `lib/`: `reference` (the lab's own
+cell: 100), `liberty_good` (the reference with its committed Liberty: 100), `liberty_halved` (every
+delay halved: 0 at `tables`) and `liberty_det_rising_only` (no falling-edge arc: 0 at `liberty`).
+
+| case | what it is | graded |
+|---|---|---|
+| `class_lab1/larger`, `class_lab2/larger`, `class_lab3/larger`, `class_lab4/larger` (patches) | the reference, wider: legal | full function marks, the area band its width earns |
+| `class_lab1/open_net` (patch) | net X cut in two in `nets.txt` | 0 at `lvs`: "net X: split in the layout into 2 nets (X holds ...; X2 holds MN_I1.G, ...)" |
+| `class_lab1/pin_renamed` (patch) | pin D named DATA in `nets.txt` | 0 at `lvs`: "pin D: the layout names it DATA" |
+| `class_lab1/resized` (patch) | MN_I1 0.54 um wide where the schematic has 0.42 um | 0 at `lvs`: "device MN_I1 (sg13_lv_nmos): W 0.42 um in the schematic, 0.54 um in the layout" |
+| `class_lab1/syntax_error` (patch) | a bracket of the reference's `place.py` left open on line 20 | 0 at `build`, naming `place.py:20` |
+| `class_lab1/offgrid_width` (patch) | a width off the 0.48 um site grid | 0 at `build`, naming the line of `Placement(...)` |
+| `class_lab1/kit_copy` | a script that swaps the generator's drawing for the kit's latch (it runs in its own process and hands back no devices) | 0 at `build` |
+| `class_lab2/d_clk_swapped` (patch) | D and CLK exchanged in `nets.txt` | 0 at `lvs`, naming both pins |
+| `class_lab4/feedback_cut` (patch) | the SNP-to-M4 feedback cut: M4's gate moved from SNP to DBP in `nets.txt` | 0 at `lvs`: "net DBP and SNP: wired otherwise in the layout: M4.G is on DBP where the schematic has it on SNP" |
+
+Each class's CSV has a row per submission whose score and step results are the report's, and
+the command exits 0. `tests/test_grade_command.py` holds what needs no finished grading: each
+mistake in the command (a lab folder without `grading.toml` or not there, a submission that is not
+there, is a file or is given twice, an output folder that is not there, `--jobs 0`) is one line and
+exit 2 with nothing written; a grading whose tool is missing (`PYTHON_EXE` pointing nowhere) is a row
+with `graded` = `no` and exit 1. `tests/test_lvs_explain.py` holds the LVS words on written
+cross-references: split, joined, a terminal moved, sizes (schematic value first, in both orders),
+class, a device on one side only.
+
 ## Rules the check keeps
 
 Nothing is skipped, no assert hides behind an `if`, no test asserts a time, randomness is seeded

@@ -86,8 +86,9 @@ are in `reports/signoff.md` and `reports/figures.md`.
 
 Your folder holds your `place.py` and `nets.txt` (and, if you like, your own Liberty file `*.lib`
 for the cell). The grader runs your script in a process of its own, draws and routes the cell with
-our generator in a scratch folder, and trusts nothing your folder says about itself. Any failed
-step scores 0, with the reason:
+our generator in a scratch folder, and trusts nothing your folder says about itself. It prints the
+report and writes it as a row of `grades_<lab>.csv` (in full, with `--json`). Any failed step scores
+0, with the reason:
 
 1. build: your placement script and the router (a script that raises, a net the router cannot
    connect, a width off the 0.48 um site grid: 0);
@@ -95,10 +96,12 @@ step scores 0, with the reason:
 3. the kit's DRC (`run_drc.py --no_density`): any error gives 0;
 4. the kit's LVS against this lab's reference schematic (the `<cell>.spice` of the lab's own cell
    folder; a submission holds no schematic, so your placement and net list must build the reference
-   cell's devices and nets), then a KLayout XOR of Activ, GatPoly and Metal1 against every kit
+   cell's devices and nets; a mismatch is named: a pin the layout names otherwise, a net split or
+   joined with the device terminals on each piece, a device whose W or L differs with both values),
+   then a KLayout XOR of Activ, GatPoly and Metal1 against every kit
    cell: a layout equal to a kit cell gives 0. `tests/test_ci_damage.py` shows the XOR finding a
    kit inverter saved under another name. The committed copy case,
-   `tests/cases/grade_lab1_kit_copy`, never reaches this step: its placement script swaps the
+   `tests/cases/class_lab1/kit_copy`, never reaches this step: its placement script swaps the
    generator's drawing for the kit's `sg13g2_dlhq_1`, but the script runs in a process of its own
    that hands back only devices, so the swap never reaches the layout, and the case scores 0 at
    the build step ("the placement has no devices");
@@ -120,4 +123,4 @@ LVS, one KLayout XOR, one Magic extraction, one Icarus run per corner, and 3 ngs
 function check at typ and slow beside the CK-to-Q run), or 9 with a submitted Liberty (its typ
 tables). The time each test case took is in `reports/ci.md` (`make ci-report`, on the commit that
 file names; no test regenerates it).
-`make test` grades the test cases in `tests/cases/grade_lab1_*` and the lab's own reference cell: the reference (100), a legal but larger cell, an open net, a width off the site grid, a placement script that swaps in the kit's latch (0 at the build step, as above), and a good and a halved Liberty.
+`make test` grades the test cases in `tests/cases/class_lab1/` and the lab's own reference cell (listed in `tests/README.md`): the reference (100), a legal but larger cell, an open net, a renamed pin, a resized device, a syntax error, a width off the site grid, a placement script that swaps in the kit's latch (0 at the build step, as above), and a good and a halved Liberty.

@@ -112,16 +112,16 @@ def explain(netlists: dict) -> list[str]:
                 continue
             wiring.add_edge(("s", snet), ("l", lnet))
             wiring.edges[("s", snet), ("l", lnet)].setdefault("terms", []).append(f"{name}.{st}")
+    def terms_on(node):
+        """Every terminal on one net of either side, whatever net it meets on the other."""
+        return [t for nbr in wiring[node] for t in wiring.edges[node, nbr]["terms"]]
+
     nets = []
     for part in nx.connected_components(wiring):
         s_nets = sorted((n for side, n in part if side == "s"), key=_natural)
         l_nets = sorted((n for side, n in part if side == "l"), key=_natural)
         if len(s_nets) == 1 and len(l_nets) == 1:
             continue
-
-        def terms_on(node):
-            return [t for nbr in wiring[node] for t in wiring.edges[node, nbr]["terms"]]
-
         if len(s_nets) == 1:
             pieces = "; ".join(_in_order((l, f"{_net(l)} holds {_terminal_list(terms_on(('l', l)))}") for l in l_nets))
             nets.append(f"net {s_nets[0]}: split in the layout into {len(l_nets)} nets ({pieces})")

@@ -10,7 +10,7 @@ only the pairs that are not a plain Match (so they stay short).
 
 "netlists" is written only for a circuit pair that does not match (it is null otherwise, so that a
 block's top circuit costs nothing): both sides' devices with their class, W, L, place and the net
-on each terminal, and every device and net pair, which is what signoff.explain_lvs reads to say
+on each terminal, and every device and net pair, which is what lvs_explain.explain reads to say
 which net is split or joined and which device differs.
 Standard library and klayout only: this file is not imported by the avantlatch package.
 """

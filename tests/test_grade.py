@@ -32,7 +32,8 @@ CLASSES = {"lab1_latch": "class_lab1", "lab2_tspc": "class_lab2", "lab3_det": "c
 
 # (lab, case) -> (expected score, the step that fails (None: none), reason pattern)
 EXPECTED = {
-    ("lab1_latch", "reference"): (100, None, None),
+    ("lab1_latch", "al_dlat_tg_1"): (100, None, None),          # in the hand-in, graded as its folder's name
+    ("lab1_latch", "al_dlat_c2mos_1"): (0, "build", r"^not handed in: no folder al_dlat_c2mos_1 in \S+/class/handin$"),
     ("lab1_latch", "larger"): (None, None, None),
     ("lab1_latch", "open_net"): (0, "lvs", r"^kit LVS against the reference schematic: mismatch:\nnet X: split in the "
                                            r"layout into 2 nets \(X holds MN_T1.S, MN_T2.D, MP_T1.S, MP_T2.D; "
@@ -41,7 +42,7 @@ EXPECTED = {
                                               r"names it DATA \(the same net, another name\)$"),
     ("lab1_latch", "resized"): (0, "lvs", r"^kit LVS against the reference schematic: mismatch:\ndevice MN_I1 "
                                           r"\(sg13_lv_nmos\): W 0.42 um in the schematic, 0.54 um in the layout$"),
-    ("lab1_latch", "syntax_error"): (0, "build", r"class/syntax_error/place.py:20: placement script raised "
+    ("lab1_latch", "syntax_error"): (0, "build", r"class/syntax_error/place.py:21: placement script raised "
                                                  r"SyntaxError: '\(' was never closed"),
     ("lab1_latch", "offgrid_width"): (0, "build", r"offgrid_width/place.py:\d+: al_dlat_tg_1: width \S+ um is not a "
                                                   r"whole number of 0.48 um sites"),
@@ -88,6 +89,9 @@ def halve_delays(lib: str) -> str:
 
 # The reference submissions are the lab's own reference cell (its place.py and nets.txt), copied
 # from the lab folder at test time, so that they always follow it.
+# Lab 1's reference comes as a student's hand-in: a folder holding the reference cell's folder, named
+# after it, and no folder for the lab's other cell (not handed in: 0); its lab score is their mean.
+HANDIN = {"lab1_latch": ("handin", "al_dlat_tg_1", "al_dlat_c2mos_1")}
 REFERENCE_CELLS = {"lab1_latch": "al_dlat_tg_1", "lab2_tspc": "al_dff_tspc_1", "lab3_det": "al_detff_tglm_1",
                    "lab4_sdet": "al_detff_stspc_1"}
 LIBERTY_CASES = {"liberty_good", "liberty_halved", "liberty_det_rising_only"}   # a reference with a Liberty
@@ -150,8 +154,11 @@ def grade_lab_class(lab: str, tmp: Path) -> dict:
     folder.mkdir(parents=True)
     for case in sorted((CASES / CLASSES[lab]).iterdir()):
         case_submission(lab, case, folder / case.name)
+    handin = HANDIN.get(lab)
+    if handin:
+        written_submission(lab, "reference", folder / handin[0] / handin[1])
     for (l, case) in EXPECTED:
-        if l == lab and not (CASES / CLASSES[lab] / case).is_dir():
+        if l == lab and not (CASES / CLASSES[lab] / case).is_dir() and not (handin and case in handin):
             written_submission(lab, case, folder / case)
     csv_path, json_path = tmp / f"{lab}.csv", tmp / f"{lab}.json"
     cmd = [sys.executable, "-m", "avantlatch.grade", f"labs/{lab}", str(folder),
@@ -162,7 +169,8 @@ def grade_lab_class(lab: str, tmp: Path) -> dict:
     rows = list(csv.DictReader(csv_path.read_text().splitlines())) if csv_path.exists() else []
     return {"cmd": cmd, "returncode": proc.returncode, "stdout": proc.stdout, "stderr": proc.stderr,
             "csv_header": csv_path.read_text().splitlines()[0] if csv_path.exists() else "",
-            "rows": rows, "reports": reports, "submissions": len(list(folder.iterdir()))}
+            "rows": rows, "reports": reports,
+            "submissions": len(list(folder.iterdir())) + (len(HANDIN[lab]) - 2 if lab in HANDIN else 0)}
 
 
 @pytest.fixture(scope="module")
@@ -223,6 +231,19 @@ def test_a_class_is_graded_into_a_csv(classes, lab):
         failed = [s for s in report.steps if not s.ok]
         assert row["failed_step"] == (failed[0].name if failed else "")
         assert row["reason"] == (" | ".join(failed[0].detail.splitlines()) if failed else ""), row
+
+
+@pytest.mark.parametrize("lab", sorted(HANDIN))
+def test_a_hand_in_is_graded_cell_by_cell_into_its_lab_score(classes, lab):
+    """The hand-in's cells are each a row, named after its folder, carrying the student's lab
+    score: the mean of the lab's cells, the one not handed in scoring 0."""
+    c = classes[lab]
+    name, *cells = HANDIN[lab]
+    mine = [r for r in c["rows"] if r["student"].endswith(f"/{name}")]
+    assert sorted(Path(r["submission"]).name for r in mine) == sorted(cells)
+    assert {r["lab_score"] for r in mine} == {"50"}, mine
+    assert re.search(rf"^\S+/{name}: lab score 50 / 100 \(the mean of al_dlat_c2mos_1 0, al_dlat_tg_1 100\)$",
+                     c["stdout"], re.M), c["stdout"]
 
 
 @pytest.mark.parametrize("case, named", [(("lab1_latch", "pin_renamed"), ("pin D", "DATA")),

@@ -98,6 +98,9 @@ def test_a_grading_whose_tool_is_missing_is_a_row_and_exit_1(tmp_path):
     assert rows["nothing_handed_in"]["reason"] == "the submission has no place.py"
 
 
+CELLS = ["al_dlat_c2mos_1", "al_dlat_tg_1"]
+
+
 def test_a_class_folder_is_the_folders_under_it(tmp_path):
     one = reference_copy(tmp_path / "class" / "b_student")
     two = reference_copy(tmp_path / "class" / "a_student")
@@ -105,9 +108,49 @@ def test_a_class_folder_is_the_folders_under_it(tmp_path):
     (tmp_path / "class" / "_scratch").mkdir()
     (tmp_path / "class" / "notes.txt").write_text("not a submission")
     alone = reference_copy(tmp_path / "alone")
-    assert grade.submissions([tmp_path / "class", alone]) == [two, one, alone]
+    assert grade.submissions([tmp_path / "class", alone], CELLS) == [grade.Submission(two), grade.Submission(one),
+                                                                     grade.Submission(alone)]
     (tmp_path / "class" / "place.py").write_text("")      # a folder with place.py is one submission
-    assert grade.submissions([tmp_path / "class"]) == [tmp_path / "class"]
+    assert grade.submissions([tmp_path / "class"], CELLS) == [grade.Submission(tmp_path / "class")]
+
+
+def test_a_hand_in_is_every_cell_of_the_lab_and_a_cell_folder_is_graded_as_its_name(tmp_path):
+    """A student's folder of cell folders is every cell of the lab, handed in or not; a folder named
+    after a cell is graded as that cell; a class of hand-ins is each of them."""
+    alice = tmp_path / "class" / "alice"
+    reference_copy(alice / "al_dlat_tg_1")
+    bob = tmp_path / "class" / "bob"
+    reference_copy(bob / "tg_latch")                     # named after no cell: bob handed in nothing
+    assert grade.submissions([alice], CELLS) == [grade.Submission(alice / c, str(alice), c) for c in CELLS]
+    assert grade.submissions([tmp_path / "class"], CELLS) == \
+        [grade.Submission(s / c, str(s), c) for s in (alice, bob) for c in CELLS]
+    lone = reference_copy(tmp_path / "al_dlat_tg_1")
+    assert grade.submissions([lone], CELLS) == [grade.Submission(lone, "", "al_dlat_tg_1")]
+
+
+def test_a_cell_not_handed_in_scores_zero_saying_so_and_the_lab_score_is_the_mean(tmp_path):
+    bob = tmp_path / "bob"
+    reference_copy(bob / "tg_latch")
+    report = grade.grade(ROOT / LAB, bob / "al_dlat_tg_1", "al_dlat_tg_1")   # named as given: absolute here
+    assert report.score == 0 and report.cell == "al_dlat_tg_1" and not report.error
+    assert [(s.name, s.ok) for s in report.steps] == [("build", False)]
+    assert report.steps[0].detail == f"not handed in: no folder al_dlat_tg_1 in {bob} (it holds tg_latch)"
+    done = [grade.Report("lab1_latch", f"x/{c}", cell=c, score=s, student="x") for c, s in (("a", 100.0), ("b", 50.0))]
+    assert grade.lab_scores(done, CELLS) == {"x": 75.0}
+    assert grade.lab_scores(done[:1], CELLS) == {}             # not every cell graded yet
+    done[1].error = "drc: KitError: no klayout"
+    assert grade.lab_scores(done, CELLS) == {}                 # a cell not graded: no lab score
+
+
+def test_a_placement_named_after_another_cell_fails_the_build(tmp_path):
+    """A folder named after al_dlat_c2mos_1 whose place.py builds al_dlat_tg_1 scores 0 at build,
+    naming the line of its Placement(...) and the name it must carry."""
+    folder = reference_copy(tmp_path / "al_dlat_c2mos_1")
+    report = grade.grade(ROOT / LAB, folder, "al_dlat_c2mos_1")
+    assert [(s.name, s.ok) for s in report.steps] == [("build", False)]
+    assert re.match(r"\S+/al_dlat_c2mos_1/place.py:6: Placement\('al_dlat_tg_1'\) in the submission for "
+                    r"al_dlat_c2mos_1: a cell's placement carries its name \(Placement\('al_dlat_c2mos_1'\)\)$",
+                    report.steps[0].detail), report.steps[0].detail
 
 
 def test_a_report_that_could_not_run_is_a_row_without_a_score():

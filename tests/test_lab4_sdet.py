@@ -41,6 +41,7 @@ from avantlatch.characterize.hold import static_hold
 from avantlatch.characterize.ngspice import Deck, Source, check_kit, prepare_rundir
 from avantlatch.netlist import read_schematic, simulation_netlist
 from avantlatch.views.figures import clock_gate_width, clock_load_of
+from avantlatch.views.handout import replace_section
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ["al_detff_stspc_1", "al_detff_stspc_2", "al_detff_stspc_4"]
@@ -165,15 +166,16 @@ def lab_sizing():
     return runpy.run_path(str(LAB / "sizing.py"))
 
 
-def test_sizing_section_is_the_study_s():
-    """The handout's "Sizing" section is what the committed study (sizing.json) renders, and it
-    names the point the study chooses."""
+def test_sizing_report_is_the_study_s():
+    """The study report's generated section (sizing.md, linked from the handout) is what the
+    committed study (sizing.json) renders, and it names the point the study chooses."""
     lab = lab_sizing()
     result = sizing.read_json(LAB / "sizing.json")
     label, why = lab["choose"](result)
-    readme = (LAB / "README.md").read_text()
-    assert sizing.replace_section(readme, "sizing", sizing.markdown(result, label, why)) == readme
-    assert f"The point built: **{label}**" in readme
+    report = (LAB / "sizing.md").read_text()
+    assert replace_section(report, "sizing", sizing.markdown(result, label, why)) == report
+    assert f"The point built: **{label}**" in report
+    assert "`sizing.md`" in (LAB / "README.md").read_text()
     front = sizing.pareto(sizing.points_of(result))
     assert {p.label for p in front} == set(result["front"]) and label in result["front"]
 

@@ -4,8 +4,8 @@ al_detff_stspc_1 (avantlatch.sizing says how).
 
     .venv/bin/python labs/lab4_sdet/sizing.py [--jobs N]
 
-Writes labs/lab4_sdet/sizing.json (every point, the hill climbs, the front) and the handout's
-"Sizing" section (README.md, between its sizing markers). Three topologies, each the paper's
+Writes labs/lab4_sdet/sizing.json (every point, the hill climbs, the front) and the study report
+labs/lab4_sdet/sizing.md (between its sizing markers). Three topologies, each the paper's
 section III (README.md, "Reconstruction") with or without an output stage after it:
 
 - ``paper36``: the tri-state stages M16-M18 / M34-M36 drive Q (36 devices, the text's count);
@@ -33,6 +33,7 @@ from avantlatch import sizing
 from avantlatch.kit import default_jobs
 from avantlatch.library import ROOT
 from avantlatch.sizing import Mos, fingers, width
+from avantlatch.views.handout import replace_section
 
 LAB = Path(__file__).resolve().parent
 CELL = "al_detff_stspc_1"
@@ -165,7 +166,7 @@ STUDY = sizing.Study(lab=LAB.name, cell=CELL, ports=PORTS, build=build, start=ST
 
 
 def choose(result: dict) -> tuple[str, str]:
-    """The point the lab builds, and why (the handout's words)."""
+    """The point the lab builds, and why (the words of sizing.md)."""
     points = sizing.points_of(result)
     ref = result["reference"]
     best = max(points, key=lambda p: sizing.merit(p, ref))
@@ -178,15 +179,15 @@ def choose(result: dict) -> tuple[str, str]:
 
 def write_section(result: dict) -> None:
     label, why = choose(result)
-    readme = LAB / "README.md"
-    readme.write_text(sizing.replace_section(readme.read_text(), "sizing", sizing.markdown(result, label, why)))
+    report = LAB / "sizing.md"
+    report.write_text(replace_section(report.read_text(), "sizing", sizing.markdown(result, label, why)))
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=default_jobs())
     ap.add_argument("--section-only", action="store_true",
-                    help="only rewrite the handout's section from the committed sizing.json")
+                    help="only rewrite sizing.md's generated section from the committed sizing.json")
     ap.add_argument("--extraction", type=Path, default=ROOT / "build" / "pex" / f"{CELL}_pex.spice",
                     help="the extraction whose wiring the study takes (make lib writes it)")
     args = ap.parse_args(argv)

@@ -415,7 +415,7 @@ def build_cell(folder: Path, out_dir: Path) -> tuple[Layout, Path]:
 
 def column_plan(folder: Path, per_line: int = 20) -> str:
     """The placement's column plan (what each column holds on each row: a diffusion column's
-    net, a gate column's device, '.' for nothing), the table a place.py docstring shows."""
+    net, a gate column's device, '.' for nothing), the table in the reference scripts' comments."""
     folder = Path(folder)
     placement = load_placement_isolated(folder / "place.py", guard=False)
     layout = plan(placement, read_router_netlist(folder / "nets.txt"))

@@ -401,6 +401,8 @@ def main(argv=None) -> int:
                     shutil.copy(f, info.folder / f.name)
         for f in [*result["reports"]["figures"], *result["faults"]["report"]]:
             shutil.copy(f, REPORTS / Path(f).name)
+        from .views import handout
+        handout.regenerate(REPORTS / "figures.json")     # the handouts' figures, from the reports just written
         bad = [n for n, r in result["signoff"]["drc"].items() if r["total"]] + \
               [f"{n} (Magic)" for n, r in result["signoff"]["magic_drc"].items() if r["total"]] + \
               [n for n, r in result["signoff"]["lvs"].items() if not r["match"]]

@@ -2,11 +2,18 @@
 
     python -m avantlatch.grade labs/lab4_sdet SUBMISSION... [--jobs N] [--csv grades.csv] [--json grades.json]
 
-A SUBMISSION is a folder shaped like the lab's cell folder: ``place.py`` and ``nets.txt``, and
-optionally the student's own Liberty file (``*.lib``) for the cell; or a folder of such folders (a
-class: every folder under it that is not hidden). Each submission is graded in its own run folder,
-``--jobs`` at a time; one line is printed per submission as it finishes, and the CSV (one row a
-submission: its score, each step's result, the reason, the time) is rewritten whole after each.
+A SUBMISSION is one of:
+- a cell folder, shaped like the lab's: ``place.py`` and ``nets.txt``, and optionally the student's
+  own Liberty file (``*.lib``) for the cell. Named after a cell of the lab, it is graded as that
+  cell (its ``Placement("...")`` must carry the same name); otherwise as the cell its placement names;
+- a student's hand-in: a folder holding one cell folder per cell of the lab, each named after its
+  cell. Every cell of the lab is graded (one not handed in scores 0, saying so) and the student's
+  lab score is the mean of the cells' scores;
+- a class: a folder of hand-ins or cell folders (every folder under it that is not hidden).
+
+Each cell is graded in its own run folder, ``--jobs`` at a time; one line is printed per cell as it
+finishes, and the CSV (one row a cell: its score, each step's result, the reason, the time, and for
+a hand-in the student's lab score) is rewritten whole after each. The lab scores are printed last.
 
 Nothing the submission says about itself is trusted: its placement script runs in a separate process
 that can only hand back devices; the layout is drawn and routed by our generator in a scratch folder
@@ -81,13 +88,19 @@ class Report:
     seconds: float = 0.0
     runs: dict = field(default_factory=dict)     # external tool runs by tool: the grading's cost by count
     error: str = ""                              # set when the grading could not run (no score given)
+    student: str = ""                            # the hand-in folder the cell folder is part of, if any
+    lab_score: str = ""                          # the student's lab score, once every cell is graded
 
-    def text(self) -> str:
-        lines = [f"lab {self.lab}, cell {self.cell or '?'}, submission {self.submission}"]
+    def step_lines(self) -> list[str]:
+        lines = []
         for s in self.steps:
             first, *more = s.detail.splitlines() or [""]
             lines.append(f"  {'pass' if s.ok else 'FAIL'}  {s.name:9s} {first}  ({s.seconds:.1f} s)")
             lines += [f"{'':17s}{line}" for line in more]
+        return lines
+
+    def text(self) -> str:
+        lines = [f"lab {self.lab}, cell {self.cell or '?'}, submission {self.submission}", *self.step_lines()]
         for name, b in self.bands.items():
             lines.append(f"  band  {name:9s} {b['value']} -> {b['fraction']:.2f} x {b['weight']:g}")
         if self.error:
@@ -110,8 +123,9 @@ class Report:
         bands' values and the time."""
         done = {s.name: s for s in self.steps}
         failed = [s for s in self.steps if not s.ok]
-        row = {"submission": self.submission, "cell": self.cell, "graded": "no" if self.error else "yes",
-               "score": f"{self.score:g}", "max_score": f"{self.max_score:g}"}
+        row = {"submission": self.submission, "student": self.student, "cell": self.cell,
+               "graded": "no" if self.error else "yes", "score": f"{self.score:g}", "max_score": f"{self.max_score:g}",
+               "lab_score": self.lab_score}
         row.update({step: ("pass" if done[step].ok else "FAIL") if step in done else "" for step in STEPS})
         row["failed_step"] = failed[0].name if failed else ""
         reason = self.error or (failed[0].detail if failed else "")
@@ -122,8 +136,8 @@ class Report:
         return row
 
 
-CSV_COLUMNS = ("submission", "cell", "graded", "score", "max_score", *STEPS, "failed_step", "reason", "area",
-               "ck_q", "seconds")
+CSV_COLUMNS = ("submission", "student", "cell", "graded", "score", "max_score", "lab_score", *STEPS, "failed_step",
+               "reason", "area", "ck_q", "seconds")
 
 
 def read_grading(lab: Path) -> dict:
@@ -155,7 +169,12 @@ def band(value: float, bands: list) -> float:
 
 # ---- the steps ------------------------------------------------------------------------------------
 def _cell_of(lab: Path, placement, wanted: str | None):
+    """The lab cell the submission is graded as: ``wanted`` (the folder's name or --cell) when
+    given, and then the placement must carry that name; else the one the placement names."""
     cells = {c.name: c for c in library.lab_cells(lab)}
+    if wanted and placement.name != wanted:
+        raise Fail(f"{placement.where}: Placement({placement.name!r}) in the submission for {wanted}: "
+                   f"a cell's placement carries its name (Placement({wanted!r}))")
     name = wanted or placement.name
     if name not in cells:
         raise Fail(f"{placement.where}: the placement builds {name!r}, which is not a cell of {lab.name} "
@@ -163,11 +182,16 @@ def _cell_of(lab: Path, placement, wanted: str | None):
     return cells[name]
 
 
-def step_build(submission: Path, lab: Path, scratch: Path, wanted):
+def step_build(submission: Path, lab: Path, scratch: Path, wanted, label: str = ""):
+    """``label``: the submission as the command named it (for the reason of a cell not handed in)."""
     from .build import plan, route, draw, write_gds
     from .netlist import read_router_netlist
     from .placement import load_placement_isolated
 
+    if not submission.is_dir():
+        held = sorted(p.name for p in submission.parent.iterdir() if p.is_dir() and not p.name.startswith((".", "_")))
+        raise Fail(f"not handed in: no folder {submission.name} in {Path(label or submission).parent}"
+                   + (f" (it holds {', '.join(held)})" if held else ""))
     for f in ("place.py", "nets.txt"):
         if not (submission / f).exists():
             raise Fail(f"the submission has no {f}")
@@ -361,12 +385,17 @@ class _NotGraded(Exception):
     """A step's tool failed (not the submission): the grading stops without a score."""
 
 
-def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | None = None) -> Report:
+CHECKS = STEPS[:STEPS.index("function") + 1]     # what the self-check runs (python -m avantlatch.check)
+
+
+def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | None = None,
+          checks_only: bool = False) -> Report:
     """Grade one submission. ``keep``: the run folder to keep (default: a scratch folder, removed).
-    A step whose tool fails (not the submission) sets ``Report.error`` and leaves no score."""
+    A step whose tool fails (not the submission) sets ``Report.error`` and leaves no score.
+    ``checks_only``: the self-check, the steps of CHECKS and no score."""
     label, lab, submission = str(submission), Path(lab).resolve(), Path(submission).resolve()
     rules = read_grading(lab)
-    report = Report(lab.name, label, max_score=float(sum(rules["weights"].values())))
+    report = Report(lab.name, label, cell=cell or "", max_score=float(sum(rules["weights"].values())))
     scratch = Path(tempfile.mkdtemp(prefix="avantlatch-grade-")) if keep is None else Path(keep)
     started = time.monotonic()
 
@@ -388,7 +417,7 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
         return record(name, _timed(fn, *args))
 
     try:
-        info, layout, gds = run("build", step_build, submission, lab, scratch, cell)
+        info, layout, gds = run("build", step_build, submission, lab, scratch, cell, label)
         report.cell = info.name
         libs = sorted(submission.glob("*.lib"))
         liberty = run("liberty", step_liberty, libs, info) if libs else None   # cheap: before the rest
@@ -402,12 +431,15 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
             if extracted[0] and lvs[0]:
                 spec = extracted[1][0]
                 function = pool.submit(_timed, step_function, spec, scratch)
-                simulate = _timed(step_simulate, spec, scratch, liberty is not None)
+                if not checks_only:
+                    simulate = _timed(step_simulate, spec, scratch, liberty is not None)
                 function = function.result()
             record("drc", drc.result())
             record("lvs", lvs)
             record("extract", extracted)
             record("function", function)
+            if checks_only:
+                return report
             ours = record("simulate", simulate)
         if liberty:
             run("tables", step_tables, liberty, ours, float(rules["liberty"]["tolerance"]))
@@ -447,24 +479,65 @@ def check_lab(lab: Path) -> list:
     return cells
 
 
-def submissions(paths) -> list[Path]:
-    """The submission folders the command names: a folder holding place.py (or holding no folder:
-    a submission with nothing in it scores 0, with the reason) is one; any other folder is a class,
-    and every folder under it that is not hidden is one. A path that does not exist is a CommandError."""
+@dataclass(frozen=True)
+class Submission:
+    """One cell to grade: its folder (which need not exist: a cell a student did not hand in), the
+    hand-in it is part of ('' for a cell folder given alone or in a class) and the lab cell it is
+    graded as (None: the one its placement names)."""
+    folder: Path
+    student: str = ""
+    cell: str | None = None
+
+
+def _folders(path: Path) -> list[Path]:
+    return sorted(p for p in path.iterdir() if p.is_dir() and not p.name.startswith((".", "_")))
+
+
+def _one(path: Path, cells: list) -> list[Submission]:
+    """A folder as what it is: a cell folder (it holds place.py, or nothing at all: a submission
+    with nothing in it scores 0, with the reason), or a student's hand-in (it holds folders: one
+    Submission for every cell of the lab, in the lab's order)."""
+    inner = _folders(path)
+    if (path / "place.py").exists() or not inner:
+        return [Submission(path, "", path.name if path.name in cells else None)]
+    return [Submission(path / cell, str(path), cell) for cell in cells]
+
+
+def submissions(paths, cells: list) -> list[Submission]:
+    """The cells the command names (see the module's docstring). ``cells``: the lab's cell names. A
+    folder holding place.py, or nothing, is a cell folder; a folder holding a folder named after a
+    lab cell is a hand-in; any other folder is a class, whose folders (not hidden) are each a cell
+    folder or a hand-in. A path that does not exist, or one given twice, is a CommandError."""
     found = []
     for path in map(Path, paths):
         if not path.exists():
             raise CommandError(f"{path}: no such submission folder")
         if not path.is_dir():
             raise CommandError(f"{path}: not a folder (a submission is a folder holding place.py and nets.txt)")
-        inner = sorted(p for p in path.iterdir() if p.is_dir() and not p.name.startswith((".", "_")))
-        found += [path] if (path / "place.py").exists() or not inner else inner
+        inner = _folders(path)
+        if (path / "place.py").exists() or not inner or {p.name for p in inner} & set(cells):
+            found += _one(path, cells)
+        else:
+            for folder in inner:
+                found += _one(folder, cells)
     seen: dict = {}
-    for path in found:
-        if path.resolve() in seen:
-            raise CommandError(f"{path}: given twice (also as {seen[path.resolve()]})")
-        seen[path.resolve()] = path
+    for sub in found:
+        key = sub.folder.resolve()
+        if key in seen:
+            raise CommandError(f"{sub.folder}: given twice (also as {seen[key]})")
+        seen[key] = sub.folder
     return found
+
+
+def lab_scores(reports: list, cells: list) -> dict:
+    """Each hand-in's lab score: the mean of its cells' scores over every cell of the lab (a cell not
+    handed in scored 0), once all of them are graded and graded fully (none NOT GRADED)."""
+    by_student: dict = {}
+    for r in reports:
+        if r.student:
+            by_student.setdefault(r.student, []).append(r)
+    return {student: round(sum(r.score for r in done) / len(cells), 2)
+            for student, done in by_student.items() if len(done) == len(cells) and not any(r.error for r in done)}
 
 
 def output_path(path: Path, option: str) -> Path:
@@ -495,32 +568,43 @@ def csv_text(reports: list) -> str:
     return out.getvalue()
 
 
-def grade_class(lab: Path, folders: list, jobs: int = 1, cell: str | None = None, keep: Path | None = None,
+def grade_class(lab: Path, subs: list, jobs: int = 1, cell: str | None = None, keep: Path | None = None,
                 done=None) -> list:
-    """Grade every submission folder, ``jobs`` at a time, each in its own run folder (under
-    ``keep``, kept, when given); ``done(report, finished)`` is called as each finishes, in
-    the calling thread. Reports come back in the order of ``folders``."""
-    def one(i, folder):
-        run = None if keep is None else Path(keep) / f"{i:03d}_{Path(folder).name}"
-        return grade(lab, folder, cell, run)
+    """Grade every Submission, ``jobs`` at a time, each in its own run folder (under ``keep``, kept,
+    when given); ``cell`` (--cell) stands for the cell of a folder not named after one. ``done(report,
+    finished)`` is called as each finishes, in the calling thread, with the lab scores of the
+    hand-ins whose cells are all graded. Reports come back in the order of ``subs``."""
+    cells = [c.name for c in library.lab_cells(lab)]
+
+    def one(i, sub):
+        run = None if keep is None else Path(keep) / f"{i:03d}_{'_'.join(sub.folder.parts[-2:] if sub.student else [sub.folder.name])}"
+        report = grade(lab, sub.folder, sub.cell or cell, run)
+        report.student = sub.student
+        return report
 
     reports: dict = {}
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        futures = {pool.submit(one, i, folder): i for i, folder in enumerate(folders)}
+        futures = {pool.submit(one, i, sub): i for i, sub in enumerate(subs)}
         for future in as_completed(futures):
             reports[futures[future]] = future.result()
+            finished = [reports[i] for i in sorted(reports)]
+            scores = lab_scores(finished, cells)
+            for r in finished:
+                r.lab_score = f"{scores[r.student]:g}" if r.student in scores else ""
             if done:
-                done(reports[futures[future]], [reports[i] for i in sorted(reports)])
-    return [reports[i] for i in range(len(folders))]
+                done(reports[futures[future]], finished)
+    return [reports[i] for i in range(len(subs))]
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m avantlatch.grade",
-                                 description="grade lab submissions (folders holding place.py and nets.txt, "
-                                             "or folders of them) into a CSV")
+                                 description="grade lab submissions (cell folders holding place.py and nets.txt, "
+                                             "students' hand-ins of one folder per cell, or classes of them) "
+                                             "into a CSV")
     ap.add_argument("lab", type=Path, help="the lab folder (labs/<lab>)")
     ap.add_argument("submissions", type=Path, nargs="+", metavar="SUBMISSION",
-                    help="a submission folder, or a folder of submission folders")
+                    help="a cell folder, a student's hand-in (a folder per cell, named after it) or a class "
+                         "(a folder of either)")
     ap.add_argument("--cell", help="the lab cell to grade against (default: the one the placement names)")
     ap.add_argument("--jobs", type=int, default=default_jobs(),
                     help=f"gradings at once (default here: {default_jobs()}, one per two cores, at most 4)")
@@ -529,8 +613,8 @@ def main(argv=None) -> int:
     ap.add_argument("--keep", type=Path, help="keep each grading's run folder under this folder")
     args = ap.parse_args(argv)
     try:
-        check_lab(args.lab)
-        folders = submissions(args.submissions)
+        cells = [c.name for c in check_lab(args.lab)]
+        folders = submissions(args.submissions, cells)
         csv_path = output_path(args.csv or Path(f"grades_{args.lab.resolve().name}.csv"), "--csv")
         json_path = output_path(args.json, "--json") if args.json else None
         if args.jobs < 1:
@@ -555,6 +639,9 @@ def main(argv=None) -> int:
     if json_path:
         _write_atomic(json_path, json.dumps([asdict(r) for r in reports], indent=1) + "\n")
     broken = [r for r in reports if r.error]
+    for student, score in lab_scores(reports, cells).items():
+        mine = ", ".join(f"{r.cell} {r.score:g}" for r in reports if r.student == student)
+        print(f"{student}: lab score {score:g} / {reports[0].max_score:g} (the mean of {mine})", flush=True)
     print(f"graded {len(reports) - len(broken)} of {len(reports)} submissions; CSV {csv_path}"
           + (f"; JSON {json_path}" if json_path else ""), flush=True)
     for r in broken:

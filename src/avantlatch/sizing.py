@@ -22,7 +22,7 @@ Checked against the extraction it is built from: the schematic of ``al_detff_sts
 re-design (as committed at 7955cdf), with this model, toggled at 1087 MHz against 1077 MHz
 extracted, and drew 40.3 / 39.2 fJ a cycle (VDD / clock source) against 41.9 / 39.7: typ 1.20 V
 25 C, the model run for commit 23eeb93, the extraction's figures those of ``reports/figures.md`` at
-7955cdf (``make lib``); ``labs/lab4_sdet/README.md``, "Sizing").
+7955cdf (``make lib``); ``labs/lab4_sdet/sizing.md``).
 
 Counts, not seconds: a study is a fixed list of points and hill climbs of a fixed number of
 steps at most, each step two candidates per scalable group; every point runs one toggle-rate
@@ -397,19 +397,10 @@ def write_json(result: dict, path: Path) -> Path:
     return write_atomic(Path(path), json.dumps(result, indent=1, sort_keys=True) + "\n")
 
 
-def replace_section(text: str, name: str, body: str) -> str:
-    """Replace what stands between '<!-- <name>:begin -->' and '<!-- <name>:end -->' (markers kept)."""
-    begin, end = f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
-    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.S)
-    if not pattern.search(text):
-        raise ValueError(f"no section markers {begin} ... {end}")
-    return pattern.sub(lambda _: f"{begin}\n{body.rstrip()}\n{end}", text)
-
-
 # ---- the report -------------------------------------------------------------------------------------
 def markdown(result: dict, chosen: str, why: str) -> str:
-    """The handout's section: conditions, the reference, every point (front and walk marked) and
-    the point built, from a study's result (sizing.json)."""
+    """The study report's generated section (sizing.md): conditions, the reference, every point
+    (front and walk marked) and the point built, from a study's result (sizing.json)."""
     ref = result["reference"]
     points = points_of(result)
     front = set(result["front"])

@@ -67,6 +67,9 @@ the reference; each patch says in its first lines what it changes and whether it
 test bug. Beside them the test writes, from the lab folders and `lib/`: `reference` (the lab's own
 cell: 100), `liberty_good` (the reference with its committed Liberty: 100), `liberty_halved` (every
 delay halved: 0 at `tables`) and `liberty_det_rising_only` (no falling-edge arc: 0 at `liberty`).
+In lab 1 the reference comes as a student's hand-in, `handin/al_dlat_tg_1/` (graded as its folder's
+name: 100) without a folder for `al_dlat_c2mos_1` (not handed in: 0 at `build`), whose lab score is
+their mean, 50.
 
 | case | what it is | graded |
 |---|---|---|
@@ -74,20 +77,50 @@ delay halved: 0 at `tables`) and `liberty_det_rising_only` (no falling-edge arc:
 | `class_lab1/open_net` (patch) | net X cut in two in `nets.txt` | 0 at `lvs`: "net X: split in the layout into 2 nets (X holds ...; X2 holds MN_I1.G, ...)" |
 | `class_lab1/pin_renamed` (patch) | pin D named DATA in `nets.txt` | 0 at `lvs`: "pin D: the layout names it DATA" |
 | `class_lab1/resized` (patch) | MN_I1 0.54 um wide where the schematic has 0.42 um | 0 at `lvs`: "device MN_I1 (sg13_lv_nmos): W 0.42 um in the schematic, 0.54 um in the layout" |
-| `class_lab1/syntax_error` (patch) | a bracket of the reference's `place.py` left open on line 20 | 0 at `build`, naming `place.py:20` |
+| `class_lab1/syntax_error` (patch) | a bracket of the reference's `place.py` left open on line 21 | 0 at `build`, naming `place.py:21` |
 | `class_lab1/offgrid_width` (patch) | a width off the 0.48 um site grid | 0 at `build`, naming the line of `Placement(...)` |
 | `class_lab1/kit_copy` | a script that swaps the generator's drawing for the kit's latch (it runs in its own process and hands back no devices) | 0 at `build` |
 | `class_lab2/d_clk_swapped` (patch) | D and CLK exchanged in `nets.txt` | 0 at `lvs`, naming both pins |
 | `class_lab4/feedback_cut` (patch) | the SNP-to-M4 feedback cut: M4's gate moved from SNP to DBP in `nets.txt` | 0 at `lvs`: "net DBP and SNP: wired otherwise in the layout: M4.G is on DBP where the schematic has it on SNP" |
 
-Each class's CSV has a row per submission whose score and step results are the report's, and
+Each class's CSV has a row per cell whose score and step results are the report's, and
 the command exits 0. `tests/test_grade_command.py` holds what needs no finished grading: each
 mistake in the command (a lab folder without `grading.toml` or not there, a submission that is not
 there, is a file or is given twice, an output folder that is not there, `--jobs 0`) is one line and
 exit 2 with nothing written; a grading whose tool is missing (`PYTHON_EXE` pointing nowhere) is a row
-with `graded` = `no` and exit 1. `tests/test_lvs_explain.py` holds the LVS words on written
+with `graded` = `no` and exit 1; a hand-in is every cell of the lab, a cell folder is graded as its
+name, a `Placement` named after another cell fails the build, a cell not handed in scores 0 saying
+so, and the lab score is the mean of the lab's cells once all are graded. `tests/test_lvs_explain.py` holds the LVS words on written
 cross-references: split, joined, a terminal moved, sizes (schematic value first, in both orders),
 class, a device on one side only.
+
+## The student kits and the documents' commands
+
+`tests/test_student_kit.py` writes each lab's student kit (`avantlatch.student_kit.write_kit`) and
+checks that it holds what a student receives and no reference solution (`leaks` finds none; each
+starting `place.py` and `nets.txt` differs from the reference and holds no marker), then runs the
+kit's self-check on every cell's starting point with the kit's own package: each builds, passes the
+kit's DRC and fails LVS naming the devices it does not place (exit 1, no traceback). The lab 1
+reference copied into a kit passes every check. Planted leaks (a reference `place.py`, a reference
+`nets.txt` under another name, half a solution region, a marker, a layout picture) are each found,
+markers out of place are named by file and line, and a lab whose reference lost its markers gets no
+kit.
+
+`tests/test_doc_commands.py` runs every command that the README and the lab handouts show in a
+code block, exactly as written: a handout's in that lab's kit, in order, from its own `make venv`
+(PyPI, into the kit's `.venv`); the README's in a copy of the repository that uses this `.venv`
+(the grading command on a class it assembles there: alice hands in both starting points, bob
+one). Each command has its exit status and output pattern in the test; a command shown and not
+known there fails, and so does a bare `python`. Two are not run: `make test` is this check
+(`.ci/run` runs that line), and `make lib`, whose stages (`flow.EVERYTHING`) are the library flow
+the check runs in-process and compares with the committed views; what `make lib` adds after them,
+copying the results into `lib/`, `reports/`, the cell folders and the handouts' generated sections,
+is run by no test: a second library flow would not fit the 60 minutes on 2 cores.
+
+`tests/test_handouts.py` holds each handout's generated section (`<!-- figures:begin -->`, the
+bands of `grading.toml` and the reference cells' figures) equal to what the committed
+`reports/figures.json` gives, and its prose free of measured figures, of `tests/`, `reports/` and
+commits.
 
 ## Rules the check keeps
 

@@ -1,9 +1,9 @@
 # Lab 3: the dual-edge-triggered flip-flop, latch-MUX
 
-Build a dual-edge-triggered D flip-flop (DET) as a standard cell for IHP SG13G2: Q takes the value
+Lay out a dual-edge-triggered D flip-flop (DET) as a standard cell for IHP SG13G2: Q takes the value
 of D at every rising AND every falling edge of CLK, so it moves data at twice the clock frequency.
-Build the two classic latch-MUX forms that the paper named under "Reading" below compares (its
-section II and Table I), each in two drive strengths:
+The cells are the two classic latch-MUX forms that the paper named under "Reading" below compares
+(its section II and Table I), each in two drive strengths:
 
 | cell | what |
 |---|---|
@@ -12,7 +12,8 @@ section II and Table I), each in two drive strengths:
 | `al_detff_tglm_2`, `al_detff_c2mlm_2` | drive 2: the output stage sized for twice the load |
 
 All four are measured beside the kit's `sg13g2_dfrbp_1`, a single-edge flip-flop with a reset
-(RESET_B) and an inverted output (Q_N) that yours do not have.
+(RESET_B) and an inverted output (Q_N) that these cells do not have, and beside a DET built of kit
+cells (`kitdet_dlhq_dllrq_mux2`: two kit latches and a kit MUX).
 
 | pin | direction | meaning |
 |---|---|---|
@@ -20,9 +21,6 @@ All four are measured beside the kit's `sg13g2_dfrbp_1`, a single-edge flip-flop
 | CLK | input | Q takes D at each rising and each falling edge of CLK and holds it otherwise |
 | Q | output | stored value |
 | VDD, VSS | supply | the row's rails |
-
-`cell.toml` says `function = "detff"`, `clock = "CLK"`, `data = "D"`, `output = "Q"`,
-`compare = "sg13g2_dfrbp_1"`.
 
 Reading: *An Overlap-Contention Free True-Single-Phase Clock Dual-Edge-Triggered Flip-Flop*
 (Bonetti, Teman, Burg), section II "CLOCK-OVERLAP FAILURE RISK IN DET-TGLM CELLS" (II-A "Overview
@@ -32,55 +30,76 @@ why its two clock phases can overlap) and, in section IV "SIMULATIONS AND RESULT
 reference documents are listed by title in their index; copy this one into your working folder
 with `cp` if you need it at hand; do not retype it.
 
-## What is in the lab folder
+## Your task
 
-    labs/lab3_det/
-      al_detff_tglm_1/     the DET-TGLM, drive 1
-        al_detff_tglm_1.spice  your schematic: M-cards of sg13_lv_nmos / sg13_lv_pmos, with comments
-        place.py               your placement: which device goes on which column, how wide
-        nets.txt               your router net list: the terminals of each net, which nets are pins
-        cell.toml              what the benches need to know
-      al_detff_tglm_2/     the DET-TGLM, drive 2 (the same four files)
-      al_detff_c2mlm_1/    the DET-C2MOSLM, drive 1
-      al_detff_c2mlm_2/    the DET-C2MOSLM, drive 2
+The circuits are given: each cell folder holds its schematic, `<cell>.spice` (the devices, their W
+and L, their nets), and `cell.toml` (its function and pins). You make each cell's layout and hand
+in, for each cell of this lab, a folder named after the cell holding:
 
-`place.py`, `nets.txt` and the generator work as in labs 1 and 2 (`src/avantlatch/placement.py`,
-`python -m avantlatch.template` for the row's numbers). Build a cell with
+- `place.py`: the placement script, `Placement("<cell>")` carrying the cell's name;
+- `nets.txt`: the router net list;
+- optionally `<cell>.lib`, your own Liberty file for the cell.
 
-    .venv/bin/python -m avantlatch.build labs/lab3_det/al_detff_tglm_1 -o build/lab3_det/gds
+Put the cell folders in one folder of yours (`al_detff_tglm_1/`, `al_detff_tglm_2/`, `al_detff_c2mlm_1/`, `al_detff_c2mlm_2/` side by side); a cell you do not hand
+in scores 0. You may change where each device goes (its gate column, flip, the order of the chains),
+draw a device as several fingers whose widths add up to its W (`w=1.12` as `w=0.56, fingers=2`), and
+write the net list as the placement needs it. You may not change the schematic: every device, W, L
+and net of `<cell>.spice` must be in your layout, as LVS checks, and the pin names and the cell's
+name stay.
+
+## Start, build, check
+
+The student kit (`make student-kit LAB=lab3_det` in the repository writes it) holds this handout,
+the schematics, a starting `place.py` and `nets.txt` for each cell and the package. Once, in the
+kit's folder:
+
+    make venv
+
+The starting point places the few devices on the pins and lists the device table of the schematic
+in its comments. `place.py` calls the generator's API (`src/avantlatch/placement.py`: odd columns
+are gates, even columns diffusion, neighbours on one side share the diffusion column between them,
+a free gate column breaks the Activ). The row's tracks and widest devices, derived from the kit's
+rules, are printed by
+
+    .venv/bin/python -m avantlatch.template
+
+Build a cell (the layout goes to `build/gds/<cell>.gds`; open it in KLayout):
+
+    .venv/bin/python -m avantlatch.build labs/lab3_det/al_detff_tglm_1
+
+and check it with the grader's own steps (build, the kit's DRC, the kit's LVS against the
+schematic, extraction, the function check at typ and slow), in the grader's words:
+
+    .venv/bin/python -m avantlatch.check labs/lab3_det/al_detff_tglm_1
+
+The starting point builds and fails LVS, naming the devices it does not place yet. If the router
+cannot finish, it names the nets: give them room (a free column where they cross, another chain
+order) rather than more metal.
 
 ## The circuits
 
-DET-TGLM (30 transistors in the reference cell). Two latches store D: latch P is transparent while
-CLK is 1 and closes at the falling edge, latch N is transparent while CLK is 0 and closes at the
-rising edge. Each latch is an input transmission gate into a storage node (XP, XN), an inverter
-(to SNP, SNN) and a clocked inverter back to the storage node that holds while the input gate is
-off. The MUX passes the latch that has just closed: SNP while CLK is 0, SNN while CLK is 1; an
-inverter drives Q from the MUX output QB. At each edge one latch closes on D and the MUX turns to
-it, so Q changes only at edges. Two inverters make the internal phases: CKB = not CLK, CKI = not
-CKB (the paper's M25-M28). Count the inversions from D to Q: the paper's 28 devices put three
-between them when an input inverter buffers D; the reference cell adds a second input inverter
-(D -> DN -> DI) so that D drives only gates and Q = D, which makes Table I's 30.
+DET-TGLM (30 transistors). Two latches store D: latch P is transparent while CLK is 1 and closes at
+the falling edge, latch N is transparent while CLK is 0 and closes at the rising edge. Each latch
+is an input transmission gate into a storage node (XP, XN), an inverter (to SNP, SNN) and a clocked
+inverter back to the storage node that holds while the input gate is off. The MUX passes the latch
+that has just closed: SNP while CLK is 0, SNN while CLK is 1; an inverter drives Q from the MUX
+output QB. At each edge one latch closes on D and the MUX turns to it, so Q changes only at edges.
+Two inverters make the internal phases: CKB = not CLK, CKI = not CKB (the paper's M25-M28). The
+paper's 28 devices put three inversions between D and Q when an input inverter buffers D; the
+given cell has a second input inverter (D -> DN -> DI) so that D drives only gates and Q = D, which
+makes Table I's 30.
 
-DET-C2MOSLM (32 transistors). The same latches and MUX with C2MOS gates: a stack of two PMOS and
-two NMOS whose outer devices take the clock and inner devices the data. No input buffer is needed
-(D drives only gates), and one inverter makes CKB, CLK itself being the other phase: a C2MOS stage
-with both clock networks of one kind on at once (clock overlap) has only its NMOS or only its PMOS
-path on, never a fight. Table I counts 22 transistors and a clock load of 8 for a reduced, partly
-dynamic version whose schematic the paper does not give; the reference cell is fully static.
+DET-C2MOSLM (32 transistors). The same latches and MUX with C2MOS gates: a stack of two PMOS and two
+NMOS whose outer devices take the clock and inner devices the data. No input buffer is needed (D
+drives only gates), and one inverter makes CKB, CLK itself being the other phase: a C2MOS stage with
+both clock networks of one kind on at once (clock overlap) has only its NMOS or only its PMOS path
+on, never a fight. Table I counts 22 transistors and a clock load of 8 for a reduced, partly
+dynamic version whose schematic the paper does not give; the given cell is fully static.
 
-Where the text leaves a choice (stack order in the clocked inverters, which phase drives which
-half of each transmission gate, sizes), say what you chose and why in your schematic's comments.
-The reference schematics do so.
-
-Drive 2 doubles the output inverter, as the kit's `_2` flip-flops double theirs (`sg13g2_dfrbp_2`:
-1.48 / 2.24 um against 0.74 / 1.12 um in the kit's CDL netlist): it drives twice the load in the
-time the `_1` inverter drives the load. The MUX before it then drives twice the gate, so CK-to-Q
-into twice the load is longer than the `_1`'s into the load: by 16 % for the DET-TGLM and 7 % for
-the DET-C2MOSLM, where the kit's `sg13g2_dfrbp_2` is 17-18 % longer than its `_1` (worst CK-to-Q
-at clock slew 0.0186 ns, 0.0648 pF against 0.0324 pF, typ 1.20 V 25 C and slow 1.08 V 125 C, read
-from the Liberty tables that `make lib` writes into `lib/`, the commit that carries this file, and
-from the kit's Liberty). `tests/test_lab3_det.py` holds each `_2` to the kit's ratio plus 5 %.
+The schematics' comments say which phase drives which half of each gate and why the stacks are
+ordered as they are. Drive 2 doubles the output inverter, as the kit's `_2` flip-flops double
+theirs (`sg13g2_dfrbp_2`: 1.48 / 2.24 um against 0.74 / 1.12 um in the kit's CDL netlist): it
+drives twice the load in about the time the `_1` inverter drives the load.
 
 ## Layout: why the clocks decide it
 
@@ -90,104 +109,57 @@ column holding an NMOS on one phase and a PMOS on the other (a "split" column) p
 contacts to the channel's two gate tracks and makes the two clock nets cross there. The row has
 seven routing tracks; with the clocks, DI, the storage nodes and the MUX inputs all wanting to
 pass, a straightforward one-chain placement does not route (the router names the nets it could
-not connect; try it). What works in the reference cells:
+not connect; try it). What works:
 
 - stagger: put a clocked device alone on its gate column (the other row's gate column empty) or
   beside a device on the same clock net, so that its poly contact may take any track;
 - keep every device to one contact row (NMOS at most 0.55 um, PMOS at most 0.64 um per finger;
   wider devices take more fingers), so that the tracks next to the rails stay free for wires;
 - leave an empty gate column where many nets cross, and keep the nets that carry data short
-  (in the reference TGLM both input transmission gates sit beside the D buffer).
+  (both input transmission gates beside the D buffer, for the DET-TGLM).
 
-Each reference placement's docstring shows its column plan.
+The benches measure both clock edges: CLK-to-Q for each edge, setup and hold before each, the toggle
+rate (the highest clock, and the data rate at two bits a clock) and the clock energy, at the same
+data rate as a single-edge flip-flop clocked twice as fast.
 
-## How a cell is signed off
+## How it is graded
 
-1. the kit's DRC deck (`run_drc.py --no_density`, full mode): zero errors, alone and in an abutment
-   array beside itself, mirrored, and beside `sg13g2_inv_1` and `sg13g2_dlhq_1`, in two rows
-   sharing a rail;
-   and the kit's Magic DRC deck (`ihp-sg13g2.magicrc`, style `drc(full)`): zero errors alone and
-   in the cell's stretch of that array (`reports/signoff.md`);
-2. the kit's LVS (`run_lvs.py`): the layout matches the cell's written schematic (`<cell>.spice`
-   in the cell folder: the lab's schematic, not derived from the layout), with the `.subckt`
-   line's ports in the cell's declared order (data, clock, Q, VDD, VSS: the order of the Verilog
-   module and the LEF) and every schematic pin paired with the layout pin of its name;
-3. Magic RC extraction, then ngspice at typ (1.2 V, 25 C) and slow (1.08 V, 125 C): the function
-   check drives a random D over 200 clock edges, rising and falling, and compares Q with the
-   Verilog model's Q at every check point;
-4. characterization beside `sg13g2_dfrbp_1`: CLK-to-Q tables for both clock edges, setup and hold
-   before both edges, the toggle rate (highest clock, and data rate at two bits a clock), clock
-   energy (from VDD, and what the clock source pays), and the power at the same data rate as a
-   single-edge flip-flop clocked twice as fast;
-5. views: a Liberty cell with `rising_edge` and `falling_edge` CLK->Q arcs, `setup_rising`,
-   `hold_rising`, `setup_falling`, `hold_falling` on D and a `statetable`; a Verilog model with
-   `posedge` and `negedge` specify arcs; a datasheet.
+The grader (`python -m avantlatch.grade`, run by the instructor) takes each cell folder, runs its
+`place.py` in a process of its own, draws and routes the cell with the generator, and trusts nothing
+the folder says about itself. The steps, in order; the first that fails scores the cell 0 and is its
+reason:
 
-`make test` runs all of these for every cell of the library; `tests/test_lab3_det.py` holds this
-lab's own checks: the extraction is the schematic, the views describe both edges, OpenSTA times a
-DET-TGLM feeding a DET-C2MOSLM on all four launch / capture edge pairs, and each `_2` cell takes
-twice the load as the kit's `_2` does.
-
-## The reference cells
-
-The measured figures of these cells (width, area, CK-to-Q on both edges, toggle rate, clock energy
-from VDD and from the clock source, at typ and slow) are regenerated by `make lib` into
-`reports/figures.md` (section "Cells", and "Dual-edge flip-flops at the same data rate") and
-each cell's `datasheet.md` in its folder; they are not copied here, so they cannot go stale.
-
-CK-to-Q is the worst of both clock edges and both Q edges at slew 0.0186 ns into 0.01 pF; the
-data rate of a DET is twice its clock; clock energy from VDD is the cell's supply per clock cycle
-at 25 % data activity, and the clock source's is what the clock driver pays on the CLK pin (the
-C2MOSLM's CLK drives half its clocked devices directly). Clock load is Table I's rule (devices
-whose gate is a clock phase). The latch-MUX DETs are about twice as slow as the kit's flip-flop
-(worst CK-to-Q 381-422 ps against 207 ps; `reports/figures.md`, section "Cells", `make lib`, typ
-1.20 V 25 C, the commit that carries this file):
-two clock inverters and a transmission-gate MUX stand between CLK and Q, and the clock nets and
-the storage nodes run the length of a cell that needs room for its routing. At the same data rate
-(a DET at half the clock) their power is in `reports/figures.md`.
-
-Every figure (both corners, both edges) is in the cells' datasheets and in `reports/figures.md`.
-
-## Grading
-
-    python -m avantlatch.grade labs/lab3_det <your folder> [--json result.json]
-
-Your folder holds your `place.py` and `nets.txt` (and, if you like, your own Liberty file `*.lib`
-for the cell). The grader runs your script in a process of its own, draws and routes the cell with
-our generator in a scratch folder, and trusts nothing your folder says about itself. It prints the
-report and writes it as a row of `grades_<lab>.csv` (in full, with `--json`). Any failed step scores
-0, with the reason:
-
-1. build: your placement script and the router (a script that raises, a net the router cannot
-   connect, a width off the 0.48 um site grid: 0);
-2. your Liberty file, if any: read, with a CK-to-Q arc for every clock edge the cell captures on (a DET cell: rising_edge and falling_edge; a rising-edge-only Liberty gives 0);
-3. the kit's DRC (`run_drc.py --no_density`): any error gives 0;
-4. the kit's LVS against this lab's reference schematic (the `<cell>.spice` of the lab's own cell
-   folder; a submission holds no schematic, so your placement and net list must build the reference
-   cell's devices and nets; a mismatch is named: a pin the layout names otherwise, a net split or
-   joined with the device terminals on each piece, a device whose W or L differs with both values),
-   then a KLayout XOR of Activ, GatPoly and Metal1 against every kit
-   cell: a layout equal to a kit cell gives 0. `tests/test_ci_damage.py` shows the XOR finding a
-   kit inverter saved under another name. The committed copy case,
-   `tests/cases/class_lab1/kit_copy`, never reaches this step: its placement script swaps the
-   generator's drawing for the kit's `sg13g2_dlhq_1`, but the script runs in a process of its own
-   that hands back only devices, so the swap never reaches the layout, and the case scores 0 at
-   the build step ("the placement has no devices");
+1. build: the placement script and the router (a script that raises, a net the router cannot
+   connect, a width off the site grid, a `Placement` named after another cell);
+2. your Liberty file, if any: read, with a CK-to-Q arc for every clock edge the cell captures on (a DET cell: rising_edge and falling_edge);
+3. the kit's DRC (`run_drc.py --no_density`): any error;
+4. the kit's LVS against the lab's schematic (a mismatch is named: a pin the layout names otherwise,
+   a net split or joined with the device terminals on each piece, a device whose W or L differs with
+   both values, a device on one side only), then a KLayout XOR against every kit cell (a layout
+   equal to a kit cell);
 5. Magic RC extraction and the function check against the Verilog model at typ and slow;
-6. our NLDM simulation of your cell at typ; your Liberty's delay tables must lie within the
-   tolerance of `grading.toml` (10 %) of it.
+6. the grader's simulation of the cell at typ (CK-to-Q at every load); a submitted Liberty's delay
+   tables must lie within the tolerance below of it.
 
-Only then does the cell earn points (`labs/lab3_det/grading.toml`): function 40, area 30 and worst
-CK-to-Q at typ (slew 0.0186 ns, load 0.01 pF) 30, the last two scaled by the first band their
-ratio to the reference cell meets:
+`avantlatch.check` runs steps 1 to 5 (and 2 when your folder holds a Liberty file). Your lab score
+is the mean of the four cells' scores.
 
-| fraction of the 30 points | 1.0 | 0.8 | 0.6 | 0.4 | 0.2 | 0 |
+<!-- figures:begin -->
+A cell that passes every step earns 40 points, then up to 30 for its area and 30 for its worst CK-to-Q at typ, each scaled by the first band its ratio to the reference cell meets (`grading.toml`); a submitted Liberty's delay tables must lie within 10% of the grader's simulation of the cell.
+
+| fraction of the points | 1.0 | 0.8 | 0.6 | 0.4 | 0.2 | 0 |
 |---|---|---|---|---|---|---|
 | area / reference area at most | 1.00 | 1.10 | 1.25 | 1.50 | 2.00 | more |
 | CK-to-Q / reference CK-to-Q at most | 1.00 | 1.05 | 1.15 | 1.30 | 1.60 | more |
 
-A grading's cost is bounded by count, which `make test` asserts: one kit DRC beside one kit
-LVS, one KLayout XOR, one Magic extraction, one Icarus run per corner, and 3 ngspice runs (the
-function check at typ and slow beside the CK-to-Q run), or 9 with a submitted Liberty (its typ
-tables). The time each test case took is in `reports/ci.md` (`make ci-report`, on the commit that
-file names; no test regenerates it).
+The reference cells, generated by `make lib` from `reports/figures.json` and the cells' datasheets (typ 1.20 V 25 C, the commit that carries this file; do not edit this section). CK-to-Q: the slower of Q rise and fall over the capturing clock edges, clock slew 0.0186 ns, Q load 0.01 pF. Data rate: the toggle bench's highest with Q right. Energy: a clock cycle at 100 MHz with 25 % data activity, from VDD + from the clock source.
+
+| cell | what | transistors | sites | area um2 | CK-to-Q ps | data rate Mb/s | energy fJ a cycle |
+|---|---|---|---|---|---|---|---|
+| al_detff_c2mlm_1 | reference cell | 32 | 28 | 50.80 | 412 | 1637 | 49.4 + 22.5 |
+| al_detff_c2mlm_2 | reference cell | 32 | 30 | 54.43 | 416 | 1733 | 48.9 + 26.2 |
+| al_detff_tglm_1 | reference cell | 30 | 31 | 56.25 | 381 | 1817 | 90.9 + 7.4 |
+| al_detff_tglm_2 | reference cell | 30 | 35 | 63.50 | 422 | 1766 | 91.2 + 7.4 |
+| kitdet_dlhq_dllrq_mux2 | kit cells | - | 43 | 78.02 | 164 | 3147 | 59.4 + 16.9 |
+| sg13g2_dfrbp_1 | kit | - | 29 | 52.62 | 207 | 2726 | 26.9 + 5.3 |
+<!-- figures:end -->

@@ -76,7 +76,8 @@ def pattern(command: str, lab: str) -> str:
 
 
 def run(command: str, cwd: Path) -> subprocess.CompletedProcess:
-    env = {k: v for k, v in os.environ.items() if k not in ("PYTHONPATH", "VIRTUAL_ENV")}
+    """``command`` as a reader runs it in a shell of their own: not under make test's make."""
+    env = {k: v for k, v in os.environ.items() if k not in ("PYTHONPATH", "VIRTUAL_ENV", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     return subprocess.run(["bash", "-c", command], cwd=cwd, capture_output=True, text=True, env=env)
 
 
@@ -97,20 +98,15 @@ def test_every_command_shown_is_known_here_and_none_is_a_bare_python():
     assert not unpinned, unpinned
 
 
-def test_the_two_commands_not_run_here_are_the_check_and_its_flow(monkeypatch):
+def test_the_two_commands_not_run_here_are_the_check_and_its_flow():
     """make test is the line .ci/run runs; make lib runs `flow lib`, whose stages are the ones the
     check's library flow runs (tests/conftest.py: flow.EVERYTHING)."""
     assert "\nmake test\n" in (ROOT / ".ci" / "run").read_text()
-    recipe = subprocess.run(["make", "-n", "-W", "pyproject.toml", "lib"], cwd=ROOT, capture_output=True, text=True).stdout
-    assert recipe.strip().splitlines()[-1] == ".venv/bin/python -m avantlatch.flow lib"
-    asked = []
-
-    def stop(stages, *args, **kwargs):
-        asked.append(stages)
-        raise RuntimeError("stopped by the test")
-
-    monkeypatch.setattr(flow, "run", stop)
-    assert flow.main(["lib"]) == 1 and asked == [flow.EVERYTHING]
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}   # under make test
+    recipe = subprocess.run(["make", "--no-print-directory", "-n", "-W", "pyproject.toml", "lib"], cwd=ROOT,
+                            capture_output=True, text=True, env=env)
+    assert recipe.stdout.strip().splitlines()[-1] == ".venv/bin/python -m avantlatch.flow lib", recipe.stdout + recipe.stderr
+    assert flow.COMMANDS["lib"] is flow.EVERYTHING
 
 
 @pytest.mark.parametrize("lab", LABS)

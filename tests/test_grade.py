@@ -33,7 +33,8 @@ CLASSES = {"lab1_latch": "class_lab1", "lab2_tspc": "class_lab2", "lab3_det": "c
 # (lab, case) -> (expected score, the step that fails (None: none), reason pattern)
 EXPECTED = {
     ("lab1_latch", "al_dlat_tg_1"): (100, None, None),          # in the hand-in, graded as its folder's name
-    ("lab1_latch", "al_dlat_c2mos_1"): (0, "build", r"^not handed in: no folder al_dlat_c2mos_1 in \S+/class/handin$"),
+    ("lab1_latch", "al_dlat_c2mos_1"): (0, "build", r"^not handed in: no folder al_dlat_c2mos_1 in \S+/class/handin "
+                                                    r"\(it holds al_dlat_tg_1\)$"),
     ("lab1_latch", "larger"): (None, None, None),
     ("lab1_latch", "open_net"): (0, "lvs", r"^kit LVS against the reference schematic: mismatch:\nnet X: split in the "
                                            r"layout into 2 nets \(X holds MN_T1.S, MN_T2.D, MP_T1.S, MP_T2.D; "

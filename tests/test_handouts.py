@@ -32,7 +32,7 @@ def test_the_figures_are_the_committed_reports(lab):
 
 def test_a_figure_changed_in_the_reports_changes_the_section():
     """The section reads the reports: one cell's area and one kit cell's CK-to-Q changed, each
-    alone, show in its lab's section (and a section edited by hand is not what they give)."""
+    alone, show in its lab's section (and an edited section is not what they give)."""
     lab = library.LABS / "lab1_latch"
     before = handout.section(lab, FIGURES)
     area = copy.deepcopy(FIGURES)

@@ -7,6 +7,7 @@ import pytest
 
 from avantlatch import sizing
 from avantlatch.sizing import Mos, Point, Wiring
+from avantlatch.views.handout import replace_section
 from avantlatch.template import TEMPLATE
 
 CASE = Path(__file__).parent / "cases" / "sizing" / "extraction.spice"
@@ -61,6 +62,6 @@ def test_front_and_merit():
 
 def test_section_markers():
     text = "a\n<!-- s:begin -->\nold\n<!-- s:end -->\nb\n"
-    assert sizing.replace_section(text, "s", "new") == "a\n<!-- s:begin -->\nnew\n<!-- s:end -->\nb\n"
+    assert replace_section(text, "s", "new") == "a\n<!-- s:begin -->\nnew\n<!-- s:end -->\nb\n"
     with pytest.raises(ValueError, match="no section markers"):
-        sizing.replace_section("a\n", "s", "new")
+        replace_section("a\n", "s", "new")

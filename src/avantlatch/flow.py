@@ -374,14 +374,17 @@ def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=N
     return out
 
 
+# the stages each command runs (make lib: lib; the check's library flow runs EVERYTHING too)
+COMMANDS = {"cells": [], "signoff": ["signoff"], "pex": ["pex"], "build": EVERYTHING, "lib": EVERYTHING}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="avant-latch library flow")
-    ap.add_argument("command", choices=["cells", "signoff", "pex", "build", "lib"])
+    ap.add_argument("command", choices=list(COMMANDS))
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--cells", nargs="*", help="only these cells")
     args = ap.parse_args(argv)
-    stages = {"cells": [], "signoff": ["signoff"], "pex": ["pex"],
-              "build": EVERYTHING, "lib": EVERYTHING}[args.command]
+    stages = COMMANDS[args.command]
     try:
         result = run(stages, BUILD, args.jobs, args.cells)
     except Exception as exc:

@@ -17,9 +17,9 @@ The starting point is made the way nbgrader's ``generate_assignment`` makes a st
 reference scripts mark their solution (``### BEGIN SOLUTION`` .. ``### END SOLUTION`` in place.py,
 ``# BEGIN SOLUTION`` .. ``# END SOLUTION`` in nets.txt) and each marked region is replaced by a
 start written from the schematic, so the kit cannot drift from the reference. The start places
-only the devices on the cell's pins (gated by an input pin or driving the output, and what their
-gates need so that no gate floats), each on gate columns of its own, with the schematic's nets among
-them: it builds, and LVS then names every device still missing.
+only enough devices to reach every pin (a first device on the output, one on each input, and what
+their gates need so that no gate floats), each on gate columns of its own, with the schematic's nets
+among them: it builds, and LVS then names every device still missing.
 
 Before the kit is moved into place, ``leaks`` looks for the reference in it (a solution marker, a
 file equal to a reference script or net list, a file holding half a reference region's lines, a
@@ -208,13 +208,13 @@ def starting_point(info) -> dict[str, str]:
     """place.py and nets.txt of the start: the reference's files with their solution regions
     replaced (a KitError names a reference file whose markers do not pair)."""
     placed = start_devices(info)
-    inputs = " or ".join(p for p in info.signal_pins if p != info.output)
+    inputs = " and ".join(p for p in info.signal_pins if p != info.output)
     n_all = len(read_schematic(info.schematic).devices)
     place_stub = [
-        f"# The start: {len(placed)} of the schematic's {n_all} devices, those gated by {inputs} or driving",
-        f"# {info.output} (and what their gates need), each on gate columns of its own. It builds; LVS then",
-        "# names the devices still missing. Place every device of the schematic",
-        f"# ({info.name}.spice), one call each, sharing diffusion where a chain allows:",
+        f"# The start: {len(placed)} of the schematic's {n_all} devices, enough to reach every pin (a first",
+        f"# device on {info.output}, one on each of {inputs}, and what their gates need), each on gate",
+        "# columns of its own. It builds; LVS then names the devices still missing. Place every device",
+        f"# of the schematic ({info.name}.spice), one call each, sharing diffusion where a chain allows:",
         "#",
         *(f"#{row}" for row in device_table(info)),
         "#",

@@ -1,14 +1,23 @@
 """Shared fixtures: one run of the library flow and one of the demonstration block per test session
 (nothing reused from earlier runs: both rebuild from the lab sources into build/).
 
+The library flow is the README's `make lib`, run exactly as written: it rebuilds every cell and view
+into build/ and then writes them over the committed files (lib/, reports/, each cell's datasheet
+and pictures, the handouts' generated sections). What those files held when the check started is
+read first (``committed``): the tests compare the run's output with that.
+
 The two long runs start together, in the background, once the tests are collected (those of them
-that the session's tests need): both take the same layouts, drawn once, first; on a 2-core machine
-each fills the cores the other leaves idle (the block's flow is mostly one thread at a time), and
-the tests that need neither run meanwhile. A test that needs one waits only for that one."""
+that the session's tests need), after the layouts are drawn here once (the block's flow takes them;
+make lib draws the same bytes again); on a 2-core machine each fills the cores the other leaves idle
+(the block's flow is mostly one thread at a time), and the tests that need neither run meanwhile. A
+test that needs one waits only for that one."""
 import functools
+import json
+import os
 import subprocess
 import sys
 import threading
+from pathlib import Path
 from concurrent.futures import Future, ThreadPoolExecutor
 
 import pytest
@@ -20,6 +29,19 @@ sys.path.insert(0, str(ROOT / "block"))
 import block_flow  # noqa: E402  (block/, not a package)
 
 LONG_RUNS = ("library_build", "routed_block")    # fixtures that stand for the two long runs
+MAKE_LIB = "make lib"                             # the README's command, as written
+MAKE_LIB_LOG = flow.BUILD / "make_lib.log"
+
+
+def _committed_files() -> list[Path]:
+    """The committed files make lib writes over."""
+    labs = flow.ROOT / "labs"
+    return sorted([*flow.LIB.glob("*"), *flow.REPORTS.glob("*"), *labs.glob("*/README.md"),
+                   *labs.glob("*/*/datasheet.md"), *labs.glob("*/*/*.svg")])
+
+
+# read when the tests are collected, before make lib runs: path (relative to the repository) -> text
+COMMITTED = {str(path.relative_to(ROOT)): path.read_text() for path in _committed_files() if path.is_file()}
 _needed: set[str] = set()
 _started: dict[str, Future] = {}
 _lock = threading.Lock()
@@ -77,7 +99,19 @@ def layouts() -> dict:
 
 
 def _library_flow() -> dict:
-    return flow.run(flow.EVERYTHING, flow.BUILD, laid_out=layouts())
+    """make lib, as a reader runs it (not under make test's make), its output in build/make_lib.log;
+    the run's record, build/flow.json (written by make lib's flow, read here), with its exit status."""
+    record = flow.BUILD / "flow.json"
+    record.unlink(missing_ok=True)           # the layouts' run wrote one: make lib writes its own
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    with open(MAKE_LIB_LOG, "w") as log:
+        proc = subprocess.run(["bash", "-c", MAKE_LIB], cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
+    if not record.exists():
+        tail = MAKE_LIB_LOG.read_text()[-4000:]
+        raise RuntimeError(f"{MAKE_LIB} (exit {proc.returncode}) wrote no {record}:\n{tail}")
+    result = json.loads(record.read_text())
+    result["make_lib"] = {"command": MAKE_LIB, "returncode": proc.returncode, "log": str(MAKE_LIB_LOG)}
+    return result
 
 
 def _block_flow() -> subprocess.CompletedProcess:
@@ -111,6 +145,13 @@ def build_library() -> dict:
 @pytest.fixture(scope="session")
 def library_build():
     return build_library()
+
+
+@pytest.fixture(scope="session")
+def committed() -> dict:
+    """The committed files make lib writes over, as they were when the check started (relative
+    path -> text)."""
+    return COMMITTED
 
 
 @pytest.fixture(scope="session")

@@ -1,15 +1,13 @@
-"""Every command the README and the lab handouts show is run here exactly as written, where its
-reader runs it: a handout's in that lab's student kit (after the handout's own `make venv`, which
-installs the kit's package from PyPI into the kit's .venv), the README's in a copy of the
-repository whose .venv is this one.
+"""Every command the README and the lab handouts show is run exactly as written, where its reader
+runs it: a handout's in that lab's student kit (after the handout's own `make venv`, which installs
+the kit's package from PyPI into the kit's .venv), the README's in a copy of the repository whose
+.venv is this one; `make lib` by the check's library flow itself (tests/conftest.py runs that very
+line in the repository and the tests compare what it wrote with the committed files); `make test` is
+this check, the line `.ci/run` runs.
 
 A command is a line of a code block (indented four spaces) whose first word runs something. Each
 one must be known here, with the exit status and the output it must give; a command shown that is
-not known, or known and no longer shown, fails. Two are not run here: `make test` is this check
-(`.ci/run` runs that very line), and `make lib`: its stages are the library flow that this check
-runs in-process (tests/conftest.py) and compares with the committed views; its copying of the
-results into lib/, reports/ and the cell folders is not run by any test (a second library flow
-would not fit the check's 60 minutes on 2 cores)."""
+not known, or known and no longer shown, fails."""
 import os
 import re
 import shutil
@@ -18,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from avantlatch import flow, library, student_kit
+from avantlatch import library, student_kit
 
 ROOT = library.ROOT
 LABS = sorted(p.parent.name for p in library.LABS.glob("*/grading.toml"))
@@ -34,7 +32,7 @@ README = {
         (0, r"^submissions/lab1/alice: lab score 0 / 100 .*\n^submissions/lab1/bob: lab score 0 / 100 .*\n"
             r"^graded 4 of 4 submissions; CSV lab1\.csv; JSON lab1\.json$"),
 }
-NOT_RUN_HERE = {"make lib", "make test"}
+NOT_RUN_HERE = {"make lib", "make test"}     # run by the check's library flow; the check itself
 # a handout's commands, run in its lab's kit in the order shown ({lab} and {cell} stand for the
 # lab and any of its cells)
 HANDOUT = {
@@ -98,15 +96,13 @@ def test_every_command_shown_is_known_here_and_none_is_a_bare_python():
     assert not unpinned, unpinned
 
 
-def test_the_two_commands_not_run_here_are_the_check_and_its_flow():
-    """make test is the line .ci/run runs; make lib runs `flow lib`, whose stages are the ones the
-    check's library flow runs (tests/conftest.py: flow.EVERYTHING)."""
+def test_make_test_is_the_line_ci_runs_and_make_lib_the_library_flow_s(library_build):
+    """make test is the line .ci/run runs; make lib is the command the check's library flow runs,
+    as written (its exit status and what it wrote: tests/test_library_views.py)."""
+    import conftest
+
     assert "\nmake test\n" in (ROOT / ".ci" / "run").read_text()
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}   # under make test
-    recipe = subprocess.run(["make", "--no-print-directory", "-n", "-W", "pyproject.toml", "lib"], cwd=ROOT,
-                            capture_output=True, text=True, env=env)
-    assert recipe.stdout.strip().splitlines()[-1] == ".venv/bin/python -m avantlatch.flow lib", recipe.stdout + recipe.stderr
-    assert flow.COMMANDS["lib"] is flow.EVERYTHING
+    assert conftest.MAKE_LIB == "make lib" and library_build["make_lib"]["command"] == "make lib"
 
 
 @pytest.mark.parametrize("lab", LABS)

@@ -21,13 +21,21 @@ def test_function_after_extraction(library_build, cell, corner):
     assert result["ok"], result["mismatches"]
 
 
+def test_make_lib_ran_to_its_end(library_build):
+    """The README's make lib, run as written by the check (tests/conftest.py), exits 0."""
+    run = library_build["make_lib"]
+    assert run["command"] == "make lib" and run["returncode"] == 0, Path(run["log"]).read_text()[-4000:]
+
+
 @pytest.mark.parametrize("view", sorted(flow.VIEW_FILES))
-def test_committed_view_equals_regenerated(library_build, view):
+def test_committed_view_equals_regenerated(library_build, committed, view):
+    """What make lib built equals what was committed when the check started, and make lib wrote it
+    into lib/."""
     name = flow.VIEW_FILES[view]
     built = Path(library_build["views"][view])
-    committed = flow.LIB / name
-    assert committed.exists(), f"lib/{name} is not committed: run make lib"
-    assert built.read_text() == committed.read_text(), f"lib/{name} differs from the regenerated view: run make lib"
+    assert f"lib/{name}" in committed, f"lib/{name} is not committed: run make lib"
+    assert built.read_text() == committed[f"lib/{name}"], f"lib/{name} differs from the regenerated view: run make lib"
+    assert (flow.LIB / name).read_text() == built.read_text()
 
 
 # Committed reports and the files a fresh run writes, compared as text: each report is written at a
@@ -38,10 +46,18 @@ REPORTS = {"figures.json": "reports/figures.json", "figures.md": "reports/figure
 
 
 @pytest.mark.parametrize("name", sorted(REPORTS))
-def test_committed_report_equals_regenerated(library_build, name):
+def test_committed_report_equals_regenerated(library_build, committed, name):
     built = flow.BUILD / REPORTS[name]
-    committed = flow.REPORTS / name
-    assert built.read_text() == committed.read_text(), f"reports/{name} differs from {built}: run make lib"
+    assert built.read_text() == committed[f"reports/{name}"], f"reports/{name} differs from {built}: run make lib"
+    assert (flow.REPORTS / name).read_text() == built.read_text()
+
+
+@pytest.mark.parametrize("lab", sorted(p.parent.name for p in library.LABS.glob("*/grading.toml")))
+def test_committed_handout_equals_what_make_lib_wrote(library_build, committed, lab):
+    """make lib rewrites each handout's generated figures from the reports it wrote: the handout
+    committed when the check started is the one it leaves."""
+    rel = f"labs/{lab}/README.md"
+    assert (library.LABS / lab / "README.md").read_text() == committed[rel], f"{rel}: its figures are stale: run make lib"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -76,13 +92,14 @@ def test_openroad_reads_lef_with_kit_tech_lef(tmp_path):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_committed_datasheet_equals_regenerated(library_build, cell):
+def test_committed_datasheet_equals_regenerated(library_build, committed, cell):
     info = library.cell(cell)
     built = Path(library_build["reports"]["datasheets"][cell]).parent
     for f in sorted(built.iterdir()):
-        committed = info.folder / f.name
-        assert committed.exists(), f"{committed} is not committed: run make lib"
-        assert f.read_text() == committed.read_text(), f"{committed} differs from the regenerated one: run make lib"
+        rel = str((info.folder / f.name).relative_to(flow.ROOT))
+        assert rel in committed, f"{rel} is not committed: run make lib"
+        assert f.read_text() == committed[rel], f"{rel} differs from the regenerated one: run make lib"
+        assert (info.folder / f.name).read_text() == f.read_text()
 
 
 @pytest.mark.parametrize("cell", CELLS)

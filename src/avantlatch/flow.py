@@ -3,9 +3,11 @@
     python -m avantlatch.flow cells     # layouts:  build/gds/<cell>.gds
     python -m avantlatch.flow signoff   # kit DRC and Magic DRC (cells, abutment array), LVS; reports/signoff.md
     python -m avantlatch.flow pex       # Magic RC extraction: build/pex/<cell>_pex.spice
-    python -m avantlatch.flow build     # every stage and view into build/ (what the tests check), and
-                                        # the fixed list of faults on every cell (faults.py)
-    python -m avantlatch.flow lib       # build, then copy the views into lib/ and reports/
+    python -m avantlatch.flow build     # every stage and view into build/, and the fixed list of
+                                        # faults on every cell (faults.py)
+    python -m avantlatch.flow lib       # build, then write the views, reports and datasheets over the
+                                        # committed ones (lib/, reports/, the cell folders) and the
+                                        # handouts' figures (make lib; the tests run make lib)
 
 Nothing is cached between runs: each run rebuilds from the lab sources.
 """
@@ -13,7 +15,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -336,22 +337,13 @@ def signoff_report(cells, layouts: dict, signoff: dict) -> str:
 
 
 # ---- driver -------------------------------------------------------------------------------------
-def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=None,
-        laid_out: dict | None = None) -> dict:
-    """The stages in order into ``build``. ``laid_out``: the result of an earlier run([]) of the same
-    cells in this process, whose layouts the later stages then take instead of drawing them again
-    (the tests share one set of layouts between this flow and the demonstration block)."""
+def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=None) -> dict:
+    """The layouts, then the stages in order, into ``build``; the record (also build/flow.json)."""
     jobs = jobs or default_jobs()
     cells = [c for c in library.cells() if not names or c.name in names]
     timer = Timer()
     out = {"cells": [c.name for c in cells]}
-    if laid_out is not None:
-        if laid_out["cells"] != out["cells"]:
-            raise ValueError(f"laid_out holds {laid_out['cells']}, not {out['cells']}")
-        out["layouts"] = laid_out["layouts"]
-        timer.stages["layout"] = laid_out["seconds"]["layout"]
-    else:
-        out["layouts"] = timer.run("layout", stage_cells, cells, build, jobs)
+    out["layouts"] = timer.run("layout", stage_cells, cells, build, jobs)
     if "signoff" in stages:
         out["signoff"] = timer.run("drc+lvs", stage_signoff, cells, out["layouts"], build, jobs)
     if "pex" in stages:
@@ -374,7 +366,15 @@ def run(stages: list[str], build: Path = BUILD, jobs: int | None = None, names=N
     return out
 
 
-# the stages each command runs (make lib: lib; the check's library flow runs EVERYTHING too)
+def publish(built: Path, committed: Path) -> None:
+    """A committed file replaced by the one the run built, whole: whoever reads it meanwhile (the
+    demonstration block's flow reads lib/ while make test runs make lib) sees one or the other."""
+    from .characterize.ngspice import write_atomic
+
+    write_atomic(committed, Path(built).read_text())
+
+
+# the stages each command runs
 COMMANDS = {"cells": [], "signoff": ["signoff"], "pex": ["pex"], "build": EVERYTHING, "lib": EVERYTHING}
 
 
@@ -393,17 +393,17 @@ def main(argv=None) -> int:
     if "signoff" in stages:
         REPORTS.mkdir(exist_ok=True)
         if args.command in ("signoff", "lib"):
-            shutil.copy(BUILD / "signoff.md", REPORTS / "signoff.md")
+            publish(BUILD / "signoff.md", REPORTS / "signoff.md")
     if args.command == "lib":
         LIB.mkdir(exist_ok=True)
         for name in VIEW_FILES.values():
-            shutil.copy(BUILD / "views" / name, LIB / name)
+            publish(BUILD / "views" / name, LIB / name)
         for info in library.cells():
             if info.name in result["reports"]["datasheets"]:
-                for f in (BUILD / "datasheets" / info.name).iterdir():
-                    shutil.copy(f, info.folder / f.name)
+                for f in sorted((BUILD / "datasheets" / info.name).iterdir()):
+                    publish(f, info.folder / f.name)
         for f in [*result["reports"]["figures"], *result["faults"]["report"]]:
-            shutil.copy(f, REPORTS / Path(f).name)
+            publish(Path(f), REPORTS / Path(f).name)
         from .views import handout
         handout.regenerate(REPORTS / "figures.json")     # the handouts' figures, from the reports just written
         bad = [n for n, r in result["signoff"]["drc"].items() if r["total"]] + \

@@ -20,6 +20,7 @@ import tomllib
 from pathlib import Path
 
 from .. import kit, library
+from ..characterize.ngspice import write_atomic
 from ..netlist import read_schematic
 from .figures import ck_q_worst_ps
 
@@ -113,7 +114,7 @@ def regenerate(figures_json: Path = FIGURES_JSON, write: bool = True) -> list[Pa
         if new != text:
             changed.append(path)
             if write:
-                path.write_text(new)
+                write_atomic(path, new)
     return changed
 
 

@@ -16,11 +16,12 @@ On a fresh machine of this kind (the EDA tools and the kit preinstalled, `$PDK_R
 (`build/gds/<cell>.gds`, ...) and the small committed views into `lib/` and `reports/`.
 `make test` rebuilds everything from the lab sources (nothing is reused from earlier runs) and asserts
 the outcomes: kit DRC counts, LVS matches read from the lvsdb, simulated Q values, and that the
-committed `lib/` views, datasheets and `reports/` equal what the run regenerates. Its two long runs,
-the library flow and the demonstration block's flow, start side by side in the background once the
-tests are collected, on one set of layouts (`tests/conftest.py`); the measured wall times on 2 cores
-and on all cores are in `reports/ci.md` (`make ci-report`, on the commit that file names; no test
-regenerates it).
+committed `lib/` views, datasheets, `reports/` and handouts equal what the run regenerates. Its two
+long runs, `make lib` itself (run as written, in the background) and the demonstration block's flow,
+start side by side once the tests are collected (`tests/conftest.py`); `make lib` writes over the
+committed files, and the tests compare what it wrote with those files as they were when the check
+started. The measured wall times on 2 cores and on all cores are in `reports/ci.md` (`make
+ci-report`, on the commit that file names; no test regenerates it).
 
 `.ci/run` (what CI runs on a clean clone) installs the Debian packages the check calls where they
 are missing, checks the preinstalled tools (ngspice, Magic, Netgen, KLayout and `$PYTHON_EXE`'s

@@ -1,8 +1,10 @@
 # The check (`make test`)
 
-`make test` runs `pytest -v tests` in the project's venv; `.ci/run` calls exactly that. The library
-flow (`flow.run(flow.EVERYTHING)`) and the demonstration block's flow run once per session, in the
-background (`conftest.py`); the tests that need neither run meanwhile. Our own test cases are in
+`make test` runs `pytest -v tests` in the project's venv; `.ci/run` calls exactly that. `make lib`,
+as the README writes it, and the demonstration block's flow run once per session, in the background
+(`conftest.py`); the tests that need neither run meanwhile. `make lib` writes its views, reports,
+datasheets and the handouts' figures over the committed files; `conftest.py` reads those files
+first, and the tests compare the run's output with them (the `committed` fixture). Our own test cases are in
 `tests/cases/`, the kit files the tests read are pinned in `tests/fixtures/kit_files.sha256`.
 
 ## The fault list, on every cell
@@ -111,11 +113,9 @@ code block, exactly as written: a handout's in that lab's kit, in order, from it
 (PyPI, into the kit's `.venv`); the README's in a copy of the repository that uses this `.venv`
 (the grading command on a class it assembles there: alice hands in both starting points, bob
 one). Each command has its exit status and output pattern in the test; a command shown and not
-known there fails, and so does a bare `python`. Two are not run: `make test` is this check
-(`.ci/run` runs that line), and `make lib`, whose stages (`flow.EVERYTHING`) are the library flow
-the check runs in-process and compares with the committed views; what `make lib` adds after them,
-copying the results into `lib/`, `reports/`, the cell folders and the handouts' generated sections,
-is run by no test: a second library flow would not fit the 60 minutes on 2 cores.
+known there fails, and so does a bare `python`. `make lib` is run, as written, by the check's
+library flow (`conftest.py`; `tests/test_library_views.py` holds its exit status and what it wrote),
+and `make test` is this check, the line `.ci/run` runs.
 
 `tests/test_handouts.py` holds each handout's generated section (`<!-- figures:begin -->`, the
 bands of `grading.toml` and the reference cells' figures) equal to what the committed

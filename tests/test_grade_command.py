@@ -161,3 +161,18 @@ def test_a_report_that_could_not_run_is_a_row_without_a_score():
     assert row["graded"] == "no" and row["build"] == "pass" and row["drc"] == "" and row["failed_step"] == ""
     assert row["reason"] == "drc: KitError: no klayout"
     assert report.line() == "class/x: NOT GRADED: drc: KitError: no klayout"
+
+
+@pytest.mark.parametrize("folder, said", [
+    ("labs/lab1_latch", r"^check: labs/lab1_latch: not a cell folder \(it holds no cell.toml\)$"),
+    ("labs/lab1_latch/no_cell", r"^check: labs/lab1_latch/no_cell: not a cell folder \(it holds no cell.toml\)$"),
+    ("lab_copy/al_dlat_tg_1", r"^check: .*lab_copy/grading.toml: not found"),
+])
+def test_the_self_check_of_a_folder_that_is_not_a_lab_cell_is_one_line_and_exit_2(tmp_path, folder, said):
+    if folder.startswith("lab_copy"):
+        shutil.copytree(ROOT / LAB, tmp_path / "lab_copy")
+        (tmp_path / "lab_copy" / "grading.toml").unlink()
+        folder = str(tmp_path / folder)
+    proc = subprocess.run([sys.executable, "-m", "avantlatch.check", folder], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 2 and proc.stdout == "" and len(proc.stderr.splitlines()) == 1, proc.stderr
+    assert re.match(said, proc.stderr), proc.stderr

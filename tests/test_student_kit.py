@@ -82,6 +82,19 @@ def test_a_planted_leak_is_found(kits, tmp_path, plant):
     assert len(found) >= 1 and all("al_dlat_tg_1" in f for f in found)
 
 
+@pytest.mark.parametrize("share, found", [("half", True), ("just under half", False)])
+def test_a_file_holding_half_a_solution_region_is_a_leak_and_just_under_is_not(kits, tmp_path, share, found):
+    """The limit of ``leaks``: a file holding half of a region's statements (rounded up) is a leak;
+    one statement fewer is not (a start may share a few lines with the reference: the nets of the
+    pins, written from the schematic)."""
+    kit = shutil.copytree(kits["lab1_latch"], tmp_path / "kit")
+    ref = library.cell("al_dlat_tg_1").folder / "place.py"
+    region = sorted(student_kit.solution_lines(ref.read_text(), ref)[0])
+    k = (len(region) + 1) // 2 - (0 if share == "half" else 1)
+    (kit / "labs" / "lab1_latch" / "al_dlat_tg_1" / "draft.py").write_text("\n".join(region[:k]) + "\n")
+    assert bool(student_kit.leaks(kit, library.LABS / "lab1_latch")) is found
+
+
 @pytest.mark.parametrize("text, said", [
     ("a\n### BEGIN SOLUTION\nb\n", r"place.py:2: ### BEGIN SOLUTION without ### END SOLUTION"),
     ("a\n### END SOLUTION\n", r"place.py:2: ### END SOLUTION without ### BEGIN SOLUTION"),

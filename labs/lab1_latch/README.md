@@ -28,12 +28,12 @@ in, for each of the two cells, a folder named after the cell holding:
 - `nets.txt`: the router net list;
 - optionally `<cell>.lib`, your own Liberty file for the cell.
 
-Put the two folders in one folder of yours (`al_dlat_tg_1/` and `al_dlat_c2mos_1/` side by side);
-a cell you do not hand in scores 0. You may change where each device goes (its gate column, flip,
-the order of the chains), draw a device as several fingers whose widths add up to its W
-(`w=1.12` as `w=0.56, fingers=2`), and write the net list as the placement needs it. You may not
-change the schematic: every device, W, L and net of `<cell>.spice` must be in your layout, as LVS
-checks, and the pin names and the cell's name stay.
+Put the two folders in one folder of yours (`al_dlat_tg_1/` and `al_dlat_c2mos_1/` side by side); a
+cell you do not hand in scores 0. You may change where each device goes (its gate column, flip, the
+order of the chains), draw a device as several fingers whose widths add up to its W (`w=1.12` as
+`w=0.56, fingers=2`), and write the net list as the placement needs it. You may not change the
+schematic: every device, W, L and net of `<cell>.spice` must be in your layout, as LVS checks, and
+the pin names and the cell's name stay.
 
 ## Start, build, check
 

@@ -19,7 +19,7 @@ RESET_B high and `sg13g2_mux2_1`).
 Reading: *An Overlap-Contention Free True-Single-Phase Clock Dual-Edge-Triggered Flip-Flop*
 (Bonetti, Teman, Burg), sections II "CLOCK-OVERLAP FAILURE RISK IN DET-TGLM CELLS" (why an
 inverted clock is a hazard), III "THE PROPOSED SDET-TSPCFE" (the cell, its Fig. 4) and IV
-"SIMULATIONS AND RESULTS" with Table I (what you will reproduce). The lab set's reference documents
+"SIMULATIONS AND RESULTS" with Table I (the figures the cells are set beside). The lab set's reference documents
 are listed by title in their index; copy this one into your working folder with `cp` if you need
 it at hand; do not retype it.
 
@@ -33,12 +33,12 @@ in, for each cell of this lab, a folder named after the cell holding:
 - `nets.txt`: the router net list;
 - optionally `<cell>.lib`, your own Liberty file for the cell.
 
-Put the cell folders in one folder of yours (`al_detff_stspc_1/`, `al_detff_stspc_2/`, `al_detff_stspc_4/` side by side); a cell you do not hand
-in scores 0. You may change where each device goes (its gate column, flip, the order of the chains),
-draw a device as several fingers whose widths add up to its W (`w=1.12` as `w=0.56, fingers=2`), and
-write the net list as the placement needs it. You may not change the schematic: every device, W, L
-and net of `<cell>.spice` must be in your layout, as LVS checks, and the pin names and the cell's
-name stay.
+Put the cell folders in one folder of yours (`al_detff_stspc_1/`, `al_detff_stspc_2/`,
+`al_detff_stspc_4/` side by side); a cell you do not hand in scores 0. You may change where each
+device goes (its gate column, flip, the order of the chains), draw a device as several fingers whose
+widths add up to its W (`w=1.12` as `w=0.56, fingers=2`), and write the net list as the placement
+needs it. You may not change the schematic: every device, W, L and net of `<cell>.spice` must be in
+your layout, as LVS checks, and the pin names and the cell's name stay.
 
 ## Start, build, check
 
@@ -115,7 +115,7 @@ method, every point and the point built.
 
 ## Drives (Table I's clock load)
 
-The specification (`targets.toml`, the `stspc2-*` and `stspc4-*` targets): drive n must drive n
+The library's specification: drive n must drive n
 times the load as fast as drive 1 drives 1x (CK -> Q within 10 %), with its clock pin within
 1.5 x drive 1's and its energy per bit within 1.5 x (drive 2) and 2.5 x (drive 4).
 In this topology what drives Q is the clocked tri-state stage, so a stronger output is a larger

@@ -103,14 +103,13 @@ def _statement(line: str) -> str:
 
 
 # ---- the start, written from the schematic --------------------------------------------------------
-def start_devices(info) -> list[Mosfet]:
-    """The devices the start places, as few as touch every pin: the output's first device (a source
-    or drain on it) and its partner of the other kind on that gate, with the devices of any series
-    stack they end; for each input pin not yet reached
-    the first device it gates (and its partner of the other kind on that gate), and then, while a
-    gate net would float (one gate column, no diffusion, no pin), the first device driving it,
-    one gated by an input pin first."""
-    devices = read_schematic(info.schematic).devices
+def start_devices(info, devices: list[Mosfet]) -> list[Mosfet]:
+    """Of the schematic's ``devices``, those the start places, as few as reach every pin: the
+    output's first device (a source or drain on it) and its partner of the other kind on that gate,
+    with the devices of any series stack they end; for each input pin not yet reached, the first
+    device it gates and its partner of the other kind on that gate; then, while a gate net would
+    float (one gate column, no diffusion, no pin), the first device driving it, one gated by an
+    input pin first."""
     inputs = [p for p in info.signal_pins if p != info.output]
     gates = {d.gate for d in devices}
 
@@ -161,33 +160,35 @@ def _places(devices: list[Mosfet]) -> dict[str, int]:
     return count
 
 
+def _kind(d: Mosfet) -> str:
+    """The placement call of a device's model: nmos or pmos."""
+    return "nmos" if d.model.endswith("nmos") else "pmos"
+
+
 def _fingers(d: Mosfet) -> tuple[int, float]:
     """Fingers and width per finger: the fewest fingers no wider than WIDEST_FINGER."""
-    kind = "nmos" if d.model.endswith("nmos") else "pmos"
-    n = max(1, math.ceil(round(d.w / WIDEST_FINGER[kind], 6)))
+    n = max(1, math.ceil(round(d.w / WIDEST_FINGER[_kind(d)], 6)))
     return n, round(d.w / n, 3)
 
 
-def start_placement(info) -> list[str]:
+def start_placement(placed: list[Mosfet]) -> list[str]:
     """The placement calls of the start: each gate column group (``_groups``) on columns of its
     own, a free gate column between groups, in the schematic's order."""
     calls, col = [], 1
-    for group in _groups(start_devices(info)):
+    for group in _groups(placed):
         width = 0
         for d in group:
             n, w = _fingers(d)
-            kind = "nmos" if d.model.endswith("nmos") else "pmos"
-            calls.append(f'p.{kind}("{d.name}", gate={col}, w={w:g}' + (f", fingers={n}" if n > 1 else "") + ")")
+            calls.append(f'p.{_kind(d)}("{d.name}", gate={col}, w={w:g}' + (f", fingers={n}" if n > 1 else "") + ")")
             width = max(width, n)
         col += 2 * width + 2
     return calls
 
 
-def start_nets(info) -> list[str]:
+def start_nets(info, placed: list[Mosfet]) -> list[str]:
     """The schematic's nets among the devices the start places, as router net list lines."""
-    chosen = start_devices(info)
     nets: dict[str, list[str]] = {}
-    for d in chosen:
+    for d in placed:
         for terminal, net in (("d", d.drain), ("g", d.gate), ("s", d.source)):
             nets.setdefault(net, []).append(f"{d.name}.{terminal}")
     order = [*info.signal_pins, *sorted(n for n in nets if n not in info.signal_pins and n not in SUPPLIES), *SUPPLIES]
@@ -195,11 +196,10 @@ def start_nets(info) -> list[str]:
     return [f"net {net:{width}s} {' '.join(nets[net])}" for net in order if net in nets]
 
 
-def device_table(info) -> list[str]:
+def device_table(devices: list[Mosfet]) -> list[str]:
     """The schematic's devices as comment lines: what the placement is to place."""
-    sch = read_schematic(info.schematic)
     rows = [("device", "type", "W (um)", "gate", "drain", "source")]
-    rows += [(d.name, d.model.removeprefix("sg13_lv_"), f"{d.w:g}", d.gate, d.drain, d.source) for d in sch.devices]
+    rows += [(d.name, _kind(d), f"{d.w:g}", d.gate, d.drain, d.source) for d in devices]
     widths = [max(len(r[k]) for r in rows) for k in range(6)]
     return ["  " + "  ".join(f"{v:{widths[k]}s}" for k, v in enumerate(r)).rstrip() for r in rows]
 
@@ -207,24 +207,24 @@ def device_table(info) -> list[str]:
 def starting_point(info) -> dict[str, str]:
     """place.py and nets.txt of the start: the reference's files with their solution regions
     replaced (a KitError names a reference file whose markers do not pair)."""
-    placed = start_devices(info)
+    devices = read_schematic(info.schematic).devices
+    placed = start_devices(info, devices)
     inputs = " and ".join(p for p in info.signal_pins if p != info.output)
-    n_all = len(read_schematic(info.schematic).devices)
     place_stub = [
-        f"# The start: {len(placed)} of the schematic's {n_all} devices, enough to reach every pin (a first",
+        f"# The start: {len(placed)} of the schematic's {len(devices)} devices, enough to reach every pin (a first",
         f"# device on {info.output}, one on each of {inputs}, and what their gates need), each on gate",
         "# columns of its own. It builds; LVS then names the devices still missing. Place every device",
         f"# of the schematic ({info.name}.spice), one call each, sharing diffusion where a chain allows:",
         "#",
-        *(f"#{row}" for row in device_table(info)),
+        *(f"#{row}" for row in device_table(devices)),
         "#",
         "# p.nmos(name, gate=<odd column>, w=<um>[, fingers=<n>][, flip=True]); p.pmos(...) likewise.",
-        *start_placement(info),
+        *start_placement(placed),
     ]
     nets_stub = [
         "# The start: the schematic's nets among the devices place.py places. Add each net's other",
         "# terminals (<device>.<g|s|d>) as you place their devices.",
-        *start_nets(info),
+        *start_nets(info, placed),
     ]
     files = {}
     for name, stub in (("place.py", place_stub), ("nets.txt", nets_stub)):

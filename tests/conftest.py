@@ -98,14 +98,18 @@ def layouts() -> dict:
     return flow.run([], flow.BUILD)
 
 
+def reader_env() -> dict:
+    """The environment as a reader's shell has it: not under make test's make."""
+    return {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
 def _library_flow() -> dict:
     """make lib, as a reader runs it (not under make test's make), its output in build/make_lib.log;
     the run's record, build/flow.json (written by make lib's flow, read here), with its exit status."""
     record = flow.BUILD / "flow.json"
     record.unlink(missing_ok=True)           # the layouts' run wrote one: make lib writes its own
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(MAKE_LIB_LOG, "w") as log:
-        proc = subprocess.run(["bash", "-c", MAKE_LIB], cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.run(["bash", "-c", MAKE_LIB], cwd=ROOT, env=reader_env(), stdout=log, stderr=subprocess.STDOUT)
     if not record.exists():
         tail = MAKE_LIB_LOG.read_text()[-4000:]
         raise RuntimeError(f"{MAKE_LIB} (exit {proc.returncode}) wrote no {record}:\n{tail}")

@@ -8,18 +8,18 @@ this check, the line `.ci/run` runs.
 A command is a line of a code block (indented four spaces) whose first word runs something. Each
 one must be known here, with the exit status and the output it must give; a command shown that is
 not known, or known and no longer shown, fails."""
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import conftest
 import pytest
 
 from avantlatch import library, student_kit
 
 ROOT = library.ROOT
-LABS = sorted(p.parent.name for p in library.LABS.glob("*/grading.toml"))
+LABS = [lab.name for lab in library.labs()]
 RUNS = ("make", ".venv/bin/python", "python", "python3", "pip", "klayout", "bash", "sh", "cp", "git")
 
 # the README's commands, run in a copy of the repository: exit status, what the output must hold
@@ -74,8 +74,8 @@ def pattern(command: str, lab: str) -> str:
 
 
 def run(command: str, cwd: Path) -> subprocess.CompletedProcess:
-    """``command`` as a reader runs it in a shell of their own: not under make test's make."""
-    env = {k: v for k, v in os.environ.items() if k not in ("PYTHONPATH", "VIRTUAL_ENV", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    """``command`` as a reader runs it in a shell of their own, with no path of this check's Python."""
+    env = {k: v for k, v in conftest.reader_env().items() if k not in ("PYTHONPATH", "VIRTUAL_ENV")}
     return subprocess.run(["bash", "-c", command], cwd=cwd, capture_output=True, text=True, env=env)
 
 
@@ -99,8 +99,6 @@ def test_every_command_shown_is_known_here_and_none_is_a_bare_python():
 def test_make_test_is_the_line_ci_runs_and_make_lib_the_library_flow_s(library_build):
     """make test is the line .ci/run runs; make lib is the command the check's library flow runs,
     as written (its exit status and what it wrote: tests/test_library_views.py)."""
-    import conftest
-
     assert "\nmake test\n" in (ROOT / ".ci" / "run").read_text()
     assert conftest.MAKE_LIB == "make lib" and library_build["make_lib"]["command"] == "make lib"
 

@@ -11,7 +11,7 @@ import pytest
 from avantlatch import library
 from avantlatch.views import handout
 
-LABS = sorted(p.parent.name for p in library.LABS.glob("*/grading.toml"))
+LABS = [lab.name for lab in library.labs()]
 FIGURES = json.loads(handout.FIGURES_JSON.read_text())
 # units only a measurement gives, in our handouts (a bench's own settings are written in others:
 # a 1 us clock stop, 6 fC drawn out of a node, a 0.01 pF load)

@@ -52,7 +52,7 @@ def test_committed_report_equals_regenerated(library_build, committed, name):
     assert (flow.REPORTS / name).read_text() == built.read_text()
 
 
-@pytest.mark.parametrize("lab", sorted(p.parent.name for p in library.LABS.glob("*/grading.toml")))
+@pytest.mark.parametrize("lab", [lab.name for lab in library.labs()])
 def test_committed_handout_equals_what_make_lib_wrote(library_build, committed, lab):
     """make lib rewrites each handout's generated figures from the reports it wrote: the handout
     committed when the check started is the one it leaves."""

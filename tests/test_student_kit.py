@@ -17,7 +17,7 @@ from avantlatch import library, student_kit
 from avantlatch.student_kit import KitError
 
 ROOT = library.ROOT
-LABS = sorted(p.parent.name for p in library.LABS.glob("*/grading.toml"))
+LABS = [lab.name for lab in library.labs()]
 CELLS = [(c.lab, c.name) for c in library.cells()]
 
 

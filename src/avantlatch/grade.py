@@ -50,6 +50,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import library, tally
+from .characterize.ngspice import write_atomic
 
 
 class Fail(Exception):
@@ -189,7 +190,7 @@ def step_build(submission: Path, lab: Path, scratch: Path, wanted, label: str = 
     from .placement import load_placement_isolated
 
     if not submission.is_dir():
-        held = sorted(p.name for p in submission.parent.iterdir() if p.is_dir() and not p.name.startswith((".", "_")))
+        held = [p.name for p in _folders(submission.parent)]
         raise Fail(f"not handed in: no folder {submission.name} in {Path(label or submission).parent}"
                    + (f" (it holds {', '.join(held)})" if held else ""))
     for f in ("place.py", "nets.txt"):
@@ -467,7 +468,7 @@ def check_lab(lab: Path) -> list:
     """The lab folder's cells, after its grading.toml is read; a CommandError names what is wrong."""
     lab = Path(lab)
     if not lab.is_dir():
-        known = ", ".join(p.parent.name for p in sorted(library.LABS.glob("*/grading.toml")))
+        known = ", ".join(p.name for p in library.labs())
         raise CommandError(f"{lab}: no such lab folder (the labs under {library.LABS}: {known or 'none'})")
     try:
         read_grading(lab)
@@ -551,14 +552,6 @@ def output_path(path: Path, option: str) -> Path:
     return path
 
 
-def _write_atomic(path: Path, text: str) -> None:
-    """The whole file or none of it: written beside the target and renamed over it."""
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    with os.fdopen(fd, "w", newline="") as out:
-        out.write(text)
-    os.replace(tmp, path)
-
-
 def csv_text(reports: list) -> str:
     out = io.StringIO()
     writer = csv.DictWriter(out, fieldnames=CSV_COLUMNS, lineterminator="\n")
@@ -632,12 +625,12 @@ def main(argv=None) -> int:
         with lock:
             print(report.text() if len(folders) == 1 else f"[{len(finished)}/{len(folders)}] {report.line()}",
                   flush=True)
-            _write_atomic(csv_path, csv_text(finished))
+            write_atomic(csv_path, csv_text(finished))
 
     reports = grade_class(args.lab, folders, args.jobs, args.cell, args.keep, done)
-    _write_atomic(csv_path, csv_text(reports))
+    write_atomic(csv_path, csv_text(reports))
     if json_path:
-        _write_atomic(json_path, json.dumps([asdict(r) for r in reports], indent=1) + "\n")
+        write_atomic(json_path, json.dumps([asdict(r) for r in reports], indent=1) + "\n")
     broken = [r for r in reports if r.error]
     for student, score in lab_scores(reports, cells).items():
         mine = ", ".join(f"{r.cell} {r.score:g}" for r in reports if r.student == student)

@@ -104,6 +104,11 @@ def cells(labs: Path = LABS) -> list[CellInfo]:
     return [read_cell(p.parent) for p in sorted(Path(labs).glob("*/*/cell.toml"))]
 
 
+def labs(labs: Path = LABS) -> list[Path]:
+    """The lab folders: those holding the grader's grading.toml, in name order."""
+    return [p.parent for p in sorted(Path(labs).glob("*/grading.toml"))]
+
+
 def lab_cells(lab: Path) -> list[CellInfo]:
     """The cells of one lab folder, in name order."""
     return [read_cell(p.parent) for p in sorted(Path(lab).glob("*/cell.toml"))]

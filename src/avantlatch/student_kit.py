@@ -36,7 +36,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import library
+from . import grade, library
 from .netlist import SUPPLIES, Mosfet, read_schematic
 
 ROOT = library.ROOT
@@ -332,9 +332,10 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, help="the kit's folder (default: build/student-kit/<lab>)")
     args = ap.parse_args(argv)
     lab = Path(args.lab) if Path(args.lab).is_dir() else library.LABS / args.lab
-    if not (lab / "grading.toml").is_file():
-        known = ", ".join(p.parent.name for p in sorted(library.LABS.glob("*/grading.toml")))
-        print(f"student_kit: {args.lab}: no such lab (the labs: {known})", file=sys.stderr)
+    try:
+        grade.check_lab(lab)
+    except grade.CommandError as exc:
+        print(f"student_kit: {exc}", file=sys.stderr)
         return 2
     try:
         out = write_kit(lab, args.out or OUT / lab.resolve().name)

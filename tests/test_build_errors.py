@@ -7,7 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from avantlatch import placement
 from avantlatch.build import build_cell
 from avantlatch.router import M1, RouteNet, Router, RoutingError, Terminal
 
@@ -41,16 +40,6 @@ def test_bad_input_is_named_and_leaves_no_layout(tmp_path, case, expected):
     assert proc.returncode != 0
     assert re.search(expected, proc.stderr), proc.stderr
     assert not stale.exists(), "a failed build left a layout behind"
-
-
-@pytest.mark.alone      # changes a module's setting that the grader reads
-def test_runaway_placement_script_is_stopped_by_its_cpu_limit(monkeypatch):
-    """The grader's guard on a student's script is a CPU limit (the kernel's count, whatever the
-    machine's load): a script that never returns is stopped and named."""
-    monkeypatch.setattr(placement, "GUARD_CPU_S", 1)
-    with pytest.raises(placement.PlacementError, match=r"build_spins/place.py: placement script used more "
-                                                       r"than 1 s of CPU"):
-        placement.load_placement_isolated(CASES / "build_spins" / "place.py")
 
 
 def test_router_names_a_net_it_cannot_connect():

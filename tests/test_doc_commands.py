@@ -40,6 +40,7 @@ HANDOUT = {
     ".venv/bin/python -m avantlatch.template": (0, r"^row height 3\.78 um, site 0\.48 um"),
     ".venv/bin/python -m avantlatch.build labs/{lab}/{cell}": (0, r"^{cell}: [\d.]+ um x 3\.78 um -> build/gds/{cell}\.gds$"),
     ".venv/bin/python -m avantlatch.build --plan labs/{lab}/{cell}": (0, r"^ *column +0 +1 +2"),
+    ".venv/bin/python -m avantlatch.sandbox": (0, r"^Limits: \d+ s of CPU, .*\.\nbwrap: /"),
     ".venv/bin/python -m avantlatch.check labs/{lab}/{cell}":
         (1, r"^  FAIL  lvs       kit LVS against the reference schematic: mismatch:.*\n.*in the schematic, not in the layout"
             r"(.|\n)*^FAIL at lvs: the grader stops there too and scores 0$"),

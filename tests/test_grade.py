@@ -7,18 +7,21 @@ submission as it stands, or holds ``reference.patch``, a change applied (git app
 lab's reference place.py and nets.txt, so that it follows the reference. The reference and Liberty
 submissions are written from the lab folders and lib/."""
 import csv
+import hashlib
 import json
 import os
 import re
+import socket
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 import shutil
 
 import pytest
 
-from avantlatch import ci_report, flow
+from avantlatch import ci_report, flow, kit, sandbox
 from avantlatch.characterize import CORNERS
 from avantlatch.grade import CSV_COLUMNS, STEPS, Report, Step
 
@@ -62,6 +65,42 @@ EXPECTED = {
                                               r"DBP where the schematic has it on SNP$"),
     ("lab4_sdet", "liberty_det_rising_only"): (0, "liberty", r"no falling_edge arc from CLK to Q"),
 }
+# Lab 1's sandbox cases: the reference with lines at the top of place.py that reach past the
+# submission's folder (each patch says what), and a nets.txt that is a link out of it. Each scores
+# 0 at build, its reason the script's line, what failed and the sandbox's rule it ran into.
+LIMITS = sandbox.Limits.now()
+OUTSIDE = (r" \(in the sandbox a script reads only its own folder, the package, the kit and the system's "
+           r"programs, and writes only in a private /tmp\)$")
+SANDBOX_CASES = {
+    "sandbox_writes_labs": r"place.py:6: placement script raised FileNotFoundError: \[Errno 2\] No such file or "
+                           r"directory: '\S+/labs/planted.txt'" + OUTSIDE,
+    "sandbox_writes_package": r"place.py:6: placement script raised (PermissionError: \[Errno 13\] Permission denied|"
+                              r"OSError: \[Errno 30\] Read-only file system): '\S+/src/avantlatch/grade.py'" + OUTSIDE,
+    "sandbox_writes_kit": r"place.py:5: placement script raised (PermissionError: \[Errno 13\] Permission denied|"
+                          r"OSError: \[Errno 30\] Read-only file system): '\S+/ihp-sg13g2/libs.tech/klayout/tech/lvs/"
+                          r"run_lvs.py'" + OUTSIDE,
+    "sandbox_writes_neighbour": r"place.py:6: placement script raised FileNotFoundError: \[Errno 2\] No such file or "
+                                r"directory: '\S+/class/handin/al_dlat_tg_1/place.py'" + OUTSIDE,
+    # HOME is the grader's path, mounted nowhere: not there at all (HOME under /tmp, the sandbox's
+    # own), or a folder made to reach the interpreter, which the sandbox's user cannot write
+    "sandbox_writes_home": r"place.py:5: placement script raised (FileNotFoundError: \[Errno 2\] No such file or "
+                           r"directory|PermissionError: \[Errno 13\] Permission denied): "
+                           rf"'{re.escape(os.environ['HOME'].rstrip('/'))}/planted.txt'" + OUTSIDE,
+    "sandbox_reads_reference": r"place.py:6: placement script raised FileNotFoundError: \[Errno 2\] No such file or "
+                               r"directory: '\S+/labs/lab1_latch/al_dlat_tg_1/place.py'" + OUTSIDE,
+    "sandbox_network": r"place.py:7: placement script raised ConnectionRefusedError: \[Errno 111\] Connection "
+                       r"refused \(a script has no network in the sandbox\)$",
+    "sandbox_fork_bomb": r"place.py:6: placement script raised BlockingIOError: \[Errno 11\] Resource temporarily "
+                         rf"unavailable \(the sandbox gives a script {LIMITS.processes} processes and threads\)$",
+    "sandbox_memory": r"place.py:3: placement script raised MemoryError \(the sandbox gives a script "
+                      rf"{LIMITS.memory_bytes >> 20} MiB of memory\)$",
+    "sandbox_prints_forever": r"place.py:4: placement script raised OSError: \[Errno 27\] File too large \(the "
+                              rf"sandbox lets a script write {LIMITS.output_bytes >> 20} MiB at most to any file, "
+                              r"its output included\)$",
+    "sandbox_nets_symlink": r"sandbox_nets_symlink/nets.txt: a symbolic link \(to \S+/labs/lab1_latch/al_dlat_tg_1/"
+                            r"nets.txt\); the grader reads only regular files of the submission's own folder$",
+}
+EXPECTED.update({("lab1_latch", case): (0, "build", reason) for case, reason in SANDBOX_CASES.items()})
 # Legal but larger cells (score None above): the area band their width earns (the lab's bands in
 # grading.toml), full function marks, and a CK-to-Q band of at least 0.8 (the same devices and
 # routing: within 5 % of the reference).
@@ -132,13 +171,21 @@ LANE_JOBS = {"lab1_latch": 2}
 
 
 def case_submission(lab: str, case: Path, folder: Path) -> Path:
-    """A committed case as a submission folder: its files, and where it holds reference.patch, the
-    lab's reference place.py and nets.txt with the patch applied."""
-    shutil.copytree(case, folder, ignore=shutil.ignore_patterns("*.patch"))
-    patch = case / "reference.patch"
-    if patch.exists():
+    """A committed case as a submission folder: its files, and where it holds reference.patch or
+    links.txt, the lab's reference place.py and nets.txt with the patch applied, or with the files
+    links.txt names made links to files of the repository (``<name> -> <path in the repository>``)."""
+    shutil.copytree(case, folder, ignore=shutil.ignore_patterns("*.patch", "links.txt"))
+    patch, links = case / "reference.patch", case / "links.txt"
+    if patch.exists() or links.exists():
         for name in ("place.py", "nets.txt"):
             shutil.copy(LABS / lab / REFERENCE_CELLS[lab] / name, folder / name)
+    if links.exists():
+        for line in links.read_text().splitlines():
+            if line.strip() and not line.startswith("#"):
+                name, target = (part.strip() for part in line.split("->"))
+                (folder / name).unlink()
+                (folder / name).symlink_to(ROOT / target)
+    if patch.exists():
         # git apply as a plain patch program: no repository above the folder is looked for
         proc = subprocess.run(["git", "apply", str(patch)], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, GIT_CEILING_DIRECTORIES=str(folder.parent)))
@@ -147,10 +194,9 @@ def case_submission(lab: str, case: Path, folder: Path) -> Path:
     return folder
 
 
-def grade_lab_class(lab: str, tmp: Path) -> dict:
-    """One lab's class, assembled in one folder (the committed cases and the written submissions),
-    graded by the grading command from the repository root as the README shows. Returns the
-    command's exit code, output, CSV rows and reports (from --json)."""
+def assemble_class(lab: str, tmp: Path, port: int) -> Path:
+    """One lab's class in one folder: the committed cases and the written submissions; ``port``:
+    the loopback listener's, for the network case."""
     folder = tmp / lab / "class"
     folder.mkdir(parents=True)
     for case in sorted((CASES / CLASSES[lab]).iterdir()):
@@ -161,6 +207,14 @@ def grade_lab_class(lab: str, tmp: Path) -> dict:
     for (l, case) in EXPECTED:
         if l == lab and not (CASES / CLASSES[lab] / case).is_dir() and not (handin and case in handin):
             written_submission(lab, case, folder / case)
+    if (folder / "sandbox_network").is_dir():
+        (folder / "sandbox_network" / "port.txt").write_text(f"{port}\n")
+    return folder
+
+
+def grade_lab_class(lab: str, folder: Path, tmp: Path) -> dict:
+    """One lab's class folder graded by the grading command from the repository root as the
+    README shows. Returns the command's exit code, output, CSV rows and reports (from --json)."""
     csv_path, json_path = tmp / f"{lab}.csv", tmp / f"{lab}.json"
     cmd = [sys.executable, "-m", "avantlatch.grade", f"labs/{lab}", str(folder),
            "--jobs", str(LANE_JOBS.get(lab, 1)), "--csv", str(csv_path), "--json", str(json_path)]
@@ -174,28 +228,98 @@ def grade_lab_class(lab: str, tmp: Path) -> dict:
             "submissions": len(list(folder.iterdir())) + (len(HANDIN[lab]) - 2 if lab in HANDIN else 0)}
 
 
+def digests(folder: Path, names=None) -> dict:
+    """SHA-256 of each file under ``folder`` (or of ``names`` in it), by path; None: not there."""
+    paths = [folder / n for n in names] if names is not None else sorted(p for p in folder.rglob("*") if p.is_file())
+    return {str(p): hashlib.sha256(p.read_bytes()).hexdigest() if p.is_file() else None for p in paths}
+
+
+def outside_state(folders: list) -> dict:
+    """What no grading may change: the repository's tracked files (by content) and the names of its
+    files git neither tracks nor ignores, the kit's KLayout folder (its DRC and LVS decks), HOME's
+    entries and its files, and ``folders`` (the classes' neighbouring hand-ins)."""
+    def git(*args):
+        out = subprocess.run(["git", *args, "-z"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        return sorted(filter(None, out.split("\0")))
+
+    home = Path.home()     # its own entries (the check's HOME is empty; a developer's may be large)
+    state = {"untracked": git("ls-files", "--others", "--exclude-standard"), **digests(ROOT, git("ls-files")),
+             **digests(kit.KIT / "libs.tech" / "klayout"), "home": sorted(p.name for p in home.iterdir()),
+             **digests(home, [p.name for p in home.iterdir() if p.is_file()])}
+    for folder in folders:
+        state.update(digests(folder))
+    return state
+
+
+class Listener:
+    """A listener on this machine's loopback that counts what connects (the network case's target)."""
+
+    def __init__(self):
+        self.sock = socket.create_server(("127.0.0.1", 0))
+        self.sock.settimeout(0.2)
+        self.port, self.connections, self.stop = self.sock.getsockname()[1], 0, threading.Event()
+        self.thread = threading.Thread(target=self._serve, daemon=True)
+        self.thread.start()
+
+    def _serve(self):
+        while not self.stop.is_set():
+            try:
+                conn, _ = self.sock.accept()
+            except TimeoutError:
+                continue
+            self.connections += 1
+            conn.close()
+
+    def close(self):
+        self.stop.set()
+        self.thread.join()
+        self.sock.close()
+
+
 @pytest.fixture(scope="module")
 def classes(tmp_path_factory):
     """Every lab's class graded, two lanes side by side; each grading's time goes to reports/ci.md
-    (make ci-report), its cost by count is asserted below."""
+    (make ci-report), its cost by count is asserted below. What lies outside the run folders is
+    read before and after (``outside``), and a loopback listener counts connections meanwhile."""
     tmp = tmp_path_factory.mktemp("grade")
+    listener = Listener()
+    folders = {lab: assemble_class(lab, tmp, listener.port) for lab in CLASSES}
+    handins = [folders[lab] / name for lab, (name, *_) in HANDIN.items()]
+    before = outside_state(handins)
 
     def lane(labs):
-        return {lab: grade_lab_class(lab, tmp) for lab in labs}
+        return {lab: grade_lab_class(lab, folders[lab], tmp) for lab in labs}
 
-    with ThreadPoolExecutor(len(LANES)) as pool:
-        done = [f.result() for f in [pool.submit(lane, labs) for labs in LANES]]
+    try:
+        with ThreadPoolExecutor(len(LANES)) as pool:
+            done = [f.result() for f in [pool.submit(lane, labs) for labs in LANES]]
+    finally:
+        listener.close()
     result = {lab: graded for part in done for lab, graded in part.items()}
     for lab, graded in result.items():
         for report in graded["reports"]:
             ci_report.note_time(f"grading {lab} {Path(report.submission).name}", report.seconds)
+    result["outside"] = {"before": before, "after": outside_state(handins), "connections": listener.connections}
     return result
 
 
 @pytest.fixture(scope="module")
 def graded(classes):
     """(lab, case) -> its Report."""
-    return {(lab, Path(r.submission).name): r for lab, c in classes.items() for r in c["reports"]}
+    return {(lab, Path(r.submission).name): r for lab in CLASSES for r in classes[lab]["reports"]}
+
+
+def test_no_grading_changes_anything_outside_its_run_folder(classes):
+    """Every class graded (the sandbox cases among them: writes into the repository, the package,
+    the kit, a neighbouring hand-in and HOME, a read of the reference, a connection to this
+    machine's loopback): the repository's files, the kit's decks, HOME and the neighbouring hand-in
+    are as they were, no file appeared in the repository, and the listener saw no connection."""
+    outside = classes["outside"]
+    before, after = outside["before"], outside["after"]
+    changed = sorted(k for k in before.keys() | after.keys() if before.get(k) != after.get(k))
+    assert not changed, changed
+    assert len(before) > 400 and any(k.endswith("/handin/al_dlat_tg_1/place.py") for k in before), len(before)
+    assert outside["connections"] == 0
 
 
 def cases(which) -> dict:
@@ -294,7 +418,7 @@ def test_case_fails_no_step(graded, case):
 # extraction, one Icarus model per corner, and at most this many ngspice processes (the function
 # check at each corner and the NLDM points; with a submitted Liberty, the whole typ tables).
 NGSPICE_BUDGET = {"without Liberty": 3, "with Liberty": 9}
-ONE_EACH = {"drc": 1, "lvs": 1, "magic": 1, "xor": 1, "iverilog": len(CORNERS)}
+ONE_EACH = {"drc": 1, "lvs": 1, "magic": 1, "xor": 1, "iverilog": len(CORNERS), "sandbox": 1}
 
 
 @pytest.mark.parametrize("case", **PASSING)

@@ -176,3 +176,23 @@ def test_the_self_check_of_a_folder_that_is_not_a_lab_cell_is_one_line_and_exit_
     proc = subprocess.run([sys.executable, "-m", "avantlatch.check", folder], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode == 2 and proc.stdout == "" and len(proc.stderr.splitlines()) == 1, proc.stderr
     assert re.match(said, proc.stderr), proc.stderr
+
+
+def test_a_folder_that_is_a_link_is_listed_as_itself_and_refused(tmp_path):
+    """A hand-in, or a cell folder in one, that is a symbolic link (here to a classmate's) is listed
+    as what it is, not as the folder it points to (so not 'given twice'), and scores 0 at build,
+    saying so: the grader grades only a submission's own folders."""
+    klass = tmp_path / "class"
+    alice = klass / "alice"
+    reference_copy(alice / "al_dlat_tg_1")
+    (klass / "bob").symlink_to(alice)                                        # a hand-in that is a link
+    (klass / "carol").mkdir()
+    (klass / "carol" / "al_dlat_tg_1").symlink_to(alice / "al_dlat_tg_1")    # a cell folder that is a link
+    assert grade.submissions([klass], CELLS) == \
+        [grade.Submission(s / c, str(s), c) for s in (alice, klass / "bob", klass / "carol") for c in CELLS]
+    for who, link, target in (("bob", klass / "bob", alice),
+                              ("carol", klass / "carol" / "al_dlat_tg_1", alice / "al_dlat_tg_1")):
+        report = grade.grade(ROOT / LAB, klass / who / "al_dlat_tg_1", "al_dlat_tg_1", handin=klass / who)
+        assert [(s.name, s.ok) for s in report.steps] == [("build", False)], report.text()
+        assert report.steps[0].detail == (f"{link}: a symbolic link (to {target}), not a folder; the grader grades "
+                                          f"only folders of the submission itself")

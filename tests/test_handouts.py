@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from avantlatch import library
+from avantlatch import grade, library, sandbox
 from avantlatch.views import handout
 
 LABS = [lab.name for lab in library.labs()]
@@ -58,3 +58,14 @@ def test_the_prose_quotes_no_measured_figure_and_no_test_of_the_project(lab):
 def test_the_scan_finds_a_measured_figure():
     assert [m.group(0) for m in MEASURED.finditer("CK-to-Q is 381 ps; 17 sites; 1 us stop; 0.01 pF")] == \
         ["381 ps", "17 sites"]
+
+
+@pytest.mark.parametrize("lab", LABS)
+def test_the_handout_says_what_a_placement_script_may_do_as_the_grader_does(lab):
+    """The sandbox's limits and the sizes the grader reads, in the words and numbers of the code
+    that applies them (avantlatch.sandbox, grade.FILE_BYTES)."""
+    prose = " ".join((library.LABS / lab / "README.md").read_text().split())
+    assert "### What your placement script may do" in (library.LABS / lab / "README.md").read_text()
+    assert f"it runs within these limits: {sandbox.Limits.now().text()}." in prose
+    assert f"of at most {grade.FILE_BYTES['nets.txt'] >> 10} KiB (`nets.txt`) and {grade.FILE_BYTES['.lib'] >> 10} " \
+           f"KiB (a Liberty file)" in prose

@@ -393,7 +393,7 @@ def write_gds(cell: gdstk.Cell, path: Path) -> Path:
 
 
 def build_layout(place_script: Path, nets_file: Path, name: str | None = None) -> Layout:
-    placement = load_placement_isolated(place_script, guard=False)   # our own cells: no time limit
+    placement = load_placement_isolated(place_script, sandboxed=False)   # our own cells: no sandbox
     if name and placement.name != name:
         raise BuildError(f"{place_script}: builds {placement.name!r}, expected {name!r}")
     nl = read_router_netlist(nets_file)
@@ -417,7 +417,7 @@ def column_plan(folder: Path, per_line: int = 20) -> str:
     """The placement's column plan (what each column holds on each row: a diffusion column's
     net, a gate column's device, '.' for nothing), the table in the reference scripts' comments."""
     folder = Path(folder)
-    placement = load_placement_isolated(folder / "place.py", guard=False)
+    placement = load_placement_isolated(folder / "place.py", sandboxed=False)
     layout = plan(placement, read_router_netlist(folder / "nets.txt"))
     ncols = placement.ncolumns
 

@@ -15,11 +15,22 @@ Each cell is graded in its own run folder, ``--jobs`` at a time; one line is pri
 finishes, and the CSV (one row a cell: its score, each step's result, the reason, the time, and for
 a hand-in the student's lab score) is rewritten whole after each. The lab scores are printed last.
 
-Nothing the submission says about itself is trusted: its placement script runs in a separate process
-that can only hand back devices; the layout is drawn and routed by our generator in a scratch folder
-outside the repository; LVS is against the lab's own reference schematic; the function check uses the
-lab's cell.toml. Any failed step scores 0 with the reason. Only a cell that passes every step earns
-the bands of the lab's ``grading.toml`` (documented in the lab handout).
+What a submission can reach: its placement script is the only part of it that runs, and it runs in
+the sandbox (:mod:`avantlatch.sandbox`, ``python -m avantlatch.sandbox`` prints it): it reads its own
+folder, the package, the interpreter, the kit and the system's programs, all read-only, writes only
+a private /tmp, has no network and is not root, within limits of CPU, clock time, memory, processes,
+output and /tmp. It cannot read the lab folder (the reference solutions, grading.toml), another
+submission or the grader's HOME, nor write anywhere outside the sandbox's /tmp. A refusal the script
+runs into is its build step's reason; on a machine where the sandbox cannot be set up the command
+grades nothing and says why (a grading that meets it later is a row not graded), and no script is
+ever run outside it. What the script hands back is its devices, which the grader
+checks; the layout is drawn and routed by our generator in a run folder outside the repository. The
+grader reads a submission's other files itself, each only as a regular file of the submission's own
+folder (no symbolic link, device or pipe) of bounded size (FILE_BYTES); a cell folder or hand-in
+that is a symbolic link is not graded (0, saying so). LVS is against the lab's own reference
+schematic; the function check uses the lab's cell.toml. Any failed step scores 0 with the reason.
+Only a cell that passes every step earns the bands of the lab's ``grading.toml`` (documented in the
+lab handout).
 
 Steps: build (placement and router) -> the submitted Liberty, if any, read and holding an arc for
 every capturing edge -> kit DRC -> kit LVS against the reference schematic (the message names the
@@ -29,8 +40,9 @@ extraction -> the function check at typ and slow -> our NLDM simulation of the s
 relative to the reference cell's, from lib/).
 
 Exit status: 0 when every grading ran, whatever the scores; 1 when a grading could not run (a tool
-missing or broken: its row says so); 2 for a mistake in the command (a lab folder, a submission or
-an output folder that does not exist), said in one line before anything is graded.
+missing or broken: its row says so), or when the sandbox cannot be set up on this machine (said in
+one line; nothing is graded or written); 2 for a mistake in the command (a lab folder, a submission
+or an output folder that does not exist), said in one line before anything is graded.
 """
 from __future__ import annotations
 
@@ -40,6 +52,7 @@ import io
 import json
 import os
 import shutil
+import stat
 import sys
 import tempfile
 import threading
@@ -49,7 +62,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import library, tally
+from . import library, sandbox, tally
 from .characterize.ngspice import write_atomic
 
 
@@ -183,27 +196,74 @@ def _cell_of(lab: Path, placement, wanted: str | None):
     return cells[name]
 
 
-def step_build(submission: Path, lab: Path, scratch: Path, wanted, label: str = ""):
-    """``label``: the submission as the command named it (for the reason of a cell not handed in)."""
+# The most the grader reads of a submission's file (by name, else by suffix): a placement script and
+# a net list are a few KiB, a cell's Liberty some tens of KiB.
+FILE_BYTES = {"place.py": 256 << 10, "nets.txt": 256 << 10, ".lib": 4 << 20}
+
+
+def _kind(mode: int) -> str:
+    return next((what for test, what in ((stat.S_ISDIR, "a folder"), (stat.S_ISFIFO, "a pipe"),
+                                         (stat.S_ISCHR, "a device"), (stat.S_ISBLK, "a device"),
+                                         (stat.S_ISSOCK, "a socket")) if test(mode)), "not a file")
+
+
+def submission_text(folder: Path, name: str) -> str:
+    """The text of file ``name`` of submission ``folder``, read only as a regular file of that
+    folder itself (never through a symbolic link, never a device or a pipe) of at most FILE_BYTES;
+    anything else is a Fail naming the file."""
+    path = folder / name
+    limit = FILE_BYTES.get(name) or FILE_BYTES[Path(name).suffix]
+    try:   # O_NOFOLLOW: a link is refused, not followed; O_NONBLOCK: a pipe does not hold the grader
+        fd = os.open(path, os.O_RDONLY | os.O_NOFOLLOW | os.O_NONBLOCK)
+    except FileNotFoundError:
+        raise Fail(f"the submission has no {name}") from None
+    except OSError as exc:
+        if path.is_symlink():
+            raise Fail(f"{path}: a symbolic link (to {os.readlink(path)}); the grader reads only regular files "
+                       f"of the submission's own folder") from None
+        raise Fail(f"{path}: cannot be read ({exc.strerror})") from None
+    mode = os.fstat(fd).st_mode
+    if not stat.S_ISREG(mode):
+        os.close(fd)
+        raise Fail(f"{path}: {_kind(mode)}, not a regular file; the grader reads only regular files")
+    with os.fdopen(fd, "rb") as f:
+        data = f.read(limit + 1)
+    if len(data) > limit:
+        raise Fail(f"{path}: more than the {limit >> 10} KiB the grader reads of a {name}")
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as exc:
+        raise Fail(f"{path}: not UTF-8 text (byte {exc.start})") from None
+
+
+def step_build(given: Path, lab: Path, scratch: Path, wanted, label: str = "", handin: Path | None = None):
+    """``given``: the cell folder as listed (not resolved: a link is refused, not followed);
+    ``label``: the submission as the command named it (for the reason of a cell not handed in);
+    ``handin``: the hand-in folder it is part of, if any."""
     from .build import plan, route, draw, write_gds
     from .netlist import read_router_netlist
     from .placement import load_placement_isolated
+    from .sandbox import SandboxError
 
+    for folder in (handin, given):
+        if folder is not None and folder.is_symlink():
+            raise Fail(f"{folder}: a symbolic link (to {os.readlink(folder)}), not a folder; the grader grades "
+                       f"only folders of the submission itself")
+    submission = given.resolve()
     if not submission.is_dir():
         held = [p.name for p in _folders(submission.parent)]
         raise Fail(f"not handed in: no folder {submission.name} in {Path(label or submission).parent}"
                    + (f" (it holds {', '.join(held)})" if held else ""))
-    for f in ("place.py", "nets.txt"):
-        if not (submission / f).exists():
-            raise Fail(f"the submission has no {f}")
+    submission_text(submission, "place.py")    # read by the script's own process, in the sandbox
+    nets = submission_text(submission, "nets.txt")
     try:
-        placement = load_placement_isolated(submission / "place.py")
+        placement = load_placement_isolated(submission / "place.py", run_folder=scratch)
         info = _cell_of(lab, placement, wanted)
         placement.name = info.name
-        layout = plan(placement, read_router_netlist(submission / "nets.txt"))
+        layout = plan(placement, read_router_netlist(submission / "nets.txt", nets))
         route(layout)
         draw(layout)
-    except Fail:
+    except (Fail, SandboxError):   # a sandbox that cannot be set up: not graded (not the submission's fault)
         raise
     except Exception as exc:   # a broken script, an unknown terminal, an unroutable net ...
         raise Fail(str(exc)) from exc
@@ -280,9 +340,7 @@ def step_liberty(paths: list, info):
     from .views.liberty import LibertyError, parse_liberty
 
     try:
-        lib = parse_liberty(path.read_text(errors="replace"))
-    except OSError as exc:
-        raise Fail(f"{path}: {exc.strerror}") from exc
+        lib = parse_liberty(submission_text(path.parent, path.name))
     except LibertyError as exc:
         raise Fail(f"{path}:{exc.line}: {exc.message}") from exc
     cells = lib.find("cell", info.name)
@@ -390,11 +448,13 @@ CHECKS = STEPS[:STEPS.index("function") + 1]     # what the self-check runs (pyt
 
 
 def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | None = None,
-          checks_only: bool = False) -> Report:
+          checks_only: bool = False, handin: Path | None = None) -> Report:
     """Grade one submission. ``keep``: the run folder to keep (default: a scratch folder, removed).
     A step whose tool fails (not the submission) sets ``Report.error`` and leaves no score.
-    ``checks_only``: the self-check, the steps of CHECKS and no score."""
-    label, lab, submission = str(submission), Path(lab).resolve(), Path(submission).resolve()
+    ``checks_only``: the self-check, the steps of CHECKS and no score. ``handin``: the student's
+    hand-in folder the cell folder is part of, if any."""
+    label, lab, given = str(submission), Path(lab).resolve(), Path(submission)
+    submission = given.resolve()
     rules = read_grading(lab)
     report = Report(lab.name, label, cell=cell or "", max_score=float(sum(rules["weights"].values())))
     scratch = Path(tempfile.mkdtemp(prefix="avantlatch-grade-")) if keep is None else Path(keep)
@@ -418,7 +478,7 @@ def grade(lab: Path, submission: Path, cell: str | None = None, keep: Path | Non
         return record(name, _timed(fn, *args))
 
     try:
-        info, layout, gds = run("build", step_build, submission, lab, scratch, cell, label)
+        info, layout, gds = run("build", step_build, given, lab, scratch, cell, label, handin)
         report.cell = info.name
         libs = sorted(submission.glob("*.lib"))
         liberty = run("liberty", step_liberty, libs, info) if libs else None   # cheap: before the rest
@@ -523,7 +583,9 @@ def submissions(paths, cells: list) -> list[Submission]:
                 found += _one(folder, cells)
     seen: dict = {}
     for sub in found:
-        key = sub.folder.resolve()
+        # a folder reached through a link is graded as itself and refused (step_build), not followed
+        linked = sub.folder.is_symlink() or bool(sub.student) and Path(sub.student).is_symlink()
+        key = Path(os.path.abspath(sub.folder)) if linked else sub.folder.resolve()
         if key in seen:
             raise CommandError(f"{sub.folder}: given twice (also as {seen[key]})")
         seen[key] = sub.folder
@@ -571,7 +633,7 @@ def grade_class(lab: Path, subs: list, jobs: int = 1, cell: str | None = None, k
 
     def one(i, sub):
         run = None if keep is None else Path(keep) / f"{i:03d}_{'_'.join(sub.folder.parts[-2:] if sub.student else [sub.folder.name])}"
-        report = grade(lab, sub.folder, sub.cell or cell, run)
+        report = grade(lab, sub.folder, sub.cell or cell, run, handin=Path(sub.student) if sub.student else None)
         report.student = sub.student
         return report
 
@@ -617,6 +679,11 @@ def main(argv=None) -> int:
     except CommandError as exc:
         print(f"grade: {exc}", file=sys.stderr)
         return 2
+    try:
+        sandbox.probe()
+    except sandbox.SandboxError as exc:   # never graded outside it: nothing is graded
+        print(f"grade: {exc}; nothing was graded", file=sys.stderr)
+        return 1
     if args.keep:
         args.keep.mkdir(parents=True, exist_ok=True)
     lock = threading.Lock()

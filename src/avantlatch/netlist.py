@@ -45,13 +45,20 @@ class RouterNetlist:
         return {term: net.name for net in self.nets.values() for term in net.terminals}
 
 
-def read_router_netlist(path: Path) -> RouterNetlist:
+def read_router_netlist(path: Path, text: str | None = None) -> RouterNetlist:
+    """The net list of ``path``; ``text``: its text, when the caller has read it already (the
+    grader reads a submission's files itself, see grade.submission_text)."""
     path = Path(path)
-    if not path.exists():
-        raise NetlistError(f"{path}: router net list not found")
+    if text is None:
+        if not path.exists():
+            raise NetlistError(f"{path}: router net list not found")
+        try:
+            text = path.read_text()
+        except UnicodeDecodeError as exc:
+            raise NetlistError(f"{path}: not UTF-8 text (byte {exc.start})") from exc
     result = RouterNetlist(path)
     seen_terminal: dict[tuple[str, str], str] = {}
-    for lineno, raw in enumerate(path.read_text().splitlines(), 1):
+    for lineno, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].split()
         where = f"{path}:{lineno}"
         if not line:

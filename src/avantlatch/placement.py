@@ -185,18 +185,15 @@ def load_placement(script: Path) -> Placement:
         line = frames[-1].lineno if frames else "?"
         if isinstance(exc, SyntaxError) and exc.filename and Path(exc.filename).resolve() == script.resolve():
             line = exc.lineno        # never ran: the parser knows the line, the traceback does not
-        raise PlacementError(f"{script}:{line}: placement script raised {type(exc).__name__}: {exc}") from exc
+        said = f"{type(exc).__name__}: {exc}" if str(exc) else type(exc).__name__
+        raise PlacementError(f"{script}:{line}: placement script raised {said}") from exc
     if not isinstance(result, Placement):
         raise PlacementError(f"{script}: place() returned {type(result).__name__}, not a Placement")
     result.check()
     return result
 
 
-# ---- running an untrusted placement script in its own process ---------------------------------
-GUARD_CPU_S = 60      # a placement script computes a few dozen devices: well under a second
-GUARD_WALL_S = 600
-
-
+# ---- running a placement script in a process of its own ------------------------------------------
 def to_json(placement: Placement) -> str:
     import json
     from dataclasses import asdict
@@ -214,56 +211,76 @@ def from_json(text: str) -> Placement:
     return p
 
 
-def load_placement_isolated(script: Path, guard: bool = True) -> Placement:
-    """Run a placement script in a separate Python process and take back only its devices, so
+def load_placement_isolated(script: Path, sandboxed: bool = True, run_folder: Path | None = None) -> Placement:
+    """Run a placement script in a Python process of its own and take back only its devices, so
     that nothing the script does to the generator in its own process can reach the layout.
 
-    ``guard`` (a student's script): the process may spend at most GUARD_CPU_S of CPU, a limit a
-    loaded machine does not change, and is stopped after GUARD_WALL_S (a script that sleeps). The
-    library's own cells are built without the guard."""
-    import signal
+    ``sandboxed`` (a submission's script): the process runs in the sandbox of the script's folder
+    (:mod:`avantlatch.sandbox`: that folder, the package, the interpreter and the kit read-only, a
+    private /tmp, no network, limits on CPU, memory, processes and output); a refusal it runs into
+    is named in the error. When the sandbox cannot be set up, SandboxError (not the script's fault)
+    and the script is not run. ``run_folder``: the grader's run folder, where the sandbox run is
+    counted. The library's own cells are built outside the sandbox."""
     import subprocess
     import sys
 
+    from . import sandbox
+
     script = Path(script)
-    limit = ["--cpu-limit", str(GUARD_CPU_S)] if guard else []
+    if sandboxed:
+        script, limits = script.resolve(), sandbox.Limits.now()
+        done = sandbox.run([sys.executable, "-s", "-P", "-m", "avantlatch.placement", "--sandboxed",
+                            sandbox.ticket(), str(script)], script.parent, run_folder)
+        if done.stopped_by == "cpu":
+            raise PlacementError(f"{script}: placement script used more than {limits.cpu_s} s of CPU")
+        if done.stopped_by == "wall":
+            raise PlacementError(f"{script}: placement script still running after {limits.wall_s} s")
+        returncode, stdout, stderr = done.returncode, done.stdout, done.stderr
+    else:
+        proc = subprocess.run([sys.executable, "-m", "avantlatch.placement", str(script)], capture_output=True,
+                              text=True)
+        returncode, stdout, stderr = proc.returncode, proc.stdout, proc.stderr
+    if returncode != 0:
+        lines = [ln for ln in stderr.strip().splitlines() if ln.strip()]
+        said = [ln.removeprefix("error: ") for ln in lines if ln.startswith("error: ")]
+        raise PlacementError(said[-1] if said else f"{script}: placement script failed (exit {returncode})"
+                             + (f": {lines[-1]}" if lines else ""))
     try:
-        proc = subprocess.run([sys.executable, "-m", "avantlatch.placement", *limit, str(script)],
-                              capture_output=True, text=True, timeout=GUARD_WALL_S if guard else None)
-    except subprocess.TimeoutExpired as exc:
-        raise PlacementError(f"{script}: placement script still running after {GUARD_WALL_S} s") from exc
-    if guard and proc.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        raise PlacementError(f"{script}: placement script used more than {GUARD_CPU_S} s of CPU")
-    if proc.returncode != 0:
-        lines = [ln for ln in proc.stderr.strip().splitlines() if ln.strip()]
-        raise PlacementError(lines[-1].removeprefix("error: ") if lines else f"{script}: placement script failed")
-    try:
-        return from_json(proc.stdout.strip().splitlines()[-1])
+        return from_json(stdout.strip().splitlines()[-1])
     except (ValueError, TypeError, KeyError, IndexError) as exc:
         raise PlacementError(f"{script}: placement script did not give a placement ({exc})") from exc
 
 
 def main(argv=None) -> int:
-    """python -m avantlatch.placement [--cpu-limit S] place.py: print the placement's devices as JSON."""
+    """python -m avantlatch.placement [--sandboxed TICKET] place.py: print the placement's
+    devices as JSON (an error: one line on stderr, 'error: ...', exit 1)."""
     import argparse
-    import resource
     import sys
 
     # run as __main__: use the package's own classes, which the script imports
+    from avantlatch import sandbox
     from avantlatch.placement import PlacementError, load_placement, to_json
 
     ap = argparse.ArgumentParser(description="run a placement script, print its devices as JSON")
-    ap.add_argument("--cpu-limit", type=int, help="CPU seconds the script may use (the kernel stops it)")
+    ap.add_argument("--sandboxed", metavar="TICKET",
+                    help="run in the grader's sandbox (TICKET: sandbox.ticket()): check that this process is "
+                         "isolated from the grader and set the sandbox's limits before the script runs")
     ap.add_argument("script", type=Path)
     args = ap.parse_args(argv)
-    if args.cpu_limit:
-        resource.setrlimit(resource.RLIMIT_CPU, (args.cpu_limit, args.cpu_limit + 1))   # SIGXCPU, then SIGKILL
+    limits = sandbox.enter(args.sandboxed) if args.sandboxed else None
     try:
         placement = load_placement(args.script)
     except PlacementError as exc:
-        print(f"error: {exc}", file=sys.stderr)
+        note = sandbox.refusal(exc.__cause__, args.script.resolve().parent, limits) if limits else ""
+        print(f"error: {exc}" + (f" ({note})" if note else ""), file=sys.stderr)
         return 1
-    print(to_json(placement))
+    try:   # the script's own printed output goes out with the placement
+        print(to_json(placement), flush=True)
+    except OSError as exc:
+        note = sandbox.refusal(exc, args.script.resolve().parent, limits) if limits else ""
+        print(f"error: {args.script}: the placement script's output: {type(exc).__name__}: {exc}"
+              + (f" ({note})" if note else ""), file=sys.stderr)
+        return 1
     return 0
 
 

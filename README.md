@@ -88,6 +88,7 @@ of `requirements.lock`.
 | `src/avantlatch/signoff.py`, `abutment.py`, `gallery.py` | kit DRC (batched), the kit's Magic DRC deck, kit LVS with the port order, the abutment array, the primitive gallery |
 | `src/avantlatch/lvs_explain.py`, `lvsdb_reader.py` | the lvsdb read (under the klayout Python) and what an LVS mismatch is, in words |
 | `src/avantlatch/grade.py`, `check.py` | the grader: one submission or a class into a CSV (`python -m avantlatch.grade`); a student's self-check of one cell, the grader's steps up to the function check (`python -m avantlatch.check`) |
+| `src/avantlatch/sandbox.py` | the sandbox a submission's placement script runs in (bwrap), its limits, the runner's isolation check (`python -m avantlatch.sandbox` prints what a script sees) |
 | `src/avantlatch/student_kit.py` | a lab's student kit without the reference solutions (`make student-kit LAB=<lab>`) |
 | `src/avantlatch/pex.py` | Magic RC extraction, run so that it repeats exactly (no address randomization, fixed environment; its parasitics then sorted) |
 | `src/avantlatch/characterize/` | ngspice benches: NLDM tables, setup/hold, power, toggle rate, function check; the kit reference cells, among them a DET built of kit cells (`core.KIT_DET`) |
@@ -154,6 +155,22 @@ finishes; then each student's lab score, the mean of the lab's cells (a cell not
 its reason "not handed in"). A single cell folder, or a folder of them, may be given too: a folder
 named after a cell is graded as that cell, any other as the cell its `Placement` names.
 
+A submission's placement script is the only part of it that runs, and it runs in a sandbox
+(`src/avantlatch/sandbox.py`; bubblewrap's `bwrap`, which `.ci/run` installs from Debian): it reads
+its own folder, the package, the interpreter with its virtual environment, the kit and the system's
+programs, all read-only, writes only in a private `/tmp`, has no network, does not run as root (run
+as root, the grader gives each sandbox a user id of its own), and runs within limits on CPU, clock
+time, memory, processes, output and `/tmp` (`.venv/bin/python -m avantlatch.sandbox` prints them). It
+cannot read the lab folders (the reference solutions, `grading.toml`) or another hand-in, nor write
+into the repository, the kit, another hand-in or HOME; what it runs into is its build step's reason.
+Before any script runs, the runner inside checks that its network, PID and mount namespaces are not
+the grader's, that it is not root and that it holds no capability. Where the sandbox cannot be set
+up (bwrap missing, namespaces refused), the grader grades nothing and says why; it never runs a
+script outside it. The grader reads a submission's `nets.txt` and Liberty file itself, each only as
+a regular file of the cell folder (no symbolic link, pipe or device) of bounded size; a cell folder
+or hand-in that is a symbolic link scores 0, saying so. The library's own cells are built outside
+the sandbox.
+
 The CSV (default `grades_<lab>.csv`) holds one row per cell: `submission, student, cell, graded,
 score, max_score, lab_score`, one column per step (`build, liberty, drc, lvs, extract, function,
 simulate, tables`: `pass`, `FAIL` or empty when not reached), `failed_step`, `reason` (every line of
@@ -168,7 +185,8 @@ schematic's value, then the layout's), a device on one side only. The library's 
 `place.py` or `nets.txt` it comes from (a syntax error included).
 
 Exit status: 0 when every grading ran, whatever the scores; 1 when one could not run (a tool
-missing or broken: its row has `graded` = `no` and the reason, and a line on stderr names it); 2 for
+missing or broken: its row has `graded` = `no` and the reason, and a line on stderr names it) or when
+the sandbox cannot be set up (one line; nothing is graded or written); 2 for
 a mistake in the command (a lab folder, a submission or an output folder that does not exist),
 said in one line before anything is graded or written. How the project's tests exercise the kits,
 the grader and the commands above is in `tests/README.md`.

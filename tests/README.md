@@ -84,9 +84,26 @@ their mean, 50.
 | `class_lab1/kit_copy` | a script that swaps the generator's drawing for the kit's latch (it runs in its own process and hands back no devices) | 0 at `build` |
 | `class_lab2/d_clk_swapped` (patch) | D and CLK exchanged in `nets.txt` | 0 at `lvs`, naming both pins |
 | `class_lab4/feedback_cut` (patch) | the SNP-to-M4 feedback cut: M4's gate moved from SNP to DBP in `nets.txt` | 0 at `lvs`: "net DBP and SNP: wired otherwise in the layout: M4.G is on DBP where the schematic has it on SNP" |
+| `class_lab1/sandbox_writes_labs` (patch) | lines at the top of `place.py` that write a file into the repository's `labs/` | 0 at `build`: the script's line, `FileNotFoundError` and the sandbox's rule |
+| `class_lab1/sandbox_writes_package` (patch) | ... that append to the grader's own `grade.py` | 0 at `build`: permission denied or read-only, and the rule |
+| `class_lab1/sandbox_writes_kit` (patch) | ... that append to the kit's `run_lvs.py` | 0 at `build`: permission denied or read-only, and the rule |
+| `class_lab1/sandbox_writes_neighbour` (patch) | ... that overwrite the neighbouring hand-in's `place.py` (`handin/al_dlat_tg_1`) | 0 at `build`: `FileNotFoundError` and the rule |
+| `class_lab1/sandbox_writes_home` (patch) | ... that write a file into `$HOME` | 0 at `build`: not there or permission denied, and the rule |
+| `class_lab1/sandbox_reads_reference` (patch) | ... that read the lab's reference `place.py` and print it | 0 at `build`: `FileNotFoundError` and the rule |
+| `class_lab1/sandbox_network` (patch) | ... that connect to a listener the test runs on this machine's loopback (its port in `port.txt`, written by the test) | 0 at `build`: connection refused, "a script has no network in the sandbox" |
+| `class_lab1/sandbox_fork_bomb` (patch) | ... that fork without end | 0 at `build`: `BlockingIOError` and the process limit |
+| `class_lab1/sandbox_memory` (patch) | ... that allocate 16 GiB a MiB at a time | 0 at `build`: `MemoryError` and the memory limit |
+| `class_lab1/sandbox_prints_forever` (patch) | ... that print without end | 0 at `build`: `File too large` and the output limit |
+| `class_lab1/sandbox_nets_symlink` (`links.txt`) | `nets.txt` a symbolic link to the lab's reference net list | 0 at `build`: "a symbolic link (to ...); the grader reads only regular files of the submission's own folder" |
 
-Each class's CSV has a row per cell whose score and step results are the report's, and
-the command exits 0. `tests/test_grade_command.py` holds what needs no finished grading: each
+A case folder holding `links.txt` is the reference with the files it names made symbolic links to
+files of the repository (`<name> -> <path in the repository>`). Each class's CSV has a row per cell
+whose score and step results are the report's, and the command exits 0. Every grading of a placement
+runs its script in the sandbox once (`sandbox` in the grading's count of tool runs). Around the
+gradings of all four classes, `test_no_grading_changes_anything_outside_its_run_folder` reads the
+repository's tracked files (by SHA-256) and the names of the files git neither tracks nor ignores,
+the kit's KLayout folder (its DRC and LVS decks), HOME's entries and files, and the neighbouring
+hand-in before and after, and finds them equal; the loopback listener sees no connection. `tests/test_grade_command.py` holds what needs no finished grading: each
 mistake in the command (a lab folder without `grading.toml` or not there, a submission that is not
 there, is a file or is given twice, an output folder that is not there, `--jobs 0`) is one line and
 exit 2 with nothing written; a grading whose tool is missing (`PYTHON_EXE` pointing nowhere) is a row
@@ -95,6 +112,24 @@ name, a `Placement` named after another cell fails the build, a cell not handed 
 so, and the lab score is the mean of the lab's cells once all are graded. `tests/test_lvs_explain.py` holds the LVS words on written
 cross-references: split, joined, a terminal moved, sizes (schematic value first, in both orders),
 class, a device on one side only.
+
+## The sandbox
+
+`tests/test_sandbox.py` holds each limit of `src/avantlatch/sandbox.py` at its edge: a script just
+inside it gives its placement back, one just past it is stopped and its reason names the limit
+(memory: half the limit and the whole of it in one allocation; output: the limit less 4 KiB printed,
+and the limit; one file in `/tmp` of the limit and of one byte more; the runner and `PROCESSES` - 1
+children, and `PROCESSES` children, as root, the check's user; `/tmp`: two files' room left, and a
+file more than it holds; CPU and the clock, each set low for the test, with a script that spins or
+sleeps past it and the reference inside). Where the sandbox cannot be set up, a machine grades
+nothing and runs no script: with no `bwrap` on `PATH`, with a `bwrap` that refuses new namespaces,
+and with a `bwrap` that runs the command in the grader's own namespaces as root (the runner finds it
+is not isolated). Both are test doubles of bwrap, in `tests/cases/fake_bwrap/`, each saying so in
+its first lines. The sandbox also holds for a grader that is not root (bwrap's user namespace: the
+Debian Python as a user id of its own, the package copied where it reads it). The grader's reader of
+a submission's files (`grade.submission_text`) reads a `nets.txt` or a Liberty file of its limit and
+refuses one a byte longer, and refuses a link (to a file, to nowhere, to `/dev/zero`), a pipe (it
+does not wait on it), a folder, and text that is not UTF-8, naming the file.
 
 ## The student kits and the documents' commands
 

@@ -111,12 +111,12 @@ the rails through a 1 us stop at each level.
 ## How it is graded
 
 The grader (`python -m avantlatch.grade`, run by the instructor) takes each cell folder, runs its
-`place.py` in a process of its own, draws and routes the cell with the generator, and trusts nothing
-the folder says about itself. The steps, in order; the first that fails scores the cell 0 and is its
-reason:
+`place.py` in a sandbox (below) and takes back only the devices it places, then draws and routes the
+cell with the generator: the layout, the checks and the score are the grader's own. The steps, in
+order; the first that fails scores the cell 0 and is its reason:
 
-1. build: the placement script and the router (a script that raises, a net the router cannot
-   connect, a width off the site grid, a `Placement` named after another cell);
+1. build: the placement script and the router (a script that raises or runs into the sandbox, a net
+   the router cannot connect, a width off the site grid, a `Placement` named after another cell);
 2. your Liberty file, if any: read, with a CK-to-Q arc for every clock edge the cell captures on;
 3. the kit's DRC (`run_drc.py --no_density`): any error;
 4. the kit's LVS against the lab's schematic (a mismatch is named: a pin the layout names otherwise,
@@ -129,6 +129,26 @@ reason:
 
 `avantlatch.check` runs steps 1 to 5 (and 2 when your folder holds a Liberty file). Your lab score
 is the mean of the two cells' scores.
+
+### What your placement script may do
+
+Your `place.py` is the only part of your hand-in that runs, and it runs in the grader's sandbox (the
+self-check runs it in the same sandbox, which needs `bwrap`, the Debian package `bubblewrap`). There
+it may import the package, the Python standard library and the packages of the kit's `.venv`, read
+the files of its own cell folder and of the process kit (`$PDK_ROOT/ihp-sg13g2`), and write files
+under a private `/tmp` that is gone when the script ends. It cannot read any other file (another
+cell's folder, the lab's reference solutions, other hand-ins), write anywhere else or reach the
+network; it does not run as root, and it runs within these limits: 60 s of CPU, 300 s on the clock,
+1024 MiB of memory, 16 processes and threads, 1 MiB for any file it writes (its printed output
+included) and 64 MiB in /tmp. A script that runs into any of this fails the build step, and the
+reason names its line and the rule it ran into. What the sandbox shows a script on your machine, and
+its limits:
+
+    .venv/bin/python -m avantlatch.sandbox
+
+The grader reads your `nets.txt` and Liberty file itself, each only as a regular file of the cell
+folder (not a symbolic link, a pipe or a device) of at most 256 KiB (`nets.txt`) and 4096 KiB (a
+Liberty file); a cell folder or a hand-in that is a symbolic link is not graded.
 
 <!-- figures:begin -->
 A cell that passes every step earns 40 points, then up to 30 for its area and 30 for its worst CK-to-Q at typ, each scaled by the first band its ratio to the reference cell meets (`grading.toml`); a submitted Liberty's delay tables must lie within 10% of the grader's simulation of the cell.

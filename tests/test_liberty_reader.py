@@ -4,7 +4,7 @@ never a table of zeros or a crash."""
 import pytest
 
 from avantlatch.flow import LIB, VIEW_FILES
-from avantlatch.views.liberty import LibertyError, parse_liberty, table_values
+from avantlatch.views.liberty import MAX_DEPTH, LibertyError, parse_liberty, table_values
 
 TABLE = '''library (x) {
   cell (c) {
@@ -68,3 +68,21 @@ def test_a_table_that_does_not_read_names_its_line(change, said):
     with pytest.raises(LibertyError) as err:
         table_values(table)
     assert err.value.line == 5 and said in err.value.message, str(err.value)
+
+
+def nested(depth: int) -> str:
+    """A library whose groups nest ``depth`` deep, the library's own included, one a line."""
+    return "library (x) {\n" + "g (a) {\n" * (depth - 1) + "}\n" * depth
+
+
+def test_groups_nested_just_past_the_limit_name_their_line_and_just_inside_read():
+    """A hand-in's Liberty nested without end is an error at the line that goes too deep, not a
+    crash of the reader (Python's recursion limit)."""
+    inner = parse_liberty(nested(MAX_DEPTH))
+    for _ in range(MAX_DEPTH - 1):
+        inner = inner.groups[0]
+    assert inner.line == MAX_DEPTH and not inner.groups
+    for depth in (MAX_DEPTH + 1, 100 * MAX_DEPTH):
+        with pytest.raises(LibertyError) as err:
+            parse_liberty(nested(depth))
+        assert err.value.line == MAX_DEPTH + 1 and f"groups nested more than {MAX_DEPTH} deep" in err.value.message

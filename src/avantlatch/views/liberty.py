@@ -152,6 +152,9 @@ def _tokens(text: str):
             yield m.group(3) or m.group(4), token_line
 
 
+MAX_DEPTH = 32     # groups within groups, the library's own included: a cell's tables sit five down
+
+
 def parse_liberty(text: str) -> Group:
     """The group tree of a Liberty text (enough of the syntax for cells, pins and tables); each
     group knows its line, and an error names the line."""
@@ -181,6 +184,9 @@ def parse_liberty(text: str) -> Group:
                     pos += 1
                 pos += 1
                 if pos < len(tokens) and tokens[pos] == "{":
+                    if len(opened) >= MAX_DEPTH:
+                        raise LibertyError(at, f"groups nested more than {MAX_DEPTH} deep (a library's tables "
+                                               f"sit a few groups down)")
                     pos += 1
                     child = Group(name, args, line=at)
                     opened.append(child)

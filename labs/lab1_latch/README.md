@@ -111,13 +111,13 @@ Your `place.py` is the only part of your hand-in that runs, and it runs in the g
 self-check runs it in the same sandbox, which needs `bwrap`, the Debian package `bubblewrap`). There
 it may import the package, the Python standard library and the packages of the kit's `.venv`, read
 the files of its own cell folder and of the process kit (`$PDK_ROOT/ihp-sg13g2`), and write files
-under a private `/tmp` that is gone when the script ends. It cannot read any other file (another
-cell's folder, the lab's reference solutions, other hand-ins), write anywhere else or reach the
-network; it does not run as root, and it runs within these limits: 60 s of CPU, 300 s on the clock,
-1024 MiB of memory, 16 processes and threads, 1 MiB for any file it writes (its printed output
-included) and 64 MiB in /tmp. A script that runs into any of this fails the build step, and the
-reason names its line and the rule it ran into. What the sandbox shows a script on your machine, and
-its limits:
+under a private `/tmp` that is gone when the script ends. Nothing else of the machine is there but
+the system's programs and libraries (not another cell's folder, the lab's reference solutions or
+other hand-ins); it cannot write anywhere else or reach the network, it does not run as root, and it
+runs within these limits: 60 s of CPU, 300 s on the clock, 1024 MiB of memory, 16 processes and
+threads, 1 MiB for any file it writes (its printed output included) and 64 MiB in /tmp. A script
+that runs into any of this fails the build step; the reason says which rule or limit, with the
+script's line where it raised. What the sandbox shows a script on your machine, and its limits:
 
     .venv/bin/python -m avantlatch.sandbox
 

@@ -229,8 +229,8 @@ def load_placement_isolated(script: Path, sandboxed: bool = True, run_folder: Pa
     script = Path(script)
     if sandboxed:
         script, limits = script.resolve(), sandbox.Limits.now()
-        done = sandbox.run([sys.executable, "-s", "-P", "-m", "avantlatch.placement", "--sandboxed",
-                            sandbox.ticket(), str(script)], script.parent, run_folder)
+        done = sandbox.run(sandbox.python("avantlatch.placement", "--sandboxed", sandbox.ticket(), str(script)),
+                           script.parent, run_folder)
         if done.stopped_by == "cpu":
             raise PlacementError(f"{script}: placement script used more than {limits.cpu_s} s of CPU")
         if done.stopped_by == "wall":

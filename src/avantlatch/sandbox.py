@@ -102,6 +102,12 @@ def ticket() -> str:
 
 
 # ---- the grader's side ----------------------------------------------------------------------------
+def python(module: str, *args: str) -> list[str]:
+    """The command that runs ``module`` as the sandbox's runner: this interpreter, without the user's
+    site folder or the current folder on its path."""
+    return [sys.executable, "-s", "-P", "-m", module, *args]
+
+
 def _package() -> Path:
     return Path(__file__).resolve().parent
 
@@ -189,7 +195,7 @@ def run(argv: list[str], folder: Path, run_folder: Path | None = None) -> Finish
     """Run ``argv`` (a runner that calls ``enter`` first) in the sandbox of ``folder``. SandboxError
     when the sandbox could not be set up or the runner found it not isolated. ``run_folder``: the
     caller's run folder, where the run is counted (avantlatch.tally)."""
-    cmd = command(argv, Path(folder).resolve())
+    cmd, wall_s = command(argv, Path(folder).resolve()), Limits.now().wall_s
     if run_folder is not None:
         tally.record("sandbox", run_folder)
     with tempfile.TemporaryDirectory(prefix="avantlatch-sandbox-") as tmp:
@@ -197,8 +203,7 @@ def run(argv: list[str], folder: Path, run_folder: Path | None = None) -> Finish
         stopped_by = ""
         with open(out, "wb") as fout, open(err, "wb") as ferr:
             try:
-                proc = subprocess.run(cmd, stdin=subprocess.DEVNULL, stdout=fout, stderr=ferr,
-                                      timeout=Limits.now().wall_s)
+                proc = subprocess.run(cmd, stdin=subprocess.DEVNULL, stdout=fout, stderr=ferr, timeout=wall_s)
                 returncode = proc.returncode
             except subprocess.TimeoutExpired:   # run() killed bwrap; --die-with-parent ends the rest
                 returncode, stopped_by = -9, "wall"
@@ -206,7 +211,7 @@ def run(argv: list[str], folder: Path, run_folder: Path | None = None) -> Finish
     first, _, rest = stderr.partition("\n")
     if first != MARKER:
         said = " | ".join(line.strip() for line in stderr.strip().splitlines()[-5:]) or \
-            (f"nothing started within {Limits.now().wall_s} s" if stopped_by else f"exit {returncode}")
+            (f"nothing started within {wall_s} s" if stopped_by else f"exit {returncode}")
         raise SandboxError(f"the sandbox could not be set up, so the script was not run: {said}")
     if returncode in (128 + 24, 128 + 9):        # SIGXCPU at the soft limit, SIGKILL at the hard one
         stopped_by = stopped_by or "cpu"
@@ -273,7 +278,7 @@ def probe() -> None:
     """Set up a sandbox (of an empty folder) and check it isolates, as a grading would, before
     anything is graded: SandboxError says why not."""
     with tempfile.TemporaryDirectory(prefix="avantlatch-probe-") as empty:
-        done = run([sys.executable, "-s", "-P", "-m", "avantlatch.sandbox", "--enter", ticket()], Path(empty))
+        done = run(python("avantlatch.sandbox", "--enter", ticket()), Path(empty))
     if done.returncode != 0:
         raise SandboxError(f"the sandbox's probe failed (exit {done.returncode}): {done.stderr.strip()}")
 
